@@ -1,0 +1,243 @@
+"""Characterisation runs and the Monte Carlo over NBTI samples"""
+
+import concurrent.futures
+import hashlib
+import json
+import os
+import resource
+import time
+from pathlib import Path
+
+from . import arcs as arcs_module
+from . import netlist, spice
+
+T0 = 20e-12
+PROBE_SETTLE = 2e-9
+PROBE_SETTLE_PER_FARAD = 20e-9 / 1e-12
+WINDOW_MARGIN = 1.5
+SETTLE_TRANSITIONS = 4.0
+STEP_FRACTION = 0.1
+
+
+class CharacteriseError(RuntimeError):
+    """A characterisation run that failed or printed something unreadable."""
+
+
+def thresholds(header):
+    values = header["thresholds"]
+    lower = values["slew_lower_threshold_pct_rise"] / 100.0
+    upper = values["slew_upper_threshold_pct_rise"] / 100.0
+    for edge in ("fall",):
+        if (values[f"slew_lower_threshold_pct_{edge}"] / 100.0, values[f"slew_upper_threshold_pct_{edge}"] / 100.0) != (lower, upper):
+            raise CharacteriseError("rise and fall slew thresholds differ, which the decks don't support")
+    for name in ("input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall"):
+        if values[name] != values["input_threshold_pct_rise"]:
+            raise CharacteriseError(f"{name} differs from input_threshold_pct_rise, which the decks don't support")
+    return {"lower": lower, "upper": upper, "input": values["input_threshold_pct_rise"] / 100.0,
+            "output": values["output_threshold_pct_rise"] / 100.0, "derate": header["slew_derate_from_library"]}
+
+
+def full_ramp(slew, limits):
+    """Time of a linear input ramp from rail to rail whose measured slew is slew."""
+    return slew * limits["derate"] / (limits["upper"] - limits["lower"])
+
+
+def grid(arc, time_scale=1e-9, cap_scale=1e-12):
+    return [(i, j, slew * time_scale, load * cap_scale)
+            for i, slew in enumerate(arc.slews) for j, load in enumerate(arc.loads)]
+
+
+def probe_plan(slew, load, limits):
+    ramp = full_ramp(slew, limits)
+    settle = PROBE_SETTLE + PROBE_SETTLE_PER_FARAD * load + 3 * ramp
+    t_second = T0 + ramp + settle
+    tstop = t_second + ramp + settle
+    return {"slew": slew, "load": load, "t0": T0, "ramp": ramp, "t_second": t_second, "tstop": tstop,
+            "tmax": (ramp + settle) / 200}
+
+
+def measured_plan(slew, load, limits, delays, transitions, long_tail=False):
+    """Windows and step of a point, from the fresh cell's delays and transitions.
+
+    Each window is the fresh edge stretched by WINDOW_MARGIN, so an aged sample
+    that is up to half again as slow still crosses inside it.
+    """
+    ramp = full_ramp(slew, limits)
+    first = ramp / 2 + max(delays[0], 0.0) + SETTLE_TRANSITIONS * transitions[0]
+    tail = SETTLE_TRANSITIONS if long_tail else 1.0
+    second = ramp / 2 + max(delays[1], 0.0) + tail * transitions[1]
+    t_second = T0 + max(WINDOW_MARGIN * first, 1.2 * ramp)
+    tstop = t_second + max(WINDOW_MARGIN * second, 1.2 * ramp)
+    tmax = STEP_FRACTION * min(slew, transitions[0], transitions[1])
+    return {"slew": slew, "load": load, "t0": T0, "ramp": ramp, "t_second": t_second, "tstop": tstop, "tmax": tmax}
+
+
+def capacitance_points(arc_list):
+    """One point a related pin where the input charge is integrated: its first arc, mid grid."""
+    chosen = {}
+    for arc in arc_list:
+        if arc.related_pin not in chosen:
+            chosen[arc.related_pin] = (arc.name, len(arc.slews) // 2, len(arc.loads) // 2)
+    return chosen
+
+
+def schedule(arc_list, plans=None, limits=None):
+    """Every (arc, point) of a cell in measurement order, with the indices of charge points."""
+    cap = capacitance_points(arc_list)
+    order, keys, charge = [], [], set()
+    for arc in arc_list:
+        for i, j, slew, load in grid(arc):
+            key = f"{arc.name}/{i}/{j}"
+            point = plans[key] if plans else probe_plan(slew, load, limits)
+            if cap[arc.related_pin] == (arc.name, i, j):
+                charge.add(len(order))
+            order.append((arc, point))
+            keys.append(key)
+    return order, keys, charge
+
+
+def parse_points(run, order, keys, charge, limits, vdd=spice.VDD):
+    """Delays, transitions and charges of every point, in seconds and coulombs."""
+    points, non_switching = {}, []
+    for index, ((arc, point), key) in enumerate(zip(order, keys)):
+        edges = arc.edges()
+        entry = {}
+        for edge_number, (delay_table, transition_table, output_edge) in enumerate(edges, start=1):
+            delay_name, slew_name = f"d{edge_number}_{index}", f"s{edge_number}_{index}"
+            if delay_name in run.failed or slew_name in run.failed:
+                settled = run.value(f"v{edge_number}_{index}")
+                crossed = settled > limits["output"] * vdd if output_edge == "rise" else settled < limits["output"] * vdd
+                if crossed:
+                    raise CharacteriseError(f"{run.deck}: {arc.name} point {key} crossed but was not measured")
+                non_switching.append(f"{key}/{output_edge}")
+                continue
+            entry[delay_table] = run.value(delay_name)
+            entry[transition_table] = run.value(slew_name) / limits["derate"]
+        if index in charge:
+            first = arc.edges()[0][2] == "rise"
+            rising_charge = run.value(f"q1_{index}")
+            falling_charge = run.value(f"q2_{index}")
+            entry["charge"] = {"rise": -rising_charge, "fall": falling_charge}
+        points[key] = entry
+    return points, non_switching
+
+
+def deck_for(cell_record, netlist_path, order, charge, label, limits):
+    inputs = arcs_module.input_pins(cell_record)
+    outputs = [pin["name"] for pin in cell_record["pins"] if pin["direction"] in ("output", "inout")]
+    text = Path(netlist_path).read_text()
+    return spice.characterisation_deck(
+        cell_record["name"], cell_record["ports"], Path(netlist_path).resolve(), order, inputs, outputs, label,
+        thresholds=limits, special_nfet=spice.needs_special_nfet(text), charge_points=charge)
+
+
+def digest(*texts):
+    hasher = hashlib.sha256()
+    for text in texts:
+        hasher.update(text.encode())
+        hasher.update(b"\0")
+    return hasher.hexdigest()
+
+
+def characterise(cell_record, netlist_path, run_dir, arc_list, limits, plans=None, label="fresh"):
+    """Run one deck over every point of a cell and store its result beside it.
+
+    A stored result whose deck hash matches is reused, so an interrupted build
+    resumes where it stopped.
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    order, keys, charge = schedule(arc_list, plans, limits)
+    deck_text = deck_for(cell_record, netlist_path, order, charge, label, limits)
+    key = digest(deck_text, Path(netlist_path).read_text())
+    result_path = run_dir / "result.json"
+    if result_path.is_file():
+        stored = json.loads(result_path.read_text())
+        if stored.get("deck_hash") == key:
+            return stored
+    deck = run_dir / "deck.sp"
+    deck.write_text(deck_text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.time()
+    run = spice.run(deck, allow_failed_measures=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    points, non_switching = parse_points(run, order, keys, charge, limits)
+    result = {
+        "cell": cell_record["name"],
+        "label": label,
+        "deck": str(deck),
+        "deck_hash": key,
+        "transients": len(order),
+        "status": "non_switching" if non_switching else "ok",
+        "non_switching": non_switching,
+        "points": points,
+        "core_seconds": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+        "wall_seconds": time.time() - started,
+        "peak_rss_mb": after.ru_maxrss / 1024.0,
+    }
+    temporary = result_path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(result))
+    temporary.replace(result_path)
+    return result
+
+
+def plans_from_probe(arc_list, probe, limits):
+    """Measured windows and steps of every point, from a probe run of the fresh cell."""
+    if probe["non_switching"]:
+        raise CharacteriseError(f"fresh probe of {probe['cell']} did not switch at {probe['non_switching'][:4]}")
+    cap = capacitance_points(arc_list)
+    plans = {}
+    for arc in arc_list:
+        first, second = arc.edges()
+        for i, j, slew, load in grid(arc):
+            key = f"{arc.name}/{i}/{j}"
+            entry = probe["points"][key]
+            delays = (entry[first[0]], entry[second[0]])
+            transitions = (entry[first[1]], entry[second[1]])
+            plans[key] = measured_plan(slew, load, limits, delays, transitions, long_tail=cap[arc.related_pin] == (arc.name, i, j))
+    return plans
+
+
+def fresh(cell_record, netlist_path, build_dir, header):
+    """Probe the fresh cell, then characterise it on the measured plan."""
+    limits = thresholds(header)
+    arc_list = arcs_module.combinational_arcs(cell_record)
+    base = Path(build_dir) / "runs" / cell_record["name"]
+    probe = characterise(cell_record, netlist_path, base / "probe", arc_list, limits, label="probe")
+    plans = plans_from_probe(arc_list, probe, limits)
+    (base / "plan.json").write_text(json.dumps(plans, indent=1))
+    result = characterise(cell_record, netlist_path, base / "fresh", arc_list, limits, plans, label="fresh")
+    if result["non_switching"]:
+        raise CharacteriseError(f"fresh {cell_record['name']} did not switch at {result['non_switching'][:4]}")
+    return arc_list, plans, result
+
+
+def _sample_task(arguments):
+    cell_record, fresh_netlist, sample_dir, arc_list, limits, plans, shifts, label = arguments
+    sample_dir = Path(sample_dir)
+    sample_dir.mkdir(parents=True, exist_ok=True)
+    aged_path = sample_dir / f"{cell_record['name']}.sp"
+    aged_text = netlist.with_gate_sources(Path(fresh_netlist).read_text(), shifts)
+    if not aged_path.is_file() or aged_path.read_text() != aged_text:
+        aged_path.write_text(aged_text)
+    return characterise(cell_record, aged_path, sample_dir, arc_list, limits, plans, label)
+
+
+def run_samples(cell_record, fresh_netlist, age_dir, arc_list, limits, plans, sample_shifts, jobs=None):
+    """Characterise every sample in a process pool, one run folder a sample."""
+    jobs = jobs or os.cpu_count() or 1
+    tasks = []
+    for index, shifts in enumerate(sample_shifts):
+        sample_dir = Path(age_dir) / f"s{index:03d}"
+        tasks.append((cell_record, str(fresh_netlist), str(sample_dir), arc_list, limits, plans, shifts, f"sample {index}"))
+    results = [None] * len(tasks)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(_sample_task, task): index for index, task in enumerate(tasks)}
+        done = 0
+        for future in concurrent.futures.as_completed(futures):
+            index = futures[future]
+            results[index] = future.result()
+            done += 1
+            if done % 10 == 0 or done == len(tasks):
+                print(f"  {cell_record['name']}: {done}/{len(tasks)} samples", flush=True)
+    return results

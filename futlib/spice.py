@@ -1,0 +1,265 @@
+"""ngspice runs and model includes"""
+
+import os
+import re
+import string
+import subprocess
+from pathlib import Path
+
+VDD = 1.8
+TEMPERATURE = 25.0
+
+# Corner switches that the combined library's .lib section sets before its includes
+CORNER_PARAMS = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+
+RESULT_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed, named by its deck."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def combined_dir(pdk="sky130A"):
+    return pdk_root() / pdk / "libs.tech" / "combined"
+
+
+def model_includes(corner="tt", special_nfet=False, pdk="sky130A"):
+    """Lines that load the continuous FET models of one corner.
+
+    The full `sky130.lib.spice tt` section also pulls in the legacy discrete
+    models, which take several seconds to parse and which no standard cell uses.
+    """
+    if corner != "tt":
+        raise SpiceError(f"corner {corner!r} has no model include yet")
+    combined = combined_dir(pdk)
+    continuous = combined / "continuous"
+    files = [
+        continuous / f"parameters_fet_{corner}.spice",
+        continuous / "parameters_res_nom.spice",
+        continuous / "parameters_cap_nom.spice",
+        continuous / "models_global.spice",
+        continuous / "models_fet.spice",
+    ]
+    if special_nfet:
+        devices = pdk_root() / pdk / "libs.ref" / "sky130_fd_pr" / "spice"
+        files.append(devices / f"sky130_fd_pr__special_nfet_01v8__{corner}.pm3.spice")
+    for path in files:
+        if not path.is_file():
+            raise SpiceError(f"model file missing: {path}")
+    return [CORNER_PARAMS] + [f'.include "{path}"' for path in files]
+
+
+def full_library_include(corner="tt", pdk="sky130A"):
+    """The kit's whole .lib section, for comparison with model_includes."""
+    path = combined_dir(pdk) / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"model library missing: {path}")
+    return [f'.lib "{path}" {corner}']
+
+
+def needs_special_nfet(netlist_text):
+    return "sky130_fd_pr__special_nfet_01v8" in netlist_text
+
+
+MEASURE_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)(?:\s|$)", re.IGNORECASE)
+MEASURE_FAILED = re.compile(r"^\s*meas(?:ure)?\s+\w+\s+([A-Za-z_]\w*)\s.*failed!?\s*$", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^\s*error:\s*measure\s+([A-Za-z_]\w*)\b", re.IGNORECASE)
+
+
+class Run:
+    """What one ngspice run printed: its values and the measurements that failed."""
+
+    def __init__(self, deck, output):
+        self.deck = Path(deck)
+        self.output = output
+        self.values = {}
+        self.failed = set()
+        for line in output.splitlines():
+            failed = MEASURE_FAILED.match(line) or MEASURE_ERROR.match(line)
+            if failed:
+                self.failed.add(failed.group(1).lower())
+                continue
+            match = MEASURE_VALUE.match(line)
+            if match:
+                self.values[match.group(1).lower()] = float(match.group(2))
+
+    def __str__(self):
+        return self.output
+
+    def splitlines(self):
+        return self.output.splitlines()
+
+    def value(self, name):
+        name = name.lower()
+        if name in self.failed or name not in self.values:
+            raise SpiceError(f"measurement {name} missing in {self.deck}")
+        return self.values[name]
+
+
+def run(deck, cwd=None, allow_failed_measures=False):
+    """Run one deck in batch mode on one thread.
+
+    An error line, a non-zero exit or, unless allowed, a failed measurement
+    stops the caller with the deck's path in the message. Failed measurements
+    that are allowed come back in Run.failed for the caller to judge.
+    """
+    deck = Path(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=str(cwd or deck.parent), capture_output=True, text=True, env=env)
+    except FileNotFoundError as error:
+        raise SpiceError(f"ngspice is not installed: {error}") from error
+    output = proc.stdout + proc.stderr
+    (deck.parent / (deck.stem + ".out")).write_text(output)
+    result = Run(deck, output)
+    problems = []
+    for line in output.splitlines():
+        if MEASURE_FAILED.match(line) or MEASURE_ERROR.match(line):
+            if not allow_failed_measures:
+                problems.append(line.strip())
+        elif _is_error(line):
+            problems.append(line.strip())
+    if proc.returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {proc.returncode}"
+        raise SpiceError(f"ngspice failed on {deck}: {detail}")
+    return result
+
+
+def _is_error(line):
+    text = line.strip().lower()
+    if not text:
+        return False
+    if text.startswith("error") or "fatal error" in text:
+        return True
+    if "timestep too small" in text or "singular matrix" in text or "no such vector" in text:
+        return True
+    return False
+
+
+def results(output):
+    """Every `name = number` line that a deck printed, in order."""
+    if isinstance(output, Run):
+        output = output.output
+    values = {}
+    for line in output.splitlines():
+        match = RESULT_LINE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def format_time(seconds):
+    return f"{seconds * 1e12:.4f}p"
+
+
+def format_cap(farads):
+    return f"{farads * 1e15:.6f}f"
+
+
+DECKS = Path(__file__).parent / "decks"
+
+POWER_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"deck template missing: {path}")
+    return string.Template(path.read_text())
+
+
+def node(pin):
+    return pin.lower()
+
+
+def port_nodes(ports):
+    return " ".join(POWER_PORTS.get(port, node(port)) for port in ports)
+
+
+def constant_pulse(level):
+    return f"[ {level:g} {level:g} 0 1p 1p 1 2 ]"
+
+
+def point_block(index, point, arc, inputs, vdd=VDD, thresholds=None, charge=False):
+    """The control lines of one grid point: both input edges in one transient."""
+    thresholds = thresholds or {"lower": 0.2, "upper": 0.8, "input": 0.5, "output": 0.5}
+    rising_first = arc.edges()[0][2] == "rise"
+    low, high = thresholds["lower"] * vdd, thresholds["upper"] * vdd
+    side_levels = dict(arc.state.side)
+    side = []
+    for pin in inputs:
+        if pin == arc.related_pin:
+            continue
+        side.append(f"alter @v_{node(pin)}[pulse] = {constant_pulse(vdd if side_levels[pin] else 0.0)}")
+    fields = {
+        "index": index,
+        "arc": arc.name,
+        "slew_ns": f"{point['slew'] * 1e9:.7g}",
+        "load_pf": f"{point['load'] * 1e12:.7g}",
+        "driver": f"v_{node(arc.related_pin)}",
+        "vdd": f"{vdd:g}",
+        "t0": format_time(point["t0"]),
+        "ramp": format_time(point["ramp"]),
+        "width": format_time(point["t_second"] - point["t0"] - point["ramp"]),
+        "side": "\n".join(side),
+        "load_name": f"c_{node(arc.output)}",
+        "load": format_cap(point["load"]),
+        "tstep": format_time(point["tmax"]),
+        "tstop": format_time(point["tstop"]),
+        "tmax": format_time(point["tmax"]),
+        "input": node(arc.related_pin),
+        "output": node(arc.output),
+        "vmid": f"{thresholds['output'] * vdd:g}",
+        "out1": "rise" if rising_first else "fall",
+        "out2": "fall" if rising_first else "rise",
+        "vstart1": f"{low:g}" if rising_first else f"{high:g}",
+        "vend1": f"{high:g}" if rising_first else f"{low:g}",
+        "vstart2": f"{high:g}" if rising_first else f"{low:g}",
+        "vend2": f"{low:g}" if rising_first else f"{high:g}",
+        "t_second": format_time(point["t_second"]),
+        "charge": "",
+    }
+    if charge:
+        fields["charge"] = "\n".join([
+            f"meas tran q1_{index} integ i(v_{node(arc.related_pin)}) from={format_time(point['t0'])} to={format_time(point['t_second'])}",
+            f"meas tran q2_{index} integ i(v_{node(arc.related_pin)}) from={format_time(point['t_second'])} to={format_time(point['tstop'])}",
+        ])
+    if point["ramp"] <= 0 or point["tmax"] <= 0 or point["t_second"] <= point["t0"] + point["ramp"] or point["tstop"] <= point["t_second"] + point["ramp"]:
+        raise SpiceError(f"point {index} of {arc.name} has an impossible time plan: {point}")
+    return template("point.sp").substitute(fields)
+
+
+def characterisation_deck(cell, ports, netlist_path, arcs_points, inputs, outputs, label, options="", vdd=VDD,
+                          temperature=TEMPERATURE, thresholds=None, special_nfet=False, charge_points=()):
+    """One deck holding every measurement of a cell, one transient a point.
+
+    arcs_points is a list of (arc, point) pairs in measurement order.
+    charge_points holds the indices whose input charge is integrated for the
+    pin capacitance.
+    """
+    sources = [f"V_{node(pin)} {node(pin)} 0 pulse(0 0 0 1p 1p 1 2)" for pin in inputs]
+    loads = [f"C_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
+    saved = [f"v({node(pin)})" for pin in inputs + outputs] + [f"v_{node(pin)}#branch" for pin in inputs]
+    blocks = [point_block(index, point, arc, inputs, vdd, thresholds, index in charge_points)
+              for index, (arc, point) in enumerate(arcs_points)]
+    return template("characterise.sp").substitute(
+        cell=cell,
+        label=label,
+        models="\n".join(model_includes("tt", special_nfet)),
+        netlist=str(netlist_path),
+        temperature=f"{temperature:g}",
+        options=options or "",
+        vdd=f"{vdd:g}",
+        sources="\n".join(sources),
+        ports=port_nodes(ports),
+        loads="\n".join(loads),
+        save="save " + " ".join(saved),
+        points="\n".join(blocks),
+    )
