@@ -1,0 +1,76 @@
+"""futlib command line"""
+
+import argparse
+import sys
+
+from . import flow
+
+DEFAULT_CELLS = ["clkinv_8"]
+DEFAULT_SEED = 1
+DEFAULT_SAMPLES = 100
+
+
+def probabilities(items):
+    """CELL:PIN=P or PIN=P items as {cell: {pin: p}}, with '*' for every cell."""
+    chosen = {}
+    for item in items or []:
+        target, _, value = item.partition("=")
+        cell, _, pin = target.rpartition(":")
+        try:
+            number = float(value)
+        except ValueError:
+            raise SystemExit(f"futlib: signal probability {item!r} is not PIN=NUMBER")
+        chosen.setdefault(flow.full_name(cell) if cell else "*", {})[pin] = number
+    return chosen
+
+
+def cell_probabilities(chosen, cells):
+    return {cell: {**chosen.get("*", {}), **chosen.get(cell, {})} for cell in cells}
+
+
+def common(parser):
+    parser.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=None)
+
+
+def aged(parser):
+    parser.add_argument("--age", type=float, required=True)
+    parser.add_argument("--percentile", type=float, required=True)
+    parser.add_argument("--eta", type=float, required=True)
+    parser.add_argument("--beta", type=float, required=True)
+    parser.add_argument("--seed", type=int, default=DEFAULT_SEED)
+    parser.add_argument("--samples", type=int, default=DEFAULT_SAMPLES)
+    parser.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="futlib")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    lib = commands.add_parser("lib", help="write an aged library")
+    common(lib)
+    aged(lib)
+
+    fresh = commands.add_parser("fresh", help="write the time-zero library")
+    common(fresh)
+
+    arguments = parser.parse_args(argv)
+    cells = [flow.full_name(cell) for cell in arguments.cells]
+    build = flow.Build(arguments.build, arguments.jobs)
+    command = flow.command_line()
+    try:
+        if arguments.command == "fresh":
+            flow.build_fresh(build, cells, command)
+        elif arguments.command == "lib":
+            chosen = cell_probabilities(probabilities(arguments.probability), cells)
+            flow.build_aged(build, cells, arguments.age, arguments.percentile, arguments.eta, arguments.beta,
+                            arguments.seed, arguments.samples, chosen, command)
+    except (flow.FlowError, ValueError, RuntimeError) as error:
+        print(f"futlib: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

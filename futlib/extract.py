@@ -1,0 +1,423 @@
+"""Magic re-extraction of kit cells"""
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from collections import Counter
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from futlib import kit
+
+LIBRARY = "sky130_fd_sc_hd"
+SCRIPT = Path(__file__).with_name("extract.tcl")
+MODES = ("rc", "c")
+DEVICE_PREFIX = "sky130_fd_pr__"
+
+# Magic and the kit both write sizes for `.option scale=1.0u`
+SCALE = 1e-6
+
+SUFFIXES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?$", re.IGNORECASE)
+MAGIC_BANNER = re.compile(r"^Magic (\d+\.\d+) revision (\d+)")
+# Treat extraction warnings as failures, because Magic reports them only as a count
+MAGIC_PROBLEM = re.compile(
+    r"\berror\b|couldn't be read|cannot open|creating new cell|nothing here to extract|bad file path"
+    r"|total of \d+ warnings?",
+    re.IGNORECASE,
+)
+
+
+class ExtractError(RuntimeError):
+    """A cell whose extraction failed or does not match the kit."""
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    lines: list
+
+
+# Kit paths
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ExtractError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_file(path, what):
+    if not path.is_file():
+        raise ExtractError(f"{what} missing: {path}")
+    return path
+
+
+def mag_dir(pdk="sky130A"):
+    return pdk_root() / pdk / "libs.ref" / LIBRARY / "mag"
+
+
+def magicrc(pdk="sky130A"):
+    return kit_file(pdk_root() / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc", "Magic rc file")
+
+
+def kit_reference(pdk, cell):
+    """The kit's port order and subcircuit for one cell."""
+    try:
+        path = kit.spice_path(pdk)
+        ports = kit.spice_ports(path, cell)
+    except kit.KitError as error:
+        raise ExtractError(str(error)) from error
+    return ports, kit_subcircuit(path, cell)
+
+
+# SPICE reading
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ExtractError(f"not a SPICE number: {text!r}")
+    value = float(match.group(1))
+    suffix = match.group(2)
+    if suffix:
+        value *= SUFFIXES[suffix.lower()]
+    return value
+
+
+def logical_lines(text):
+    """Lines with `+` continuations joined, comments and blank lines dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise ExtractError(f"continuation with no line before it: {raw!r}")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuits(text):
+    """Every subcircuit of a netlist, and the lines that stand outside them."""
+    found = []
+    outside = []
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise ExtractError(f"nested .subckt {line!r}")
+            if len(words) < 2:
+                raise ExtractError(f".subckt with no name: {line!r}")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = Subcircuit(words[1], ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ExtractError(".ends with no .subckt")
+            found.append(current)
+            current = None
+        elif current is not None:
+            current.lines.append(line)
+        else:
+            outside.append(line)
+    if current is not None:
+        raise ExtractError(f"subcircuit {current.name} has no .ends")
+    return found, outside
+
+
+def kit_subcircuit(spice_path, cell):
+    """One subcircuit of the kit's netlist, read without parsing the whole file."""
+    text = Path(spice_path).read_text()
+    start = re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.MULTILINE | re.IGNORECASE)
+    if not start:
+        raise ExtractError(f"{cell} is not in {spice_path}")
+    end = re.compile(r"^\.ends\b", re.MULTILINE | re.IGNORECASE).search(text, start.start())
+    if not end:
+        raise ExtractError(f"{cell} has no .ends in {spice_path}")
+    found, _ = subcircuits(text[start.start():end.end()])
+    if len(found) != 1 or found[0].name != cell:
+        raise ExtractError(f"cannot read {cell} from {spice_path}")
+    return found[0]
+
+
+def devices(subcircuit):
+    """Every sky130_fd_pr instance as (model, W, L) in metres, repeated by its multiplier."""
+    found = []
+    for line in subcircuit.lines:
+        words = line.split()
+        if words[0][0].upper() != "X":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if not nodes:
+            raise ExtractError(f"{subcircuit.name}: instance with no model: {line!r}")
+        model = nodes[-1]
+        if not model.startswith(DEVICE_PREFIX):
+            raise ExtractError(f"{subcircuit.name}: instance of {model} is not a kit device: {line!r}")
+        if "w" not in params or "l" not in params:
+            raise ExtractError(f"{subcircuit.name}: device without w or l: {line!r}")
+        width = spice_number(params["w"]) * SCALE
+        length = spice_number(params["l"]) * SCALE
+        multiplier = spice_number(params.get("m", params.get("mult", "1")))
+        if multiplier != int(multiplier) or multiplier < 1:
+            raise ExtractError(f"{subcircuit.name}: multiplier {multiplier} is not a whole count: {line!r}")
+        found.extend([(model, width, length)] * int(multiplier))
+    return found
+
+
+def device_key(device):
+    # Compare sizes in whole picometres, so 420000u and 0.42 give the same key
+    model, width, length = device
+    return model, round(width * 1e12), round(length * 1e12)
+
+
+# Netlist checks
+
+def element_counts(subcircuit):
+    counts = Counter()
+    for line in subcircuit.lines:
+        letter = line[0].upper()
+        if letter not in "XRC":
+            raise ExtractError(f"{subcircuit.name}: unexpected element {line!r}")
+        counts[letter] += 1
+    return {"devices": counts["X"], "resistors": counts["R"], "capacitors": counts["C"]}
+
+
+def compare_devices(extracted, reference):
+    ours = sorted(device_key(device) for device in devices(extracted))
+    theirs = sorted(device_key(device) for device in devices(reference))
+    if len(ours) != len(theirs):
+        raise ExtractError(f"{extracted.name}: {len(ours)} devices extracted, {len(theirs)} in the kit netlist")
+    models = Counter(key[0] for key in ours), Counter(key[0] for key in theirs)
+    if models[0] != models[1]:
+        raise ExtractError(f"{extracted.name}: device models {dict(models[0])} extracted, {dict(models[1])} in the kit netlist")
+    if ours != theirs:
+        extra = Counter(ours) - Counter(theirs)
+        missing = Counter(theirs) - Counter(ours)
+        raise ExtractError(
+            f"{extracted.name}: device sizes differ from the kit netlist "
+            f"(extracted only {sorted(extra)}, kit only {sorted(missing)}, W and L in pm)"
+        )
+
+
+def order_ports(extracted, ports):
+    if len(set(extracted.ports)) != len(extracted.ports):
+        raise ExtractError(f"{extracted.name}: repeated port in {extracted.ports}")
+    if set(extracted.ports) != set(ports):
+        raise ExtractError(f"{extracted.name}: ports {sorted(extracted.ports)} differ from the kit's {sorted(ports)}")
+    return Subcircuit(extracted.name, list(ports), extracted.lines)
+
+
+def single_subcircuit(text, cell):
+    found, outside = subcircuits(text)
+    if not found:
+        raise ExtractError(f"{cell}: Magic wrote no subcircuit")
+    if len(found) > 1:
+        raise ExtractError(f"{cell}: Magic wrote {len(found)} subcircuits, expected one")
+    if found[0].name != cell:
+        raise ExtractError(f"{cell}: Magic wrote subcircuit {found[0].name}")
+    if outside:
+        raise ExtractError(f"{cell}: Magic wrote lines outside the subcircuit: {outside[:3]}")
+    return found[0]
+
+
+def finish_netlist(cell, magic_text, reference, ports, title):
+    """Checked netlist text in the given port order, and its element counts."""
+    extracted = single_subcircuit(magic_text, cell)
+    counts = element_counts(extracted)
+    compare_devices(extracted, reference)
+    ordered = order_ports(extracted, ports)
+    lines = [f"* {line}" for line in title]
+    lines += ["", f".subckt {cell} {' '.join(ordered.ports)}"]
+    lines += ordered.lines
+    lines += [".ends", ""]
+    return "\n".join(lines), counts
+
+
+# Magic run
+
+def magic_problems(log):
+    return [line.strip() for line in log.splitlines() if MAGIC_PROBLEM.search(line)]
+
+
+def magic_version(log):
+    for line in log.splitlines():
+        match = MAGIC_BANNER.match(line.strip())
+        if match:
+            return f"{match.group(1)}.{match.group(2)}"
+    raise ExtractError("Magic printed no version banner")
+
+
+def run_magic(cell, layouts, work, mode="rc", tolerance=10, pdk="sky130A"):
+    """Run extract.tcl on one layout and return Magic's netlist text and version."""
+    if mode not in MODES:
+        raise ExtractError(f"mode must be one of {MODES}, not {mode!r}")
+    if mode == "rc" and not tolerance > 0:
+        raise ExtractError(f"extresist tolerance must be positive, not {tolerance}")
+    layout = Path(layouts) / f"{cell}.mag"
+    if not layout.is_file():
+        raise ExtractError(f"{cell}: no layout {layout}")
+    if shutil.which("magic") is None:
+        raise ExtractError("magic is not on PATH")
+    rcfile = magicrc(pdk)
+
+    # Start from an empty folder, so no earlier run's files are read
+    work = Path(work)
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    raw = work / f"{cell}.spice"
+
+    env = dict(
+        os.environ,
+        FUTLIB_CELL=cell,
+        FUTLIB_MAG_DIR=str(Path(layouts).resolve()),
+        FUTLIB_WORK=str(work.resolve()),
+        FUTLIB_OUT=str(raw.resolve()),
+        FUTLIB_MODE=mode,
+        FUTLIB_RTOL=str(tolerance),
+    )
+    # Give Magic no console input, because it reads stdin when a script stops early
+    proc = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(SCRIPT)],
+        cwd=str(work),
+        env=env,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+    )
+    log = proc.stdout + proc.stderr
+    (work / "magic.log").write_text(log)
+
+    problems = magic_problems(log)
+    if proc.returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {proc.returncode}"
+        raise ExtractError(f"{cell}: Magic failed ({detail}), log {work / 'magic.log'}")
+    if not raw.is_file():
+        raise ExtractError(f"{cell}: Magic wrote no netlist, log {work / 'magic.log'}")
+    return raw.read_text(), magic_version(log)
+
+
+# Output
+
+def write_atomic(path, text):
+    path = Path(path)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def extract_cell(cell, out_dir, work_root, mode="rc", tolerance=10, pdk="sky130A"):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    netlist = out_dir / f"{cell}.sp"
+    summary = out_dir / f"{cell}.json"
+
+    # Remove the last result, so a failed run leaves nothing that looks current
+    netlist.unlink(missing_ok=True)
+    summary.unlink(missing_ok=True)
+
+    # Check the layout before the kit netlist, so a missing cell names its layout
+    layouts = mag_dir(pdk)
+    layout = layouts / f"{cell}.mag"
+    if not layout.is_file():
+        raise ExtractError(f"{cell}: no layout {layout}")
+    # Extract and check against the kit
+    ports, reference = kit_reference(pdk, cell)
+    magic_text, version = run_magic(cell, layouts, Path(work_root) / mode / cell, mode, tolerance, pdk)
+
+    if mode == "rc":
+        setting = f"mode rc, extresist tolerance {tolerance}"
+    else:
+        setting = "mode c, capacitance only with no extresist"
+    title = [
+        f"{cell} generated by futlib with Magic {version}",
+        f"{setting}, ports in the order of the kit's SPICE netlist",
+    ]
+    text, counts = finish_netlist(cell, magic_text, reference, ports, title)
+
+    # Write the netlist and its summary
+    write_atomic(netlist, text)
+    record = dict(
+        cell=cell,
+        devices=counts["devices"],
+        resistors=counts["resistors"],
+        capacitors=counts["capacitors"],
+        mode=mode,
+        tolerance=tolerance if mode == "rc" else None,
+        magic=version,
+    )
+    write_atomic(summary, json.dumps(record, indent=2) + "\n")
+    return netlist
+
+
+def extract_cells(cells, out_dir, work_root, jobs=None, mode="rc", tolerance=10, pdk="sky130A"):
+    """Extract cells side by side and return their netlists in the order given."""
+    cells = list(cells)
+    if len(set(cells)) != len(cells):
+        raise ExtractError(f"cell list repeats a cell: {cells}")
+    failures = []
+    paths = {}
+    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
+        futures = {
+            cell: pool.submit(extract_cell, cell, out_dir, work_root, mode, tolerance, pdk)
+            for cell in cells
+        }
+        for cell, future in futures.items():
+            try:
+                paths[cell] = future.result()
+            except ExtractError as error:
+                failures.append(str(error))
+    if failures:
+        raise ExtractError("extraction failed:\n" + "\n".join(failures))
+    return [paths[cell] for cell in cells]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m futlib.extract", description="Extract kit cells with Magic.")
+    parser.add_argument("cells", nargs="+", help="full cell names, e.g. sky130_fd_sc_hd__clkinv_8")
+    parser.add_argument("--out", required=True, type=Path, help="folder for CELL.sp and CELL.json")
+    parser.add_argument("--work", required=True, type=Path, help="folder for Magic's own files")
+    parser.add_argument("--mode", choices=MODES, default="rc")
+    parser.add_argument("--tolerance", type=float, default=10, help="extresist tolerance")
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--pdk", default="sky130A")
+    args = parser.parse_args(argv)
+
+    tolerance = int(args.tolerance) if args.tolerance == int(args.tolerance) else args.tolerance
+    start = time.monotonic()
+    try:
+        paths = extract_cells(args.cells, args.out, args.work, args.jobs, args.mode, tolerance, args.pdk)
+    except ExtractError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        record = json.loads(path.with_suffix(".json").read_text())
+        print(f"{path}: {record['devices']} devices, {record['resistors']} R, {record['capacitors']} C")
+    noun = "cell" if len(paths) == 1 else "cells"
+    print(f"{len(paths)} {noun} extracted in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

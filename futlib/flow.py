@@ -1,0 +1,268 @@
+"""Library build stages"""
+
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+from . import arcs as arcs_module
+from . import extract, kit, liberty, montecarlo, nbti, netlist, spice, stress, tables, vtp
+
+PREFIX = "sky130_fd_sc_hd__"
+KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
+MODEL_NAME = "statistical NBTI model (Lv, Milor and Yang), Sections 3 and 4"
+
+
+class FlowError(RuntimeError):
+    """A stage that can't run on what the stage before it wrote."""
+
+
+def full_name(cell):
+    return cell if cell.startswith(PREFIX) else PREFIX + cell
+
+
+def age_tag(age):
+    if age <= 0 or not math.isfinite(age):
+        raise FlowError(f"age {age} must be positive")
+    text = f"{age:g}".replace(".", "p")
+    return f"{text}y"
+
+
+def percentile_tag(percentile):
+    return f"p{percentile:g}".replace(".", "p")
+
+
+def aged_corner(age, percentile):
+    return f"tt_nbti_{age_tag(age)}_{percentile_tag(percentile)}"
+
+
+def aged_library_name(age, percentile):
+    return f"{KIT_LIBRARY}_nbti_{age_tag(age)}_{percentile_tag(percentile)}"
+
+
+def fresh_library_name():
+    return f"{KIT_LIBRARY}_fresh"
+
+
+def log(message):
+    print(f"futlib: {message}", flush=True)
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"missing {path}: run the stage that writes it first")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path} is not readable JSON: {error}") from error
+
+
+def write_json(path, record):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text(json.dumps(record, indent=1))
+    temporary.replace(path)
+
+
+class Build:
+    def __init__(self, root="build", jobs=None):
+        self.root = Path(root)
+        self.jobs = jobs
+
+    def kit_cell(self, cell):
+        return read_json(self.root / "kit" / "cells" / f"{cell}.json")
+
+    def header(self):
+        return read_json(self.root / "kit" / "header.json")
+
+    def fresh_netlist(self, cell):
+        return self.root / "tt" / f"{cell}.sp"
+
+    # kit facts, extraction, devices and Vtp_nom
+    def prepare(self, cells):
+        missing = [cell for cell in cells if not (self.root / "kit" / "cells" / f"{cell}.json").is_file()]
+        if missing or not (self.root / "kit" / "header.json").is_file():
+            log(f"reading kit facts for {', '.join(cells)}")
+            kit.write_kit(self.root / "kit", cells)
+        for cell in cells:
+            if not self.fresh_netlist(cell).is_file():
+                log(f"extracting {cell}")
+                extract.extract_cell(cell, self.root / "tt", self.root / "extract")
+            pmos = read_json(self.root / "kit" / "pmos.json")
+            netlist.write_device_table(self.fresh_netlist(cell), self.root / "devices" / f"{cell}.json", pmos["area"])
+        if not (self.root / "vtp" / "tt.json").is_file():
+            log("measuring Vtp_nom")
+            record = vtp.measure(self.root / "vtp" / "run_tt")
+            record["command"] = "futlib (vtp stage)"
+            write_json(self.root / "vtp" / "tt.json", record)
+        return read_json(self.root / "vtp" / "tt.json")["vtp_nom"]
+
+    def stress(self, cell, probabilities):
+        kit_cell = self.kit_cell(cell)
+        inputs = arcs_module.input_pins(kit_cell)
+        chosen = {pin: probabilities.get(pin, 0.5) for pin in inputs}
+        path = self.root / "stress" / f"{cell}.json"
+        if path.is_file():
+            stored = read_json(path)
+            if stored["signal_probabilities"] == chosen:
+                return stored
+        log(f"stress fractions of {cell}")
+        return stress.build(cell, kit_cell["ports"], self.fresh_netlist(cell), inputs, chosen, path, self.root / "stress" / f"run_{cell}")
+
+    def fresh(self, cell):
+        log(f"characterising fresh {cell}")
+        arc_list, plans, result = montecarlo.fresh(self.kit_cell(cell), self.fresh_netlist(cell), self.root, self.header())
+        return arc_list, plans, result
+
+    # NBTI samples
+    def shifts(self, cell, age, eta, beta, seed, samples, vtp_nom, probabilities):
+        stress_record = self.stress(cell, probabilities)
+        devices = read_json(self.root / "devices" / f"{cell}.json")["devices"]
+        pmos = [device for device in devices if device["type"] == "pmos"]
+        generator = nbti.run_generator(seed, cell)
+        draws = nbti.draw_p(generator, samples, len(pmos))
+        failure_times = nbti.tfail(draws, eta, beta)
+        stress_times = []
+        for device in pmos:
+            entry = stress_record["devices"].get(device["name"])
+            if entry is None:
+                raise FlowError(f"{cell}: no stress record for {device['name']}")
+            vectors = [tuple(vector) for vector in entry["vectors"]]
+            stress_times.append(nbti.equivalent_stress_time(age, vectors))
+        sample_shifts = []
+        for k in range(samples):
+            row = {}
+            for d, device in enumerate(pmos):
+                if stress_times[d] == 0.0:
+                    row[device["name"]] = 0.0
+                else:
+                    row[device["name"]] = float(nbti.shift(stress_times[d], failure_times[k, d], vtp_nom, device["aratio"]))
+            sample_shifts.append(row)
+        record = {"cell": cell, "age_years": age, "eta_years": eta, "beta": beta, "seed": seed, "samples": samples,
+                  "vtp_nom": vtp_nom, "n": nbti.N, "gamma": nbti.GAMMA, "signal_probabilities": stress_record["signal_probabilities"],
+                  "devices": [device["name"] for device in pmos], "aratio": [device["aratio"] for device in pmos],
+                  "stress_time_years": stress_times, "p": draws.tolist(), "shifts": sample_shifts}
+        write_json(self.root / "runs" / cell / age_tag(age) / "shifts.json", record)
+        return record
+
+    def monte_carlo(self, cell, age, shift_record, plans, arc_list):
+        header = self.header()
+        limits = montecarlo.thresholds(header)
+        age_dir = self.root / "runs" / cell / age_tag(age)
+        log(f"characterising {len(shift_record['shifts'])} samples of {cell} at {age_tag(age)}")
+        return montecarlo.run_samples(self.kit_cell(cell), self.fresh_netlist(cell), age_dir, arc_list, limits, plans,
+                                      shift_record["shifts"], self.jobs)
+
+    def load_samples(self, cell, age, count):
+        age_dir = self.root / "runs" / cell / age_tag(age)
+        return [read_json(age_dir / f"s{k:03d}" / "result.json") for k in range(count)]
+
+
+def command_line():
+    return " ".join(["futlib"] + sys.argv[1:])
+
+
+def fresh_comment(header, vtp_nom, command):
+    return [
+        f"{fresh_library_name()}: time-zero library of futlib's own ngspice runs",
+        "on netlists re-extracted with Magic (RC, extresist) from the kit's layouts.",
+        f"Corner tt, {spice.TEMPERATURE:g} C, {spice.VDD:g} V. No NBTI shift is applied.",
+        f"Vtp_nom {vtp_nom:.4f} V (DC sweep of the minimum pfet_01v8_hvt).",
+        f"Header values are read from the kit's {KIT_LIBRARY} library.",
+        f"Command: {command}",
+    ]
+
+
+def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabilities, instances, command):
+    chosen = ", ".join(f"{cell} sample {index}" for cell, index in instances.items())
+    signals = "; ".join(f"{cell}: " + ", ".join(f"{pin}={value:g}" for pin, value in values.items())
+                        for cell, values in probabilities.items())
+    return [
+        f"{aged_library_name(age, percentile)}: PMOS NBTI end-of-life library of futlib's own ngspice runs.",
+        f"Ageing model: {MODEL_NAME}.",
+        f"dVtp = 0.1 Vtp_nom exp(gamma (Vgs - Vdd)) t^n / (Aratio^0.5 tfail^n), tfail = eta (-ln(1 - p))^(1/beta)",
+        f"n = {nbti.N:.6f}, gamma = {nbti.GAMMA:g}, eta = {eta:g} years, beta = {beta:g}",
+        f"age = {age:g} years, percentile = {percentile:g}",
+        f"percentile instance: {chosen}",
+        f"seed = {seed}, samples = {samples}",
+        f"signal probabilities: {signals}",
+        f"temperature = {spice.TEMPERATURE:g} C, Vdd = {spice.VDD:g} V, Vtp_nom = {vtp_nom:.4f} V",
+        "Each cell is one Monte Carlo sample, ranked by mean delay push-out over the fresh output transition.",
+        f"Command: {command}",
+    ]
+
+
+def write_library(path, name, header, cells, comment):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = liberty.write(name, header, cells, comment)
+    path.write_text(text)
+    log(f"wrote {path}")
+    return path
+
+
+def build_fresh(build, cells, command):
+    """The time-zero library of every cell, and its netlists for sign-off."""
+    vtp_nom = build.prepare(cells)
+    header = build.header()
+    records = []
+    for cell in cells:
+        arc_list, _, result = build.fresh(cell)
+        records.append(tables.cell_record(build.kit_cell(cell), arc_list, result, spice.VDD))
+    path = build.root / "lib" / "tt" / f"{fresh_library_name()}.lib"
+    return write_library(path, fresh_library_name(), header, records, fresh_comment(header, vtp_nom, command))
+
+
+def reduce_cell(build, cell, age, percentile, shift_record, arc_list, fresh_result):
+    """Rank the stored samples of one cell and pick its percentile instance."""
+    samples = build.load_samples(cell, age, shift_record["samples"])
+    scores = [tables.slowdown(arc_list, fresh_result, sample) for sample in samples]
+    quantile = nbti.quantile_from_percentile(percentile)
+    index = tables.percentile_instance(scores, quantile)
+    if samples[index]["non_switching"]:
+        raise FlowError(f"{cell}: the percentile instance (sample {index}) has non-switching points, so no library is written")
+    return index, scores, samples
+
+
+def rank_report(arc_list, fresh_result, samples, index):
+    """Rank of the written instance within each arc's and each table's own distribution."""
+    rows = []
+    for arc in arc_list:
+        for table in (None,) + tables.DELAY_TABLES:
+            scores = [tables.slowdown(arc_list, fresh_result, sample, arc.name, table) for sample in samples]
+            rows.append({"arc": arc.name, "table": table or "all delays", "rank": tables.rank_of(scores, index),
+                         "samples": len(samples), "score": scores[index]})
+    return rows
+
+
+def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabilities, command):
+    vtp_nom = build.prepare(cells)
+    header = build.header()
+    corner = aged_corner(age, percentile)
+    records, instances, used_probabilities, reports = [], {}, {}, {}
+    for cell in cells:
+        arc_list, plans, fresh_result = build.fresh(cell)
+        shift_record = build.shifts(cell, age, eta, beta, seed, samples, vtp_nom, probabilities.get(cell, {}))
+        build.monte_carlo(cell, age, shift_record, plans, arc_list)
+        index, scores, sample_results = reduce_cell(build, cell, age, percentile, shift_record, arc_list, fresh_result)
+        instances[cell] = index
+        used_probabilities[cell] = shift_record["signal_probabilities"]
+        records.append(tables.cell_record(build.kit_cell(cell), arc_list, sample_results[index], spice.VDD))
+
+        # replay netlist of the instance, for sign-off and playback
+        instance_netlist = build.root / "runs" / cell / age_tag(age) / f"s{index:03d}" / f"{cell}.sp"
+        target = build.root / corner / f"{cell}.sp"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(instance_netlist, target)
+        reports[cell] = {"instance": index, "scores": scores, "ranks": rank_report(arc_list, fresh_result, sample_results, index),
+                         "core_seconds": sum(result["core_seconds"] for result in sample_results),
+                         "transients_per_sample": sample_results[0]["transients"],
+                         "peak_rss_mb": max(result["peak_rss_mb"] for result in sample_results)}
+    name = aged_library_name(age, percentile)
+    comment = aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, used_probabilities, instances, command)
+    path = write_library(build.root / "lib" / corner / f"{name}.lib", name, header, records, comment)
+    write_json(build.root / "reports" / f"reduce_{name}.json", {"library": str(path), "percentile": percentile, "cells": reports})
+    return path

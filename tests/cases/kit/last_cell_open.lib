@@ -1,0 +1,93 @@
+/* Hand-written library, last cell open, for the kit reader tests */
+library ("small_tt") {
+    technology("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ps";
+    voltage_unit : "1V";
+    leakage_power_unit : "1pW";
+    current_unit : "1uA";
+    pulling_resistance_unit : "1ohm";
+    capacitive_load_unit(1.0, "ff");
+    default_max_transition : 900.0;
+    default_fanout_load : 2.0;
+    default_operating_conditions : "typ";
+    operating_conditions ("typ") {
+        voltage : 1.2;
+        process : 1.0;
+        temperature : 40.0;
+        tree_type : "balanced_tree";
+    }
+    lu_table_template ("grid_2_3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2");
+        index_2("1, 2, 3");
+    }
+    voltage_map("VDD", 1.2);
+    voltage_map("VSS", 0.0);
+    input_threshold_pct_fall : 45.0;
+    input_threshold_pct_rise : 55.0;
+    nom_process : 1.0;
+    nom_temperature : 40.0;
+    nom_voltage : 1.2;
+    output_threshold_pct_fall : 45.0;
+    output_threshold_pct_rise : 55.0;
+    revision : 2.0;
+    slew_derate_from_library : 0.5;
+    slew_lower_threshold_pct_fall : 10.0;
+    slew_lower_threshold_pct_rise : 10.0;
+    slew_upper_threshold_pct_fall : 90.0;
+    slew_upper_threshold_pct_rise : 90.0;
+
+    cell ("small_inv") {
+        area : 2.5;
+        cell_footprint : "inv";
+        pg_pin ("VDD") {
+            pg_type : "primary_power";
+            voltage_name : "VDD";
+        }
+        pg_pin ("VSS") {
+            pg_type : "primary_ground";
+            voltage_name : "VSS";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 1.5;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            timing () {
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+                cell_rise ("grid_2_3") {
+                    index_1("5.0, 50.0");
+                    index_2("1.0, 4.0, 16.0");
+                    values("1, 2, 3", "4, 5, 6");
+                }
+                rise_transition ("scalar") {
+                    values("7.0");
+                }
+            }
+        }
+    }
+
+    cell ("small_inv_2") {
+        area : 3.0;
+        pg_pin ("VDD") {
+            pg_type : "primary_power";
+            voltage_name : "VDD";
+        }
+        pg_pin ("VSS") {
+            pg_type : "primary_ground";
+            voltage_name : "VSS";
+        }
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+        }
+}

@@ -1,0 +1,16 @@
+* Two made-up bins, the smaller last, behind a smaller bin of another device
+.subckt  sky130_fd_pr__pfet_01v8  d g s b  mult=1
+.model pshort_model.1 pmos
++ level = 54 lmin = 1.0E-7 lmax = 1.8E-7 wmin = 1.0E-7
++ wmax = 5.5E-7
+.ends sky130_fd_pr__pfet_01v8
+
+.subckt  sky130_fd_pr__pfet_01v8_hvt  d g s b  mult=1
+.model phighvt_model.1 pmos
++ level = 54 lmin = 1.8E-7 lmax = 2.5E-7 wmin = 4.2E-7
++ wmax = 5.5E-7
+* + wmin = 1E-9 is a comment
+.model phighvt_model.2 pmos
++ level = 54 lmin = 1.5E-7 lmax = 1.8E-7
++ wmin = 4.2E-7 wmax = 5.5E-7
+.ends sky130_fd_pr__pfet_01v8_hvt

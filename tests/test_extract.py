@@ -1,0 +1,387 @@
+"""Magic extraction tests"""
+
+import json
+import os
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from futlib import extract, kit, spice
+from futlib.extract import ExtractError
+
+CASES = Path(__file__).parent / "cases" / "extract"
+CLKINV = "sky130_fd_sc_hd__clkinv_8"
+SDFRTP = "sky130_fd_sc_hd__sdfrtp_1"
+A2BB2O = "sky130_fd_sc_hd__a2bb2o_1"
+NOKIT = "sky130_fd_sc_hd__nokit_1"
+PMOS = "sky130_fd_pr__pfet_01v8_hvt"
+NMOS = "sky130_fd_pr__nfet_01v8"
+SPECIAL_NMOS = "sky130_fd_pr__special_nfet_01v8"
+CASE_PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def header_ports(text):
+    headers = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert len(headers) == 1, f"expected one .subckt line, found {len(headers)}"
+    return headers[0][2:]
+
+
+def instances(text):
+    """Instance lines as (model, parameters) pairs."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            model = [word for word in words if "=" not in word][-1]
+            found.append((model, dict(word.split("=", 1) for word in words if "=" in word)))
+    return found
+
+
+def kit_text(cell):
+    text = kit.spice_path().read_text()
+    start = text.index(f".subckt {cell} ")
+    return text[start:text.index(".ends", start)]
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def finish_case(name, ports=CASE_PORTS):
+    reference = extract.kit_subcircuit(CASES / "kit.spice", "case_nand2")
+    return extract.finish_netlist("case_nand2", case(name), reference, ports, ["case"])
+
+
+# Real extractions, run once for the module
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("extract")
+    cells = [CLKINV, SDFRTP, A2BB2O]
+    print(f"\nextracting {', '.join(cells)} (rc) and {CLKINV} (c)")
+    rc = extract.extract_cells(cells, root / "rc", root / "work", jobs=3)
+    c_only = extract.extract_cell(CLKINV, root / "c", root / "work", mode="c")
+    return {"rc": dict(zip(cells, rc)), "c": c_only, "work": root / "work"}
+
+
+def test_clkinv_8_rc(built):
+    path = built["rc"][CLKINV]
+    text = path.read_text()
+    assert path.name == f"{CLKINV}.sp"
+    assert header_ports(text) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+    devices = instances(text)
+    models = Counter(model for model, _ in devices)
+    assert models == {PMOS: 12, NMOS: 8}
+    for model, params in devices:
+        if model == PMOS:
+            assert (params["w"], params["l"]) == ("1", "0.15")
+
+    resistors = [line for line in text.splitlines() if line.startswith("R")]
+    capacitors = [line for line in text.splitlines() if line.startswith("C")]
+    assert resistors and capacitors
+    record = json.loads(path.with_suffix(".json").read_text())
+    assert record == dict(
+        cell=CLKINV, devices=20, resistors=len(resistors), capacitors=len(capacitors),
+        mode="rc", tolerance=10, magic=record["magic"],
+    )
+    print(f"clkinv_8 rc: {len(devices)} devices, {len(resistors)} R, {len(capacitors)} C")
+
+
+def test_title_names_futlib_and_magic(built):
+    version = subprocess.run(["magic", "--version"], capture_output=True, text=True).stdout.strip()
+    assert re.fullmatch(r"\d+\.\d+\.\d+", version), f"magic --version printed {version!r}"
+    lines = built["rc"][CLKINV].read_text().splitlines()
+    assert lines[0].startswith("* ")
+    assert "futlib" in lines[0] and f"Magic {version}" in lines[0]
+    assert "mode rc" in lines[1] and "tolerance 10" in lines[1]
+    assert sum(line.startswith(".ends") for line in lines) == 1
+    assert "mode c," in built["c"].read_text().splitlines()[1]
+
+
+def test_clkinv_8_c_only(built):
+    text = built["c"].read_text()
+    assert header_ports(text) == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert Counter(model for model, _ in instances(text)) == {PMOS: 12, NMOS: 8}
+    assert not [line for line in text.splitlines() if line.startswith("R")]
+    assert [line for line in text.splitlines() if line.startswith("C")]
+    record = json.loads(built["c"].with_suffix(".json").read_text())
+    assert (record["mode"], record["resistors"], record["tolerance"]) == ("c", 0, None)
+
+
+@pytest.mark.parametrize("cell, ports", [
+    (SDFRTP, ["CLK", "D", "RESET_B", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"]),
+    (A2BB2O, ["A1_N", "A2_N", "B1", "B2", "VGND", "VNB", "VPB", "VPWR", "X"]),
+])
+def test_kit_port_order(built, cell, ports):
+    text = built["rc"][cell].read_text()
+    assert header_ports(text) == ports == kit.spice_ports(kit.spice_path(), cell)
+    ours = Counter(model for model, _ in instances(text))
+    theirs = Counter(model for model, _ in instances(kit_text(cell)))
+    assert ours == theirs
+    print(f"{cell}: {dict(ours)}")
+
+
+def test_sdfrtp_1_keeps_special_nfet(built):
+    text = built["rc"][SDFRTP].read_text()
+    special = [params for model, params in instances(text) if model == SPECIAL_NMOS]
+    kit_special = [params for model, params in instances(kit_text(SDFRTP)) if model == SPECIAL_NMOS]
+    assert len(special) == len(kit_special) > 0
+    assert spice.needs_special_nfet(text)
+
+
+def test_magic_log_is_clean(built):
+    log = (built["work"] / "rc" / CLKINV / "magic.log").read_text()
+    assert extract.magic_problems(log) == []
+    assert extract.magic_version(log) == subprocess.run(
+        ["magic", "--version"], capture_output=True, text=True).stdout.strip()
+
+
+# Simulation of the extracted netlist
+
+def test_clkinv_8_switches_in_ngspice(built, tmp_path):
+    deck = tmp_path / "clkinv_8.sp"
+    lines = ["* clkinv_8 extracted netlist switching check"]
+    lines += spice.model_includes("tt")
+    lines += [
+        f'.include "{built["rc"][CLKINV]}"',
+        "Vpwr vpwr 0 1.8",
+        "Vgnd vgnd 0 0",
+        "Va a 0 pwl(0 0 200p 0 300p 1.8)",
+        f"X1 a vgnd vgnd vpwr vpwr y {CLKINV}",
+        "Cload y 0 10f",
+        ".control",
+        "set num_threads=1",
+        "tran 1p 1.5n",
+        "meas tran y_before find v(y) at=150p",
+        "meas tran y_after find v(y) at=1.4n",
+        "meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1",
+        'echo "y_before = $&y_before"',
+        'echo "y_after = $&y_after"',
+        'echo "delay = $&delay"',
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(lines) + "\n")
+    values = spice.results(spice.run(deck))
+    print(f"clkinv_8: Y {values['y_before']:.3f} V before, {values['y_after']:.3f} V after, "
+          f"delay {values['delay'] * 1e12:.1f} ps")
+    assert values["y_before"] > 1.7
+    assert values["y_after"] < 0.1
+    assert 0 < values["delay"] < 1e-9
+
+
+# Port order and device checks on hand-written netlists
+
+def test_kit_order_is_kept():
+    text, counts = finish_case("magic_kit_order.spice")
+    assert header_ports(text) == CASE_PORTS
+    assert counts == {"devices": 4, "resistors": 3, "capacitors": 2}
+    assert text.startswith("* case\n")
+
+
+def test_other_order_is_rewritten():
+    text, _ = finish_case("magic_other_order.spice")
+    assert header_ports(text) == CASE_PORTS
+    reference, _ = finish_case("magic_kit_order.spice")
+    assert text == reference
+
+
+def test_kit_order_is_rewritten_to_other_order():
+    other = ["Y", "VPWR", "VPB", "VNB", "VGND", "B", "A"]
+    text, _ = finish_case("magic_kit_order.spice", ports=other)
+    assert header_ports(text) == other
+
+
+def test_other_port_set_raises():
+    with pytest.raises(ExtractError, match="differ"):
+        finish_case("magic_other_ports.spice")
+
+
+def test_repeated_port_raises():
+    extracted = extract.Subcircuit("case_nand2", ["A", "A", "Y"], [])
+    with pytest.raises(ExtractError, match="repeated port"):
+        extract.order_ports(extracted, ["A", "Y"])
+
+
+@pytest.mark.parametrize("name", ["magic_device_missing.spice", "magic_device_extra.spice"])
+def test_device_count_raises(name):
+    with pytest.raises(ExtractError, match="devices extracted"):
+        finish_case(name)
+
+
+@pytest.mark.parametrize("name", ["magic_width_off.spice", "magic_length_off.spice"])
+def test_device_size_one_picometre_off_raises(name):
+    with pytest.raises(ExtractError, match="sizes differ"):
+        finish_case(name)
+
+
+def test_device_model_raises():
+    with pytest.raises(ExtractError, match="models"):
+        finish_case("magic_model_off.spice")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("magic_no_subckt.spice", "no subcircuit"),
+    ("magic_no_ends.spice", "no .ends"),
+    ("magic_diode.spice", "unexpected element"),
+    ("kit.spice", "2 subcircuits"),
+])
+def test_bad_magic_output_raises(name, message):
+    with pytest.raises(ExtractError, match=re.escape(message)):
+        finish_case(name)
+
+
+def test_empty_magic_output_raises():
+    reference = extract.kit_subcircuit(CASES / "kit.spice", "case_nand2")
+    with pytest.raises(ExtractError, match="no subcircuit"):
+        extract.finish_netlist("case_nand2", "", reference, CASE_PORTS, ["case"])
+
+
+def test_kit_subcircuit_reads_continuation():
+    found = extract.kit_subcircuit(CASES / "kit.spice", "case_nand2")
+    assert found.ports == CASE_PORTS
+    assert len(found.lines) == 4
+    ports = extract.kit_subcircuit(kit.spice_path(), "sky130_fd_sc_hd__sdfbbn_1").ports
+    assert ports[-2:] == ["Q", "Q_N"]
+    with pytest.raises(ExtractError, match="not in"):
+        extract.kit_subcircuit(CASES / "kit.spice", "case_nor2")
+
+
+def test_sizes_compare_in_metres():
+    kit_devices = extract.devices(extract.kit_subcircuit(kit.spice_path(), CLKINV))
+    widths = {NMOS: 0.42e-6, PMOS: 1e-6}
+    for model, width, length in kit_devices:
+        assert width == pytest.approx(widths[model], rel=1e-12)
+        assert length == pytest.approx(0.15e-6, rel=1e-12)
+
+    ours = extract.devices(extract.single_subcircuit(case("magic_kit_order.spice"), "case_nand2"))
+    theirs = extract.devices(extract.kit_subcircuit(CASES / "kit.spice", "case_nand2"))
+    assert sorted(map(extract.device_key, ours)) == sorted(map(extract.device_key, theirs))
+    assert sorted(width for _, width, _ in ours) == pytest.approx([0.65e-6, 0.65e-6, 1e-6, 1e-6], rel=1e-12)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1e+06u", 1.0), ("150000u", 0.15), ("0.42", 0.42), ("1meg", 1e6), ("2.5f", 2.5e-15), ("3M", 3e-3),
+])
+def test_spice_number(text, value):
+    assert extract.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "1e+06x", "0.15um", "w"])
+def test_garbled_spice_number_raises(text):
+    with pytest.raises(ExtractError):
+        extract.spice_number(text)
+
+
+def test_device_without_size_raises():
+    extracted = extract.Subcircuit("case", [], [f"X0 a b c d {PMOS} w=1"])
+    with pytest.raises(ExtractError, match="without w or l"):
+        extract.devices(extracted)
+    extracted = extract.Subcircuit("case", [], ["X0 a b c d sky130_fd_sc_hd__inv_1"])
+    with pytest.raises(ExtractError, match="not a kit device"):
+        extract.devices(extracted)
+
+
+# Magic failures
+
+def test_missing_layout_raises(tmp_path):
+    stale = tmp_path / "out" / f"{NOKIT}.sp"
+    stale.parent.mkdir()
+    stale.write_text("* stale\n")
+    with pytest.raises(ExtractError, match="no layout"):
+        extract.extract_cell(NOKIT, tmp_path / "out", tmp_path / "work")
+    assert not stale.exists()
+
+
+def test_missing_kit_raises(tmp_path):
+    with pytest.raises(ExtractError, match="nokit"):
+        extract.extract_cell(CLKINV, tmp_path / "out", tmp_path / "work", pdk="nokit")
+
+
+def test_missing_pdk_root_raises(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(ExtractError, match="PDK_ROOT"):
+        extract.extract_cell(CLKINV, tmp_path / "out", tmp_path / "work")
+
+
+@pytest.mark.parametrize("mode, tolerance", [("x", 10), ("rc", 0), ("rc", -1)])
+def test_bad_setting_raises(tmp_path, mode, tolerance):
+    with pytest.raises(ExtractError, match="mode|tolerance"):
+        extract.extract_cell(CLKINV, tmp_path / "out", tmp_path / "work", mode=mode, tolerance=tolerance)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("sky130_fd_sc_hd__garbled_1", "format error"),
+    ("sky130_fd_sc_hd__empty_1", "nothing here to extract"),
+])
+def test_bad_layout_raises(tmp_path, cell, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.run_magic(cell, CASES, tmp_path / "work")
+
+
+def test_magic_problem_lines():
+    log = "\n".join([
+        "Magic 8.3 revision 629 - Compiled on Thu Jan  1 00:00:01 UTC 1970.",
+        "Cell x read from path /tmp",
+        "Error parsing \"extract.tcl\": invalid command name \"bogus\"",
+        "File /tmp/x couldn't be read",
+        "Creating new cell",
+        "WARNING: RLIMIT_NOFILE is above 1024 and Tcl_Version<9 this may cause runtime issues",
+        "Total of 1 warning.",
+    ])
+    assert len(extract.magic_problems(log)) == 4
+    assert extract.magic_version(log) == "8.3.629"
+    with pytest.raises(ExtractError, match="version"):
+        extract.magic_version("Starting magic under Tcl interpreter")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"FUTLIB_CELL": ""}, "FUTLIB_CELL is not set"),
+    ({"FUTLIB_MODE": "x"}, "FUTLIB_MODE must be rc or c"),
+    ({"FUTLIB_RTOL": "0"}, "FUTLIB_RTOL must be a positive number"),
+])
+def test_script_rejects_bad_environment(tmp_path, changes, message):
+    env = dict(
+        os.environ,
+        FUTLIB_CELL=CLKINV,
+        FUTLIB_MAG_DIR=str(extract.mag_dir()),
+        FUTLIB_WORK=str(tmp_path),
+        FUTLIB_OUT=str(tmp_path / "out.spice"),
+        FUTLIB_MODE="rc",
+        FUTLIB_RTOL="10",
+    )
+    env.update(changes)
+    proc = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(extract.magicrc()), str(extract.SCRIPT)],
+        cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+    )
+    assert proc.returncode == 2
+    assert message in proc.stdout + proc.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+# Batch runs and the command line
+
+def test_batch_names_failed_cell(tmp_path):
+    with pytest.raises(ExtractError, match=NOKIT) as caught:
+        extract.extract_cells(["sky130_fd_sc_hd__inv_1", NOKIT], tmp_path / "out", tmp_path / "work", jobs=2)
+    assert "inv_1" not in str(caught.value).replace(NOKIT, "")
+    assert (tmp_path / "out" / "sky130_fd_sc_hd__inv_1.sp").is_file()
+
+
+def test_batch_rejects_repeated_cell(tmp_path):
+    with pytest.raises(ExtractError, match="repeats"):
+        extract.extract_cells([CLKINV, CLKINV], tmp_path / "out", tmp_path / "work")
+
+
+def test_command_line(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert extract.main(["--out", str(out), "--work", str(tmp_path / "work"), "sky130_fd_sc_hd__inv_1"]) == 0
+    assert (out / "sky130_fd_sc_hd__inv_1.sp").is_file()
+    assert "1 cell extracted" in capsys.readouterr().out
+    assert extract.main(["--out", str(out), "--work", str(tmp_path / "work"), NOKIT]) == 1
+    assert "no layout" in capsys.readouterr().err
