@@ -54,6 +54,9 @@ def main(argv=None):
 
     fresh = commands.add_parser("fresh", help="write the time-zero library")
     common(fresh)
+    fresh.add_argument("--eta", type=float, required=True, help="eta of the strongly aged netlist that refines the grid")
+    fresh.add_argument("--beta", type=float, required=True)
+    fresh.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
 
     arguments = parser.parse_args(argv)
     cells = [flow.full_name(cell) for cell in arguments.cells]
@@ -61,7 +64,8 @@ def main(argv=None):
     command = flow.command_line()
     try:
         if arguments.command == "fresh":
-            flow.build_fresh(build, cells, command)
+            chosen = cell_probabilities(probabilities(arguments.probability), cells)
+            flow.build_fresh(build, cells, arguments.eta, arguments.beta, chosen, command)
         elif arguments.command == "lib":
             chosen = cell_probabilities(probabilities(arguments.probability), cells)
             flow.build_aged(build, cells, arguments.age, arguments.percentile, arguments.eta, arguments.beta,

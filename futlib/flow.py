@@ -7,11 +7,13 @@ import sys
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import extract, kit, liberty, montecarlo, nbti, netlist, spice, stress, tables, vtp
+from . import extract, kit, liberty, montecarlo, nbti, netlist, refine, spice, stress, tables, vtp
 
 PREFIX = "sky130_fd_sc_hd__"
 KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
 MODEL_NAME = "statistical NBTI model (Lv, Milor and Yang), Sections 3 and 4"
+STRONG_P = 0.01
+STRONG_AGE = 16.0
 
 
 class FlowError(RuntimeError):
@@ -112,10 +114,49 @@ class Build:
         log(f"stress fractions of {cell}")
         return stress.build(cell, kit_cell["ports"], self.fresh_netlist(cell), inputs, chosen, path, self.root / "stress" / f"run_{cell}")
 
-    def fresh(self, cell):
+    def strong_shifts(self, cell, eta, beta, vtp_nom, probabilities):
+        """Every PMOS at p = 0.01 and 16 years: the strongly aged netlist of grid refinement."""
+        stress_record = self.stress(cell, probabilities)
+        devices = read_json(self.root / "devices" / f"{cell}.json")["devices"]
+        failure_time = float(nbti.tfail(STRONG_P, eta, beta))
+        shifts = {}
+        for device in devices:
+            if device["type"] != "pmos":
+                continue
+            vectors = [tuple(vector) for vector in stress_record["devices"][device["name"]]["vectors"]]
+            stress_time = nbti.equivalent_stress_time(STRONG_AGE, vectors)
+            shifts[device["name"]] = float(nbti.shift(stress_time, failure_time, vtp_nom, device["aratio"])) if stress_time > 0 else 0.0
+        return shifts
+
+    def arcs(self, cell, eta, beta, vtp_nom, probabilities):
+        """The cell's arcs on its refined grid, refining first where no grid is stored for these netlists."""
+        kit_cell = self.kit_cell(cell)
+        kit_arcs = arcs_module.combinational_arcs(kit_cell)
+        fresh_text = self.fresh_netlist(cell).read_text()
+        strong_text = netlist.with_gate_sources(fresh_text, self.strong_shifts(cell, eta, beta, vtp_nom, probabilities))
+        grid_dir = self.root / "grids"
+        strong_path = grid_dir / f"{cell}_strong.sp"
+        grid_dir.mkdir(parents=True, exist_ok=True)
+        if not strong_path.is_file() or strong_path.read_text() != strong_text:
+            strong_path.write_text(strong_text)
+        key = montecarlo.digest(fresh_text, strong_text, json.dumps([[arc.slews, arc.loads] for arc in kit_arcs]),
+                                json.dumps([refine.RELATIVE, refine.ABSOLUTE, refine.MAX_INDEX, refine.MAX_ROUNDS]))
+        path = grid_dir / f"{cell}.json"
+        if path.is_file() and read_json(path).get("key") == key:
+            groups = read_json(path)["groups"]
+        else:
+            log(f"refining the grid of {cell} on the fresh and strongly aged netlists")
+            limits = montecarlo.thresholds(self.header())
+            groups = refine.refine_cell(kit_cell, kit_arcs, {"fresh": self.fresh_netlist(cell), "strong": strong_path},
+                                        limits, grid_dir / f"run_{cell}", self.jobs)
+            write_json(path, {"cell": cell, "key": key, "eta_years": eta, "beta": beta, "strong_p": STRONG_P,
+                              "strong_age_years": STRONG_AGE, "groups": groups})
+        return refine.apply(kit_arcs, groups)
+
+    def fresh(self, cell, arc_list):
         log(f"characterising fresh {cell}")
-        arc_list, plans, result = montecarlo.fresh(self.kit_cell(cell), self.fresh_netlist(cell), self.root, self.header())
-        return arc_list, plans, result
+        plans, result = montecarlo.fresh(self.kit_cell(cell), self.fresh_netlist(cell), self.root, self.header(), arc_list)
+        return plans, result
 
     # NBTI samples
     def shifts(self, cell, age, eta, beta, seed, samples, vtp_nom, probabilities):
@@ -165,12 +206,14 @@ def command_line():
     return " ".join(["futlib"] + sys.argv[1:])
 
 
-def fresh_comment(header, vtp_nom, command):
+def fresh_comment(header, vtp_nom, eta, beta, command):
     return [
         f"{fresh_library_name()}: time-zero library of futlib's own ngspice runs",
         "on netlists re-extracted with Magic (RC, extresist) from the kit's layouts.",
         f"Corner tt, {spice.TEMPERATURE:g} C, {spice.VDD:g} V. No NBTI shift is applied.",
         f"Vtp_nom {vtp_nom:.4f} V (DC sweep of the minimum pfet_01v8_hvt).",
+        f"Index grids: the kit's, refined on the fresh netlist and on one with every PMOS at p = {STRONG_P:g}",
+        f"and {STRONG_AGE:g} years (eta = {eta:g} years, beta = {beta:g}), shared by every age of a cell.",
         f"Header values are read from the kit's {KIT_LIBRARY} library.",
         f"Command: {command}",
     ]
@@ -204,16 +247,17 @@ def write_library(path, name, header, cells, comment):
     return path
 
 
-def build_fresh(build, cells, command):
-    """The time-zero library of every cell, and its netlists for sign-off."""
+def build_fresh(build, cells, eta, beta, probabilities, command):
+    """The time-zero library of every cell, on the grids that every age shares."""
     vtp_nom = build.prepare(cells)
     header = build.header()
     records = []
     for cell in cells:
-        arc_list, _, result = build.fresh(cell)
+        arc_list = build.arcs(cell, eta, beta, vtp_nom, probabilities.get(cell, {}))
+        _, result = build.fresh(cell, arc_list)
         records.append(tables.cell_record(build.kit_cell(cell), arc_list, result, spice.VDD))
     path = build.root / "lib" / "tt" / f"{fresh_library_name()}.lib"
-    return write_library(path, fresh_library_name(), header, records, fresh_comment(header, vtp_nom, command))
+    return write_library(path, fresh_library_name(), header, records, fresh_comment(header, vtp_nom, eta, beta, command))
 
 
 def reduce_cell(build, cell, age, percentile, shift_record, arc_list, fresh_result):
@@ -244,7 +288,8 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
     corner = aged_corner(age, percentile)
     records, instances, used_probabilities, reports = [], {}, {}, {}
     for cell in cells:
-        arc_list, plans, fresh_result = build.fresh(cell)
+        arc_list = build.arcs(cell, eta, beta, vtp_nom, probabilities.get(cell, {}))
+        plans, fresh_result = build.fresh(cell, arc_list)
         shift_record = build.shifts(cell, age, eta, beta, seed, samples, vtp_nom, probabilities.get(cell, {}))
         build.monte_carlo(cell, age, shift_record, plans, arc_list)
         index, scores, sample_results = reduce_cell(build, cell, age, percentile, shift_record, arc_list, fresh_result)

@@ -16,7 +16,7 @@ PROBE_SETTLE = 2e-9
 PROBE_SETTLE_PER_FARAD = 20e-9 / 1e-12
 WINDOW_MARGIN = 1.5
 SETTLE_TRANSITIONS = 4.0
-STEP_FRACTION = 0.1
+STEP_FRACTION = 0.075
 
 
 class CharacteriseError(RuntimeError):
@@ -81,23 +81,33 @@ def capacitance_points(arc_list):
     return chosen
 
 
-def schedule(arc_list, plans=None, limits=None):
-    """Every (arc, point) of a cell in measurement order, with the indices of charge points."""
+def grid_points(arc_list):
+    """Every grid point of every arc as (arc, key, slew, load), and the keys of charge points."""
     cap = capacitance_points(arc_list)
-    order, keys, charge = [], [], set()
+    points, charge = [], set()
     for arc in arc_list:
         for i, j, slew, load in grid(arc):
             key = f"{arc.name}/{i}/{j}"
-            point = plans[key] if plans else probe_plan(slew, load, limits)
             if cap[arc.related_pin] == (arc.name, i, j):
-                charge.add(len(order))
-            order.append((arc, point))
-            keys.append(key)
-    return order, keys, charge
+                charge.add(key)
+            points.append((arc, key, slew, load))
+    return points, charge
+
+
+def schedule(points, plans=None, limits=None):
+    """Every (arc, plan) of a run in measurement order, with their keys."""
+    order, keys = [], []
+    for arc, key, slew, load in points:
+        order.append((arc, plans[key] if plans else probe_plan(slew, load, limits)))
+        keys.append(key)
+    return order, keys
 
 
 def parse_points(run, order, keys, charge, limits, vdd=spice.VDD):
-    """Delays, transitions and charges of every point, in seconds and coulombs."""
+    """Delays, transitions and charges of every point, in seconds and coulombs.
+
+    charge holds the indices of the points whose input charge was integrated.
+    """
     points, non_switching = {}, []
     for index, ((arc, point), key) in enumerate(zip(order, keys)):
         edges = arc.edges()
@@ -114,7 +124,6 @@ def parse_points(run, order, keys, charge, limits, vdd=spice.VDD):
             entry[delay_table] = run.value(delay_name)
             entry[transition_table] = run.value(slew_name) / limits["derate"]
         if index in charge:
-            first = arc.edges()[0][2] == "rise"
             rising_charge = run.value(f"q1_{index}")
             falling_charge = run.value(f"q2_{index}")
             entry["charge"] = {"rise": -rising_charge, "fall": falling_charge}
@@ -139,16 +148,18 @@ def digest(*texts):
     return hasher.hexdigest()
 
 
-def characterise(cell_record, netlist_path, run_dir, arc_list, limits, plans=None, label="fresh"):
-    """Run one deck over every point of a cell and store its result beside it.
+def characterise(cell_record, netlist_path, run_dir, points, limits, plans=None, charge=(), label="fresh"):
+    """Run one deck over the given points of a cell and store its result beside it.
 
-    A stored result whose deck hash matches is reused, so an interrupted build
-    resumes where it stopped.
+    points is a list of (arc, key, slew, load). Without plans, each point gets
+    the generous windows of a probe. A stored result whose deck hash matches is
+    reused, so an interrupted build resumes where it stopped.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    order, keys, charge = schedule(arc_list, plans, limits)
-    deck_text = deck_for(cell_record, netlist_path, order, charge, label, limits)
+    order, keys = schedule(points, plans, limits)
+    charge_indices = {index for index, key in enumerate(keys) if key in charge}
+    deck_text = deck_for(cell_record, netlist_path, order, charge_indices, label, limits)
     key = digest(deck_text, Path(netlist_path).read_text())
     result_path = run_dir / "result.json"
     if result_path.is_file():
@@ -161,7 +172,7 @@ def characterise(cell_record, netlist_path, run_dir, arc_list, limits, plans=Non
     started = time.time()
     run = spice.run(deck, allow_failed_measures=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    points, non_switching = parse_points(run, order, keys, charge, limits)
+    measured, non_switching = parse_points(run, order, keys, charge_indices, limits)
     result = {
         "cell": cell_record["name"],
         "label": label,
@@ -170,7 +181,7 @@ def characterise(cell_record, netlist_path, run_dir, arc_list, limits, plans=Non
         "transients": len(order),
         "status": "non_switching" if non_switching else "ok",
         "non_switching": non_switching,
-        "points": points,
+        "points": measured,
         "core_seconds": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
         "wall_seconds": time.time() - started,
         "peak_rss_mb": after.ru_maxrss / 1024.0,
@@ -181,46 +192,44 @@ def characterise(cell_record, netlist_path, run_dir, arc_list, limits, plans=Non
     return result
 
 
-def plans_from_probe(arc_list, probe, limits):
+def plans_from_probe(points, probe, limits, charge=()):
     """Measured windows and steps of every point, from a probe run of the fresh cell."""
     if probe["non_switching"]:
         raise CharacteriseError(f"fresh probe of {probe['cell']} did not switch at {probe['non_switching'][:4]}")
-    cap = capacitance_points(arc_list)
     plans = {}
-    for arc in arc_list:
+    for arc, key, slew, load in points:
         first, second = arc.edges()
-        for i, j, slew, load in grid(arc):
-            key = f"{arc.name}/{i}/{j}"
-            entry = probe["points"][key]
-            delays = (entry[first[0]], entry[second[0]])
-            transitions = (entry[first[1]], entry[second[1]])
-            plans[key] = measured_plan(slew, load, limits, delays, transitions, long_tail=cap[arc.related_pin] == (arc.name, i, j))
+        entry = probe["points"][key]
+        delays = (entry[first[0]], entry[second[0]])
+        transitions = (entry[first[1]], entry[second[1]])
+        plans[key] = measured_plan(slew, load, limits, delays, transitions, long_tail=key in charge)
     return plans
 
 
-def fresh(cell_record, netlist_path, build_dir, header):
+def fresh(cell_record, netlist_path, build_dir, header, arc_list):
     """Probe the fresh cell, then characterise it on the measured plan."""
     limits = thresholds(header)
-    arc_list = arcs_module.combinational_arcs(cell_record)
+    points, charge = grid_points(arc_list)
     base = Path(build_dir) / "runs" / cell_record["name"]
-    probe = characterise(cell_record, netlist_path, base / "probe", arc_list, limits, label="probe")
-    plans = plans_from_probe(arc_list, probe, limits)
+    probe = characterise(cell_record, netlist_path, base / "probe", points, limits, charge=charge, label="probe")
+    plans = plans_from_probe(points, probe, limits, charge)
     (base / "plan.json").write_text(json.dumps(plans, indent=1))
-    result = characterise(cell_record, netlist_path, base / "fresh", arc_list, limits, plans, label="fresh")
+    result = characterise(cell_record, netlist_path, base / "fresh", points, limits, plans, charge, label="fresh")
     if result["non_switching"]:
         raise CharacteriseError(f"fresh {cell_record['name']} did not switch at {result['non_switching'][:4]}")
-    return arc_list, plans, result
+    return plans, result
 
 
 def _sample_task(arguments):
     cell_record, fresh_netlist, sample_dir, arc_list, limits, plans, shifts, label = arguments
+    points, charge = grid_points(arc_list)
     sample_dir = Path(sample_dir)
     sample_dir.mkdir(parents=True, exist_ok=True)
     aged_path = sample_dir / f"{cell_record['name']}.sp"
     aged_text = netlist.with_gate_sources(Path(fresh_netlist).read_text(), shifts)
     if not aged_path.is_file() or aged_path.read_text() != aged_text:
         aged_path.write_text(aged_text)
-    return characterise(cell_record, aged_path, sample_dir, arc_list, limits, plans, label)
+    return characterise(cell_record, aged_path, sample_dir, points, limits, plans, charge, label)
 
 
 def run_samples(cell_record, fresh_netlist, age_dir, arc_list, limits, plans, sample_shifts, jobs=None):
@@ -241,3 +250,25 @@ def run_samples(cell_record, fresh_netlist, age_dir, arc_list, limits, plans, sa
             if done % 10 == 0 or done == len(tasks):
                 print(f"  {cell_record['name']}: {done}/{len(tasks)} samples", flush=True)
     return results
+
+
+def _points_task(arguments):
+    cell_record, netlist_path, run_dir, points, limits = arguments
+    probe = characterise(cell_record, netlist_path, Path(run_dir) / "probe", points, limits, label="probe")
+    plans = plans_from_probe(points, probe, limits)
+    result = characterise(cell_record, netlist_path, Path(run_dir) / "measured", points, limits, plans, label="measured")
+    return result, probe["core_seconds"] + result["core_seconds"]
+
+
+def measure_points(cell_record, netlist_path, run_dir, points, limits, jobs=None, chunk=32):
+    """Delays and transitions at arbitrary points, probed then measured, in parallel chunks."""
+    jobs = jobs or os.cpu_count() or 1
+    tasks = [(cell_record, str(netlist_path), str(Path(run_dir) / f"chunk{start // chunk:03d}"), points[start:start + chunk], limits)
+             for start in range(0, len(points), chunk)]
+    measured, non_switching, core_seconds = {}, [], 0.0
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(jobs, max(len(tasks), 1))) as pool:
+        for result, seconds in pool.map(_points_task, tasks):
+            measured.update(result["points"])
+            non_switching += result["non_switching"]
+            core_seconds += seconds
+    return measured, non_switching, core_seconds
