@@ -4,7 +4,7 @@ import itertools
 import re
 from dataclasses import dataclass
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|(.))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*|[01](?!\w))|(.))")
 
 
 class FunctionError(ValueError):
@@ -227,6 +227,8 @@ def combinational_arcs(cell):
         if pin["direction"] != "output" or "function" not in pin:
             continue
         kit_arcs = [arc for arc in cell["arcs"] if arc["pin"] == pin["name"] and arc["timing_type"] == "combinational"]
+        # The kit splits a non-unate pin into one group a sense; its side states cover both
+        kit_arcs = list({arc["related_pin"]: arc for arc in reversed(kit_arcs)}.values())[::-1]
         for kit_arc in kit_arcs:
             grid = kit_arc["tables"].get("cell_rise") or kit_arc["tables"].get("cell_fall")
             if grid is None or "index_2" not in grid:

@@ -58,6 +58,14 @@ def main(argv=None):
     fresh.add_argument("--beta", type=float, required=True)
     fresh.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
 
+    for name, text in (("netlists", "write the aged netlists again from the recorded shifts"),
+                       ("check-structure", "check every aged netlist against its recorded shifts"),
+                       ("readback", "check that a written library holds its percentile instance")):
+        sub = commands.add_parser(name, help=text)
+        common(sub)
+        sub.add_argument("--age", type=float, required=True)
+        sub.add_argument("--percentile", type=float, required=True)
+
     arguments = parser.parse_args(argv)
     cells = [flow.full_name(cell) for cell in arguments.cells]
     build = flow.Build(arguments.build, arguments.jobs)
@@ -70,6 +78,20 @@ def main(argv=None):
             chosen = cell_probabilities(probabilities(arguments.probability), cells)
             flow.build_aged(build, cells, arguments.age, arguments.percentile, arguments.eta, arguments.beta,
                             arguments.seed, arguments.samples, chosen, command)
+        elif arguments.command == "netlists":
+            flow.rewrite_netlists(build, cells, arguments.age, arguments.percentile)
+        elif arguments.command == "check-structure":
+            problems = flow.check_structure(build, cells, arguments.age, arguments.percentile)
+            for problem in problems[:20]:
+                print(f"futlib: structure: {problem}")
+            if problems:
+                print(f"futlib: structure check failed with {len(problems)} problems", file=sys.stderr)
+                return 1
+            print("futlib: structure check passed")
+        elif arguments.command == "readback":
+            for cell in cells:
+                written, expected, rank = flow.run_readback(build, cell, arguments.age, arguments.percentile)
+                print(f"futlib: readback {cell}: library holds sample {written}, rank {rank}, as the {arguments.percentile:g}th percentile asks")
     except (flow.FlowError, ValueError, RuntimeError) as error:
         print(f"futlib: {error}", file=sys.stderr)
         return 1

@@ -2,12 +2,11 @@
 
 import json
 import math
-import shutil
 import sys
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import extract, kit, liberty, montecarlo, nbti, netlist, refine, spice, stress, tables, vtp
+from . import extract, kit, liberty, montecarlo, nbti, netlist, readback, refine, spice, stress, tables, vtp
 
 PREFIX = "sky130_fd_sc_hd__"
 KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
@@ -153,6 +152,11 @@ class Build:
                               "strong_age_years": STRONG_AGE, "groups": groups})
         return refine.apply(kit_arcs, groups)
 
+    def stored_arcs(self, cell):
+        """The cell's arcs on the grid stored by the last refinement."""
+        groups = read_json(self.root / "grids" / f"{cell}.json")["groups"]
+        return refine.apply(arcs_module.combinational_arcs(self.kit_cell(cell)), groups)
+
     def fresh(self, cell, arc_list):
         log(f"characterising fresh {cell}")
         plans, result = montecarlo.fresh(self.kit_cell(cell), self.fresh_netlist(cell), self.root, self.header(), arc_list)
@@ -282,6 +286,54 @@ def rank_report(arc_list, fresh_result, samples, index):
     return rows
 
 
+def write_instance_netlist(build, cell, corner, shift_record, index):
+    """The percentile instance's netlist, which sign-off and playback replay."""
+    text = netlist.with_gate_sources(build.fresh_netlist(cell).read_text(), shift_record["shifts"][index])
+    target = build.root / corner / f"{cell}.sp"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
+
+
+def reduce_record(build, age, percentile):
+    return read_json(build.root / "reports" / f"reduce_{aged_library_name(age, percentile)}.json")
+
+
+def rewrite_netlists(build, cells, age, percentile):
+    """Write every aged netlist again from the recorded shifts, without simulating."""
+    record = reduce_record(build, age, percentile)
+    corner = aged_corner(age, percentile)
+    for cell in cells:
+        shift_record = read_json(build.root / "runs" / cell / age_tag(age) / "shifts.json")
+        fresh_text = build.fresh_netlist(cell).read_text()
+        for k, shifts in enumerate(shift_record["shifts"]):
+            path = build.root / "runs" / cell / age_tag(age) / f"s{k:03d}" / f"{cell}.sp"
+            path.write_text(netlist.with_gate_sources(fresh_text, shifts))
+        write_instance_netlist(build, cell, corner, shift_record, record["cells"][cell]["instance"])
+        log(f"rewrote {len(shift_record['shifts']) + 1} aged netlists of {cell}")
+
+
+def check_structure(build, cells, age, percentile):
+    """Every aged netlist against the fresh one and the recorded shifts; returns the problems."""
+    record = reduce_record(build, age, percentile)
+    corner = aged_corner(age, percentile)
+    problems = []
+    for cell in cells:
+        shift_record = read_json(build.root / "runs" / cell / age_tag(age) / "shifts.json")
+        fresh_text = build.fresh_netlist(cell).read_text()
+        index = record["cells"][cell]["instance"]
+        targets = [(build.root / "runs" / cell / age_tag(age) / f"s{k:03d}" / f"{cell}.sp", shifts)
+                   for k, shifts in enumerate(shift_record["shifts"])]
+        targets.append((build.root / corner / f"{cell}.sp", shift_record["shifts"][index]))
+        for path, shifts in targets:
+            if not path.is_file():
+                problems.append(f"{path}: missing")
+                continue
+            problems += [f"{path}: {problem}" for problem in netlist.check_structure(path.read_text(), fresh_text, shifts)]
+        log(f"checked the structure of {len(targets)} aged netlists of {cell}")
+    return problems
+
+
 def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabilities, command):
     vtp_nom = build.prepare(cells)
     header = build.header()
@@ -297,11 +349,7 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
         used_probabilities[cell] = shift_record["signal_probabilities"]
         records.append(tables.cell_record(build.kit_cell(cell), arc_list, sample_results[index], spice.VDD))
 
-        # replay netlist of the instance, for sign-off and playback
-        instance_netlist = build.root / "runs" / cell / age_tag(age) / f"s{index:03d}" / f"{cell}.sp"
-        target = build.root / corner / f"{cell}.sp"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(instance_netlist, target)
+        write_instance_netlist(build, cell, corner, shift_record, index)
         reports[cell] = {"instance": index, "scores": scores, "ranks": rank_report(arc_list, fresh_result, sample_results, index),
                          "core_seconds": sum(result["core_seconds"] for result in sample_results),
                          "transients_per_sample": sample_results[0]["transients"],
@@ -311,3 +359,14 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
     path = write_library(build.root / "lib" / corner / f"{name}.lib", name, header, records, comment)
     write_json(build.root / "reports" / f"reduce_{name}.json", {"library": str(path), "percentile": percentile, "cells": reports})
     return path
+
+
+def run_readback(build, cell, age, percentile):
+    """Run the read-back check of one cell of an aged library, with q taken from the caller."""
+    arc_list = build.stored_arcs(cell)
+    arcs = [{"name": arc.name, "pin": arc.output, "related_pin": arc.related_pin, "when": arc.when,
+             "rows": len(arc.slews), "columns": len(arc.loads)} for arc in arc_list]
+    corner = aged_corner(age, percentile)
+    lib_path = build.root / "lib" / corner / f"{aged_library_name(age, percentile)}.lib"
+    return readback.check(lib_path, cell, percentile, build.root / "runs" / cell / age_tag(age),
+                                 build.root / "runs" / cell / "fresh", arcs)

@@ -131,12 +131,15 @@ def parse_points(run, order, keys, charge, limits, vdd=spice.VDD):
     return points, non_switching
 
 
-def deck_for(cell_record, netlist_path, order, charge, label, limits):
+def deck_for(cell_record, netlist_path, order, charge, label, limits, run_dir):
+    """Deck text of one run. The netlist is included by a path relative to the run
+    folder, so a copy of the build folder keeps its deck hashes."""
     inputs = arcs_module.input_pins(cell_record)
     outputs = [pin["name"] for pin in cell_record["pins"] if pin["direction"] in ("output", "inout")]
     text = Path(netlist_path).read_text()
+    relative = os.path.relpath(Path(netlist_path).resolve(), Path(run_dir).resolve())
     return spice.characterisation_deck(
-        cell_record["name"], cell_record["ports"], Path(netlist_path).resolve(), order, inputs, outputs, label,
+        cell_record["name"], cell_record["ports"], relative, order, inputs, outputs, label,
         thresholds=limits, special_nfet=spice.needs_special_nfet(text), charge_points=charge)
 
 
@@ -159,7 +162,7 @@ def characterise(cell_record, netlist_path, run_dir, points, limits, plans=None,
     run_dir.mkdir(parents=True, exist_ok=True)
     order, keys = schedule(points, plans, limits)
     charge_indices = {index for index, key in enumerate(keys) if key in charge}
-    deck_text = deck_for(cell_record, netlist_path, order, charge_indices, label, limits)
+    deck_text = deck_for(cell_record, netlist_path, order, charge_indices, label, limits, run_dir)
     key = digest(deck_text, Path(netlist_path).read_text())
     result_path = run_dir / "result.json"
     if result_path.is_file():

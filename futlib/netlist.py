@@ -234,6 +234,15 @@ def gate_sources(text):
     return circuit, found
 
 
+def _source_counts(text):
+    counts = {}
+    for line in _join_continuations(text):
+        fields = line.split()
+        if fields and fields[0][0] in "Vv":
+            counts[fields[0]] = counts.get(fields[0], 0) + 1
+    return counts
+
+
 def check_structure(aged_text, fresh_text, shifts, tolerance=1e-9):
     """Compare an aged netlist with its fresh one and the recorded shifts.
 
@@ -243,7 +252,7 @@ def check_structure(aged_text, fresh_text, shifts, tolerance=1e-9):
     """
     fresh = parse(fresh_text)
     aged, sources = gate_sources(aged_text)
-    problems = []
+    problems = [f"{name}: written {count} times" for name, count in _source_counts(aged_text).items() if count > 1]
     fresh_devices = {device.name: device for device in fresh.devices}
     aged_devices = {device.name: device for device in aged.devices}
     if set(fresh_devices) != set(aged_devices):
@@ -260,6 +269,8 @@ def check_structure(aged_text, fresh_text, shifts, tolerance=1e-9):
             expected.add(source)
             if aged_device.gate != node:
                 problems.append(f"{name}: gate is {aged_device.gate}, not {node}")
+            if [aged_device.drain, aged_device.source, aged_device.bulk] != [device.drain, device.source, device.bulk]:
+                problems.append(f"{name}: drain, source or bulk changed")
             if source not in sources:
                 problems.append(f"{name}: no gate-series source")
                 continue

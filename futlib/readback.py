@@ -71,6 +71,10 @@ def same_tables(first, second):
         return False
     for key in first:
         for name in TABLES:
+            shape_a = [len(row) for row in first[key][name]]
+            shape_b = [len(row) for row in second[key][name]]
+            if shape_a != shape_b:
+                raise ReadbackError(f"{key} {name}: the library's table is {len(shape_a)} x {shape_a[:1]}, the stored grid {len(shape_b)} x {shape_b[:1]}")
             for row_a, row_b in zip(first[key][name], second[key][name]):
                 for a, b in zip(row_a, row_b):
                     if abs(a - b) > MATCH_NS * max(1.0, abs(b)):

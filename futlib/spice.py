@@ -224,6 +224,7 @@ def point_block(index, point, arc, inputs, vdd=VDD, thresholds=None, charge=Fals
         "vstart2": f"{high:g}" if rising_first else f"{low:g}",
         "vend2": f"{low:g}" if rising_first else f"{high:g}",
         "t_second": format_time(point["t_second"]),
+        "t_last": format_time(point["tstop"] - point["tmax"]),
         "charge": "",
     }
     if charge:

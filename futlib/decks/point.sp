@@ -8,6 +8,6 @@ meas tran s1_${index} trig v(${output}) val=${vstart1} ${out1}=1 targ v(${output
 meas tran d2_${index} trig v(${input}) val=${vmid} fall=1 targ v(${output}) val=${vmid} ${out2}=1
 meas tran s2_${index} trig v(${output}) val=${vstart2} ${out2}=1 targ v(${output}) val=${vend2} ${out2}=1
 meas tran v1_${index} find v(${output}) at=${t_second}
-meas tran v2_${index} find v(${output}) at=${tstop}
+meas tran v2_${index} find v(${output}) at=${t_last}
 ${charge}
 destroy all

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below is a failing case that they showed, with the fix that went into the plan and the test or run of this project that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A replay netlist with every PMOS at its own 99th-percentile shift was 7.3% slower in rise delay than the Monte Carlo 99th percentile of clkinv_8 at 16 years, because twelve parallel devices average their shifts.
+     - high
+     - A library at percentile q is one sample, the percentile instance, and sign-off replays exactly its netlist.
+     - ``signoff run signoff/aged.toml`` (arcs check on the instance's netlist) and ``make readback``
+   * - 2
+     - The three-state arcs of ebufn_4 were never measured. A floating Z sat past 0.9 V, so enable never crossed, and a disabled Z held its level, so disable never crossed.
+     - high
+     - Enable starts Z at the opposite rail by an initial condition. Disable uses a resistive pull and a 10%-of-supply criterion.
+     - not built: ``futlib:cells:ebufn_4`` in ``signoff/pending``
+   * - 3
+     - ``delvto`` and the gate-series source differ by up to 1.2% in rise delay and 2.8% in rise transition at the grid corners of clkinv_8 with 78 mV.
+     - high
+     - Playback uses its own gate-series source. The delvto test checks one mid-grid point within 1% and records every corner, listing each miss.
+     - ``tests/test_delvto.py``; the playback half is not built (``futlib:playback``)
+   * - 4
+     - The budgets were several times too small, and a 45-minute CI on 8 cores is 180 minutes on 2.
+     - high
+     - Budgets are counted, time steps follow each point, and CI holds at most 100 core-minutes. Fault builds redo only the stage that their check reads.
+     - the core-seconds that ``.ci/run`` prints, and ``reports/clkinv_8_16y_p99.md``
+   * - 5
+     - Aratio mixed micrometres with metres, giving 2.4e12 instead of 2.38 and shifts of tens of nanovolts.
+     - high
+     - Sizes are converted to metres before any ratio.
+     - ``tests/test_netlist.py`` (Aratio 2.38) and ``tests/test_kit.py`` (6.3e-14 m²)
+   * - 6
+     - A Vtp_nom check against the card's vth0 (-1.488 V) cannot pass a correct sweep (0.830 V).
+     - high
+     - The second figure is ngspice's own vth at the same bias, within 5%.
+     - ``tests/test_vtp.py``
+   * - 7
+     - Yosys cannot map onto the six cells, because ABC needs a buffer and a two-input gate.
+     - high
+     - Every library also holds inv_1, buf_1 and nand2_1, aged the same way.
+     - not built: ``futlib:cells:basis`` and ``futlib:mapping`` in ``signoff/pending``
+   * - 8
+     - ``make check`` ran sign-off on ``release.toml``, whose libraries CI never builds.
+     - high
+     - ``release.toml`` runs only under ``make release``.
+     - ``.ci/run``, which runs ``make check`` on ``fresh.toml`` and ``aged.toml`` only
+   * - 9
+     - A negative Vtp_nom lowers the gate and makes the cell faster, and delvto agrees with the wrong result.
+     - medium
+     - Vtp_nom is a positive magnitude, and a hand calculation on one clkinv_8 PMOS gives about 55 mV at p = 0.5 and 78 mV at p = 0.01.
+     - ``tests/test_nbti.py::test_clkinv_8_hand_value``, which also catches the planted wrong-sign fault
+   * - 10
+     - Each transient left in memory costs about 0.8 MB, so a deck of 2,000 transients reached 1.6 GB.
+     - medium
+     - ``destroy all`` after each measurement, and only measured nodes are saved.
+     - peak RSS a worker in ``reports/clkinv_8_16y_p99.md``
+   * - 11
+     - Bilinear interpolation on the kit grid missed an aged clkinv_8 by 4.3% in rise delay and 4.6% in rise transition.
+     - medium
+     - Refine at 3% or 1.2 ps on the fresh and a strongly aged netlist.
+     - ``build/grids/CELL.json`` and sign-off's between-point arcs; the playback half is not built (``futlib:playback``)
+   * - 12
+     - The 1st and 99th percentile libraries of clkinv_8 differ by only 0.9% to 3.1%, so no value bound catches the planted percentile fault.
+     - medium
+     - The read-back check ranks the samples with its own code and takes q from the command.
+     - the ``[[fault]]`` entry ``percentile`` in ``signoff/aged.toml``
+   * - 13
+     - Aged corners were compared with the kit's fresh tables, which they exceed by 7% to 30% by design.
+     - low
+     - Aged corners set ``unlike_kit`` with that reason.
+     - ``signoff/aged.toml``
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each was then checked against what is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The ranking took the logarithm of delays that can be negative. At a slow input and a light load clkinv_8's output crosses 50% before its input does, so a speed-up could count as slowdown and a sign change gave NaN, which sorts last.
+     - high
+     - Samples are ranked by the mean of aged minus fresh delay over the fresh output transition of each entry, which is always positive, and the read-back check uses the same measure in its own code. A non-finite entry stops the build.
+     - ``tests/test_tables.py`` and ``tests/test_readback.py``
+   * - 2
+     - The tables of a percentile library are those of one sample, ranked by its mean push-out over every arc, so a table (or a setup time) that depends on other devices can sit near its own median.
+     - medium
+     - Open. Writing each table from its own rank-q sample would break the single replay netlist that sign-off and playback need. The reduce report gives each table's rank of the written instance.
+     - ``futlib:percentile-per-table`` in ``signoff/pending``, with the measured ranks
+   * - 3
+     - The pass criterion of setup, hold, recovery and removal was not defined, so characterisation and playback could disagree for no real error.
+     - medium
+     - Constraints will be defined as the offset that gives 10% clock-to-Q push-out with the opposite constraint relaxed, and removal by a stated limit on Q disturbance, in characterisation and playback alike.
+     - not built: ``futlib:constraints`` in ``signoff/pending``
+   * - 4
+     - The acceptance points were the same midpoints that chose the grid, so an inflection inside an interval could pass at the midpoint and miss elsewhere.
+     - medium
+     - Playback will use fixed off-centre points (0.25 and 0.7 of each interval in both axes, the last interval included) that refinement never uses.
+     - not built: ``futlib:playback`` in ``signoff/pending``

@@ -1,0 +1,330 @@
+"""Characterisation run tests"""
+
+import dataclasses
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from futlib import arcs, extract, kit, montecarlo, spice
+from futlib.arcs import Arc, SideState
+from futlib.montecarlo import CharacteriseError
+
+CASES = Path(__file__).parent / "cases" / "montecarlo"
+CLKINV = "sky130_fd_sc_hd__clkinv_8"
+VDD = 1.8
+LIMITS = {"lower": 0.2, "upper": 0.8, "input": 0.5, "output": 0.5, "derate": 1.0}
+KIT_THRESHOLDS = {
+    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+}
+
+
+def progress(message):
+    print(f"[montecarlo] {message}")
+
+
+# Made-up ngspice output
+
+BUFFER = Arc("case_buf", "X", SideState("A", "positive_unate", ()), "combinational", (0.01, 0.5), (0.001, 0.01))
+INVERTER = Arc("case_buf", "Y", SideState("A", "negative_unate", ()), "combinational", (0.01, 0.5), (0.001, 0.01))
+ORDER = [(BUFFER, {}), (BUFFER, {}), (INVERTER, {})]
+KEYS = ["X_A/0/0", "X_A/0/1", "Y_A/0/0"]
+DECK = Path("case_buf/run/deck.sp")
+
+
+def output_text():
+    return (CASES / "three_points.out").read_text()
+
+
+def failed(text, index, edge, settled):
+    """The output with one edge's delay and slew failed and its settled level replaced."""
+    for kind in ("d", "s"):
+        name = f"{kind}{edge}_{index}"
+        failure = (f"Error: measure  {name}  targ(TARG) : out of interval\n"
+                   f" meas tran {name} trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1 failed!")
+        text, count = re.subn(rf"^{name}\s+=.*$", failure, text, flags=re.M)
+        assert count == 1
+    text, count = re.subn(rf"^v{edge}_{index}\s+=.*$", f"v{edge}_{index}                =  {settled:e}", text, flags=re.M)
+    assert count == 1
+    return text
+
+
+def without(text, name):
+    text, count = re.subn(rf"^{name}\s+=.*\n", "", text, flags=re.M)
+    assert count == 1
+    return text
+
+
+def parse(text, limits=LIMITS):
+    return montecarlo.parse_points(spice.Run(DECK, text), ORDER, KEYS, {1}, limits, VDD)
+
+
+def test_parse_points_values():
+    points, non_switching = parse(output_text())
+    progress(f"parsed {len(points)} points, {len(non_switching)} non-switching")
+    assert non_switching == []
+    assert points["X_A/0/0"] == {"cell_rise": 4.521041e-11, "rise_transition": 2.469420e-11,
+                                 "cell_fall": 5.084329e-11, "fall_transition": 2.140178e-11}
+    assert points["Y_A/0/0"] == {"cell_fall": 2.521041e-11, "fall_transition": 1.469420e-11,
+                                 "cell_rise": -3.584329e-12, "rise_transition": 1.540178e-11}
+    assert points["X_A/0/1"]["charge"] == {"rise": 4.33173e-14, "fall": 4.35615e-14}
+    assert "charge" not in points["X_A/0/0"] and "charge" not in points["Y_A/0/0"]
+
+
+def test_parse_points_derate():
+    points, _ = parse(output_text(), dict(LIMITS, derate=0.5))
+    assert points["X_A/0/0"]["rise_transition"] == pytest.approx(2 * 2.469420e-11, rel=1e-12)
+    assert points["X_A/0/0"]["cell_rise"] == 4.521041e-11
+
+
+# Index, edge, output edge, settled level, whether it crossed the 0.9 V threshold
+SETTLED_CASES = [
+    (0, 1, "rise", 0.8999, False), (0, 1, "rise", 0.3, False), (0, 1, "rise", 0.9001, True),
+    (0, 2, "fall", 0.9001, False), (0, 2, "fall", 1.79, False), (0, 2, "fall", 0.8999, True),
+    (2, 1, "fall", 0.9001, False), (2, 1, "fall", 0.8999, True),
+    (2, 2, "rise", 0.8999, False), (2, 2, "rise", 0.9001, True),
+]
+
+
+@pytest.mark.parametrize("index, edge, output_edge, settled, crossed", SETTLED_CASES)
+def test_failed_measurement(index, edge, output_edge, settled, crossed):
+    text = failed(output_text(), index, edge, settled)
+    if crossed:
+        with pytest.raises(CharacteriseError, match=re.escape(str(DECK))):
+            parse(text)
+        progress(f"point {index} edge {edge} settled at {settled} V crossed: raises")
+        return
+    points, non_switching = parse(text)
+    progress(f"point {index} edge {edge} settled at {settled} V: non-switching {non_switching}")
+    assert non_switching == [f"{KEYS[index]}/{output_edge}"]
+    table = "cell_rise" if output_edge == "rise" else "cell_fall"
+    assert table not in points[KEYS[index]]
+    other = {"cell_rise": "cell_fall", "cell_fall": "cell_rise"}[table]
+    assert other in points[KEYS[index]]
+
+
+@pytest.mark.parametrize("name", ["d1_0", "s2_1", "d2_2", "q1_1", "q2_1"])
+def test_missing_value_raises(name):
+    with pytest.raises(spice.SpiceError, match=re.escape(str(DECK))):
+        parse(without(output_text(), name))
+
+
+def test_failed_measurement_without_settled_level_raises():
+    text = without(failed(output_text(), 0, 1, 0.3), "v1_0")
+    with pytest.raises(spice.SpiceError, match=re.escape(str(DECK))):
+        parse(text)
+
+
+def test_garbled_value_raises():
+    text = output_text().replace("s1_2                =  1.469420e-11", "s1_2                =  1.4x9420e-11")
+    with pytest.raises(spice.SpiceError, match="s1_2"):
+        parse(text)
+
+
+# Time plans
+
+SLEWS = (0.01e-9, 0.1e-9, 0.65e-9, 1.5e-9)
+LOADS = (0.0005e-12, 0.0263e-12, 1.38e-12)
+
+
+def assert_plan_holds_edges(plan):
+    assert plan["tmax"] > 0
+    assert plan["t_second"] > plan["t0"] + plan["ramp"]
+    assert plan["tstop"] > plan["t_second"] + plan["ramp"]
+    spice.point_block(0, plan, BUFFER, ["A"], VDD, LIMITS)
+
+
+def test_full_ramp():
+    # Check that 0.1 ns from 20% to 80% is a rail-to-rail ramp of 0.1 / 0.6 ns
+    assert montecarlo.full_ramp(0.1e-9, LIMITS) == pytest.approx(0.1e-9 / 0.6, rel=1e-12)
+    assert montecarlo.full_ramp(0.1e-9, dict(LIMITS, derate=0.5)) == pytest.approx(0.05e-9 / 0.6, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew", SLEWS)
+@pytest.mark.parametrize("load", LOADS)
+def test_probe_plan_holds_edges(slew, load):
+    assert_plan_holds_edges(montecarlo.probe_plan(slew, load, LIMITS))
+
+
+# Fresh delays and transitions (s): fast and light, a negative delay at a slow ramp, slow and heavy
+FRESH_EDGES = [((12e-12, 15e-12), (6e-12, 8e-12)), ((-40e-12, 60e-12), (90e-12, 70e-12)),
+               ((900e-12, 1100e-12), (2.4e-9, 2.1e-9))]
+
+
+@pytest.mark.parametrize("slew", SLEWS)
+@pytest.mark.parametrize("delays, transitions", FRESH_EDGES)
+@pytest.mark.parametrize("long_tail", [False, True])
+def test_measured_plan_holds_edges(slew, delays, transitions, long_tail):
+    plan = montecarlo.measured_plan(slew, 0.01e-12, LIMITS, delays, transitions, long_tail)
+    assert_plan_holds_edges(plan)
+
+    # Check that an edge 50% slower than the fresh one settles inside its window, because the level
+    # at the window's end decides whether a failed measurement crossed
+    tail = 4 if long_tail else 1
+    first_settled = plan["t0"] + plan["ramp"] / 2 + 1.5 * (max(delays[0], 0) + 4 * transitions[0])
+    second_settled = plan["t_second"] + plan["ramp"] / 2 + 1.5 * (max(delays[1], 0) + tail * transitions[1])
+    assert first_settled < plan["t_second"]
+    assert second_settled < plan["tstop"]
+    assert plan["tmax"] <= min(slew, *transitions) * 0.1
+
+
+def test_plan_from_probe_raises_on_non_switching_probe():
+    probe = {"cell": "case_buf", "non_switching": ["X_A/0/0/rise"], "points": {}}
+    with pytest.raises(CharacteriseError, match="did not switch"):
+        montecarlo.plans_from_probe([(BUFFER, "X_A/0/0", 1e-11, 1e-15)], probe, LIMITS)
+
+
+# Thresholds
+
+def test_thresholds_of_kit_values():
+    limits = montecarlo.thresholds({"thresholds": dict(KIT_THRESHOLDS), "slew_derate_from_library": 1.0})
+    assert limits == LIMITS
+
+
+@pytest.mark.parametrize("name, value", [
+    ("slew_lower_threshold_pct_fall", 20.5), ("slew_lower_threshold_pct_fall", 19.5),
+    ("slew_upper_threshold_pct_fall", 80.5), ("slew_upper_threshold_pct_fall", 79.5),
+    ("output_threshold_pct_fall", 49.0), ("input_threshold_pct_fall", 51.0), ("output_threshold_pct_rise", 50.5),
+])
+def test_thresholds_that_differ_raise(name, value):
+    values = dict(KIT_THRESHOLDS, **{name: value})
+    with pytest.raises(CharacteriseError, match="differ"):
+        montecarlo.thresholds({"thresholds": values, "slew_derate_from_library": 1.0})
+
+
+def test_thresholds_missing_value_raises():
+    values = dict(KIT_THRESHOLDS)
+    del values["slew_upper_threshold_pct_fall"]
+    with pytest.raises(KeyError):
+        montecarlo.thresholds({"thresholds": values, "slew_derate_from_library": 1.0})
+
+
+# Runs on the real clkinv_8 extraction
+
+@pytest.fixture(scope="module")
+def clkinv(tmp_path_factory):
+    root = tmp_path_factory.mktemp("montecarlo")
+    progress(f"extracting {CLKINV} and reading kit facts")
+    netlist = extract.extract_cell(CLKINV, root / "tt", root / "extract")
+    kit.write_kit(root / "kit", [CLKINV])
+    cell = json.loads((root / "kit" / "cells" / f"{CLKINV}.json").read_text())
+    header = json.loads((root / "kit" / "header.json").read_text())
+    full = arcs.combinational_arcs(cell)[0]
+    arc = dataclasses.replace(full, slews=full.slews[1:2], loads=full.loads[1:3])
+    points, charge = montecarlo.grid_points([arc])
+    return {"root": root, "netlist": netlist, "cell": cell, "limits": montecarlo.thresholds(header),
+            "points": points, "charge": charge}
+
+
+def characterise(clkinv, netlist, run_dir):
+    return montecarlo.characterise(clkinv["cell"], netlist, run_dir, clkinv["points"], clkinv["limits"],
+                                   charge=clkinv["charge"], label="probe")
+
+
+@pytest.fixture(scope="module")
+def first_run(clkinv):
+    netlist = clkinv["root"] / "resume" / f"{CLKINV}.sp"
+    netlist.parent.mkdir()
+    netlist.write_text(clkinv["netlist"].read_text())
+    run_dir = clkinv["root"] / "resume" / "run"
+    result = characterise(clkinv, netlist, run_dir)
+    progress(f"1 x 2 grid: {result['transients']} transients in {result['wall_seconds']:.2f} s")
+    return {"netlist": netlist, "run": run_dir, "result": result}
+
+
+def test_characterise_result(first_run):
+    result = first_run["result"]
+    assert result["status"] == "ok" and result["non_switching"] == []
+    assert sorted(result["points"]) == ["Y_A/0/0", "Y_A/0/1"]
+    for key, entry in result["points"].items():
+        progress(f"{key}: rise {entry['cell_rise'] * 1e12:.2f} ps, fall {entry['cell_fall'] * 1e12:.2f} ps")
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert 1e-12 < entry[table] < 1e-9, f"{key} {table} = {entry[table]}"
+    # A heavier load is slower on both edges
+    light, heavy = result["points"]["Y_A/0/0"], result["points"]["Y_A/0/1"]
+    assert heavy["cell_rise"] > light["cell_rise"] and heavy["cell_fall"] > light["cell_fall"]
+    assert heavy["charge"]["rise"] > 0 and heavy["charge"]["fall"] > 0
+    assert json.loads((first_run["run"] / "result.json").read_text()) == result
+
+
+def test_settled_levels_measured_at_every_point(first_run):
+    output = (first_run["run"] / "deck.out").read_text()
+    run = spice.Run(first_run["run"] / "deck.sp", output)
+    levels = [f"v{edge}_{index}" for index in range(2) for edge in (1, 2)]
+    lost = sorted(name for name in levels if name in run.failed or name not in run.values)
+    progress(f"settled levels not measured: {lost}")
+    assert lost == [], "a non-switching edge at these points could not be told from a crossed one"
+
+
+def test_characterise_resumes(first_run, clkinv, monkeypatch):
+    result_path = first_run["run"] / "result.json"
+    before = result_path.stat().st_mtime_ns
+
+    def no_run(*arguments, **options):
+        raise AssertionError("a stored result was simulated again")
+
+    monkeypatch.setattr(spice, "run", no_run)
+    again = characterise(clkinv, first_run["netlist"], first_run["run"])
+    progress("second call reused the stored result")
+    assert again == first_run["result"]
+    assert result_path.stat().st_mtime_ns == before
+
+
+def test_changed_netlist_reruns(first_run, clkinv, monkeypatch):
+    netlist = first_run["netlist"]
+    netlist.write_text(netlist.read_text() + "* comment added to change the netlist text\n")
+    calls = []
+    real_run = spice.run
+
+    def counted(*arguments, **options):
+        calls.append(arguments[0])
+        return real_run(*arguments, **options)
+
+    monkeypatch.setattr(spice, "run", counted)
+    rerun = characterise(clkinv, netlist, first_run["run"])
+    progress(f"changed netlist: {len(calls)} deck run")
+    assert len(calls) == 1
+    assert rerun["deck_hash"] != first_run["result"]["deck_hash"]
+    assert json.loads((first_run["run"] / "result.json").read_text())["deck_hash"] == rerun["deck_hash"]
+    for key, entry in rerun["points"].items():
+        assert entry["cell_rise"] == pytest.approx(first_run["result"]["points"][key]["cell_rise"], rel=1e-6)
+
+
+def test_garbled_stored_result_raises(clkinv):
+    run_dir = clkinv["root"] / "garbled_result"
+    run_dir.mkdir()
+    (run_dir / "result.json").write_text('{"deck_hash": "')
+    with pytest.raises(ValueError):
+        characterise(clkinv, clkinv["netlist"], run_dir)
+
+
+def garble(text, how):
+    if how == "no ends":
+        return text.replace(".ends", "")
+    if how == "unknown model":
+        return text.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_nokit ", 1)
+    if how == "not a netlist":
+        return "this is not a netlist\n"
+    raise ValueError(how)
+
+
+@pytest.mark.parametrize("how", ["no ends", "unknown model", "not a netlist"])
+def test_garbled_netlist_names_deck(clkinv, how):
+    folder = clkinv["root"] / "garbled" / how.replace(" ", "_")
+    folder.mkdir(parents=True)
+    netlist = folder / f"{CLKINV}.sp"
+    netlist.write_text(garble(clkinv["netlist"].read_text(), how))
+    with pytest.raises(spice.SpiceError) as caught:
+        characterise(clkinv, netlist, folder / "run")
+    progress(f"{how}: {str(caught.value)[:100]}")
+    assert str(folder / "run" / "deck.sp") in str(caught.value)
+    assert not (folder / "run" / "result.json").exists()
+
+
+def test_missing_netlist_raises(clkinv):
+    with pytest.raises(FileNotFoundError):
+        characterise(clkinv, clkinv["root"] / "none" / f"{CLKINV}.sp", clkinv["root"] / "none_run")

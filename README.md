@@ -1,0 +1,80 @@
+# futlib
+
+futlib writes Liberty libraries for sky130_fd_sc_hd cells aged by PMOS NBTI. Every table comes from futlib's own ngspice runs on netlists that it re-extracts from the kit's layouts with Magic (RC, `extresist`). Each PMOS gets the threshold shift of the statistical NBTI model in "Statistical model of NBTI and reliability simulation for analogue circuits" (Sections 3 and 4), applied as a gate-series source and sampled by Monte Carlo with a fixed seed. The library at percentile q is one sample, the percentile instance, which ships beside the library as a netlist so that it can be replayed exactly.
+
+## Set-up
+
+You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointing at a folder that holds `sky130A`. Then two commands build and check everything:
+
+    make library
+    make check
+
+`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero and aged libraries, runs the unit and flow tests, the structure and read-back checks, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
+
+## Requirements
+
+| Tool | Used for |
+|---|---|
+| ngspice (45) | every simulation, one thread a run |
+| Magic (8.3) | re-extraction of each cell's layout |
+| OpenSTA (`sta`) and Yosys | reading the written libraries, in the tests and in sign-off |
+| `signoff` | the project's sign-off of every library |
+| Python 3.11 or newer | futlib itself, with numpy and liberty-parser from PyPI |
+| the sky130A kit in `$PDK_ROOT` | the tt Liberty, LEF, layouts and the combined device models |
+
+`signoff` is the sign-off. It reads every library with OpenSTA and Yosys, compares the fresh tables with the kit's, and simulates delays and slews on and off the grid on the same netlists that futlib characterised. Only a run whose last line is `SIGNOFF PASS` is signed off. `make check` fails on any other verdict.
+
+## Writing a library
+
+    futlib lib --cells clkinv_8 --age 16 --percentile 99 --eta 10 --beta 2
+    futlib fresh --cells clkinv_8 --eta 10 --beta 2
+
+The stages write under `build/`, and each reads what the one before it wrote, so a stage can be rerun alone. A stored sample is keyed by a hash of its deck, so an interrupted build resumes where it stopped.
+
+| Stage | Writes |
+|---|---|
+| kit facts | `build/kit/header.json`, `build/kit/cells/CELL.json`, `build/kit/pmos.json` |
+| extraction | `build/tt/CELL.sp` |
+| devices | `build/devices/CELL.json` (Aratio of each PMOS) |
+| Vtp_nom | `build/vtp/tt.json` |
+| stress | `build/stress/CELL.json` |
+| grid refinement | `build/grids/CELL.json` |
+| fresh characterisation | `build/runs/CELL/probe/`, `build/runs/CELL/fresh/` |
+| samples | `build/runs/CELL/AGE/shifts.json`, `build/runs/CELL/AGE/sNNN/` |
+| library | `build/lib/CORNER/LIBRARY.lib`, `build/CORNER/CELL.sp`, `build/reports/reduce_LIBRARY.json` |
+
+Signal probabilities default to 0.5 for every input. Give others as `--probability A=0.2` or, for one cell, `--probability clkinv_8:A=0.2`.
+
+| Option | Meaning |
+|---|---|
+| `--age` | years of operation (the paper's 0.5, 1, 2, 4, 8 or 16) |
+| `--percentile` | percentile of the written instance, strictly between 0 and 100 |
+| `--eta`, `--beta` | Weibull scale (years) and shape of the minimum device's failure time, with no default |
+| `--samples`, `--seed` | Monte Carlo count (100) and seed (1) |
+| `--jobs` | worker processes (default: every core) |
+
+A library is named `sky130_fd_sc_hd__tt_025C_1v80_nbti_AGEy_pPCT.lib`, with `p` for a decimal point (`..._nbti_0p5y_p99.lib`). Its header comment states the model, n, gamma, eta, beta, age, percentile, the percentile instance of each cell, the seed, the sample count, the signal probabilities, the temperature, Vtp_nom and the command.
+
+## Method
+
+Vtp_nom is the threshold of the kit's minimum `pfet_01v8_hvt` (W 0.42 um, L 0.15 um) by a DC sweep at |Vds| = 50 mV, extrapolated at peak transconductance. Aratio is a device's gate area over the smallest W times L of the `pfet_01v8_hvt` model bins, both in square metres. A PMOS is under stress in an input vector when its gate sits below Vdd/2 in that vector's operating point, and unequal stress voltages fold into one equivalent time at Vgs = Vdd.
+
+Each sample is one ngspice deck that holds every measurement of the cell: one transient a grid point with both input edges, delays at 50% and transitions from 20% to 80%, and the pin capacitance as charge over swing. The time step of a point is 0.075 of the smaller of its input slew and its fresh output transitions, and its window ends one and a half fresh edges after the input edge.
+
+The kit's index grids are refined once a cell, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years. An interval gains its midpoint when bilinear interpolation misses the simulated midpoint by more than 3% or 1.2 ps, up to 12 points an axis. Every library of a cell shares that grid.
+
+Samples are ranked by their mean delay push-out, each entry's aged minus fresh delay over the fresh output transition of the same entry. A delay can be negative at a slow input and a light load, so a ratio of delays would misorder such samples. The percentile instance is the sample at rank ceil(qN) of that ranking, ties broken by sample index.
+
+## Checks of your own build
+
+| Command | Checks |
+|---|---|
+| `make check-structure` | every aged netlist has one gate-series source a PMOS, none elsewhere, each equal to its recorded shift |
+| `make readback` | the written library holds the sample that its percentile asks for, ranked again by separate code, with q taken from the command |
+| `make test` | the unit and flow tests |
+
+The planted faults in `tests/faults/` are patches that `signoff run signoff/aged.toml` applies to a copy of the project. Each must make one of these checks fail.
+
+## Unmet items
+
+`signoff/pending` lists every figure not yet met and every part of the statement of work not yet built. CI prints it. `doc/design_review.rst` lists the findings of the design review and the test or run that covers each.
