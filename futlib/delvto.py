@@ -13,6 +13,8 @@ from futlib import kit, nbti, netlist, spice, vtp
 CELL = "sky130_fd_sc_hd__clkinv_8"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 LIMIT = 0.01
+# The statement of work asks for the same delay within 1%; transitions are recorded
+GATED = ("cell_rise", "cell_fall")
 
 MID = "mid"
 CORNERS = {"fast_light": (0, 0), "fast_heavy": (0, -1), "slow_light": (-1, 0), "slow_heavy": (-1, -1)}
@@ -201,6 +203,7 @@ def delvto_control(circuit, shifts):
 
 
 def check_delvto_edits(run, circuit, shifts, tolerance=1e-6):
+    # Compare to a microvolt, because print gives seven digits
     for device in circuit.pmos:
         name = device.name.lower()
         before, after = run.value(f"dv_{name}"), run.value(f"after_{name}")
@@ -244,7 +247,7 @@ def misses(rows, limit=LIMIT):
 
 
 def check_point(row, limit=LIMIT):
-    over = misses([row], limit)
+    over = [miss for miss in misses([row], limit) if miss[1] in GATED]
     if over:
         detail = ", ".join(f"{table} {difference:+.3%}" for _, table, difference in over)
         raise DelvtoError(f"point {row['name']}: delvto and gate-series source differ by more than {limit:.0%} ({detail})")
@@ -252,8 +255,12 @@ def check_point(row, limit=LIMIT):
 
 
 def reconcile(rows, known, limit=LIMIT):
-    """Misses at points other than the mid point that aren't listed, and listed misses that no longer miss."""
-    found = {(name, table) for name, table, _ in misses(rows, limit) if name != MID}
+    """Listable misses that aren't listed, and listed misses that no longer miss.
+
+    Every corner table and the mid point's transitions are listable. The mid
+    point's delays gate instead, in check_point.
+    """
+    found = {(name, table) for name, table, _ in misses(rows, limit) if not (name == MID and table in GATED)}
     measured = {row["name"] for row in rows}
     listed = {key for key in known if key[0] in measured}
     return sorted(found - listed), sorted(listed - found)
@@ -356,7 +363,8 @@ def main(argv=None):
         points = grid_points(record)
         circuit = netlist.read(args.netlist)
         vtp_nom, vtp_source = vtp_nominal(args.vtp, args.run_dir)
-        shifts = hand_shifts(circuit, vtp_nom, min_area_m2=kit.min_pmos_area(kit.models_fet_path()))
+        min_area = kit.min_pmos_area(kit.models_fet_path())
+        shifts = hand_shifts(circuit, vtp_nom, min_area_m2=min_area)
         print(f"{circuit.name}: {len(shifts)} PMOS, Vtp_nom {vtp_nom:.4f} V from {vtp_source}, "
               f"shift {min(shifts.values()) * 1e3:.2f} to {max(shifts.values()) * 1e3:.2f} mV")
         rows = compare(record, args.netlist, shifts, points, args.run_dir)
@@ -366,9 +374,9 @@ def main(argv=None):
     print(table(rows))
 
     over = misses(rows)
-    record = {
+    report = {
         "generator": "futlib",
-        "command": "python3 -m futlib.delvto " + " ".join(sys.argv[1:] if argv is None else argv),
+        "command": " ".join(["python3 -m futlib.delvto", *(sys.argv[1:] if argv is None else argv)]),
         "cell": circuit.name,
         "netlist": str(args.netlist),
         "vtp_nom": vtp_nom,
@@ -378,6 +386,7 @@ def main(argv=None):
         "stress_fraction": STRESS_FRACTION,
         "eta_years": ETA_YEARS,
         "beta": BETA,
+        "min_pmos_area_m2": min_area,
         "shifts": shifts,
         "limit": LIMIT,
         "points": rows,
@@ -385,7 +394,7 @@ def main(argv=None):
         "wall_seconds": time.monotonic() - started,
     }
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(json.dumps(record, indent=1) + "\n")
+    args.out.write_text(json.dumps(report, indent=1) + "\n")
     print(f"wrote {args.out}")
 
     # Fail on the mid point only, because corner misses are listed rather than gated

@@ -50,6 +50,7 @@ def model_includes(corner="tt", special_nfet=False, pdk="sky130A"):
     if special_nfet:
         devices = pdk_root() / pdk / "libs.ref" / "sky130_fd_pr" / "spice"
         files.append(devices / f"sky130_fd_pr__special_nfet_01v8__{corner}.pm3.spice")
+        files.append(devices / "sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice")
     for path in files:
         if not path.is_file():
             raise SpiceError(f"model file missing: {path}")

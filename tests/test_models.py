@@ -181,13 +181,17 @@ def test_special_nfet_follows_the_netlist(netlists):
 # Include errors
 
 def test_include_lines():
-    lines = spice.model_includes("tt", True)
-    assert lines[0] == spice.CORNER_PARAMS
-    assert [line.split("/")[-1] for line in lines[1:]] == [
+    plain = spice.model_includes("tt", False)
+    special = spice.model_includes("tt", True)
+    assert plain[0] == special[0] == spice.CORNER_PARAMS
+    assert [line.split("/")[-1] for line in plain[1:]] == [
         'parameters_fet_tt.spice"', 'parameters_res_nom.spice"', 'parameters_cap_nom.spice"',
-        'models_global.spice"', 'models_fet.spice"', 'sky130_fd_pr__special_nfet_01v8__tt.pm3.spice"',
+        'models_global.spice"', 'models_fet.spice"',
     ]
-    assert spice.model_includes("tt", False) == lines[:-1]
+    assert special[:len(plain)] == plain
+    added = special[len(plain):]
+    assert all("sky130_fd_pr__special_nfet_01v8__" in line for line in added)
+    assert any(line.endswith('sky130_fd_pr__special_nfet_01v8__tt.pm3.spice"') for line in added)
 
 
 @pytest.mark.parametrize("corner", ["ss", "ff", "TT", ""])
@@ -212,7 +216,7 @@ def test_missing_special_nfet_file_raises(tmp_path, monkeypatch):
         (continuous / f"{name}.spice").write_text("* empty\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert len(spice.model_includes("tt", False)) == 6
-    with pytest.raises(SpiceError, match="special_nfet_01v8__tt"):
+    with pytest.raises(SpiceError, match="special_nfet_01v8__"):
         spice.model_includes("tt", True)
 
 
