@@ -17,7 +17,7 @@ AGED = --cells $(CELLS) --age $(AGE) --percentile $(PERCENTILE)
 
 .PHONY: library fresh check test signoff netlists check-structure readback hand-values install clean
 
-$(VENV)/.installed: pyproject.toml
+$(VENV)/.installed:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --upgrade pip
 	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
