@@ -49,7 +49,10 @@ def interval_errors(arc_list, slews, loads, values):
     worst = []
 
     def at(arc, slew, load, table):
-        entry = values[point_key(arc, slew * 1e-9, load * 1e-12)]
+        key = point_key(arc, slew * 1e-9, load * 1e-12)
+        if key not in values:
+            raise montecarlo.CharacteriseError(f"refinement point {key} was not measured")
+        entry = values[key]
         if table not in entry:
             raise montecarlo.CharacteriseError(f"refinement point of {arc.name} at {slew} ns, {load} pF has no {table}")
         return entry[table]

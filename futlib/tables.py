@@ -82,7 +82,10 @@ def delay_entries(arc_list, points):
     for arc in arc_list:
         for name in DELAY_TABLES:
             for i, j, _, _ in grid(arc):
-                entry = points[f"{arc.name}/{i}/{j}"]
+                key = f"{arc.name}/{i}/{j}"
+                if key not in points or name not in points[key] or TRANSITION_OF[name] not in points[key]:
+                    raise ReduceError(f"{arc.cell} {arc.name}: {name} missing at point {i},{j}")
+                entry = points[key]
                 entries.append((arc.name, name, entry[name], entry[TRANSITION_OF[name]]))
     return entries
 

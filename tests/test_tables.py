@@ -142,7 +142,7 @@ def test_missing_delay_entry_raises(hand_case):
     arc = inverter_arc()
     aged = result_from(hand_case["aged"])
     del aged["points"]["Y_A/1/0"]
-    with pytest.raises(KeyError):
+    with pytest.raises(tables.ReduceError, match="missing at point 1,0"):
         tables.slowdown([arc], result_from(hand_case["fresh"]), aged)
 
 
