@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below is a failing case that they showed, with the fix that went into the plan and the test or run of this project that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The findings below came from the design review of the plan, held before any design work. Each is a failing case, with the fix that went into the plan and the test or run of this project that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -84,7 +84,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan and the specification. Each was then checked against what is built.
+These cases came from a reading of the plan and the specification, with no simulation behind them. Each row says what this project built or measured for the case.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ These cases were found by reading the plan and the specification. Each was then 
      - The ranking took the logarithm of delays that can be negative. At a slow input and a light load clkinv_8's output crosses 50% before its input does, so a speed-up could count as slowdown and a sign change gave NaN, which sorts last.
      - high
      - Samples are ranked by the mean of aged minus fresh delay over the fresh output transition of each entry, which is always positive, and the read-back check uses the same measure in its own code. A non-finite entry stops the build.
-     - ``tests/test_tables.py`` and ``tests/test_readback.py``
+     - ``tests/test_tables.py`` and ``tests/test_readback.py``; on the RC netlist the fresh clkinv_8 delays stay positive (19.1 ps at the least, CI run of commit 08c7ca3), so the case was not met there
    * - 2
      - The tables of a percentile library are those of one sample, ranked by its mean push-out over every arc, so a table (or a setup time) that depends on other devices can sit near its own median.
      - medium

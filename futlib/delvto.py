@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from futlib import kit, nbti, netlist, spice, vtp
+from futlib.montecarlo import PROBE_SETTLE, PROBE_SETTLE_PER_FARAD, T0
 
 CELL = "sky130_fd_sc_hd__clkinv_8"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -29,11 +30,8 @@ MIN_PMOS_AREA_M2 = 6.3e-14
 
 # Input ramp runs rail to rail, and the slew is measured from 20% to 80%
 LOWER, UPPER = 0.2, 0.8
-T0 = 20e-12
 
 # Probe windows
-PROBE_SETTLE = 2e-9
-PROBE_SETTLE_PER_FARAD = 20e-9 / 1e-12
 PROBE_STEPS = 200
 
 # The first edge settles for three transitions (within 1% of the rail) before
