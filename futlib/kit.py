@@ -11,6 +11,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from . import netlist
+
 LIBRARY_NAME = "sky130_fd_sc_hd"
 TT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
@@ -63,11 +65,6 @@ CELL_START = re.compile(r"^[ \t]*cell[ \t]*\(", re.MULTILINE)
 BRACE_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
 NEXT_TOKEN = re.compile(r"(?:\s|/\*.*?\*/)*(\S?)", re.DOTALL)
 LIBRARY_OPEN = re.compile(r'(?:\s|/\*.*?\*/)*library\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', re.DOTALL)
-SPICE_SCALES = {
-    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
-    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-}
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
 
 class KitError(RuntimeError):
@@ -587,16 +584,6 @@ def spice_ports(spice_path, cell):
     return found[0]
 
 
-def _spice_number(text):
-    match = SPICE_NUMBER.match(text.strip())
-    if match is None:
-        raise ValueError(text)
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SPICE_SCALES[match.group(2).lower()]
-    return value
-
-
 def _model_bins(models_path, subckt):
     bins = []
     inside = False
@@ -634,8 +621,8 @@ def min_pmos_bin(models_path, device="pfet_01v8_hvt"):
                     raise KitError(f"{models_path}: bin {entry['model']} of {subckt} has no {key}")
                 continue
             try:
-                sizes[key] = _spice_number(text)
-            except ValueError as error:
+                sizes[key] = netlist.spice_number(text)
+            except netlist.NetlistError as error:
                 raise KitError(f"{models_path}: bin {entry['model']} has {key} = {text}") from error
         area = sizes["lmin"] * sizes["wmin"]
         if best is None or area < best["area"]:

@@ -91,12 +91,6 @@ class Run:
             if match:
                 self.values[match.group(1).lower()] = float(match.group(2))
 
-    def __str__(self):
-        return self.output
-
-    def splitlines(self):
-        return self.output.splitlines()
-
     def value(self, name):
         name = name.lower()
         if name in self.failed or name not in self.values:

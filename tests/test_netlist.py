@@ -90,6 +90,7 @@ def aged_text(clkinv_text, shifts):
     ("1meg", 1e6),
     ("1MEG", 1e6),
     ("1M", 1e-3),
+    ("2mil", 50.8e-6),
     ("-2.5n", -2.5e-9),
     (".5p", 0.5e-12),
     ("3e-3k", 3.0),
