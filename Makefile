@@ -8,6 +8,9 @@ BETA ?= 2
 SAMPLES ?= 100
 SEED ?= 1
 JOBS ?=
+ALL_CELLS = clkinv_8 a2bb2o_1 mux2i_2
+RELEASE_CELLS ?= $(ALL_CELLS)
+AGES ?= 0.5 1 2 4 8 16
 
 VENV ?= $(if $(HOME),$(HOME),/tmp)/.cache/futlib/venv
 PYTHON ?= $(VENV)/bin/python
@@ -15,7 +18,13 @@ FUTLIB = $(PYTHON) -m futlib.cli
 JOB_FLAG = $(if $(JOBS),--jobs $(JOBS),)
 AGED = --cells $(CELLS) --age $(AGE) --percentile $(PERCENTILE)
 
-.PHONY: library fresh check test signoff netlists check-structure readback hand-values install clean
+# make release AGE=4 builds and plays back one age; plain make release builds every age and signs off
+RELEASE_AGES = $(if $(filter command line,$(origin AGE)),$(AGE),$(AGES))
+corner = tt_nbti_$(subst .,p,$(1))y_p$(subst .,p,$(PERCENTILE))
+RELEASE_FLAGS = --cells $(RELEASE_CELLS) --percentile $(PERCENTILE)
+
+.PHONY: library fresh check test signoff netlists check-structure readback playback hand-values states install clean \
+	release release-fresh
 
 $(VENV)/.installed:
 	python3 -m venv $(VENV)
@@ -40,6 +49,14 @@ check-structure: install
 readback: install
 	$(FUTLIB) readback $(AGED)
 
+playback: install
+	$(FUTLIB) playback --cells $(CELLS) $(JOB_FLAG)
+	$(FUTLIB) playback $(AGED) $(JOB_FLAG)
+
+# every sensitising side state of every written cell, by the check's own reading of the kit's functions
+states: install
+	$(PYTHON) -m futlib.whencheck --kit build/lib/*/*.lib
+
 test: install
 	$(PYTHON) -m pytest -q
 
@@ -54,7 +71,25 @@ signoff:
 	  tail -n 1 build/signoff_$$name.txt | grep -q '^SIGNOFF PASS' || { echo "make: signoff/$$name.toml did not end in SIGNOFF PASS"; exit 1; }; \
 	done
 
-check: fresh library check-structure readback test signoff
+check: fresh library check-structure readback playback states test signoff
+
+release-fresh: install
+	$(FUTLIB) fresh --cells $(ALL_CELLS) --eta $(ETA) --beta $(BETA) $(JOB_FLAG)
+	$(FUTLIB) playback --cells $(ALL_CELLS) $(JOB_FLAG)
+
+release-age-%: release-fresh
+	$(FUTLIB) lib $(RELEASE_FLAGS) --age $* --eta $(ETA) --beta $(BETA) --samples $(SAMPLES) --seed $(SEED) $(JOB_FLAG)
+	$(FUTLIB) check-structure $(RELEASE_FLAGS) --age $*
+	$(FUTLIB) readback $(RELEASE_FLAGS) --age $*
+	$(FUTLIB) playback $(RELEASE_FLAGS) --age $* $(JOB_FLAG)
+	$(PYTHON) -m futlib.whencheck --kit build/lib/$(call corner,$*)/*.lib
+
+release: $(addprefix release-age-,$(RELEASE_AGES))
+ifneq ($(origin AGE),command line)
+	@mkdir -p build
+	signoff run signoff/release.toml | tee build/signoff_release.txt
+	@tail -n 1 build/signoff_release.txt | grep -q '^SIGNOFF PASS' || { echo "make: signoff/release.toml did not end in SIGNOFF PASS"; exit 1; }
+endif
 
 clean:
 	rm -rf build

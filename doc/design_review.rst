@@ -29,7 +29,7 @@ First review
      - ``delvto`` and the gate-series source differ by up to 1.2% in rise delay and 2.8% in rise transition at the grid corners of clkinv_8 with 78 mV.
      - high
      - Playback uses its own gate-series source. The delvto test checks one mid-grid point within 1% and records every corner, listing each miss.
-     - ``tests/test_delvto.py``, which on the RC netlist at 76.1 mV measured -0.41% and -0.07% in the mid point's delays, +2.11% in its rise transition and up to 7.27% at a corner, each listed under ``futlib:delvto:clkinv_8``; the playback half is not built (``futlib:playback``)
+     - ``tests/test_delvto.py``, which on the RC netlist at 76.1 mV measured -0.41% and -0.07% in the mid point's delays, +2.11% in its rise transition and up to 7.27% at a corner, each listed under ``futlib:delvto:clkinv_8``; the playback gate (``make playback``, ``futlib/playback.py``), whose gate-series source is written apart from characterisation's and gives the same delays at one clkinv_8 point (``tests/test_playback.py``)
    * - 4
      - The budgets were several times too small, and a 45-minute CI on 8 cores is 180 minutes on 2.
      - high
@@ -69,7 +69,7 @@ First review
      - Bilinear interpolation on the kit grid missed an aged clkinv_8 by 4.3% in rise delay and 4.6% in rise transition.
      - medium
      - Refine at 3% or 1.2 ps on the fresh and a strongly aged netlist.
-     - ``build/grids/CELL.json`` and sign-off's between-point arcs; the playback half is not built (``futlib:playback``)
+     - ``build/grids/CELL.json``, sign-off's between-point arcs, and the playback gate at two unseen points in every grid cell of every library (``make playback`` in CI, and each age of ``make release``)
    * - 12
      - The 1st and 99th percentile libraries of clkinv_8 differ by only 0.9% to 3.1%, so no value bound catches the planted percentile fault.
      - medium
@@ -113,5 +113,5 @@ These cases came from a reading of the plan and the specification, with no simul
    * - 4
      - The acceptance points were the same midpoints that chose the grid, so an inflection inside an interval could pass at the midpoint and miss elsewhere.
      - medium
-     - Playback will use fixed off-centre points (0.25 and 0.7 of each interval in both axes, the last interval included) that refinement never uses.
-     - not built: ``futlib:playback`` in ``signoff/pending``
+     - Playback uses fixed off-centre points that refinement never uses: in every grid cell, 0.25 of the slew interval with 0.7 of the load interval, and 0.7 with 0.25, the last intervals included.
+     - ``tests/test_playback.py::test_unseen_points_are_off_grid_and_off_midpoints`` and the playback reports of ``make check`` and ``make release``

@@ -25,7 +25,7 @@ def _tokens(text):
 
 
 class _Parser:
-    # Precedence: ' and ! bind tightest, then AND (& * or juxtaposition), XOR, then OR
+    # Liberty's precedence: ' and ! bind tightest, then XOR, then AND (& * or juxtaposition), then OR
     def __init__(self, text):
         self.text = text
         self.tokens = _tokens(text)
@@ -48,30 +48,30 @@ class _Parser:
         return node
 
     def parse_or(self):
-        node = self.parse_xor()
+        node = self.parse_and()
         while self.peek() in (("op", "|"), ("op", "+")):
             self.take()
-            node = ("or", node, self.parse_xor())
-        return node
-
-    def parse_xor(self):
-        node = self.parse_and()
-        while self.peek() == ("op", "^"):
-            self.take()
-            node = ("xor", node, self.parse_and())
+            node = ("or", node, self.parse_and())
         return node
 
     def parse_and(self):
-        node = self.parse_unary()
+        node = self.parse_xor()
         while True:
             kind, value = self.peek()
             if (kind, value) in (("op", "&"), ("op", "*")):
                 self.take()
-                node = ("and", node, self.parse_unary())
+                node = ("and", node, self.parse_xor())
             elif kind == "name" or (kind, value) in (("op", "!"), ("op", "(")):
-                node = ("and", node, self.parse_unary())
+                node = ("and", node, self.parse_xor())
             else:
                 return node
+
+    def parse_xor(self):
+        node = self.parse_unary()
+        while self.peek() == ("op", "^"):
+            self.take()
+            node = ("xor", node, self.parse_unary())
+        return node
 
     def parse_unary(self):
         kind, value = self.take()

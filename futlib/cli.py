@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import flow
+from . import flow, playback
 
 DEFAULT_CELLS = ["clkinv_8"]
 DEFAULT_SEED = 1
@@ -66,6 +66,11 @@ def main(argv=None):
         sub.add_argument("--age", type=float, required=True)
         sub.add_argument("--percentile", type=float, required=True)
 
+    play = commands.add_parser("playback", help="simulate unseen points and judge a written library there")
+    common(play)
+    play.add_argument("--age", type=float, default=None, help="an aged library; without it, the fresh one")
+    play.add_argument("--percentile", type=float, default=None)
+
     arguments = parser.parse_args(argv)
     cells = [flow.full_name(cell) for cell in arguments.cells]
     build = flow.Build(arguments.build, arguments.jobs)
@@ -92,7 +97,22 @@ def main(argv=None):
             for cell in cells:
                 written, expected, rank = flow.run_readback(build, cell, arguments.age, arguments.percentile)
                 print(f"futlib: readback {cell}: library holds sample {written}, rank {rank}, as the {arguments.percentile:g}th percentile asks")
-    except (flow.FlowError, ValueError, RuntimeError) as error:
+        elif arguments.command == "playback":
+            if (arguments.age is None) != (arguments.percentile is None):
+                raise flow.FlowError("playback of an aged library needs both --age and --percentile")
+            rows = flow.run_playback(build, cells, arguments.age, arguments.percentile)
+            missed = playback.misses(rows)
+            for row in missed:
+                print(f"futlib: playback miss: {row['cell']} {row['arc']} {row['table']} at {row['slew_ns']:.4g} ns, "
+                      f"{row['load_pf']:.4g} pF: library {row['library_ns']:.5g} ns, ngspice {row['ngspice_ns']:.5g} ns "
+                      f"({row['error_ps']:+.2f} ps, bound {row['bound_ps']:.2f} ps)")
+            top = playback.worst(rows)
+            print(f"futlib: playback of {len(rows)} values: worst {top['ratio']:.3f} of the bound, {top['cell']} {top['arc']} "
+                  f"{top['table']} at {top['slew_ns']:.4g} ns, {top['load_pf']:.4g} pF ({top['error_pct']:+.2f}%)")
+            if missed:
+                print(f"futlib: playback failed with {len(missed)} values outside 5% or 2 ps", file=sys.stderr)
+                return 1
+    except (flow.FlowError, ValueError, RuntimeError, LookupError) as error:
         print(f"futlib: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import extract, kit, liberty, montecarlo, nbti, netlist, readback, refine, spice, stress, tables, vtp
+from . import extract, kit, liberty, montecarlo, nbti, netlist, playback, readback, refine, spice, stress, tables, vtp
 
 PREFIX = "sky130_fd_sc_hd__"
 KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
@@ -370,3 +370,37 @@ def run_readback(build, cell, age, percentile):
     lib_path = build.root / "lib" / corner / f"{aged_library_name(age, percentile)}.lib"
     return readback.check(lib_path, cell, percentile, build.root / "runs" / cell / age_tag(age),
                                  build.root / "runs" / cell / "fresh", arcs)
+
+
+def run_playback(build, cells, age=None, percentile=None):
+    """Play one written library back at its unseen points; fresh when no age is given.
+
+    Returns the rows of every cell and writes them to the library's playback report.
+    """
+    if age is None:
+        corner, name = "tt", fresh_library_name()
+    else:
+        corner, name = aged_corner(age, percentile), aged_library_name(age, percentile)
+        record = reduce_record(build, age, percentile)
+    lib_path = build.root / "lib" / corner / f"{name}.lib"
+    limits = montecarlo.thresholds(build.header())
+    rows, costs = [], {}
+    for cell in cells:
+        shifts = {}
+        if age is not None:
+            shift_record = read_json(build.root / "runs" / cell / age_tag(age) / "shifts.json")
+            shifts = shift_record["shifts"][record["cells"][cell]["instance"]]
+        target = build.root / "playback" / corner / f"{cell}.sp"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(playback.aged_netlist(build.fresh_netlist(cell).read_text(), shifts))
+        log(f"playing {cell} back against {lib_path.name}")
+        cell_rows, seconds = playback.play(build.kit_cell(cell), build.stored_arcs(cell), lib_path, target, limits,
+                                           build.root / "playback" / corner / f"run_{cell}", build.jobs)
+        rows += cell_rows
+        costs[cell] = seconds
+    report = playback.write_report(rows, build.root / "reports" / f"playback_{name}.csv")
+    write_json(build.root / "reports" / f"playback_{name}.json",
+               {"library": str(lib_path), "points": len(rows), "core_seconds": costs, "worst": playback.worst(rows),
+                "misses": playback.misses(rows)})
+    log(f"wrote {report}")
+    return rows

@@ -16,7 +16,8 @@ PROBE_SETTLE = 2e-9
 PROBE_SETTLE_PER_FARAD = 20e-9 / 1e-12
 WINDOW_MARGIN = 1.5
 SETTLE_TRANSITIONS = 4.0
-STEP_FRACTION = 0.075
+STEP_FRACTION = 0.05
+RAMP_STEPS = 6
 
 
 class CharacteriseError(RuntimeError):
@@ -68,7 +69,8 @@ def measured_plan(slew, load, limits, delays, transitions, long_tail=False):
     second = ramp / 2 + max(delays[1], 0.0) + tail * transitions[1]
     t_second = T0 + max(WINDOW_MARGIN * first, 1.2 * ramp)
     tstop = t_second + max(WINDOW_MARGIN * second, 1.2 * ramp)
-    tmax = STEP_FRACTION * min(slew, transitions[0], transitions[1])
+    # The ramp is piecewise linear, so a few steps cover it; the output edges set the step
+    tmax = min(STEP_FRACTION * min(transitions[0], transitions[1]), ramp / RAMP_STEPS)
     return {"slew": slew, "load": load, "t0": T0, "ramp": ramp, "t_second": t_second, "tstop": tstop, "tmax": tmax}
 
 

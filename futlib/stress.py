@@ -27,6 +27,8 @@ def check_probabilities(inputs, probabilities):
     if missing:
         raise StressError(f"no signal probability for {missing}")
     for pin, value in probabilities.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise StressError(f"signal probability of {pin} is {value!r}, not a number")
         if not 0.0 <= value <= 1.0:
             raise StressError(f"signal probability of {pin} is {value}, outside 0 to 1")
 

@@ -12,6 +12,7 @@ from futlib import flow, montecarlo, spice
 CELL = "sky130_fd_sc_hd__clkinv_8"
 BUILD = Path("build")
 REFERENCE_FRACTION = 0.02
+REFERENCE_RAMP_STEPS = 20
 REFERENCE_OPTIONS = ".option reltol=1e-4"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -85,12 +86,12 @@ def test_step_error_below_tenth_of_bound(tmp_path):
     limits = montecarlo.thresholds(build.header())
     points, charge = montecarlo.grid_points(arc_list)
     probe = json.loads((BUILD / "runs" / CELL / "probe" / "result.json").read_text())
-    saved = montecarlo.STEP_FRACTION
+    saved = montecarlo.STEP_FRACTION, montecarlo.RAMP_STEPS
     try:
-        montecarlo.STEP_FRACTION = REFERENCE_FRACTION
+        montecarlo.STEP_FRACTION, montecarlo.RAMP_STEPS = REFERENCE_FRACTION, REFERENCE_RAMP_STEPS
         plans = montecarlo.plans_from_probe(points, probe, limits, charge)
     finally:
-        montecarlo.STEP_FRACTION = saved
+        montecarlo.STEP_FRACTION, montecarlo.RAMP_STEPS = saved
     chunk = max(len(points) // (os.cpu_count() or 1), 1)
     tasks = [(cell_record, str(build.fresh_netlist(CELL)), str(tmp_path / f"chunk{start // chunk:03d}"), points[start:start + chunk],
               limits, plans, charge, REFERENCE_OPTIONS) for start in range(0, len(points), chunk)]

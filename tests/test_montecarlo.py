@@ -169,7 +169,17 @@ def test_measured_plan_holds_edges(slew, delays, transitions, long_tail):
     second_settled = plan["t_second"] + plan["ramp"] / 2 + 1.5 * (max(delays[1], 0) + tail * transitions[1])
     assert first_settled < plan["t_second"]
     assert second_settled < plan["tstop"]
-    assert plan["tmax"] <= min(slew, *transitions) * 0.1
+    assert plan["tmax"] <= montecarlo.STEP_FRACTION * min(transitions) * (1 + 1e-12)
+    assert plan["tmax"] <= plan["ramp"] / montecarlo.RAMP_STEPS * (1 + 1e-12)
+
+
+def test_step_takes_the_smaller_limit():
+    # Check a ramp-limited and a transition-limited point, each transition order
+    fast = montecarlo.measured_plan(0.01e-9, 0.1e-12, LIMITS, (50e-12, 60e-12), (200e-12, 300e-12))
+    assert fast["tmax"] == pytest.approx(0.01e-9 / 0.6 / 6, rel=1e-12)
+    for transitions in ((30e-12, 20e-12), (20e-12, 30e-12)):
+        slow = montecarlo.measured_plan(1.5e-9, 0.001e-12, LIMITS, (10e-12, 12e-12), transitions)
+        assert slow["tmax"] == pytest.approx(0.05 * 20e-12, rel=1e-12)
 
 
 def test_plan_from_probe_raises_on_non_switching_probe():

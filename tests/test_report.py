@@ -31,3 +31,29 @@ def test_verdict_missing_fails(tmp_path):
     print("a missing sign-off transcript fails")
     with pytest.raises(report.ReportError):
         report.verdict(tmp_path, "aged")
+
+
+def test_release_steps_read(tmp_path):
+    print("timed release steps are read, in order")
+    log = tmp_path / "release.log"
+    log.write_text("release: start age 16 cells clkinv_8 at 03:20:00\n"
+                   "release: time age 16 cells clkinv_8 a2bb2o_1: 1200.5 s wall, 8000.25 s user, 100.75 s system\n"
+                   "release: time age 0.5 cells clkinv_8: 300 s wall, 2000 s user, 10 s system\n")
+    steps = report.release_steps(log)
+    assert steps == [(16.0, ["clkinv_8", "a2bb2o_1"], 1200.5, 8101.0), (0.5, ["clkinv_8"], 300.0, 2010.0)]
+
+
+@pytest.mark.parametrize("text", ["", "release: start age 4 cells clkinv_8\n",
+                                  "release: time age 4 cells clkinv_8: 12 s wall\n"])
+def test_release_steps_garbled_fail(tmp_path, text):
+    print("a release log without a readable timed step fails")
+    log = tmp_path / "release.log"
+    log.write_text(text)
+    with pytest.raises(report.ReportError):
+        report.release_steps(log)
+
+
+def test_release_steps_missing_log_fails(tmp_path):
+    print("a missing release log fails")
+    with pytest.raises(report.ReportError):
+        report.release_steps(tmp_path / "absent.log")

@@ -9,7 +9,14 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make library
     make check
 
-`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero and aged libraries, runs the unit and flow tests, the structure and read-back checks, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
+`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero and aged libraries of the CI sample (clkinv_8), plays both back at unseen points, runs the structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
+
+## Release
+
+    make release
+    make release AGE=4
+
+`make release` builds every cell of the release (clkinv_8, a2bb2o_1 and mux2i_2) at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells, and `RELEASE_CELLS` narrows the cells of an age. The fresh library and the refined grids are built first by `make release-fresh` and shared by every age. A release of every cell and age is several core-days on today's costs, so `reports/release.md` names what the last release run built and `signoff/pending` lists the rest with its measured cost.
 
 ## Requirements
 
@@ -42,6 +49,7 @@ The stages write under `build/`, and each reads what the one before it wrote, so
 | fresh characterisation | `build/runs/CELL/probe/`, `build/runs/CELL/fresh/` |
 | samples | `build/runs/CELL/AGE/shifts.json`, `build/runs/CELL/AGE/sNNN/` |
 | library | `build/lib/CORNER/LIBRARY.lib`, `build/CORNER/CELL.sp`, `build/reports/reduce_LIBRARY.json` |
+| playback | `build/playback/CORNER/CELL.sp`, `build/reports/playback_LIBRARY.csv` and `.json` |
 
 Signal probabilities default to 0.5 for every input. Give others as `--probability A=0.2` or, for one cell, `--probability clkinv_8:A=0.2`.
 
@@ -59,7 +67,9 @@ A library is named `sky130_fd_sc_hd__tt_025C_1v80_nbti_AGEy_pPCT.lib`, with `p` 
 
 Vtp_nom is the threshold of the kit's minimum `pfet_01v8_hvt` (W 0.42 um, L 0.15 um) by a DC sweep at |Vds| = 50 mV, extrapolated at peak transconductance. Aratio is a device's gate area over the smallest W times L of the `pfet_01v8_hvt` model bins, both in square metres. A PMOS is under stress in an input vector when its gate sits below Vdd/2 in that vector's operating point, and unequal stress voltages fold into one equivalent time at Vgs = Vdd.
 
-Each sample is one ngspice deck that holds every measurement of the cell: one transient a grid point with both input edges, delays at 50% and transitions from 20% to 80%, and the pin capacitance as charge over swing. The time step of a point is 0.075 of the smaller of its input slew and its fresh output transitions, and its window ends one and a half fresh edges after the input edge.
+Each sample is one ngspice deck that holds every measurement of the cell: one transient a grid point with both input edges, delays at 50% and transitions from 20% to 80%, and the pin capacitance as charge over swing. The largest time step of a point is 0.05 of the smaller of its fresh output transitions, and at most a sixth of its input ramp, which ngspice follows exactly at the ramp's corners. The window of each edge ends one and a half fresh edges after the input edge.
+
+A cell with side inputs gets one arc per sensitising side state, each with its `when` and its own `timing_sense`. a2bb2o_1 has 12 such states and mux2i_2 has 6. The side inputs are held at their levels for the whole transient.
 
 The kit's index grids are refined once a cell, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years. An interval gains its midpoint when bilinear interpolation misses the simulated midpoint by more than 3% or 1.2 ps, up to 12 points an axis. Every library of a cell shares that grid.
 
@@ -71,6 +81,8 @@ Samples are ranked by their mean delay push-out, each entry's aged minus fresh d
 |---|---|
 | `make check-structure` | every aged netlist has one gate-series source a PMOS, none elsewhere, each equal to its recorded shift |
 | `make readback` | the written library holds the sample that its percentile asks for, ranked again by separate code, with q taken from the command |
+| `make playback` | the percentile instance, with its shifts applied by playback's own gate-series source, simulated at two unseen points in every grid cell (0.25 and 0.7 of each interval, crossed, the last intervals included) is within 5% or 2 ps of the library's bilinear lookup in every delay and transition; a miss fails |
+| `make states` | every written cell has one arc for each sensitising side state of its kit function, with the right sense, by code separate from the writer's |
 | `make test` | the unit and flow tests |
 
 The planted faults in `tests/faults/` are patches that `signoff run signoff/aged.toml` applies to a copy of the project. Each must make one of these checks fail.
