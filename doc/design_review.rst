@@ -104,7 +104,7 @@ These cases came from a reading of the plan and the specification, with no simul
      - The tables of a percentile library are those of one sample, ranked by its mean push-out over every arc, so a table (or a setup time) that depends on other devices can sit near its own median.
      - medium
      - Open. Writing each table from its own rank-q sample would break the single replay netlist that sign-off and playback need. The reduce report gives each table's rank of the written instance.
-     - ``futlib:percentile-per-table`` in ``signoff/pending``, with the measured ranks
+     - ``futlib:percentile-per-table`` in ``signoff/pending``, with the measured ranks; the case holds, and most strongly on a2bb2o_1 at 16 years, whose instance ranks 98 or 99 of 100 in cell_fall of every arc and 1 of 100 (the fastest) in cell_rise of every B1 and B2 arc
    * - 3
      - The pass criterion of setup, hold, recovery and removal was not defined, so characterisation and playback could disagree for no real error.
      - medium

@@ -33,18 +33,24 @@ def ci_figures(log_path):
 
 
 def release_steps(log_path):
-    """(age, cells, wall, core-seconds) of each timed step of a release log."""
+    """(age, cells, wall, core-seconds, status) of each timed step of a release log."""
     path = Path(log_path)
     if not path.is_file():
         raise ReportError(f"missing {path}")
-    steps = []
+    steps, status = [], "finished"
     for line in path.read_text().splitlines():
-        if line.startswith("release: time"):
+        # time(1) writes a line of its own before the figures of a step that did not exit cleanly
+        if line.startswith("Command terminated by signal"):
+            status = "stopped"
+        elif line.startswith("Command exited with non-zero status"):
+            status = "failed"
+        elif line.startswith("release: time"):
             match = RELEASE_LINE.match(line)
             if not match:
                 raise ReportError(f"unreadable release line: {line!r}")
             age, cells, wall, user, system = match.groups()
-            steps.append((float(age), cells.split(), float(wall), float(user) + float(system)))
+            steps.append((float(age), cells.split(), float(wall), float(user) + float(system), status))
+            status = "finished"
     if not steps:
         raise ReportError(f"no timed release step in {path}")
     return steps
@@ -53,7 +59,7 @@ def release_steps(log_path):
 def verdict(build, name):
     path = Path(build) / f"signoff_{name}.txt"
     if not path.is_file():
-        raise ReportError(f"missing {path}: run make signoff first")
+        raise ReportError(f"missing {path}: run the sign-off that writes it first")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     return lines[-1] if lines else "no verdict"
 
@@ -144,11 +150,14 @@ def release(build, cells, percentile, run_name, log_path, ci_log, ci_run, out_pa
         f"on 8 worker processes. The steps took {wall:.0f} s of wall time and {core:.0f} core-seconds "
         f"({core / 60:.0f} core-minutes).",
         "",
-        "| Age (years) | Cells | Wall (s) | Core-seconds |",
-        "|---|---|---|---|",
+        "A step that was stopped or failed still counts in these totals, and the cells it had finished were "
+        "reused from their stored results by a later step.",
+        "",
+        "| Age (years) | Cells | Wall (s) | Core-seconds | Step |",
+        "|---|---|---|---|---|",
     ]
-    for age, step_cells, step_wall, step_core in steps:
-        lines.append(f"| {age:g} | {' '.join(step_cells)} | {step_wall:.0f} | {step_core:.0f} |")
+    for age, step_cells, step_wall, step_core, status in steps:
+        lines.append(f"| {age:g} | {' '.join(step_cells)} | {step_wall:.0f} | {step_core:.0f} | {status} |")
 
     # cells
     lines += ["", "## Cells", "",
