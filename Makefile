@@ -8,7 +8,8 @@ BETA ?= 2
 SAMPLES ?= 100
 SEED ?= 1
 JOBS ?=
-ALL_CELLS = clkinv_8 a2bb2o_1 mux2i_2
+# a2bb2o_1 and mux2i_2 miss the kit median, so they are built only when named (signoff/pending)
+ALL_CELLS ?= clkinv_8
 RELEASE_CELLS ?= $(ALL_CELLS)
 AGES ?= 0.5 1 2 4 8 16
 

@@ -34,7 +34,7 @@ First review
      - The budgets were several times too small, and a 45-minute CI on 8 cores is 180 minutes on 2.
      - high
      - Budgets are counted, time steps follow each point, and CI holds at most 100 core-minutes. Fault builds redo only the stage that their check reads.
-     - the core-seconds that ``.ci/run`` prints, and ``reports/clkinv_8_16y_p99.md``
+     - the core-seconds that ``.ci/run`` prints, ``reports/clkinv_8_16y_p99.md`` and ``reports/release.md``; a point still costs more than its 0.1 s budget (``futlib:point-cost``)
    * - 5
      - Aratio mixed micrometres with metres, giving 2.4e12 instead of 2.38 and shifts of tens of nanovolts.
      - high

@@ -9,6 +9,7 @@ from pathlib import Path
 from . import flow
 
 CI_LINE = re.compile(r"ci: wall time (\d+) s, (\d+) core-seconds")
+STAMP_LINE = re.compile(r"^release: (start|stopped) age ([0-9.]+) cells ([\w ]+?) at (\d\d):(\d\d):(\d\d)")
 RELEASE_LINE = re.compile(r"^release: time age ([0-9.]+) cells ([\w ]+): ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s system$")
 AGES = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 
@@ -37,8 +38,18 @@ def release_steps(log_path):
     path = Path(log_path)
     if not path.is_file():
         raise ReportError(f"missing {path}")
-    steps, status = [], "finished"
+    steps, status, started = [], "finished", {}
     for line in path.read_text().splitlines():
+        stamp = STAMP_LINE.match(line)
+        if stamp:
+            kind, age, cells, hours, minutes, seconds = stamp.groups()
+            moment = int(hours) * 3600 + int(minutes) * 60 + int(seconds)
+            if kind == "start":
+                started[(age, cells)] = moment
+            elif (age, cells) in started:
+                # a step stopped together with its time(1) leaves only its stamps, so no core-seconds
+                steps.append((float(age), cells.split(), float((moment - started[(age, cells)]) % 86400), None, "stopped"))
+            continue
         # time(1) writes a line of its own before the figures of a step that did not exit cleanly
         if line.startswith("Command terminated by signal"):
             status = "stopped"
@@ -133,12 +144,23 @@ def write(build, cell, age, percentile, run_name, ci_log, out_path):
     print(f"futlib: wrote {out_path}")
 
 
-def release(build, cells, percentile, run_name, log_path, ci_log, ci_run, out_path):
+def transcript_verdict(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"missing sign-off transcript {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith("SIGNOFF "):
+        raise ReportError(f"{path} does not end in a sign-off verdict")
+    return lines[-1]
+
+
+def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_run, transcripts, out_path):
     """The release report: cost of each cell, and each age's build, playback and sign-off."""
     build = Path(build)
+    reports = Path(reports)
     steps = release_steps(log_path)
     wall = sum(step[2] for step in steps)
-    core = sum(step[3] for step in steps)
+    core = sum(step[3] for step in steps if step[3] is not None)
     lines = [
         f"# Release at the {percentile:g}th percentile",
         "",
@@ -146,9 +168,10 @@ def release(build, cells, percentile, run_name, log_path, ci_log, ci_run, out_pa
         "",
         "## Run",
         "",
-        f"The release ran as {len(steps)} timed `make release AGE=... RELEASE_CELLS=...` steps, after `make release-fresh`, "
+        f"The release ran as {len(steps)} `make release AGE=... RELEASE_CELLS=...` steps, after `make release-fresh`, "
         f"on 8 worker processes. The steps took {wall:.0f} s of wall time and {core:.0f} core-seconds "
-        f"({core / 60:.0f} core-minutes).",
+        f"({core / 60:.0f} core-minutes), not counting the core-seconds of a step whose time(1) was stopped with it. "
+        "The Monte Carlo work of every cell is also in the cell table, from the stored samples.",
         "",
         "A step that was stopped or failed still counts in these totals, and the cells it had finished were "
         "reused from their stored results by a later step.",
@@ -157,7 +180,8 @@ def release(build, cells, percentile, run_name, log_path, ci_log, ci_run, out_pa
         "|---|---|---|---|---|",
     ]
     for age, step_cells, step_wall, step_core, status in steps:
-        lines.append(f"| {age:g} | {' '.join(step_cells)} | {step_wall:.0f} | {step_core:.0f} | {status} |")
+        core_text = "not recorded" if step_core is None else f"{step_core:.0f}"
+        lines.append(f"| {age:g} | {' '.join(step_cells)} | {step_wall:.0f} | {core_text} | {status} |")
 
     # cells
     lines += ["", "## Cells", "",
@@ -166,7 +190,7 @@ def release(build, cells, percentile, run_name, log_path, ci_log, ci_run, out_pa
               "|---|---|---|---|---|---|---|---|"]
     reduce_records = {}
     for age in AGES:
-        path = build / "reports" / f"reduce_{flow.aged_library_name(age, percentile)}.json"
+        path = reports / f"reduce_{flow.aged_library_name(age, percentile)}.json"
         if path.is_file():
             reduce_records[age] = read(path)
     for cell in cells:
@@ -196,7 +220,7 @@ def release(build, cells, percentile, run_name, log_path, ci_log, ci_run, out_pa
               "|---|---|---|---|---|---|"]
     for age in (None,) + AGES:
         name = flow.fresh_library_name() if age is None else flow.aged_library_name(age, percentile)
-        path = build / "reports" / f"playback_{name}.json"
+        path = reports / f"playback_{name}.json"
         if not path.is_file():
             lines.append(f"| {name} | not built | | | | |")
             continue
@@ -210,19 +234,24 @@ def release(build, cells, percentile, run_name, log_path, ci_log, ci_run, out_pa
     lines += ["", "## CI sample", "",
               f"CI must stay within 100 core-minutes. Its last run ({ci_run}) took {ci_core / 60:.1f} core-minutes "
               "with clkinv_8 as its only aged cell. The Monte Carlo of each cell at 16 years in this release cost:", "",
-              "| Cell | Monte Carlo at 16 years (core-minutes) | Fits beside the rest of CI |", "|---|---|---|"]
+              "| Cell | Monte Carlo at 16 years (core-minutes) | Fits in CI |", "|---|---|---|"]
     at_sixteen = reduce_records.get(16.0, {"cells": {}})["cells"]
-    clkinv = at_sixteen.get(flow.full_name("clkinv_8"), {}).get("core_seconds", 0.0)
     for cell in cells:
         if cell not in at_sixteen:
             lines.append(f"| {cell} | not run | unknown |")
             continue
         minutes = at_sixteen[cell]["core_seconds"] / 60
-        fits = ci_core / 60 + (minutes if cell != flow.full_name("clkinv_8") else 0.0) <= 100
-        lines.append(f"| {cell} | {minutes:.1f} | {'yes' if fits else 'no'} |")
-    lines += ["", f"CI therefore keeps clkinv_8 (its Monte Carlo is {clkinv / 60:.1f} core-minutes of the CI run), "
-              "and the multi-stage cells are built and played back only in the release.",
-              "", "## Sign-off", "", f"`signoff run signoff/release.toml`: {verdict(build, 'release')}", ""]
+        if cell == flow.full_name("clkinv_8"):
+            fits = "already in CI"
+        else:
+            fits = "yes" if ci_core / 60 + minutes <= 100 else f"no ({ci_core / 60 + minutes:.0f} core-minutes with it)"
+        lines.append(f"| {cell} | {minutes:.1f} | {fits} |")
+    lines += ["", "CI therefore keeps clkinv_8 as its only aged cell, and the multi-stage cells are built and played back "
+              "only in the release.",
+              "", "## Sign-off", "", "| Run of `signoff run signoff/release.toml` | Verdict |", "|---|---|"]
+    for label, path in transcripts:
+        lines.append(f"| {label} | {transcript_verdict(path)} |")
+    lines.append("")
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text("\n".join(lines))
     print(f"futlib: wrote {out_path}")
@@ -240,11 +269,21 @@ def main(argv=None):
         parser.add_argument("--log", required=True, help="the release driver's log with its timed steps")
         parser.add_argument("--ci-log", required=True, help="the log of a CI run, for the CI sample's budget")
         parser.add_argument("--ci-run", required=True, help="name of that CI run")
+        parser.add_argument("--reports", default=None, help="the folder of reduce and playback records (default BUILD/reports)")
+        parser.add_argument("--signoff", nargs="+", required=True, metavar="LABEL=TRANSCRIPT",
+                            help="sign-off transcripts of the release, each with the state of the build it judged")
         parser.add_argument("--out", required=True)
         arguments = parser.parse_args(argv[1:])
         try:
-            release(arguments.build, [flow.full_name(cell) for cell in arguments.cells], arguments.percentile,
-                    arguments.run, arguments.log, arguments.ci_log, arguments.ci_run, arguments.out)
+            transcripts = []
+            for item in arguments.signoff:
+                label, separator, path = item.partition("=")
+                if not separator or not label or not path:
+                    raise ReportError(f"sign-off transcript {item!r} is not LABEL=FILE")
+                transcripts.append((label, path))
+            release(arguments.build, arguments.reports or Path(arguments.build) / "reports",
+                    [flow.full_name(cell) for cell in arguments.cells], arguments.percentile, arguments.run, arguments.log,
+                    arguments.ci_log, arguments.ci_run, transcripts, arguments.out)
         except (ReportError, KeyError) as error:
             print(f"futlib: report: {error}", file=sys.stderr)
             return 1

@@ -57,7 +57,36 @@ def test_release_steps_garbled_fail(tmp_path, text):
         report.release_steps(log)
 
 
+def test_release_stopped_step_kept_without_core_seconds(tmp_path):
+    print("a step stopped with its time(1) keeps its wall time from the stamps")
+    log = tmp_path / "release.log"
+    log.write_text("release: start age 16 cells clkinv_8 a2bb2o_1 at 03:29:08\n"
+                   "release: stopped age 16 cells clkinv_8 a2bb2o_1 at 04:35:05, with its time(1)\n"
+                   "release: start age 8 cells clkinv_8 at 23:59:00\n"
+                   "release: time age 8 cells clkinv_8: 90 s wall, 600 s user, 5 s system\n")
+    steps = report.release_steps(log)
+    assert steps == [(16.0, ["clkinv_8", "a2bb2o_1"], 3957.0, None, "stopped"), (8.0, ["clkinv_8"], 90.0, 605.0, "finished")]
+
+
 def test_release_steps_missing_log_fails(tmp_path):
     print("a missing release log fails")
     with pytest.raises(report.ReportError):
         report.release_steps(tmp_path / "absent.log")
+
+
+def test_transcript_verdict_read(tmp_path):
+    print("the last line of a sign-off transcript is its verdict")
+    path = tmp_path / "release.txt"
+    path.write_text("PASS  lock  2 of 2 items passed\nSIGNOFF OPEN release: 5 passed\n\n")
+    assert report.transcript_verdict(path) == "SIGNOFF OPEN release: 5 passed"
+
+
+@pytest.mark.parametrize("text", ["", "PASS  lock  2 of 2 items passed\n", "Traceback (most recent call last)\n"])
+def test_transcript_without_verdict_fails(tmp_path, text):
+    print("a transcript that ends without a verdict fails")
+    path = tmp_path / "release.txt"
+    path.write_text(text)
+    with pytest.raises(report.ReportError):
+        report.transcript_verdict(path)
+    with pytest.raises(report.ReportError):
+        report.transcript_verdict(tmp_path / "absent.txt")

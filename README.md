@@ -16,7 +16,9 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make release
     make release AGE=4
 
-`make release` builds every cell of the release (clkinv_8, a2bb2o_1 and mux2i_2) at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells, and `RELEASE_CELLS` narrows the cells of an age. The fresh library and the refined grids are built first by `make release-fresh` and shared by every age. A release of every cell and age is several core-days on today's costs, so `reports/release.md` names what the last release run built and `signoff/pending` lists the rest with its measured cost.
+`make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The fresh library and the refined grids are built first by `make release-fresh` and shared by every age.
+
+Today the release writes clkinv_8 only. a2bb2o_1 and mux2i_2 are characterised and played back, but their fresh tables miss the kit's by more than the 10% median bound, so they are left out of every library until extraction is mended (see `signoff/pending`). To build them for study, name them: `make release AGE=16 ALL_CELLS="clkinv_8 a2bb2o_1 mux2i_2" RELEASE_CELLS="clkinv_8 a2bb2o_1"`. `reports/release.md` gives the figures of the last release run.
 
 ## Requirements
 
