@@ -67,12 +67,18 @@ def release_steps(log_path):
     return steps
 
 
-def verdict(build, name):
-    path = Path(build) / f"signoff_{name}.txt"
+def transcript_verdict(path):
+    path = Path(path)
     if not path.is_file():
-        raise ReportError(f"missing {path}: run the sign-off that writes it first")
+        raise ReportError(f"missing sign-off transcript {path}")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    return lines[-1] if lines else "no verdict"
+    if not lines or not lines[-1].startswith("SIGNOFF "):
+        raise ReportError(f"{path} does not end in a sign-off verdict")
+    return lines[-1]
+
+
+def verdict(build, name):
+    return transcript_verdict(Path(build) / f"signoff_{name}.txt")
 
 
 def write(build, cell, age, percentile, run_name, ci_log, out_path):
@@ -144,16 +150,6 @@ def write(build, cell, age, percentile, run_name, ci_log, out_path):
     print(f"futlib: wrote {out_path}")
 
 
-def transcript_verdict(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"missing sign-off transcript {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or not lines[-1].startswith("SIGNOFF "):
-        raise ReportError(f"{path} does not end in a sign-off verdict")
-    return lines[-1]
-
-
 def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_run, transcripts, out_path):
     """The release report: cost of each cell, and each age's build, playback and sign-off."""
     build = Path(build)
@@ -168,8 +164,8 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
         "",
         "## Run",
         "",
-        f"The release ran as {len(steps)} `make release AGE=... RELEASE_CELLS=...` steps, after `make release-fresh`, "
-        f"on 8 worker processes. The steps took {wall:.0f} s of wall time and {core:.0f} core-seconds "
+        f"The release ran as {len(steps)} `make release AGE=... RELEASE_CELLS=...` steps, after `make release-fresh`. "
+        f"The steps took {wall:.0f} s of wall time and {core:.0f} core-seconds "
         f"({core / 60:.0f} core-minutes), not counting the core-seconds of a step whose time(1) was stopped with it. "
         "The Monte Carlo work of every cell is also in the cell table, from the stored samples.",
         "",
