@@ -8,9 +8,10 @@ BETA ?= 2
 SAMPLES ?= 100
 SEED ?= 1
 JOBS ?=
-# a2bb2o_1 and mux2i_2 miss the kit median, so they are built only when named (signoff/pending)
-ALL_CELLS ?= clkinv_8
+# cells of the fresh library and the release; a cell that misses the kit median stays out (signoff/pending)
+ALL_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2
 RELEASE_CELLS ?= $(ALL_CELLS)
+GRID_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2
 AGES ?= 0.5 1 2 4 8 16
 
 VENV ?= $(if $(HOME),$(HOME),/tmp)/.cache/futlib/venv
@@ -24,8 +25,8 @@ RELEASE_AGES = $(if $(filter command line,$(origin AGE)),$(AGE),$(AGES))
 corner = tt_nbti_$(subst .,p,$(1))y_p$(subst .,p,$(PERCENTILE))
 RELEASE_FLAGS = --cells $(RELEASE_CELLS) --percentile $(PERCENTILE)
 
-.PHONY: library fresh check test signoff netlists check-structure readback playback hand-values states install clean \
-	release release-fresh
+.PHONY: library fresh grids capacitance check test signoff netlists check-structure readback playback hand-values states \
+	install clean release release-fresh
 
 $(VENV)/.installed:
 	python3 -m venv $(VENV)
@@ -39,7 +40,15 @@ library: install
 	$(FUTLIB) lib $(AGED) --eta $(ETA) --beta $(BETA) --samples $(SAMPLES) --seed $(SEED) $(JOB_FLAG)
 
 fresh: install
-	$(FUTLIB) fresh --cells $(CELLS) --eta $(ETA) --beta $(BETA) $(JOB_FLAG)
+	$(FUTLIB) fresh --cells $(ALL_CELLS) $(JOB_FLAG)
+
+# refine on the fresh and strongly aged netlists and write futlib/grids, which is committed
+grids: install
+	$(FUTLIB) grids --cells $(GRID_CELLS) --eta $(ETA) --beta $(BETA) $(JOB_FLAG)
+
+# every extracted cell's nets against its C-only extraction
+capacitance: install
+	$(PYTHON) -m futlib.capacitance --rc build/tt --c build/c --reports build/reports $(basename $(notdir $(wildcard build/tt/*.sp)))
 
 netlists: install
 	$(FUTLIB) netlists $(AGED)
@@ -51,7 +60,7 @@ readback: install
 	$(FUTLIB) readback $(AGED)
 
 playback: install
-	$(FUTLIB) playback --cells $(CELLS) $(JOB_FLAG)
+	$(FUTLIB) playback --cells $(ALL_CELLS) $(JOB_FLAG)
 	$(FUTLIB) playback $(AGED) $(JOB_FLAG)
 
 # every sensitising side state of every written cell, by the check's own reading of the kit's functions
@@ -72,10 +81,10 @@ signoff:
 	  tail -n 1 build/signoff_$$name.txt | grep -q '^SIGNOFF PASS' || { echo "make: signoff/$$name.toml did not end in SIGNOFF PASS"; exit 1; }; \
 	done
 
-check: fresh library check-structure readback playback states test signoff
+check: fresh library capacitance check-structure readback playback states test signoff
 
 release-fresh: install
-	$(FUTLIB) fresh --cells $(ALL_CELLS) --eta $(ETA) --beta $(BETA) $(JOB_FLAG)
+	$(FUTLIB) fresh --cells $(ALL_CELLS) $(JOB_FLAG)
 	$(FUTLIB) playback --cells $(ALL_CELLS) $(JOB_FLAG)
 
 release-age-%: release-fresh

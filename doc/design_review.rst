@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below came from the design review of the plan, held before any design work. Each is a failing case, with the fix that went into the plan and the test or run of this project that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The findings below came from the design reviews of the plan, the first held before any design work and the second on the change that brought the two-pass extraction and the ranking points. Each is a failing case, with the fix that went into the plan and the test or run of this project that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -69,7 +69,7 @@ First review
      - Bilinear interpolation on the kit grid missed an aged clkinv_8 by 4.3% in rise delay and 4.6% in rise transition.
      - medium
      - Refine at 3% or 1.2 ps on the fresh and a strongly aged netlist.
-     - ``build/grids/CELL.json``, sign-off's between-point arcs, and the playback gate at two unseen points in every grid cell of every library (``make playback`` in CI, and each age of ``make release``)
+     - the committed grids ``futlib/grids/CELL.json`` written by ``make grids``, sign-off's between-point arcs, and the playback gate at two unseen points in every grid cell of every library (``make playback`` in CI, and each age of ``make release``)
    * - 12
      - The 1st and 99th percentile libraries of clkinv_8 differ by only 0.9% to 3.1%, so no value bound catches the planted percentile fault.
      - medium
@@ -84,7 +84,57 @@ First review
 Second review
 -------------
 
-These cases came from a reading of the plan and the specification, with no simulation behind them. Each row says what this project built or measured for the case.
+The change that brought the two-pass extraction, the ranking points and the percentile instance built from groups was reviewed once more. Findings 14 and 16 belong to the extraction and are built. The others belong to the ranking points and the group-built instance, which are not built yet, and each names its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - Magic 8.3's ``extresist`` counted each resisted pin net's coupling twice and dropped the substrate capacitance of resisted internal nets. clkinv_8's Y held 6.01 fF against 3.08 fF in the C-only extraction, so the fresh tables were slow at light loads, and sign-off, which replays the same netlist, agreed with the error.
+     - high
+     - Two-pass extraction: resistance on the signal pin nets alone from an extraction without coupling, then coupling from a second extraction. Supply and internal nets stay lumped. Every build compares each net's total capacitance with the C-only extraction (0.5% or 0.01 fF).
+     - ``futlib/capacitance.py`` in every build and in ``make capacitance``; ``tests/test_capacitance.py``, whose hand sum of clkinv_8's Y is 3.07755 fF and which fails the former extraction's 6.012 fF; ``tests/test_extract.py`` on all nine cells; the kit median in ``signoff run signoff/fresh.toml`` and ``reports/extraction.md``
+   * - 15
+     - A point cannot reach 0.1 s at the required accuracy, because its step already sits at the accuracy limit, and one age of a2bb2o_1 cost 317 core-minutes.
+     - high
+     - The cost is cut by the count of transients: samples at the ranking points only, the instance alone on the whole grid, grids refined once and committed, and ``.options klu noinit`` in every deck.
+     - committed grids: ``make grids`` and ``tests/test_gridstore.py``; the rest is not built: ``futlib:ranking-points`` in ``signoff/pending``
+   * - 16
+     - With the new extraction buf_1 sits 10.7% from the kit and is left out, and ABC cannot map onto a library without a buffer.
+     - high
+     - The basis buffer is the smallest kit buffer that meets the kit median, measured. buf_1 is listed with its figure.
+     - not built: ``futlib:cells:basis`` and ``futlib:mapping`` in ``signoff/pending``
+   * - 17
+     - Ranking points at the 2nd, 4th and 6th index do not exist on sdfrtp_1's 3 x 3 constraint grid, and ebufn_4's disable transitions are scalar zeros, so the ranking statistic had no denominator.
+     - high
+     - Ranking points are the corners and centre of each table's own template, scalar tables take no part, and each entry's push-out is divided by its accuracy bound.
+     - not built: ``futlib:ranking-points`` in ``signoff/pending``
+   * - 18
+     - One aged cell of every structure in CI came to about 31,500 transients, 115 core-minutes before tests and sign-off.
+     - high
+     - CI builds a fixed, counted sample: clkinv_8 and a2bb2o_1 aged, mux2i_2 fresh.
+     - partly: CI builds clkinv_8 aged and all three cells fresh, and prints its core-seconds (``.ci/run``); a2bb2o_1 aged and the count of transients a cell wait for ``futlib:ranking-points``
+   * - 19
+     - Attribution of a device by slope times shift spread compared delay and constraint statistics in different units, which gave clock-to-Q an optimistic shift.
+     - medium
+     - Attribution by the correlation coefficient, which has no unit.
+     - not built: ``futlib:percentile-per-table`` in ``signoff/pending``
+   * - 20
+     - Ranks at interior points cannot show a table that lies beyond every sample, and clkinv_8's known worst case lies at a grid corner.
+     - medium
+     - Ranking points include the corners, and the report gives the distance from the per-entry q-quantile in picoseconds and in bounds, both directions, at every ranking point.
+     - not built: ``futlib:percentile-per-table`` in ``signoff/pending``
+
+Review of ranking and playback
+------------------------------
+
+These cases came from a reading of the plan and the specification, with no simulation behind them, before the second review. Each row says what this project built or measured for the case.
 
 .. list-table::
    :header-rows: 1

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import flow, playback
 
@@ -54,9 +55,13 @@ def main(argv=None):
 
     fresh = commands.add_parser("fresh", help="write the time-zero library")
     common(fresh)
-    fresh.add_argument("--eta", type=float, required=True, help="eta of the strongly aged netlist that refines the grid")
-    fresh.add_argument("--beta", type=float, required=True)
-    fresh.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
+
+    grids = commands.add_parser("grids", help="refine the grids on the fresh and strongly aged netlists and commit them")
+    common(grids)
+    grids.add_argument("--eta", type=float, required=True, help="eta of the strongly aged netlist")
+    grids.add_argument("--beta", type=float, required=True)
+    grids.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
+    grids.add_argument("--out", default=None, help="folder of the grids (default: the package's futlib/grids)")
 
     for name, text in (("netlists", "write the aged netlists again from the recorded shifts"),
                        ("check-structure", "check every aged netlist against its recorded shifts"),
@@ -77,8 +82,12 @@ def main(argv=None):
     command = flow.command_line()
     try:
         if arguments.command == "fresh":
+            flow.build_fresh(build, cells, command)
+        elif arguments.command == "grids":
+            if arguments.out:
+                build.grid_dir = Path(arguments.out)
             chosen = cell_probabilities(probabilities(arguments.probability), cells)
-            flow.build_fresh(build, cells, arguments.eta, arguments.beta, chosen, command)
+            flow.build_grids(build, cells, arguments.eta, arguments.beta, chosen)
         elif arguments.command == "lib":
             chosen = cell_probabilities(probabilities(arguments.probability), cells)
             flow.build_aged(build, cells, arguments.age, arguments.percentile, arguments.eta, arguments.beta,

@@ -1,6 +1,7 @@
 """Magic re-extraction of kit cells"""
 
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -19,6 +20,7 @@ from futlib import kit
 LIBRARY = "sky130_fd_sc_hd"
 SCRIPT = Path(__file__).with_name("extract.tcl")
 MODES = ("rc", "c")
+SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
 DEVICE_PREFIX = "sky130_fd_pr__"
 
 # Magic and the kit both write sizes for `.option scale=1.0u`
@@ -29,6 +31,7 @@ SUFFIXES = {
     "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
 }
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?$", re.IGNORECASE)
+EXTRESIST_NODE = re.compile(r"^(.+)\.([nt])(\d+)$")
 MAGIC_BANNER = re.compile(r"^Magic (\d+\.\d+) revision (\d+)")
 # Treat extraction warnings as failures, because Magic reports them only as a count
 MAGIC_PROBLEM = re.compile(
@@ -244,9 +247,68 @@ def finish_netlist(cell, magic_text, reference, ports, title):
     ordered = order_ports(extracted, ports)
     lines = [f"* {line}" for line in title]
     lines += ["", f".subckt {cell} {' '.join(ordered.ports)}"]
-    lines += ordered.lines
+    lines += canonical_order(ordered.lines)
     lines += [".ends", ""]
     return "\n".join(lines), counts
+
+
+def canonical_order(lines):
+    """The subcircuit's lines with extresist's nodes renamed and R and C lines sorted and numbered.
+
+    Magic numbers the nodes of a resisted net, and orders the capacitors, by
+    the layout of its own memory, which changes with the length of the work
+    folder's path. Device terminals (NET.tK) are therefore numbered in the
+    order of the device lines, which follows the layout, and the inner nodes
+    (NET.nK) by the shape of the resistor network around them.
+    """
+    devices = [line.split() for line in lines if line[0].upper() == "X"]
+    resistors = [line.split() for line in lines if line[0].upper() == "R"]
+    capacitors = [line.split() for line in lines if line[0].upper() == "C"]
+    names = {}
+    counts = Counter()
+
+    # Number the terminals in device order
+    for words in devices:
+        for node in [word for word in words[1:] if "=" not in word][:-1]:
+            match = EXTRESIST_NODE.match(node)
+            if match and match.group(2) == "t" and node not in names:
+                names[node] = f"{match.group(1)}.t{counts[match.group(1), 't']}"
+                counts[match.group(1), "t"] += 1
+
+    # Label the other nodes by their neighbourhoods until the labels stop splitting
+    neighbours = {}
+    for words in resistors:
+        if len(words) < 4:
+            raise ExtractError(f"unreadable resistor {' '.join(words)!r}")
+        first, second, value = words[1], words[2], words[3]
+        neighbours.setdefault(first, []).append((second, value))
+        neighbours.setdefault(second, []).append((first, value))
+    free = sorted(node for node in neighbours if node not in names and EXTRESIST_NODE.match(node))
+    labels = {node: names.get(node, node) for node in neighbours}
+    for node in free:
+        labels[node] = EXTRESIST_NODE.match(node).group(1) + ".?"
+    distinct = len(set(labels[node] for node in free))
+    for _ in range(len(free)):
+        labels = {node: hashlib.sha256(repr((labels[node], sorted((labels[other], value) for other, value in neighbours[node])))
+                                       .encode()).hexdigest() if node in free else labels[node] for node in labels}
+        now = len(set(labels[node] for node in free))
+        if now == distinct:
+            break
+        distinct = now
+    for node in sorted(free, key=lambda node: (EXTRESIST_NODE.match(node).group(1), labels[node])):
+        net = EXTRESIST_NODE.match(node).group(1)
+        names[node] = f"{net}.n{counts[net, 'n']}"
+        counts[net, "n"] += 1
+
+    # Rename, then sort each two-terminal element by its nodes and value
+    def rename(word):
+        return names.get(word, word)
+
+    renamed = [" ".join([words[0]] + [rename(word) for word in words[1:]]) for words in devices]
+    for letter, elements in (("R", resistors), ("C", capacitors)):
+        ordered = sorted(sorted([rename(words[1]), rename(words[2])]) + words[3:] for words in elements)
+        renamed += [" ".join([f"{letter}{index}"] + words) for index, words in enumerate(ordered)]
+    return renamed
 
 
 # Magic run
@@ -263,12 +325,22 @@ def magic_version(log):
     raise ExtractError("Magic printed no version banner")
 
 
-def run_magic(cell, layouts, work, mode="rc", tolerance=10, pdk="sky130A"):
-    """Run extract.tcl on one layout and return Magic's netlist text and version."""
+def signal_pins(ports):
+    return [port for port in ports if port not in SUPPLY_PINS]
+
+
+def run_magic(cell, layouts, work, pins, mode="rc", pdk="sky130A"):
+    """Run extract.tcl on one layout and return Magic's netlist text and version.
+
+    pins are the nets that get wire resistance in mode rc.
+    """
     if mode not in MODES:
         raise ExtractError(f"mode must be one of {MODES}, not {mode!r}")
-    if mode == "rc" and not tolerance > 0:
-        raise ExtractError(f"extresist tolerance must be positive, not {tolerance}")
+    if mode == "rc" and not pins:
+        raise ExtractError(f"{cell}: no signal pins to resist")
+    supplies = [pin for pin in pins if pin in SUPPLY_PINS]
+    if supplies:
+        raise ExtractError(f"{cell}: supply pins {supplies} must stay lumped")
     layout = Path(layouts) / f"{cell}.mag"
     if not layout.is_file():
         raise ExtractError(f"{cell}: no layout {layout}")
@@ -290,7 +362,7 @@ def run_magic(cell, layouts, work, mode="rc", tolerance=10, pdk="sky130A"):
         FUTLIB_WORK=str(work.resolve()),
         FUTLIB_OUT=str(raw.resolve()),
         FUTLIB_MODE=mode,
-        FUTLIB_RTOL=str(tolerance),
+        FUTLIB_PINS=" ".join(pins),
     )
     # Give Magic no console input, because it reads stdin when a script stops early
     proc = subprocess.run(
@@ -327,7 +399,7 @@ def write_atomic(path, text):
         raise
 
 
-def extract_cell(cell, out_dir, work_root, mode="rc", tolerance=10, pdk="sky130A"):
+def extract_cell(cell, out_dir, work_root, mode="rc", pdk="sky130A"):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{cell}.sp"
@@ -344,10 +416,11 @@ def extract_cell(cell, out_dir, work_root, mode="rc", tolerance=10, pdk="sky130A
         raise ExtractError(f"{cell}: no layout {layout}")
     # Extract and check against the kit
     ports, reference = kit_reference(pdk, cell)
-    magic_text, version = run_magic(cell, layouts, Path(work_root) / mode / cell, mode, tolerance, pdk)
+    pins = signal_pins(ports)
+    magic_text, version = run_magic(cell, layouts, Path(work_root) / mode / cell, pins, mode, pdk)
 
     if mode == "rc":
-        setting = f"mode rc, extresist tolerance {tolerance}"
+        setting = f"mode rc, wire resistance on {' '.join(pins)}, supply and internal nets lumped"
     else:
         setting = "mode c, capacitance only with no extresist"
     title = [
@@ -364,14 +437,14 @@ def extract_cell(cell, out_dir, work_root, mode="rc", tolerance=10, pdk="sky130A
         resistors=counts["resistors"],
         capacitors=counts["capacitors"],
         mode=mode,
-        tolerance=tolerance if mode == "rc" else None,
+        resisted=pins if mode == "rc" else [],
         magic=version,
     )
     write_atomic(summary, json.dumps(record, indent=2) + "\n")
     return netlist
 
 
-def extract_cells(cells, out_dir, work_root, jobs=None, mode="rc", tolerance=10, pdk="sky130A"):
+def extract_cells(cells, out_dir, work_root, jobs=None, mode="rc", pdk="sky130A"):
     """Extract cells side by side and return their netlists in the order given."""
     cells = list(cells)
     if len(set(cells)) != len(cells):
@@ -380,7 +453,7 @@ def extract_cells(cells, out_dir, work_root, jobs=None, mode="rc", tolerance=10,
     paths = {}
     with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
         futures = {
-            cell: pool.submit(extract_cell, cell, out_dir, work_root, mode, tolerance, pdk)
+            cell: pool.submit(extract_cell, cell, out_dir, work_root, mode, pdk)
             for cell in cells
         }
         for cell, future in futures.items():
@@ -399,15 +472,13 @@ def main(argv=None):
     parser.add_argument("--out", required=True, type=Path, help="folder for CELL.sp and CELL.json")
     parser.add_argument("--work", required=True, type=Path, help="folder for Magic's own files")
     parser.add_argument("--mode", choices=MODES, default="rc")
-    parser.add_argument("--tolerance", type=float, default=10, help="extresist tolerance")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--pdk", default="sky130A")
     args = parser.parse_args(argv)
 
-    tolerance = int(args.tolerance) if args.tolerance == int(args.tolerance) else args.tolerance
     start = time.monotonic()
     try:
-        paths = extract_cells(args.cells, args.out, args.work, args.jobs, args.mode, tolerance, args.pdk)
+        paths = extract_cells(args.cells, args.out, args.work, args.jobs, args.mode, args.pdk)
     except ExtractError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

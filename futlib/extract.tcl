@@ -26,9 +26,11 @@ if {$mode ni {rc c}} {
     fail "FUTLIB_MODE must be rc or c, not $mode"
 }
 if {$mode eq "rc"} {
-    set tolerance [setting FUTLIB_RTOL]
-    if {![string is double -strict $tolerance] || $tolerance <= 0} {
-        fail "FUTLIB_RTOL must be a positive number, not $tolerance"
+    set pins [setting FUTLIB_PINS]
+    foreach pin $pins {
+        if {$pin in {VPWR VGND VPB VNB}} {
+            fail "FUTLIB_PINS names the supply pin $pin"
+        }
     }
 }
 
@@ -40,22 +42,30 @@ if {![file isfile $layout]} {
 file mkdir $work
 
 if {[catch {
-    # Extract devices and coupling capacitance
     drc off
     load $layout
     select top cell
     extract path $work
+
+    # Resist the signal pin nets on an extraction without coupling. extresist
+    # of Magic 8.3 counts a resisted net's coupling twice (once at the pin node
+    # and again spread over its resistor nodes) and drops the substrate
+    # capacitance of every resisted internal net, so supplies and internal
+    # nets stay lumped and coupling comes from the second extraction.
+    if {$mode eq "rc"} {
+        extract no coupling
+        extract all
+        foreach pin $pins {
+            extresist include $pin
+        }
+        extresist all
+        extract do coupling
+    }
+
+    # Extract devices and capacitance
     extract all
     if {![file isfile [file join $work $cell.ext]]} {
         fail "Magic wrote no [file join $work $cell.ext]"
-    }
-
-    # Add wire resistance
-    if {$mode eq "rc"} {
-        ext2sim labels on
-        ext2sim -p $work
-        extresist tolerance $tolerance
-        extresist all
     }
 
     # Write the netlist

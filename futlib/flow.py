@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import extract, kit, liberty, montecarlo, nbti, netlist, playback, readback, refine, spice, stress, tables, vtp
+from . import capacitance, extract, gridstore, kit, liberty, montecarlo, nbti, netlist, playback, readback, refine, spice, stress, tables, vtp
 
 PREFIX = "sky130_fd_sc_hd__"
 KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
@@ -69,9 +69,10 @@ def write_json(path, record):
 
 
 class Build:
-    def __init__(self, root="build", jobs=None):
+    def __init__(self, root="build", jobs=None, grid_dir=gridstore.GRID_DIR):
         self.root = Path(root)
         self.jobs = jobs
+        self.grid_dir = Path(grid_dir)
 
     def kit_cell(self, cell):
         return read_json(self.root / "kit" / "cells" / f"{cell}.json")
@@ -92,6 +93,7 @@ class Build:
             if not self.fresh_netlist(cell).is_file():
                 log(f"extracting {cell}")
                 extract.extract_cell(cell, self.root / "tt", self.root / "extract")
+            self.check_capacitance(cell)
             pmos = read_json(self.root / "kit" / "pmos.json")
             netlist.write_device_table(self.fresh_netlist(cell), self.root / "devices" / f"{cell}.json", pmos["area"])
         if not (self.root / "vtp" / "tt.json").is_file():
@@ -100,6 +102,19 @@ class Build:
             record["command"] = "futlib (vtp stage)"
             write_json(self.root / "vtp" / "tt.json", record)
         return read_json(self.root / "vtp" / "tt.json")["vtp_nom"]
+
+    def check_capacitance(self, cell):
+        """Every net of the RC netlist against the C-only extraction of the same layout."""
+        c_only = self.root / "c" / f"{cell}.sp"
+        if not c_only.is_file():
+            extract.extract_cell(cell, self.root / "c", self.root / "extract", mode="c")
+        try:
+            record = capacitance.check_cell(cell, self.fresh_netlist(cell), c_only,
+                                            self.root / "reports" / f"capacitance_{cell}.json")
+        except capacitance.CapacitanceError as error:
+            raise FlowError(f"capacitance check failed: {error}") from error
+        log(f"capacitance of {len(record['nets'])} nets of {cell} matches the C-only extraction")
+        return record
 
     def stress(self, cell, probabilities):
         kit_cell = self.kit_cell(cell)
@@ -127,34 +142,36 @@ class Build:
             shifts[device["name"]] = float(nbti.shift(stress_time, failure_time, vtp_nom, device["aratio"])) if stress_time > 0 else 0.0
         return shifts
 
-    def arcs(self, cell, eta, beta, vtp_nom, probabilities):
-        """The cell's arcs on its refined grid, refining first where no grid is stored for these netlists."""
+    def refine_grid(self, cell, eta, beta, vtp_nom, probabilities):
+        """Refine a cell's grid on the fresh and strongly aged netlists and commit it to grid_dir."""
         kit_cell = self.kit_cell(cell)
         kit_arcs = arcs_module.combinational_arcs(kit_cell)
         fresh_text = self.fresh_netlist(cell).read_text()
         strong_text = netlist.with_gate_sources(fresh_text, self.strong_shifts(cell, eta, beta, vtp_nom, probabilities))
-        grid_dir = self.root / "grids"
-        strong_path = grid_dir / f"{cell}_strong.sp"
-        grid_dir.mkdir(parents=True, exist_ok=True)
-        if not strong_path.is_file() or strong_path.read_text() != strong_text:
-            strong_path.write_text(strong_text)
-        key = montecarlo.digest(fresh_text, strong_text, json.dumps([[arc.slews, arc.loads] for arc in kit_arcs]),
-                                json.dumps([refine.RELATIVE, refine.ABSOLUTE, refine.MAX_INDEX, refine.MAX_ROUNDS]))
-        path = grid_dir / f"{cell}.json"
-        if path.is_file() and read_json(path).get("key") == key:
-            groups = read_json(path)["groups"]
-        else:
-            log(f"refining the grid of {cell} on the fresh and strongly aged netlists")
-            limits = montecarlo.thresholds(self.header())
-            groups = refine.refine_cell(kit_cell, kit_arcs, {"fresh": self.fresh_netlist(cell), "strong": strong_path},
-                                        limits, grid_dir / f"run_{cell}", self.jobs)
-            write_json(path, {"cell": cell, "key": key, "eta_years": eta, "beta": beta, "strong_p": STRONG_P,
-                              "strong_age_years": STRONG_AGE, "groups": groups})
-        return refine.apply(kit_arcs, groups)
+        work = self.root / "grids"
+        work.mkdir(parents=True, exist_ok=True)
+        strong_path = work / f"{cell}_strong.sp"
+        strong_path.write_text(strong_text)
+        log(f"refining the grid of {cell} on the fresh and strongly aged netlists")
+        groups = refine.refine_cell(kit_cell, kit_arcs, {"fresh": self.fresh_netlist(cell), "strong": strong_path},
+                                    montecarlo.thresholds(self.header()), work / f"run_{cell}", self.jobs)
+        settings = {"strong": {"p": STRONG_P, "age_years": STRONG_AGE, "eta_years": eta, "beta": beta,
+                               "vtp_nom": vtp_nom, "signal_probabilities": self.stress(cell, probabilities)["signal_probabilities"]},
+                    "limits": {"relative": refine.RELATIVE, "absolute_s": refine.ABSOLUTE,
+                               "max_index": refine.MAX_INDEX, "max_rounds": refine.MAX_ROUNDS}}
+        path = gridstore.write(cell, fresh_text, groups, settings, self.grid_dir)
+        log(f"wrote {path}")
+        return path
 
-    def stored_arcs(self, cell):
-        """The cell's arcs on the grid stored by the last refinement."""
-        groups = read_json(self.root / "grids" / f"{cell}.json")["groups"]
+    def grid_record(self, cell):
+        try:
+            return gridstore.load(cell, self.fresh_netlist(cell).read_text(), self.grid_dir)
+        except gridstore.GridError as error:
+            raise FlowError(str(error)) from error
+
+    def arcs(self, cell):
+        """The cell's arcs on its committed refined grid."""
+        groups = self.grid_record(cell)["groups"]
         return refine.apply(arcs_module.combinational_arcs(self.kit_cell(cell)), groups)
 
     def fresh(self, cell, arc_list):
@@ -210,20 +227,33 @@ def command_line():
     return " ".join(["futlib"] + sys.argv[1:])
 
 
-def fresh_comment(header, vtp_nom, eta, beta, command):
+def grid_lines(grids):
+    """Header lines naming the strongly aged netlist of each committed grid."""
+    settings = {}
+    for cell, record in grids.items():
+        strong = record.get("strong", {})
+        key = tuple(strong.get(name) for name in ("p", "age_years", "eta_years", "beta"))
+        settings.setdefault(key, []).append(cell.replace(PREFIX, ""))
+    lines = ["Index grids: the kit's, refined on the fresh netlist and on one with every PMOS at"]
+    for (p, age, eta, beta), names in settings.items():
+        lines.append(f"p = {p:g} and {age:g} years (eta = {eta:g} years, beta = {beta:g}): {', '.join(names)},")
+    lines.append("committed with futlib (make grids) and shared by every age of a cell.")
+    return lines
+
+
+def fresh_comment(vtp_nom, grids, command):
     return [
         f"{fresh_library_name()}: time-zero library of futlib's own ngspice runs",
-        "on netlists re-extracted with Magic (RC, extresist) from the kit's layouts.",
+        "on netlists re-extracted with Magic from the kit's layouts (wire resistance on signal pins).",
         f"Corner tt, {spice.TEMPERATURE:g} C, {spice.VDD:g} V. No NBTI shift is applied.",
         f"Vtp_nom {vtp_nom:.4f} V (DC sweep of the minimum pfet_01v8_hvt).",
-        f"Index grids: the kit's, refined on the fresh netlist and on one with every PMOS at p = {STRONG_P:g}",
-        f"and {STRONG_AGE:g} years (eta = {eta:g} years, beta = {beta:g}), shared by every age of a cell.",
+        *grid_lines(grids),
         f"Header values are read from the kit's {KIT_LIBRARY} library.",
         f"Command: {command}",
     ]
 
 
-def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabilities, instances, command):
+def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabilities, instances, grids, command):
     chosen = ", ".join(f"{cell} sample {index}" for cell, index in instances.items())
     signals = "; ".join(f"{cell}: " + ", ".join(f"{pin}={value:g}" for pin, value in values.items())
                         for cell, values in probabilities.items())
@@ -238,6 +268,7 @@ def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabiliti
         f"signal probabilities: {signals}",
         f"temperature = {spice.TEMPERATURE:g} C, Vdd = {spice.VDD:g} V, Vtp_nom = {vtp_nom:.4f} V",
         "Each cell is one Monte Carlo sample, ranked by mean delay push-out over the fresh output transition.",
+        *grid_lines(grids),
         f"Command: {command}",
     ]
 
@@ -251,17 +282,24 @@ def write_library(path, name, header, cells, comment):
     return path
 
 
-def build_fresh(build, cells, eta, beta, probabilities, command):
+def build_fresh(build, cells, command):
     """The time-zero library of every cell, on the grids that every age shares."""
     vtp_nom = build.prepare(cells)
     header = build.header()
+    grids = {cell: build.grid_record(cell) for cell in cells}
     records = []
     for cell in cells:
-        arc_list = build.arcs(cell, eta, beta, vtp_nom, probabilities.get(cell, {}))
+        arc_list = build.arcs(cell)
         _, result = build.fresh(cell, arc_list)
         records.append(tables.cell_record(build.kit_cell(cell), arc_list, result, spice.VDD))
     path = build.root / "lib" / "tt" / f"{fresh_library_name()}.lib"
-    return write_library(path, fresh_library_name(), header, records, fresh_comment(header, vtp_nom, eta, beta, command))
+    return write_library(path, fresh_library_name(), header, records, fresh_comment(vtp_nom, grids, command))
+
+
+def build_grids(build, cells, eta, beta, probabilities):
+    """Refine and commit the grid of every cell."""
+    vtp_nom = build.prepare(cells)
+    return [build.refine_grid(cell, eta, beta, vtp_nom, probabilities.get(cell, {})) for cell in cells]
 
 
 def reduce_cell(build, cell, age, percentile, shift_record, arc_list, fresh_result):
@@ -340,7 +378,7 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
     corner = aged_corner(age, percentile)
     records, instances, used_probabilities, reports = [], {}, {}, {}
     for cell in cells:
-        arc_list = build.arcs(cell, eta, beta, vtp_nom, probabilities.get(cell, {}))
+        arc_list = build.arcs(cell)
         plans, fresh_result = build.fresh(cell, arc_list)
         shift_record = build.shifts(cell, age, eta, beta, seed, samples, vtp_nom, probabilities.get(cell, {}))
         build.monte_carlo(cell, age, shift_record, plans, arc_list)
@@ -355,7 +393,8 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
                          "transients_per_sample": sample_results[0]["transients"],
                          "peak_rss_mb": max(result["peak_rss_mb"] for result in sample_results)}
     name = aged_library_name(age, percentile)
-    comment = aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, used_probabilities, instances, command)
+    grids = {cell: build.grid_record(cell) for cell in cells}
+    comment = aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, used_probabilities, instances, grids, command)
     path = write_library(build.root / "lib" / corner / f"{name}.lib", name, header, records, comment)
     write_json(build.root / "reports" / f"reduce_{name}.json", {"library": str(path), "percentile": percentile, "cells": reports})
     return path
@@ -363,7 +402,7 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
 
 def run_readback(build, cell, age, percentile):
     """Run the read-back check of one cell of an aged library, with q taken from the caller."""
-    arc_list = build.stored_arcs(cell)
+    arc_list = build.arcs(cell)
     arcs = [{"name": arc.name, "pin": arc.output, "related_pin": arc.related_pin, "when": arc.when,
              "rows": len(arc.slews), "columns": len(arc.loads)} for arc in arc_list]
     corner = aged_corner(age, percentile)
@@ -394,7 +433,7 @@ def run_playback(build, cells, age=None, percentile=None):
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(playback.aged_netlist(build.fresh_netlist(cell).read_text(), shifts))
         log(f"playing {cell} back against {lib_path.name}")
-        cell_rows, seconds = playback.play(build.kit_cell(cell), build.stored_arcs(cell), lib_path, target, limits,
+        cell_rows, seconds = playback.play(build.kit_cell(cell), build.arcs(cell), lib_path, target, limits,
                                            build.root / "playback" / corner / f"run_{cell}", build.jobs)
         rows += cell_rows
         costs[cell] = seconds

@@ -20,6 +20,10 @@ def misses(simulated, interpolated):
     return abs(simulated - interpolated) > max(RELATIVE * abs(simulated), ABSOLUTE)
 
 
+def over_bound(simulated, interpolated):
+    return abs(simulated - interpolated) / max(RELATIVE * abs(simulated), ABSOLUTE)
+
+
 def point_key(arc, slew, load):
     return f"{arc.name}/s{slew:.6e}/l{load:.6e}"
 
@@ -40,7 +44,8 @@ def interval_errors(arc_list, slews, loads, values):
     """Worst relative miss of each slew and load interval, and whether it breaks the bound.
 
     values maps point keys to measured entries. A centre that misses marks
-    both of its intervals.
+    both of its intervals. Each checked point is listed as (relative error,
+    miss, arc, table, slew, load, error over its bound).
     """
     slew_marks = [0.0] * (len(slews) - 1)
     load_marks = [0.0] * (len(loads) - 1)
@@ -58,35 +63,42 @@ def interval_errors(arc_list, slews, loads, values):
         return entry[table]
 
     def judge(simulated, interpolated):
-        return abs(simulated - interpolated) / max(abs(simulated), 1e-15), misses(simulated, interpolated)
+        return (abs(simulated - interpolated) / max(abs(simulated), 1e-15), misses(simulated, interpolated),
+                over_bound(simulated, interpolated))
 
     for arc in arc_list:
         for table in TABLES:
             for i in range(len(slews) - 1):
                 slew = (slews[i] + slews[i + 1]) / 2
                 for j, load in enumerate(loads):
-                    error, bad = judge(at(arc, slew, load, table), (at(arc, slews[i], load, table) + at(arc, slews[i + 1], load, table)) / 2)
+                    error, bad, ratio = judge(at(arc, slew, load, table), (at(arc, slews[i], load, table) + at(arc, slews[i + 1], load, table)) / 2)
                     slew_marks[i] = max(slew_marks[i], error)
                     slew_bad[i] |= bad
-                    worst.append((error, bad, arc.name, table, slew, load))
+                    worst.append((error, bad, arc.name, table, slew, load, ratio))
             for j in range(len(loads) - 1):
                 load = (loads[j] + loads[j + 1]) / 2
                 for i, slew in enumerate(slews):
-                    error, bad = judge(at(arc, slew, load, table), (at(arc, slew, loads[j], table) + at(arc, slew, loads[j + 1], table)) / 2)
+                    error, bad, ratio = judge(at(arc, slew, load, table), (at(arc, slew, loads[j], table) + at(arc, slew, loads[j + 1], table)) / 2)
                     load_marks[j] = max(load_marks[j], error)
                     load_bad[j] |= bad
-                    worst.append((error, bad, arc.name, table, slew, load))
+                    worst.append((error, bad, arc.name, table, slew, load, ratio))
             for i in range(len(slews) - 1):
                 for j in range(len(loads) - 1):
                     slew, load = (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
                     corners = [at(arc, s, l, table) for s in slews[i:i + 2] for l in loads[j:j + 2]]
-                    error, bad = judge(at(arc, slew, load, table), sum(corners) / 4)
+                    error, bad, ratio = judge(at(arc, slew, load, table), sum(corners) / 4)
                     slew_marks[i] = max(slew_marks[i], error)
                     load_marks[j] = max(load_marks[j], error)
                     slew_bad[i] |= bad
                     load_bad[j] |= bad
-                    worst.append((error, bad, arc.name, table, slew, load))
+                    worst.append((error, bad, arc.name, table, slew, load, ratio))
     return slew_marks, slew_bad, load_marks, load_bad, worst
+
+
+def worst_point(items):
+    """The checked point furthest past its bound, not the one with the largest relative error,
+    which can sit at a delay of a few picoseconds well inside 1.2 ps."""
+    return max(items, key=lambda item: item[-1])
 
 
 def split(values, marks, bad, limit):
@@ -123,7 +135,7 @@ def refine_group(cell_record, arc_list, netlists, limits, run_dir, jobs=None):
             load_marks = [max(a, b) for a, b in zip(load_marks, marks[2])]
             load_bad = [a or b for a, b in zip(load_bad, marks[3])]
             worst += [(label,) + item for item in marks[4]]
-        worst_item = max(worst, key=lambda item: item[1])
+        worst_item = worst_point(worst)
         rounds.append({"slews": slews, "loads": loads, "slew_interval_errors": slew_marks, "load_interval_errors": load_marks,
                        "misses": sum(1 for item in worst if item[2]), "worst": list(worst_item)})
         if not any(slew_bad) and not any(load_bad):

@@ -1,12 +1,14 @@
 """Build report"""
 
 import argparse
+import csv
 import json
 import re
+import statistics
 import sys
 from pathlib import Path
 
-from . import flow
+from . import flow, gridstore
 
 CI_LINE = re.compile(r"ci: wall time (\d+) s, (\d+) core-seconds")
 STAMP_LINE = re.compile(r"^release: (start|stopped) age ([0-9.]+) cells ([\w ]+?) at (\d\d):(\d\d):(\d\d)")
@@ -77,6 +79,15 @@ def transcript_verdict(path):
     return lines[-1]
 
 
+def grid_misses(last_round):
+    """The midpoints of a refinement's last round that still miss, in words."""
+    if not last_round["misses"]:
+        return "no midpoint misses 3% or 1.2 ps"
+    label, relative, _, arc, table, slew, load, ratio = last_round["worst"]
+    return (f"{last_round['misses']} midpoints still miss 3% or 1.2 ps, the worst at {ratio:.2f} of that bound "
+            f"({relative * 100:.1f}%, {label} netlist, {arc} {table}, slew {slew:.4g} ns, load {load:.4g} pF)")
+
+
 def verdict(build, name):
     return transcript_verdict(Path(build) / f"signoff_{name}.txt")
 
@@ -85,7 +96,7 @@ def write(build, cell, age, percentile, run_name, ci_log, out_path):
     build = Path(build)
     name = flow.aged_library_name(age, percentile)
     reduce_record = read(build / "reports" / f"reduce_{name}.json")["cells"][cell]
-    grid = read(build / "grids" / f"{cell}.json")
+    grid = read(gridstore.path_of(cell))
     vtp = read(build / "vtp" / "tt.json")
     fresh = read(build / "runs" / cell / "fresh" / "result.json")
     fresh_report = read(build / "signoff" / "fresh" / "report.json")
@@ -111,7 +122,7 @@ def write(build, cell, age, percentile, run_name, ci_log, out_path):
         f"| transients a sample | {transients} (both edges in each) |",
         f"| cost a point | {monte_carlo / samples / transients:.3f} core-seconds, model loading included |",
         f"| peak RSS a worker | {reduce_record['peak_rss_mb']:.0f} MB |",
-        f"| grid refinement | {refine_seconds:.0f} core-seconds |",
+        f"| grid refinement | {refine_seconds:.0f} core-seconds, by make grids and committed, so not in CI |",
         f"| fresh characterisation | {fresh['core_seconds']:.1f} core-seconds |",
         f"| Vtp_nom | {vtp['vtp_nom']:.4f} V by DC sweep, ngspice vth {vtp['vth_ngspice']:.4f} V ({vtp['agreement'] * 100:.2f}% apart) |",
         "",
@@ -127,11 +138,9 @@ def write(build, cell, age, percentile, run_name, ci_log, out_path):
         lines.append(f"| {row['arc']} | {row['table']} | {row['rank']} of {row['samples']} |")
     lines += ["", "## Grid", ""]
     for group, last in zip(grid["groups"], final_rounds):
-        worst = last["worst"]
         lines.append(f"The kit's {len(group['kit_slews'])} x {len(group['kit_loads'])} grid was refined to "
                      f"{len(group['slews'])} x {len(group['loads'])} in {len(group['rounds']) - 1} rounds. "
-                     f"After the last round {last['misses']} midpoints still miss 3% or 1.2 ps, the worst by "
-                     f"{worst[1] * 100:.1f}% ({worst[0]} netlist, {worst[4]}, slew {worst[5]:.4g} ns, load {worst[6]:.4g} pF).")
+                     f"After the last round {grid_misses(last)}.")
     lines += [
         "",
         "## Sign-off",
@@ -190,7 +199,7 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
         if path.is_file():
             reduce_records[age] = read(path)
     for cell in cells:
-        grid = read(build / "grids" / f"{cell}.json")
+        grid = read(gridstore.path_of(cell))
         fresh = read(build / "runs" / cell / "fresh" / "result.json")
         group = grid["groups"][0]
         refine_seconds = sum(item["core_seconds"] for item in grid["groups"])
@@ -253,9 +262,172 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
     print(f"futlib: wrote {out_path}")
 
 
+def csv_rows(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"missing {path}")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in columns if column not in (reader.fieldnames or [])]
+        if missing:
+            raise ReportError(f"{path} has no column {', '.join(missing)}")
+        rows = list(reader)
+    if not rows:
+        raise ReportError(f"{path} has no rows")
+    return rows
+
+
+def number(text, path):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise ReportError(f"{path}: {text!r} is not a number") from None
+
+
+def kit_medians(path):
+    """Median of |own - kit| / |kit| in percent for each cell of sign-off's reference table, with its entry count."""
+    errors = {}
+    for row in csv_rows(path, ("cell", "own_ps", "kit_ps")):
+        own, theirs = number(row["own_ps"], path), number(row["kit_ps"], path)
+        if theirs == 0:
+            raise ReportError(f"{path}: a kit entry of {row['cell']} is zero")
+        errors.setdefault(row["cell"], []).append(abs(own - theirs) / abs(theirs) * 100)
+    return {cell: (statistics.median(values), len(values)) for cell, values in errors.items()}
+
+
+def playback_worst(path):
+    """The playback row of each cell with the largest error over its bound."""
+    worst = {}
+    for row in csv_rows(path, ("cell", "arc", "table", "slew_ns", "load_pf", "error_pct", "ratio")):
+        row = dict(row, ratio=number(row["ratio"], path), error_pct=number(row["error_pct"], path))
+        if row["cell"] not in worst or row["ratio"] > worst[row["cell"]]["ratio"]:
+            worst[row["cell"]] = row
+    return worst
+
+
+def extraction(build, cells, library_cells, age, percentile, run_name, out_path):
+    """The extraction report: every net's capacitance, the kit median and playback of each built cell, and the cost."""
+    build = Path(build)
+    lines = [
+        "# Extraction",
+        "",
+        f"Generated by `python3 -m futlib.report extraction` from the build of {run_name}. Edit the generator, not this file.",
+        "",
+        "Every cell is extracted twice from the kit's layout with Magic: with wire resistance on its signal pins "
+        "(the netlist that futlib characterises) and with capacitance only. Every net's total capacitance, to ground "
+        "and coupling, with resistor nodes summed back to their net, must agree within 0.5% of the C-only total or "
+        "0.01 fF, whichever is larger.",
+        "",
+        "## Net capacitance",
+        "",
+        "| Cell | Nets | Resisted pins | Largest difference over its bound | Where | Verdict |",
+        "|---|---|---|---|---|---|",
+    ]
+    for cell in cells:
+        record = read(build / "reports" / f"capacitance_{cell}.json")
+        summary = read(build / "tt" / f"{cell}.json")
+        top = record["worst"]
+        failed = [row for row in record["nets"] if not row["passed"]]
+        if top["difference_f"] is None:
+            where = top["problem"]
+            ratio = "missing net"
+        else:
+            where = f"{top['net']}, {top['rc_f'] * 1e15:.5f} fF RC, {top['c_f'] * 1e15:.5f} fF C-only"
+            ratio = f"{abs(top['difference_f']) / top['bound_f']:.3f}"
+        lines.append(f"| {cell} | {len(record['nets'])} | {' '.join(summary['resisted'])} | {ratio} | {where} | "
+                     f"{'fail, ' + str(len(failed)) + ' nets' if failed else 'pass'} |")
+
+    # kit median
+    fresh_report = read(build / "signoff" / "fresh" / "report.json")
+    medians = kit_medians(build / "signoff" / "fresh" / "models" / "reference.tt.csv")
+    figure = fresh_report["figures"]["kit_median_error_tt_extracted_pct"]
+    lines += ["", "## Kit median", "",
+              f"`signoff run signoff/fresh.toml` gives a median error of {figure:.2f}% against the kit's tt tables "
+              f"over every delay and transition entry of the fresh library (bound 10%), and ended in "
+              f"{verdict(build, 'fresh').split(':')[0]}. The medians of each cell below are read from its "
+              "`models/reference.tt.csv`.", "",
+              "| Cell | Entries | Median error |", "|---|---|---|"]
+    for cell in library_cells:
+        if cell not in medians:
+            raise ReportError(f"{cell} is not in sign-off's reference table")
+        median, count = medians[cell]
+        lines.append(f"| {cell} | {count} | {median:.2f}% |")
+
+    # playback
+    lines += ["", "## Playback", "",
+              "Each library is played back at two unseen points in every grid cell (0.25 and 0.7 of each interval, "
+              "crossed). The bound is 5% or 2 ps, whichever is larger.", "",
+              "| Library | Cell | Values | Worst error over its bound | Where | Misses |", "|---|---|---|---|---|---|"]
+    names = [("fresh", flow.fresh_library_name())]
+    if age is not None:
+        names.append((f"{age:g} years", flow.aged_library_name(age, percentile)))
+    for label, name in names:
+        record = read(build / "reports" / f"playback_{name}.json")
+        worst = playback_worst(build / "reports" / f"playback_{name}.csv")
+        counts = {}
+        for row in csv_rows(build / "reports" / f"playback_{name}.csv", ("cell", "verdict")):
+            total, missed = counts.get(row["cell"], (0, 0))
+            counts[row["cell"]] = (total + 1, missed + (row["verdict"] != "pass"))
+        for cell in sorted(worst):
+            row = worst[cell]
+            lines.append(f"| {label} | {cell} | {counts[cell][0]} | {row['ratio']:.3f} ({row['error_pct']:+.2f}%) | "
+                         f"{row['arc']} {row['table']}, {float(row['slew_ns']):.4g} ns, {float(row['load_pf']):.4g} pF | "
+                         f"{counts[cell][1]} |")
+        if len(record["misses"]) != sum(missed for _, missed in counts.values()):
+            raise ReportError(f"playback_{name}: the record and its table disagree on the misses")
+
+    # cost
+    lines += ["", "## Cost", "",
+              "Core-seconds of each stage of the rebuild, from the records of the build. Grid refinement ran once, "
+              "by `make grids`, and its grids are committed.", "",
+              "| Cell | Refinement | Fresh (transients, core-seconds, a point) | Monte Carlo | Playback, fresh | Playback, aged |",
+              "|---|---|---|---|---|---|"]
+    aged = {}
+    if age is not None:
+        aged = read(build / "reports" / f"reduce_{flow.aged_library_name(age, percentile)}.json")["cells"]
+        aged_playback = read(build / "reports" / f"playback_{flow.aged_library_name(age, percentile)}.json")["core_seconds"]
+    fresh_playback = read(build / "reports" / f"playback_{flow.fresh_library_name()}.json")["core_seconds"]
+    for cell in library_cells:
+        grid = read(gridstore.path_of(cell))
+        fresh = read(build / "runs" / cell / "fresh" / "result.json")
+        refine_seconds = sum(group["core_seconds"] for group in grid["groups"])
+        if cell in aged:
+            record = aged[cell]
+            samples = len(record["scores"])
+            monte_carlo = (f"{samples} samples of {record['transients_per_sample']} transients, "
+                           f"{record['core_seconds']:.0f} core-seconds")
+            played = f"{aged_playback[cell]:.0f}"
+        else:
+            monte_carlo, played = "not built", "not built"
+        lines.append(f"| {cell} | {refine_seconds:.0f} | {fresh['transients']}, {fresh['core_seconds']:.1f}, "
+                     f"{fresh['core_seconds'] / fresh['transients']:.3f} | {monte_carlo} | {fresh_playback[cell]:.0f} | {played} |")
+    lines.append("")
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text("\n".join(lines))
+    print(f"futlib: wrote {out_path}")
+
+
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
+    if argv and argv[0] == "extraction":
+        parser = argparse.ArgumentParser(prog="python3 -m futlib.report extraction")
+        parser.add_argument("--build", default="build")
+        parser.add_argument("--cells", nargs="+", required=True, help="every extracted cell")
+        parser.add_argument("--library-cells", nargs="+", required=True, help="the cells of the fresh library")
+        parser.add_argument("--age", type=float, default=None, help="the aged library that was played back")
+        parser.add_argument("--percentile", type=float, default=99)
+        parser.add_argument("--run", required=True)
+        parser.add_argument("--out", required=True)
+        arguments = parser.parse_args(argv[1:])
+        try:
+            extraction(arguments.build, [flow.full_name(cell) for cell in arguments.cells],
+                       [flow.full_name(cell) for cell in arguments.library_cells], arguments.age, arguments.percentile,
+                       arguments.run, arguments.out)
+        except (ReportError, KeyError) as error:
+            print(f"futlib: report: {error}", file=sys.stderr)
+            return 1
+        return 0
     if argv and argv[0] == "release":
         parser = argparse.ArgumentParser(prog="python3 -m futlib.report release")
         parser.add_argument("--build", default="build")

@@ -37,6 +37,16 @@ def inner_node(instance, name):
     return f"{instance}.{name}".lower()
 
 
+def probe(node, ports):
+    """The node to print for a terminal inside the cell. A port of the cell has
+    no node inside the instance, so its outer node is printed instead."""
+    by_name = {port.lower(): port for port in ports}
+    port = by_name.get(node.lower())
+    if port is None:
+        return inner_node("xdut", node)
+    return spice.POWER_PORTS.get(port, spice.node(port))
+
+
 def operating_points(cell, ports, netlist_path, inputs, run_dir, vdd=spice.VDD, temperature=spice.TEMPERATURE):
     """Gate and source voltages of every PMOS in every input vector.
 
@@ -53,10 +63,11 @@ def operating_points(cell, ports, netlist_path, inputs, run_dir, vdd=spice.VDD, 
     lines += [f'.include "{Path(netlist_path).resolve()}"', f".temp {temperature:g}", f"Vvdd vdd 0 {vdd:g}"]
     lines += [f"V_{spice.node(pin)} {spice.node(pin)} 0 0" for pin in inputs]
     lines += [f"Xdut {spice.port_nodes(ports)} {cell}", ".control", "set num_threads=1"]
-    probes = []
+    terminals = {}
     for device in pmos:
-        probes += [inner_node("xdut", device.gate), inner_node("xdut", device.drain), inner_node("xdut", device.source)]
-    probes = list(dict.fromkeys(probes))
+        terminals[device.name] = [probe(node, ports) for node in (device.gate, device.drain, device.source)]
+    # Ground is 0 V by definition and ngspice prints no v(0)
+    probes = list(dict.fromkeys(name for names in terminals.values() for name in names if name != "0"))
     for index, vector in enumerate(vectors):
         for pin, level in vector.items():
             lines.append(f"alter v_{spice.node(pin)} dc = {vdd if level else 0.0:g}")
@@ -86,14 +97,14 @@ def operating_points(cell, ports, netlist_path, inputs, run_dir, vdd=spice.VDD, 
         raise StressError(f"{deck}: {len(readings)} operating points read, {len(vectors)} expected")
     points = []
     for vector, voltages in zip(vectors, readings):
-        missing = [probe for probe in probes if probe not in voltages]
+        missing = [name for name in probes if name not in voltages]
         if missing:
             raise StressError(f"{deck}: voltages missing for {missing[:4]}")
+        voltages["0"] = 0.0
         devices = {}
         for device in pmos:
-            gate = voltages[inner_node("xdut", device.gate)]
-            source = max(voltages[inner_node("xdut", device.drain)], voltages[inner_node("xdut", device.source)])
-            devices[device.name] = (gate, source)
+            gate, drain, source = (voltages[name] for name in terminals[device.name])
+            devices[device.name] = (gate, max(drain, source))
         points.append((vector, devices))
     return points
 

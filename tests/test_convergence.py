@@ -82,7 +82,7 @@ def test_step_error_below_tenth_of_bound(tmp_path):
     assert fresh_path.is_file() and plan_path.is_file(), "run `make fresh` first: the fresh run is what this test judges"
     tested = json.loads(fresh_path.read_text())["points"]
     cell_record = build.kit_cell(CELL)
-    arc_list = build.stored_arcs(CELL)
+    arc_list = build.arcs(CELL)
     limits = montecarlo.thresholds(build.header())
     points, charge = montecarlo.grid_points(arc_list)
     probe = json.loads((BUILD / "runs" / CELL / "probe" / "result.json").read_text())

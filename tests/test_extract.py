@@ -2,6 +2,7 @@
 
 import json
 import os
+import random
 import re
 import subprocess
 from collections import Counter
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from futlib import extract, kit, spice
+from futlib import capacitance, extract, kit, spice
 from futlib.extract import ExtractError
 
 CASES = Path(__file__).parent / "cases" / "extract"
@@ -21,6 +22,8 @@ PMOS = "sky130_fd_pr__pfet_01v8_hvt"
 NMOS = "sky130_fd_pr__nfet_01v8"
 SPECIAL_NMOS = "sky130_fd_pr__special_nfet_01v8"
 CASE_PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+NINE = ["a2bb2o_1", "mux2i_2", "fa_1", "ebufn_4", "sdfrtp_1", "clkinv_8", "inv_1", "buf_1", "nand2_1"]
+SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
 def header_ports(text):
@@ -86,7 +89,7 @@ def test_clkinv_8_rc(built):
     record = json.loads(path.with_suffix(".json").read_text())
     assert record == dict(
         cell=CLKINV, devices=20, resistors=len(resistors), capacitors=len(capacitors),
-        mode="rc", tolerance=10, magic=record["magic"],
+        mode="rc", resisted=["A", "Y"], magic=record["magic"],
     )
     print(f"clkinv_8 rc: {len(devices)} devices, {len(resistors)} R, {len(capacitors)} C")
 
@@ -97,7 +100,7 @@ def test_title_names_futlib_and_magic(built):
     lines = built["rc"][CLKINV].read_text().splitlines()
     assert lines[0].startswith("* ")
     assert "futlib" in lines[0] and f"Magic {version}" in lines[0]
-    assert "mode rc" in lines[1] and "tolerance 10" in lines[1]
+    assert "mode rc" in lines[1] and "wire resistance on A Y" in lines[1]
     assert sum(line.startswith(".ends") for line in lines) == 1
     assert "mode c," in built["c"].read_text().splitlines()[1]
 
@@ -109,7 +112,7 @@ def test_clkinv_8_c_only(built):
     assert not [line for line in text.splitlines() if line.startswith("R")]
     assert [line for line in text.splitlines() if line.startswith("C")]
     record = json.loads(built["c"].with_suffix(".json").read_text())
-    assert (record["mode"], record["resistors"], record["tolerance"]) == ("c", 0, None)
+    assert (record["mode"], record["resistors"], record["resisted"]) == ("c", 0, [])
 
 
 @pytest.mark.parametrize("cell, ports", [
@@ -138,6 +141,87 @@ def test_magic_log_is_clean(built):
     assert extract.magic_problems(log) == []
     assert extract.magic_version(log) == subprocess.run(
         ["magic", "--version"], capture_output=True, text=True).stdout.strip()
+
+
+# Two-pass extraction
+
+@pytest.fixture(scope="module")
+def nine(tmp_path_factory):
+    root = tmp_path_factory.mktemp("nine")
+    cells = [f"sky130_fd_sc_hd__{name}" for name in NINE]
+    print(f"\nextracting {len(cells)} cells, RC and C-only")
+    extract.extract_cells(cells, root / "rc", root / "work", jobs=4)
+    extract.extract_cells(cells, root / "c", root / "work", jobs=4, mode="c")
+    return root
+
+
+@pytest.mark.parametrize("name", NINE)
+def test_every_net_capacitance_matches_c_only(nine, name):
+    cell = f"sky130_fd_sc_hd__{name}"
+    record = capacitance.check_cell(cell, nine / "rc" / f"{cell}.sp", nine / "c" / f"{cell}.sp")
+    print(f"{name}: {len(record['nets'])} nets, worst {capacitance.describe(record['worst'])}")
+
+
+@pytest.mark.parametrize("name", NINE)
+def test_only_signal_pins_are_resisted(nine, name):
+    cell = f"sky130_fd_sc_hd__{name}"
+    text = (nine / "rc" / f"{cell}.sp").read_text()
+    pins = extract.signal_pins(kit.spice_ports(kit.spice_path(), cell))
+    resisted = {capacitance.net_of(line.split()[1]) for line in text.splitlines() if line.startswith("R")}
+    assert resisted <= set(pins), f"resistors on {sorted(resisted - set(pins))}"
+    assert not resisted & set(SUPPLIES)
+    print(f"{name}: resistors on {sorted(resisted)} of the signal pins {pins}")
+
+
+def test_clkinv_8_y_holds_its_c_only_capacitance(built):
+    totals = capacitance.net_totals(built["rc"][CLKINV].read_text())
+    reference = capacitance.net_totals(built["c"].read_text())
+    print(f"clkinv_8 Y: {totals['Y'] * 1e15:.5f} fF RC, {reference['Y'] * 1e15:.5f} fF C-only")
+    assert totals["Y"] * 1e15 == pytest.approx(3.07755, abs=1e-5)
+    assert totals["Y"] == pytest.approx(reference["Y"], rel=1e-9)
+
+
+def test_extraction_is_repeatable(built, tmp_path):
+    print("a second extraction of clkinv_8 writes the same netlist, capacitors in one order")
+    again = extract.extract_cell(CLKINV, tmp_path / "rc", tmp_path / "work")
+    assert again.read_text() == built["rc"][CLKINV].read_text()
+
+
+def test_canonical_order_sorts_and_numbers():
+    lines = ["X0 y.t5 a.t9 c d m", "X1 y.t2 a.t3 c d m", "R0 a.n7 a 5", "R1 a.t9 a.n7 2", "R2 a.t3 a.n7 1",
+             "R3 y.t5 y.t2 3", "C0 b a 1f", "C1 a b 2f", "C2 a b 1f"]
+    assert extract.canonical_order(lines) == [
+        "X0 y.t0 a.t0 c d m", "X1 y.t1 a.t1 c d m",
+        "R0 a a.n0 5", "R1 a.n0 a.t0 2", "R2 a.n0 a.t1 1", "R3 y.t0 y.t1 3",
+        "C0 a b 1f", "C1 a b 1f", "C2 a b 2f"]
+
+
+def renumbered(lines, seed):
+    """The same netlist as Magic might write it from another run: nodes renumbered, R and C lines shuffled."""
+    generator = random.Random(seed)
+    nodes = sorted({word for line in lines for word in line.split()[1:] if extract.EXTRESIST_NODE.match(word)})
+    numbers = list(range(len(nodes)))
+    generator.shuffle(numbers)
+    names = {node: f"{extract.EXTRESIST_NODE.match(node).group(1)}.{node.split('.')[-1][0]}{number + 100}"
+             for node, number in zip(nodes, numbers)}
+    devices = [line for line in lines if line[0] == "X"]
+    others = [line for line in lines if line[0] != "X"]
+    generator.shuffle(others)
+    moved = []
+    for line in devices + others:
+        words = line.split()
+        body = [names.get(word, word) for word in words[1:]]
+        if words[0][0] in "RC" and generator.random() < 0.5:
+            body[0], body[1] = body[1], body[0]
+        moved.append(" ".join([words[0]] + body))
+    return moved
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_canonical_order_ignores_magic_numbering(built, seed):
+    lines = [line for line in built["rc"][CLKINV].read_text().splitlines() if line[:1] in ("X", "R", "C")]
+    again = extract.canonical_order(renumbered(lines, seed))
+    assert again == extract.canonical_order(lines) == lines
 
 
 # Simulation of the extracted netlist
@@ -308,10 +392,15 @@ def test_missing_pdk_root_raises(tmp_path, monkeypatch):
         extract.extract_cell(CLKINV, tmp_path / "out", tmp_path / "work")
 
 
-@pytest.mark.parametrize("mode, tolerance", [("x", 10), ("rc", 0), ("rc", -1)])
-def test_bad_setting_raises(tmp_path, mode, tolerance):
-    with pytest.raises(ExtractError, match="mode|tolerance"):
-        extract.extract_cell(CLKINV, tmp_path / "out", tmp_path / "work", mode=mode, tolerance=tolerance)
+def test_bad_mode_raises(tmp_path):
+    with pytest.raises(ExtractError, match="mode"):
+        extract.extract_cell(CLKINV, tmp_path / "out", tmp_path / "work", mode="x")
+
+
+@pytest.mark.parametrize("pins, message", [([], "no signal pins"), (["A", "VPWR"], "supply pins")])
+def test_bad_resisted_pins_raise(tmp_path, pins, message):
+    with pytest.raises(ExtractError, match=message):
+        extract.run_magic(CLKINV, extract.mag_dir(), tmp_path / "work", pins)
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -320,7 +409,7 @@ def test_bad_setting_raises(tmp_path, mode, tolerance):
 ])
 def test_bad_layout_raises(tmp_path, cell, message):
     with pytest.raises(ExtractError, match=message):
-        extract.run_magic(cell, CASES, tmp_path / "work")
+        extract.run_magic(cell, CASES, tmp_path / "work", ["A"])
 
 
 def test_magic_problem_lines():
@@ -342,7 +431,8 @@ def test_magic_problem_lines():
 @pytest.mark.parametrize("changes, message", [
     ({"FUTLIB_CELL": ""}, "FUTLIB_CELL is not set"),
     ({"FUTLIB_MODE": "x"}, "FUTLIB_MODE must be rc or c"),
-    ({"FUTLIB_RTOL": "0"}, "FUTLIB_RTOL must be a positive number"),
+    ({"FUTLIB_PINS": ""}, "FUTLIB_PINS is not set"),
+    ({"FUTLIB_PINS": "A VGND"}, "FUTLIB_PINS names the supply pin VGND"),
 ])
 def test_script_rejects_bad_environment(tmp_path, changes, message):
     env = dict(
@@ -352,7 +442,7 @@ def test_script_rejects_bad_environment(tmp_path, changes, message):
         FUTLIB_WORK=str(tmp_path),
         FUTLIB_OUT=str(tmp_path / "out.spice"),
         FUTLIB_MODE="rc",
-        FUTLIB_RTOL="10",
+        FUTLIB_PINS="A Y",
     )
     env.update(changes)
     proc = subprocess.run(

@@ -139,7 +139,8 @@ def test_relative_miss_marks_its_intervals(case, kind, first, second, slews_mark
     marks = result[0] + result[2]
     assert max(marks) == pytest.approx(0.0301, rel=1e-9)
     worst = max(result[4], key=lambda item: item[0])
-    assert worst[1:] == (True, arc.name, table, slew, load)
+    assert worst[1:6] == (True, arc.name, table, slew, load)
+    assert worst[6] == pytest.approx(0.0301 / 0.03, rel=1e-9)
     if sign > 0 and table == "cell_rise":
         progress(f"{kind} at {slew:g} ns, {load:g} pF: {exact / PS:.3f} ps moved to {moved / PS:.3f} ps, "
                  f"marks slew {slews_marked} load {loads_marked}")
@@ -199,6 +200,13 @@ def test_missing_point_raises(case):
     del values[refine.point_key(arc, slew * 1e-9, load * 1e-12)]
     with pytest.raises((KeyError, CharacteriseError)):
         refine.interval_errors([arc], case["slews"], case["loads"], values)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_is_furthest_past_its_bound(order):
+    small = ("strong", 0.70, False, "Y_A", "cell_fall", 1.39, 0.0008, 0.58)    # 0.7 ps of 1 ps, inside 1.2 ps
+    large = ("fresh", 0.045, True, "Y_A", "rise_transition", 0.04, 0.0008, 1.5)
+    assert refine.worst_point([small, large][::order]) == large
 
 
 # Splitting intervals

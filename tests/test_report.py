@@ -90,3 +90,59 @@ def test_transcript_without_verdict_fails(tmp_path, text):
         report.transcript_verdict(path)
     with pytest.raises(report.ReportError):
         report.transcript_verdict(tmp_path / "absent.txt")
+
+
+# Per-cell figures read from sign-off's and playback's tables
+
+REFERENCE_ROWS = [("a", "110", "100"), ("a", "95", "100"), ("a", "130", "100"), ("b", "50", "100"), ("b", "100", "100")]
+
+
+def write_csv(path, header, rows):
+    path.write_text("\n".join([",".join(header)] + [",".join(row) for row in rows]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kit_medians_by_hand(tmp_path, order):
+    print("kit medians: a at 10%, 5% and 30% has median 10%; b at 50% and 0% has 25%")
+    path = write_csv(tmp_path / "reference.csv", ["cell", "table", "own_ps", "kit_ps"],
+                     [(cell, "cell_rise", own, kit) for cell, own, kit in REFERENCE_ROWS[::order]])
+    medians = report.kit_medians(path)
+    assert medians["a"] == (pytest.approx(10.0), 3)
+    assert medians["b"] == (pytest.approx(25.0), 2)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([("a", "1x0", "100")], "not a number"),
+    ([("a", "110", "0")], "is zero"),
+    ([], "no rows"),
+])
+def test_kit_medians_garbled_fail(tmp_path, rows, message):
+    path = write_csv(tmp_path / "reference.csv", ["cell", "own_ps", "kit_ps"], rows)
+    with pytest.raises(report.ReportError, match=message):
+        report.kit_medians(path)
+
+
+def test_kit_medians_missing_column_or_file_fails(tmp_path):
+    path = write_csv(tmp_path / "reference.csv", ["cell", "own_ps"], [("a", "1")])
+    with pytest.raises(report.ReportError, match="no column kit_ps"):
+        report.kit_medians(path)
+    with pytest.raises(report.ReportError, match="missing"):
+        report.kit_medians(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_playback_worst_in_both_orders(tmp_path, order):
+    header = ["cell", "arc", "table", "slew_ns", "load_pf", "error_pct", "ratio"]
+    rows = [("a", "Y_A", "cell_rise", "0.1", "0.01", "-2.0", "0.4"), ("a", "Y_A", "cell_fall", "0.2", "0.02", "4.0", "0.8"),
+            ("b", "Y_B", "cell_rise", "0.1", "0.01", "1.0", "0.2")]
+    worst = report.playback_worst(write_csv(tmp_path / "playback.csv", header, rows[::order]))
+    assert worst["a"]["table"] == "cell_fall" and worst["a"]["ratio"] == 0.8
+    assert worst["b"]["ratio"] == 0.2
+
+
+def test_playback_worst_garbled_fails(tmp_path):
+    header = ["cell", "arc", "table", "slew_ns", "load_pf", "error_pct", "ratio"]
+    path = write_csv(tmp_path / "playback.csv", header, [("a", "Y_A", "cell_rise", "0.1", "0.01", "-2.0", "high")])
+    with pytest.raises(report.ReportError, match="not a number"):
+        report.playback_worst(path)

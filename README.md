@@ -1,6 +1,6 @@
 # futlib
 
-futlib writes Liberty libraries for sky130_fd_sc_hd cells aged by PMOS NBTI. Every table comes from futlib's own ngspice runs on netlists that it re-extracts from the kit's layouts with Magic (RC, `extresist`). Each PMOS gets the threshold shift of the statistical NBTI model in "Statistical model of NBTI and reliability simulation for analogue circuits" (Sections 3 and 4), applied as a gate-series source and sampled by Monte Carlo with a fixed seed. The library at percentile q is one sample, the percentile instance, which ships beside the library as a netlist so that it can be replayed exactly.
+futlib writes Liberty libraries for sky130_fd_sc_hd cells aged by PMOS NBTI. Every table comes from futlib's own ngspice runs on netlists that it re-extracts from the kit's layouts with Magic, with wire resistance on the signal pins (`extresist`). Each PMOS gets the threshold shift of the statistical NBTI model in "Statistical model of NBTI and reliability simulation for analogue circuits" (Sections 3 and 4), applied as a gate-series source and sampled by Monte Carlo with a fixed seed. The library at percentile q is one sample, the percentile instance, which ships beside the library as a netlist so that it can be replayed exactly.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make library
     make check
 
-`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero and aged libraries of the CI sample (clkinv_8), plays both back at unseen points, runs the structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
+`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and mux2i_2 and the aged library of the CI sample (clkinv_8), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
 
 ## Release
 
@@ -18,7 +18,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
 
 `make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The fresh library and the refined grids are built first by `make release-fresh` and shared by every age.
 
-Today the release writes clkinv_8 only. a2bb2o_1 and mux2i_2 are characterised and played back, but their fresh tables miss the kit's by more than the 10% median bound, so they are left out of every library until extraction is mended (see `signoff/pending`). To build them for study, name them: `make release AGE=16 ALL_CELLS="clkinv_8 a2bb2o_1 mux2i_2" RELEASE_CELLS="clkinv_8 a2bb2o_1"`. `reports/release.md` gives the figures of the last release run.
+The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`) built clkinv_8 at every age, on the extraction that came before the two-pass one described under Method. Until each sample is simulated at its ranking points only, one age of a2bb2o_1 or mux2i_2 costs 100 samples of 864 transients, so you may want to build one age at a time: `make release AGE=16 RELEASE_CELLS="clkinv_8 a2bb2o_1"`.
 
 ## Requirements
 
@@ -36,22 +36,23 @@ Today the release writes clkinv_8 only. a2bb2o_1 and mux2i_2 are characterised a
 ## Writing a library
 
     futlib lib --cells clkinv_8 --age 16 --percentile 99 --eta 10 --beta 2
-    futlib fresh --cells clkinv_8 --eta 10 --beta 2
+    futlib fresh --cells clkinv_8 a2bb2o_1 mux2i_2
 
 The stages write under `build/`, and each reads what the one before it wrote, so a stage can be rerun alone. A stored sample is keyed by a hash of its deck, so an interrupted build resumes where it stopped.
 
 | Stage | Writes |
 |---|---|
 | kit facts | `build/kit/header.json`, `build/kit/cells/CELL.json`, `build/kit/pmos.json` |
-| extraction | `build/tt/CELL.sp` |
+| extraction and capacitance check | `build/tt/CELL.sp`, `build/c/CELL.sp` (capacitance only), `build/reports/capacitance_CELL.json` |
 | devices | `build/devices/CELL.json` (Aratio of each PMOS) |
 | Vtp_nom | `build/vtp/tt.json` |
 | stress | `build/stress/CELL.json` |
-| grid refinement | `build/grids/CELL.json` |
 | fresh characterisation | `build/runs/CELL/probe/`, `build/runs/CELL/fresh/` |
 | samples | `build/runs/CELL/AGE/shifts.json`, `build/runs/CELL/AGE/sNNN/` |
 | library | `build/lib/CORNER/LIBRARY.lib`, `build/CORNER/CELL.sp`, `build/reports/reduce_LIBRARY.json` |
 | playback | `build/playback/CORNER/CELL.sp`, `build/reports/playback_LIBRARY.csv` and `.json` |
+
+Every build reads the refined index grids from `futlib/grids/CELL.json`, which are committed. `make grids` writes them again (see Method), and a build stops, naming the cell, when the committed grid was made from another netlist.
 
 Signal probabilities default to 0.5 for every input. Give others as `--probability A=0.2` or, for one cell, `--probability clkinv_8:A=0.2`.
 
@@ -67,13 +68,17 @@ A library is named `sky130_fd_sc_hd__tt_025C_1v80_nbti_AGEy_pPCT.lib`, with `p` 
 
 ## Method
 
+Each cell is extracted from the kit's layout in two passes, because Magic 8.3's `extresist` counts a resisted net's coupling capacitance twice and drops the substrate capacitance of a resisted internal net. The first pass extracts without coupling and resists only the signal pin nets (every pin but VPWR, VGND, VPB and VNB), so the resistor nodes carry no capacitance. The second extracts again with coupling, and `ext2spice extresist on` merges the resistor networks into it. Supply and internal nets stay lumped. futlib then renames the nodes of each resistor network and sorts the resistors and capacitors, because Magic numbers them differently from run to run, so one layout always gives the same netlist text.
+
+Every build also extracts each cell with capacitance only and compares every net's total capacitance, to ground and coupling, with resistor nodes summed back to their net. A difference over 0.5% of the net's total or 0.01 fF fails the build. `reports/extraction.md` gives the figures of every cell. Note that the lumped supplies leave out the diffusion contact resistance at the device sources, which is a real parasitic.
+
 Vtp_nom is the threshold of the kit's minimum `pfet_01v8_hvt` (W 0.42 um, L 0.15 um) by a DC sweep at |Vds| = 50 mV, extrapolated at peak transconductance. Aratio is a device's gate area over the smallest W times L of the `pfet_01v8_hvt` model bins, both in square metres. A PMOS is under stress in an input vector when its gate sits below Vdd/2 in that vector's operating point, and unequal stress voltages fold into one equivalent time at Vgs = Vdd.
 
 Each sample is one ngspice deck that holds every measurement of the cell: one transient a grid point with both input edges, delays at 50% and transitions from 20% to 80%, and the pin capacitance as charge over swing. The largest time step of a point is 0.05 of the smaller of its fresh output transitions, and at most a sixth of its input ramp, which ngspice follows exactly at the ramp's corners. The window of each edge ends one and a half fresh edges after the input edge.
 
 A cell with side inputs gets one arc per sensitising side state, each with its `when` and its own `timing_sense`. a2bb2o_1 has 12 such states and mux2i_2 has 6. The side inputs are held at their levels for the whole transient.
 
-The kit's index grids are refined once a cell, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years. An interval gains its midpoint when bilinear interpolation misses the simulated midpoint by more than 3% or 1.2 ps, up to 12 points an axis. Every library of a cell shares that grid.
+The kit's index grids are refined once a cell by `make grids`, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years (eta 10 years, beta 2). An interval gains its midpoint when bilinear interpolation misses the simulated midpoint by more than 3% or 1.2 ps, up to 12 points an axis. The grids are committed in `futlib/grids/`, each with a hash of its netlist's sorted element lines, and every library of a cell shares its grid. Run `make grids` again after any change to extraction.
 
 Samples are ranked by their mean delay push-out, each entry's aged minus fresh delay over the fresh output transition of the same entry. A delay can be negative at a slow input and a light load, so a ratio of delays would misorder such samples. The percentile instance is the sample at rank ceil(qN) of that ranking, ties broken by sample index.
 
@@ -81,6 +86,7 @@ Samples are ranked by their mean delay push-out, each entry's aged minus fresh d
 
 | Command | Checks |
 |---|---|
+| `make capacitance` | every extracted cell's nets hold the capacitance of its C-only extraction, within 0.5% or 0.01 fF |
 | `make check-structure` | every aged netlist has one gate-series source a PMOS, none elsewhere, each equal to its recorded shift |
 | `make readback` | the written library holds the sample that its percentile asks for, ranked again by separate code, with q taken from the command |
 | `make playback` | the percentile instance, with its shifts applied by playback's own gate-series source, simulated at two unseen points in every grid cell (0.25 and 0.7 of each interval, crossed, the last intervals included) is within 5% or 2 ps of the library's bilinear lookup in every delay and transition; a miss fails |
