@@ -12,6 +12,7 @@ JOBS ?=
 ALL_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2
 RELEASE_CELLS ?= $(ALL_CELLS)
 GRID_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2
+EXTRACT_CELLS ?= a2bb2o_1 mux2i_2 fa_1 ebufn_4 sdfrtp_1 clkinv_8 inv_1 buf_1 nand2_1
 AGES ?= 0.5 1 2 4 8 16
 
 VENV ?= $(if $(HOME),$(HOME),/tmp)/.cache/futlib/venv
@@ -46,9 +47,9 @@ fresh: install
 grids: install
 	$(FUTLIB) grids --cells $(GRID_CELLS) --eta $(ETA) --beta $(BETA) $(JOB_FLAG)
 
-# every extracted cell's nets against its C-only extraction
+# every cell of the statement of work and the basis, extracted where needed, against its C-only extraction
 capacitance: install
-	$(PYTHON) -m futlib.capacitance --rc build/tt --c build/c --reports build/reports $(basename $(notdir $(wildcard build/tt/*.sp)))
+	$(FUTLIB) capacitance --cells $(EXTRACT_CELLS)
 
 netlists: install
 	$(FUTLIB) netlists $(AGED)

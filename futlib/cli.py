@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import flow, playback
+from . import extract, flow, playback
 
 DEFAULT_CELLS = ["clkinv_8"]
 DEFAULT_SEED = 1
@@ -63,6 +63,9 @@ def main(argv=None):
     grids.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
     grids.add_argument("--out", default=None, help="folder of the grids (default: the package's futlib/grids)")
 
+    check = commands.add_parser("capacitance", help="extract cells where needed and check every net's capacitance")
+    common(check)
+
     for name, text in (("netlists", "write the aged netlists again from the recorded shifts"),
                        ("check-structure", "check every aged netlist against its recorded shifts"),
                        ("readback", "check that a written library holds its percentile instance")):
@@ -92,6 +95,18 @@ def main(argv=None):
             chosen = cell_probabilities(probabilities(arguments.probability), cells)
             flow.build_aged(build, cells, arguments.age, arguments.percentile, arguments.eta, arguments.beta,
                             arguments.seed, arguments.samples, chosen, command)
+        elif arguments.command == "capacitance":
+            failed = []
+            for cell in cells:
+                try:
+                    build.check_capacitance(cell)
+                except (flow.FlowError, extract.ExtractError) as error:
+                    print(f"futlib: {error}", file=sys.stderr)
+                    failed.append(cell)
+            if failed:
+                print(f"futlib: capacitance check failed on {len(failed)} of {len(cells)} cells", file=sys.stderr)
+                return 1
+            print(f"futlib: capacitance check passed on {len(cells)} cells")
         elif arguments.command == "netlists":
             flow.rewrite_netlists(build, cells, arguments.age, arguments.percentile)
         elif arguments.command == "check-structure":

@@ -105,6 +105,9 @@ class Build:
 
     def check_capacitance(self, cell):
         """Every net of the RC netlist against the C-only extraction of the same layout."""
+        if not self.fresh_netlist(cell).is_file():
+            log(f"extracting {cell}")
+            extract.extract_cell(cell, self.root / "tt", self.root / "extract")
         c_only = self.root / "c" / f"{cell}.sp"
         if not c_only.is_file():
             extract.extract_cell(cell, self.root / "c", self.root / "extract", mode="c")

@@ -66,25 +66,16 @@ def test_clkinv_8_one_pass_fails_by_a_factor_of_two():
 
 # Limits
 
-@pytest.mark.parametrize("rc_fF, passed", [
-    (10.049, True), (10.051, False),   # RC larger, relative bound 0.05 fF
-    (9.951, True), (9.949, False),     # RC smaller
+@pytest.mark.parametrize("c_fF, rc_fF, bound_fF, passed", [
+    (10, 10.049, 0.05, True), (10, 10.051, 0.05, False),       # relative bound, RC larger
+    (10, 9.951, 0.05, True), (10, 9.949, 0.05, False),         # relative bound, RC smaller
+    (1, 1.0099, 0.01, True), (1, 1.0101, 0.01, False),         # absolute bound, RC larger
+    (1, 0.9901, 0.01, True), (1, 0.9899, 0.01, False),         # absolute bound, RC smaller
 ])
-def test_relative_limit(rc_fF, passed):
-    print(f"A: C-only 10 fF, RC {rc_fF} fF")
-    row = a_row(capacitance.compare(rc(rc_fF), c_only(10)))
-    assert row["bound_f"] == pytest.approx(0.05 * FEMTO)
-    assert row["passed"] is passed
-
-
-@pytest.mark.parametrize("rc_fF, passed", [
-    (1.0099, True), (1.0101, False),   # RC larger, absolute bound 0.01 fF
-    (0.9901, True), (0.9899, False),   # RC smaller
-])
-def test_absolute_limit(rc_fF, passed):
-    print(f"A: C-only 1 fF, RC {rc_fF} fF")
-    row = a_row(capacitance.compare(rc(rc_fF), c_only(1)))
-    assert row["bound_f"] == pytest.approx(0.01 * FEMTO)
+def test_limits(c_fF, rc_fF, bound_fF, passed):
+    print(f"A: C-only {c_fF} fF, RC {rc_fF} fF, bound {bound_fF} fF")
+    row = a_row(capacitance.compare(rc(rc_fF), c_only(c_fF)))
+    assert row["bound_f"] == pytest.approx(bound_fF * FEMTO)
     assert row["passed"] is passed
 
 

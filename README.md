@@ -86,7 +86,7 @@ Samples are ranked by their mean delay push-out, each entry's aged minus fresh d
 
 | Command | Checks |
 |---|---|
-| `make capacitance` | every extracted cell's nets hold the capacitance of its C-only extraction, within 0.5% or 0.01 fF |
+| `make capacitance` | each of the nine cells (the six of the statement of work, inv_1, buf_1 and nand2_1), extracted where it is not yet, holds in every net the capacitance of its C-only extraction, within 0.5% or 0.01 fF |
 | `make check-structure` | every aged netlist has one gate-series source a PMOS, none elsewhere, each equal to its recorded shift |
 | `make readback` | the written library holds the sample that its percentile asks for, ranked again by separate code, with q taken from the command |
 | `make playback` | the percentile instance, with its shifts applied by playback's own gate-series source, simulated at two unseen points in every grid cell (0.25 and 0.7 of each interval, crossed, the last intervals included) is within 5% or 2 ps of the library's bilinear lookup in every delay and transition; a miss fails |
