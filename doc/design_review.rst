@@ -99,7 +99,7 @@ The change that brought the two-pass extraction, the ranking points and the perc
      - Magic 8.3's ``extresist`` counted each resisted pin net's coupling twice and dropped the substrate capacitance of resisted internal nets. clkinv_8's Y held 6.01 fF against 3.08 fF in the C-only extraction, so the fresh tables were slow at light loads, and sign-off, which replays the same netlist, agreed with the error.
      - high
      - Two-pass extraction: resistance on the signal pin nets alone from an extraction without coupling, then coupling from a second extraction. Supply and internal nets stay lumped. Every build compares each net's total capacitance with the C-only extraction (0.5% or 0.01 fF).
-     - ``futlib/capacitance.py`` in every build and in ``make capacitance``; ``tests/test_capacitance.py``, whose hand sum of clkinv_8's Y is 3.07755 fF and which fails the former extraction's 6.012 fF; ``tests/test_extract.py`` on all nine cells; the kit median in ``signoff run signoff/fresh.toml`` and ``reports/extraction.md``
+     - ``futlib/capacitance.py`` in every build and in ``make capacitance``; ``tests/test_capacitance.py``, whose hand sum of clkinv_8's Y is 3.07755 fF and which fails the former extraction's 6.012 fF; ``tests/test_extract.py`` and ``make capacitance`` on all nine cells; the kit median in ``signoff run signoff/fresh.toml``, which in the CI run of commit b5eb8c6 gave 4.05% (clkinv_8), 9.60% (a2bb2o_1) and 8.58% (mux2i_2) against 5.95%, 13.32% and 13.38% on the former extraction (release run of commit 42a5a01), in ``reports/extraction.md``
    * - 15
      - A point cannot reach 0.1 s at the required accuracy, because its step already sits at the accuracy limit, and one age of a2bb2o_1 cost 317 core-minutes.
      - high

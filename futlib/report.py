@@ -292,7 +292,10 @@ def kit_medians(path):
         if theirs == 0:
             raise ReportError(f"{path}: a kit entry of {row['cell']} is zero")
         errors.setdefault(row["cell"], []).append(abs(own - theirs) / abs(theirs) * 100)
-    return {cell: (statistics.median(values), len(values)) for cell, values in errors.items()}
+    medians = {cell: (statistics.median(values), len(values)) for cell, values in errors.items()}
+    pooled = [value for values in errors.values() for value in values]
+    medians["*"] = (statistics.median(pooled), len(pooled))
+    return medians
 
 
 def playback_worst(path):
@@ -320,7 +323,7 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
         "",
         "## Net capacitance",
         "",
-        "| Cell | Nets | Resisted pins | Largest difference over its bound | Where | Verdict |",
+        "| Cell | Nets | Resisted pins | Largest difference | Net | Verdict |",
         "|---|---|---|---|---|---|",
     ]
     for cell in cells:
@@ -329,12 +332,13 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
         top = record["worst"]
         failed = [row for row in record["nets"] if not row["passed"]]
         if top["difference_f"] is None:
-            where = top["problem"]
-            ratio = "missing net"
+            difference, where = "missing net", top["problem"]
+        elif top["difference_f"] == 0:
+            difference, where = "none", "every net equal to the last digit Magic writes"
         else:
-            where = f"{top['net']}, {top['rc_f'] * 1e15:.5f} fF RC, {top['c_f'] * 1e15:.5f} fF C-only"
-            ratio = f"{abs(top['difference_f']) / top['bound_f']:.3f}"
-        lines.append(f"| {cell} | {len(record['nets'])} | {' '.join(summary['resisted'])} | {ratio} | {where} | "
+            difference = f"{top['difference_f'] * 1e15:+.5f} fF ({abs(top['difference_f']) / top['bound_f']:.3f} of its bound)"
+            where = f"{top['net']}, {top['c_f'] * 1e15:.5f} fF C-only"
+        lines.append(f"| {cell} | {len(record['nets'])} | {' '.join(summary['resisted'])} | {difference} | {where} | "
                      f"{'fail, ' + str(len(failed)) + ' nets' if failed else 'pass'} |")
 
     # kit median
@@ -345,7 +349,8 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
               f"`signoff run signoff/fresh.toml` gives a median error of {figure:.2f}% against the kit's tt tables "
               f"over every delay and transition entry of the fresh library (bound 10%), and ended in "
               f"{verdict(build, 'fresh').split(':')[0]}. The medians of each cell below are read from its "
-              "`models/reference.tt.csv`.", "",
+              f"`models/reference.tt.csv`, whose {medians['*'][1]} entries pooled give {medians['*'][0]:.2f}% by the same "
+              "reading.", "",
               "| Cell | Entries | Median error |", "|---|---|---|"]
     for cell in library_cells:
         if cell not in medians:
@@ -379,7 +384,7 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
     # cost
     lines += ["", "## Cost", "",
               "Core-seconds of each stage of the rebuild, from the records of the build. Grid refinement ran once, "
-              "by `make grids`, and its grids are committed.", "",
+              "by `make grids`, and its grids are committed, so CI does not repeat it.", "",
               "| Cell | Refinement | Fresh (transients, core-seconds, a point) | Monte Carlo | Playback, fresh | Playback, aged |",
               "|---|---|---|---|---|---|"]
     aged = {}

@@ -110,6 +110,7 @@ def test_kit_medians_by_hand(tmp_path, order):
     medians = report.kit_medians(path)
     assert medians["a"] == (pytest.approx(10.0), 3)
     assert medians["b"] == (pytest.approx(25.0), 2)
+    assert medians["*"] == (pytest.approx(10.0), 5)
 
 
 @pytest.mark.parametrize("rows, message", [

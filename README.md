@@ -16,7 +16,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make release
     make release AGE=4
 
-`make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The fresh library and the refined grids are built first by `make release-fresh` and shared by every age.
+`make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The fresh library is built first by `make release-fresh`, and every age reads the committed grids.
 
 The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`) built clkinv_8 at every age, on the extraction that came before the two-pass one described under Method. Until each sample is simulated at its ranking points only, one age of a2bb2o_1 or mux2i_2 costs 100 samples of 864 transients, so you may want to build one age at a time: `make release AGE=16 RELEASE_CELLS="clkinv_8 a2bb2o_1"`.
 
