@@ -84,7 +84,7 @@ First review
 Second review
 -------------
 
-The change that brought the two-pass extraction, the ranking points and the percentile instance built from groups was reviewed once more. Findings 14 and 16 belong to the extraction and are built. The others belong to the ranking points and the group-built instance, which are not built yet, and each names its row in ``signoff/pending``.
+These findings are those of the design review's section "Second review: extraction, ranking points and the percentile instance", on the change that brought the two-pass extraction, the ranking points and the percentile instance built from groups. Findings 14 and 16 belong to the extraction and are built. The others belong to the ranking points and the group-built instance, which are not built yet, and each names its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
