@@ -1,9 +1,7 @@
 """Net capacitance check of an RC extraction"""
 
-import argparse
 import json
 import re
-import sys
 from pathlib import Path
 
 from .extract import ExtractError, spice_number, subcircuits
@@ -149,33 +147,3 @@ def check_cell(cell, rc_path, c_path, report_path=None):
         raise CapacitanceError(f"{cell}: {len(bad)} nets differ from the C-only extraction: "
                                + "; ".join(describe(row) for row in bad[:5]))
     return record
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m futlib.capacitance",
-                                     description="Compare every net's capacitance of RC and C-only extractions.")
-    parser.add_argument("cells", nargs="+", help="full cell names")
-    parser.add_argument("--rc", required=True, type=Path, help="folder of the RC netlists CELL.sp")
-    parser.add_argument("--c", required=True, type=Path, help="folder of the C-only netlists CELL.sp")
-    parser.add_argument("--reports", type=Path, default=None, help="folder for capacitance_CELL.json")
-    args = parser.parse_args(argv)
-
-    failed = 0
-    for cell in args.cells:
-        report = args.reports / f"capacitance_{cell}.json" if args.reports else None
-        try:
-            record = check_cell(cell, args.rc / f"{cell}.sp", args.c / f"{cell}.sp", report)
-        except CapacitanceError as error:
-            print(f"capacitance: {error}", file=sys.stderr)
-            failed += 1
-            continue
-        print(f"capacitance: {cell}: {len(record['nets'])} nets within 0.5% or 0.01 fF, worst {describe(record['worst'])}")
-    if failed:
-        print(f"capacitance: check failed on {failed} of {len(args.cells)} cells", file=sys.stderr)
-        return 1
-    print(f"capacitance: check passed on {len(args.cells)} cells")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

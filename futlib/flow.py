@@ -90,9 +90,6 @@ class Build:
             log(f"reading kit facts for {', '.join(cells)}")
             kit.write_kit(self.root / "kit", cells)
         for cell in cells:
-            if not self.fresh_netlist(cell).is_file():
-                log(f"extracting {cell}")
-                extract.extract_cell(cell, self.root / "tt", self.root / "extract")
             self.check_capacitance(cell)
             pmos = read_json(self.root / "kit" / "pmos.json")
             netlist.write_device_table(self.fresh_netlist(cell), self.root / "devices" / f"{cell}.json", pmos["area"])
@@ -104,7 +101,7 @@ class Build:
         return read_json(self.root / "vtp" / "tt.json")["vtp_nom"]
 
     def check_capacitance(self, cell):
-        """Every net of the RC netlist against the C-only extraction of the same layout."""
+        """Extract the cell where needed and check every net of its RC netlist against the C-only extraction."""
         if not self.fresh_netlist(cell).is_file():
             log(f"extracting {cell}")
             extract.extract_cell(cell, self.root / "tt", self.root / "extract")

@@ -16,12 +16,12 @@ def midpoints(values):
     return [(a + b) / 2 for a, b in zip(values, values[1:])]
 
 
-def misses(simulated, interpolated):
-    return abs(simulated - interpolated) > max(RELATIVE * abs(simulated), ABSOLUTE)
-
-
 def over_bound(simulated, interpolated):
     return abs(simulated - interpolated) / max(RELATIVE * abs(simulated), ABSOLUTE)
+
+
+def misses(simulated, interpolated):
+    return over_bound(simulated, interpolated) > 1
 
 
 def point_key(arc, slew, load):

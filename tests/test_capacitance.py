@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from futlib import capacitance
+from futlib import capacitance, cli
 from futlib.capacitance import CapacitanceError
 
 CASES = Path(__file__).parent / "cases" / "capacitance"
@@ -147,14 +147,15 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_command_line(tmp_path, capsys):
-    for mode in ("rc", "c"):
-        (tmp_path / mode).mkdir()
-        (tmp_path / mode / f"{CELL}.sp").write_text((CASES / f"clkinv_8_{mode}.sp").read_text())
-    arguments = ["--rc", str(tmp_path / "rc"), "--c", str(tmp_path / "c"), "--reports", str(tmp_path / "reports"), CELL]
-    assert capacitance.main(arguments) == 0
+    print("futlib capacitance: passes on a fresh extraction, fails on a former one-pass netlist and on no layout")
+    build = tmp_path / "build"
+    assert cli.main(["capacitance", "--cells", "clkinv_8", "--build", str(build)]) == 0
     assert "check passed on 1 cells" in capsys.readouterr().out
-    assert (tmp_path / "reports" / f"capacitance_{CELL}.json").is_file()
+    assert (build / "reports" / f"capacitance_{CELL}.json").is_file()
 
-    (tmp_path / "rc" / f"{CELL}.sp").write_text((CASES / "clkinv_8_one_pass.sp").read_text())
-    assert capacitance.main(arguments) == 1
+    (build / "tt" / f"{CELL}.sp").write_text((CASES / "clkinv_8_one_pass.sp").read_text())
+    assert cli.main(["capacitance", "--cells", "clkinv_8", "--build", str(build)]) == 1
     assert "check failed on 1 of 1 cells" in capsys.readouterr().err
+
+    assert cli.main(["capacitance", "--cells", "nokit_1", "--build", str(build)]) == 1
+    assert "no layout" in capsys.readouterr().err
