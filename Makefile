@@ -1,6 +1,6 @@
 # futlib builds
 
-CELLS ?= clkinv_8
+CELLS ?= clkinv_8 a2bb2o_1
 AGE ?= 16
 PERCENTILE ?= 99
 ETA ?= 10

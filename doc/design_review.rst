@@ -18,7 +18,7 @@ First review
    * - 1
      - A replay netlist with every PMOS at its own 99th-percentile shift was 7.3% slower in rise delay than the Monte Carlo 99th percentile of clkinv_8 at 16 years, because twelve parallel devices average their shifts.
      - high
-     - A library at percentile q is one sample, the percentile instance, and sign-off replays exactly its netlist.
+     - A library at percentile q holds one netlist, the percentile instance, whose every PMOS takes the shift of the rank-q sample of its group, and sign-off replays exactly that netlist.
      - ``signoff run signoff/aged.toml`` (arcs check on the instance's netlist) and ``make readback``
    * - 2
      - The three-state arcs of ebufn_4 were never measured. A floating Z sat past 0.9 V, so enable never crossed, and a disabled Z held its level, so disable never crossed.
@@ -34,7 +34,7 @@ First review
      - The budgets were several times too small, and a 45-minute CI on 8 cores is 180 minutes on 2.
      - high
      - Budgets are counted, time steps follow each point, and CI holds at most 100 core-minutes. Fault builds redo only the stage that their check reads.
-     - the core-seconds that ``.ci/run`` prints, ``reports/clkinv_8_16y_p99.md`` and ``reports/release.md``; a point still costs more than its 0.1 s budget (``futlib:point-cost``)
+     - the core-seconds that ``.ci/run`` prints, the transients and core-seconds of one age a cell in ``reports/ci_16y_p99.md``, and ``reports/release.md``
    * - 5
      - Aratio mixed micrometres with metres, giving 2.4e12 instead of 2.38 and shifts of tens of nanovolts.
      - high
@@ -64,7 +64,7 @@ First review
      - Each transient left in memory costs about 0.8 MB, so a deck of 2,000 transients reached 1.6 GB.
      - medium
      - ``destroy all`` after each measurement, and only measured nodes are saved.
-     - peak RSS a worker in ``reports/clkinv_8_16y_p99.md``
+     - peak RSS a worker in ``build/reports/reduce_LIBRARY.json`` of every aged build
    * - 11
      - Bilinear interpolation on the kit grid missed an aged clkinv_8 by 4.3% in rise delay and 4.6% in rise transition.
      - medium
@@ -73,8 +73,8 @@ First review
    * - 12
      - The 1st and 99th percentile libraries of clkinv_8 differ by only 0.9% to 3.1%, so no value bound catches the planted percentile fault.
      - medium
-     - The read-back check ranks the samples with its own code and takes q from the command.
-     - the ``[[fault]]`` entry ``percentile`` in ``signoff/aged.toml``
+     - The read-back check redoes the groups, ranks and attribution with its own code and takes q from the command.
+     - the ``[[fault]]`` entry ``first_percentile`` in ``signoff/aged.toml``
    * - 13
      - Aged corners were compared with the kit's fresh tables, which they exceed by 7% to 30% by design.
      - low
@@ -84,7 +84,7 @@ First review
 Second review
 -------------
 
-These findings are those of the design review's section "Second review: extraction, ranking points and the percentile instance", on the change that brought the two-pass extraction, the ranking points and the percentile instance built from groups. Findings 14 and 16 belong to the extraction and are built. The others belong to the ranking points and the group-built instance, which are not built yet, and each names its row in ``signoff/pending``.
+These findings are those of the design review's section "Second review: extraction, ranking points and the percentile instance", on the change that brought the two-pass extraction, the ranking points and the percentile instance built from groups. Findings 14 and 16 belong to the extraction, and the others to the ranking points and the group-built instance. Finding 16's basis cells are not built yet and name their rows in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ These findings are those of the design review's section "Second review: extracti
      - A point cannot reach 0.1 s at the required accuracy, because its step already sits at the accuracy limit, and one age of a2bb2o_1 cost 317 core-minutes.
      - high
      - The cost is cut by the count of transients: samples at the ranking points only, the instance alone on the whole grid, grids refined once and committed, and ``.options klu noinit`` in every deck.
-     - committed grids: ``make grids`` and ``tests/test_gridstore.py``; the rest is not built: ``futlib:ranking-points`` in ``signoff/pending``
+     - committed grids: ``make grids`` and ``tests/test_gridstore.py``; the cost of one age of each cell of the CI sample in ``reports/ci_16y_p99.md`` (a2bb2o_1 under 30 core-minutes); ``tests/test_solver.py``, which finds KLU's delays and transitions identical to the default solver's on clkinv_8, although KLU saved no measurable CPU time there (13.4 s against 12.8 s, median of six runs of the 144-point fresh deck on a loaded machine), while ``noinit`` cut the deck's output eleven times
    * - 16
      - With the new extraction buf_1 sits 10.7% from the kit and is left out, and ABC cannot map onto a library without a buffer.
      - high
@@ -114,22 +114,22 @@ These findings are those of the design review's section "Second review: extracti
      - Ranking points at the 2nd, 4th and 6th index do not exist on sdfrtp_1's 3 x 3 constraint grid, and ebufn_4's disable transitions are scalar zeros, so the ranking statistic had no denominator.
      - high
      - Ranking points are the corners and centre of each table's own template, scalar tables take no part, and each entry's push-out is divided by its accuracy bound.
-     - not built: ``futlib:ranking-points`` in ``signoff/pending``
+     - ``tests/test_percentile.py``: the ranking points of a 3 x 3 template on a refined grid and of the committed clkinv_8 grid, a scalar table with none, the statistic of a 3 x 3 constraint table over 10 ps and of a zero fresh value over 2 ps
    * - 18
      - One aged cell of every structure in CI came to about 31,500 transients, 115 core-minutes before tests and sign-off.
      - high
      - CI builds a fixed, counted sample: clkinv_8 and a2bb2o_1 aged, mux2i_2 fresh.
-     - partly: CI builds clkinv_8 aged and all three cells fresh, and prints its core-seconds (``.ci/run``); a2bb2o_1 aged and the count of transients a cell wait for ``futlib:ranking-points``
+     - the core-seconds that ``.ci/run`` prints, and the transients of each cell in ``reports/ci_16y_p99.md``
    * - 19
      - Attribution of a device by slope times shift spread compared delay and constraint statistics in different units, which gave clock-to-Q an optimistic shift.
      - medium
      - Attribution by the correlation coefficient, which has no unit.
-     - not built: ``futlib:percentile-per-table`` in ``signoff/pending``
+     - ``tests/test_percentile.py::test_device_moving_two_groups_in_different_units`` and ``tests/test_readback.py::test_attribution_follows_correlation``, each with the mixed group first and second
    * - 20
      - Ranks at interior points cannot show a table that lies beyond every sample, and clkinv_8's known worst case lies at a grid corner.
      - medium
      - Ranking points include the corners, and the report gives the distance from the per-entry q-quantile in picoseconds and in bounds, both directions, at every ranking point.
-     - not built: ``futlib:percentile-per-table`` in ``signoff/pending``
+     - the distances of every table in ``reports/ci_16y_p99.md``, with each table past its bound listed as ``futlib:percentile:CELL:TABLE``; ``tests/test_percentile.py::test_distance_of_one_table_by_hand`` and ``test_table_just_past_its_bound_is_listed``
 
 Review of ranking and playback
 ------------------------------
@@ -153,8 +153,8 @@ These cases came from a reading of the plan and the specification, with no simul
    * - 2
      - The tables of a percentile library are those of one sample, ranked by its mean push-out over every arc, so a table (or a setup time) that depends on other devices can sit near its own median.
      - medium
-     - Open. Writing each table from its own rank-q sample would break the single replay netlist that sign-off and playback need. The reduce report gives each table's rank of the written instance.
-     - ``futlib:percentile-per-table`` in ``signoff/pending``, with the measured ranks; the case holds, and most strongly on a2bb2o_1 at 16 years, whose instance ranks 98 or 99 of 100 in cell_fall of every arc and 1 of 100 (the fastest) in cell_rise of every B1 and B2 arc
+     - The percentile instance is built from groups of tables (second review, findings 19 and 20), so each PMOS takes the rank-q shift of the tables it drives, and one replay netlist remains.
+     - the distances in ``reports/ci_16y_p99.md``; before the groups, a2bb2o_1's single-sample instance at 16 years ranked 98 or 99 of 100 in cell_fall and 1 of 100 in cell_rise of every B1 and B2 arc, and with the groups its tables rank 60 to 99 at the ranking points, with one table listed as ``futlib:percentile:sky130_fd_sc_hd__a2bb2o_1:cell_fall``
    * - 3
      - The pass criterion of setup, hold, recovery and removal was not defined, so characterisation and playback could disagree for no real error.
      - medium

@@ -191,6 +191,8 @@ class Arc:
     timing_type: str
     slews: tuple
     loads: tuple
+    kit_slews: tuple = ()
+    kit_loads: tuple = ()
 
     @property
     def related_pin(self):
@@ -207,6 +209,26 @@ class Arc:
     @property
     def name(self):
         return f"{self.output}_{self.state.label}"
+
+    def ranking_indices(self):
+        """Grid indices of the corners and centre of the arc's kit template.
+
+        Refinement only adds points, so each of them is a point of the refined grid.
+        """
+        kit_slews = self.kit_slews or self.slews
+        kit_loads = self.kit_loads or self.loads
+        if len(kit_slews) < 2 or len(kit_loads) < 2:
+            return []
+        rows = (0, (len(kit_slews) - 1) // 2, len(kit_slews) - 1)
+        columns = (0, (len(kit_loads) - 1) // 2, len(kit_loads) - 1)
+        chosen = [(rows[0], columns[0]), (rows[0], columns[2]), (rows[2], columns[0]), (rows[2], columns[2]), (rows[1], columns[1])]
+        indices = []
+        for row, column in dict.fromkeys(chosen):
+            slew, load = kit_slews[row], kit_loads[column]
+            if slew not in self.slews or load not in self.loads:
+                raise FunctionError(f"{self.cell} {self.name}: kit point ({slew}, {load}) is not on the arc's grid")
+            indices.append((self.slews.index(slew), self.loads.index(load)))
+        return indices
 
     def edges(self):
         """Table names measured on the input's rising edge, then its falling edge."""
@@ -237,7 +259,8 @@ def combinational_arcs(cell):
             if not states:
                 raise FunctionError(f"{cell['name']} {pin['name']}: no side state sensitises {kit_arc['related_pin']}")
             for state in states:
-                arcs.append(Arc(cell["name"], pin["name"], state, "combinational", tuple(grid["index_1"]), tuple(grid["index_2"])))
+                slews, loads = tuple(grid["index_1"]), tuple(grid["index_2"])
+                arcs.append(Arc(cell["name"], pin["name"], state, "combinational", slews, loads, slews, loads))
     if not arcs:
         raise FunctionError(f"{cell['name']} has no combinational arc")
     return arcs

@@ -63,6 +63,10 @@ def main(argv=None):
     grids.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
     grids.add_argument("--out", default=None, help="folder of the grids (default: the package's futlib/grids)")
 
+    study = commands.add_parser("study-ranking", help="simulate a built age's samples on the whole grid and compare their ranks")
+    common(study)
+    aged(study)
+
     check = commands.add_parser("capacitance", help="extract cells where needed and check every net's capacitance")
     common(check)
 
@@ -95,6 +99,15 @@ def main(argv=None):
             chosen = cell_probabilities(probabilities(arguments.probability), cells)
             flow.build_aged(build, cells, arguments.age, arguments.percentile, arguments.eta, arguments.beta,
                             arguments.seed, arguments.samples, chosen, command)
+        elif arguments.command == "study-ranking":
+            chosen = cell_probabilities(probabilities(arguments.probability), cells)
+            for cell in cells:
+                study = flow.ranking_study(build, cell, arguments.age, arguments.percentile, arguments.eta, arguments.beta,
+                                           arguments.seed, arguments.samples, chosen.get(cell, {}))
+                for row in study["groups"]:
+                    print(f"futlib: {cell} {row['group']}: rank correlation {row['rank_correlation']:.3f}, instance at "
+                          f"rank {row['instance_rank_on_grid']} of {study['samples']} on the whole grid "
+                          f"(the quantile's rank is {row['target_rank']})")
         elif arguments.command == "capacitance":
             failed = []
             for cell in cells:
@@ -119,8 +132,10 @@ def main(argv=None):
             print("futlib: structure check passed")
         elif arguments.command == "readback":
             for cell in cells:
-                written, expected, rank = flow.run_readback(build, cell, arguments.age, arguments.percentile)
-                print(f"futlib: readback {cell}: library holds sample {written}, rank {rank}, as the {arguments.percentile:g}th percentile asks")
+                answer = flow.run_readback(build, cell, arguments.age, arguments.percentile)
+                picks = ", ".join(f"{group['name']} sample {group['sample']}" for group in answer["groups"])
+                print(f"futlib: readback {cell}: the {len(answer['devices'])} PMOS shifts are those of the "
+                      f"{arguments.percentile:g}th percentile ({picks})")
         elif arguments.command == "playback":
             if (arguments.age is None) != (arguments.percentile is None):
                 raise flow.FlowError("playback of an aged library needs both --age and --percentile")

@@ -169,6 +169,7 @@ def deck(title, models, netlist_path, cell, ports, input_pin, output_pin, plans,
     lines = [f"* {title}"] + list(models) + [
         f'.include "{Path(netlist_path).resolve()}"',
         f".temp {spice.TEMPERATURE:g}",
+        spice.SOLVER_OPTIONS,
         "",
         f"Vvdd vdd 0 {vdd:g}",
         f"V{input_node} {input_node} 0 pulse(0 0 0 1p 1p 1 2)",

@@ -1,5 +1,6 @@
 """Library build stages"""
 
+import hashlib
 import json
 import math
 import sys
@@ -28,6 +29,18 @@ def age_tag(age):
         raise FlowError(f"age {age} must be positive")
     text = f"{age:g}".replace(".", "p")
     return f"{text}y"
+
+
+def run_tag(age, eta, beta, seed, samples, probabilities):
+    """Run folder name from every setting that changes a shift.
+
+    The signal probabilities enter by a short hash of their sorted values, and
+    shifts.json inside the folder records them in full.
+    """
+    text = json.dumps(sorted(probabilities.items()))
+    digest = hashlib.sha256(text.encode()).hexdigest()[:8]
+    settings = f"eta{eta:g}_beta{beta:g}".replace(".", "p")
+    return f"{age_tag(age)}_{settings}_seed{seed}_n{samples}_sp{digest}"
 
 
 def percentile_tag(percentile):
@@ -180,6 +193,10 @@ class Build:
         return plans, result
 
     # NBTI samples
+    def run_dir(self, cell, age, eta, beta, seed, samples, probabilities):
+        chosen = self.stress(cell, probabilities)["signal_probabilities"]
+        return self.root / "runs" / cell / run_tag(age, eta, beta, seed, samples, chosen)
+
     def shifts(self, cell, age, eta, beta, seed, samples, vtp_nom, probabilities):
         stress_record = self.stress(cell, probabilities)
         devices = read_json(self.root / "devices" / f"{cell}.json")["devices"]
@@ -207,20 +224,28 @@ class Build:
                   "vtp_nom": vtp_nom, "n": nbti.N, "gamma": nbti.GAMMA, "signal_probabilities": stress_record["signal_probabilities"],
                   "devices": [device["name"] for device in pmos], "aratio": [device["aratio"] for device in pmos],
                   "stress_time_years": stress_times, "p": draws.tolist(), "shifts": sample_shifts}
-        write_json(self.root / "runs" / cell / age_tag(age) / "shifts.json", record)
+        write_json(self.run_dir(cell, age, eta, beta, seed, samples, probabilities) / "shifts.json", record)
         return record
 
-    def monte_carlo(self, cell, age, shift_record, plans, arc_list):
-        header = self.header()
-        limits = montecarlo.thresholds(header)
-        age_dir = self.root / "runs" / cell / age_tag(age)
-        log(f"characterising {len(shift_record['shifts'])} samples of {cell} at {age_tag(age)}")
-        return montecarlo.run_samples(self.kit_cell(cell), self.fresh_netlist(cell), age_dir, arc_list, limits, plans,
+    def monte_carlo(self, cell, run_dir, shift_record, plans, arc_list):
+        """Every sample at the ranking points of every arc."""
+        limits = montecarlo.thresholds(self.header())
+        points = montecarlo.ranking_points(arc_list)
+        log(f"characterising {len(shift_record['shifts'])} samples of {cell} at {len(points)} ranking points each ({run_dir.name})")
+        return montecarlo.run_samples(self.kit_cell(cell), self.fresh_netlist(cell), run_dir, points, limits, plans,
                                       shift_record["shifts"], self.jobs)
 
-    def load_samples(self, cell, age, count):
-        age_dir = self.root / "runs" / cell / age_tag(age)
-        return [read_json(age_dir / f"s{k:03d}" / "result.json") for k in range(count)]
+    def instance(self, cell, run_dir, percentile, shifts, plans, arc_list):
+        """The percentile instance over the whole grid, in one deck."""
+        points, charge = montecarlo.grid_points(arc_list)
+        instance_dir = run_dir / f"instance_{percentile_tag(percentile)}"
+        log(f"characterising the {percentile:g}th percentile instance of {cell} at {len(points)} points")
+        result = montecarlo.aged_run(self.kit_cell(cell), self.fresh_netlist(cell), instance_dir, points,
+                                     montecarlo.thresholds(self.header()), plans, shifts, "instance", charge)
+        return instance_dir, result
+
+    def load_samples(self, run_dir, count):
+        return [read_json(Path(run_dir) / f"s{k:03d}" / "result.json") for k in range(count)]
 
 
 def command_line():
@@ -254,7 +279,10 @@ def fresh_comment(vtp_nom, grids, command):
 
 
 def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabilities, instances, grids, command):
-    chosen = ", ".join(f"{cell} sample {index}" for cell, index in instances.items())
+    chosen = []
+    for cell, choice in instances.items():
+        picks = ", ".join(f"{group['name']} sample {group['sample']}" for group in choice["groups"])
+        chosen.append(f"{cell.replace(PREFIX, '')}: {picks}")
     signals = "; ".join(f"{cell}: " + ", ".join(f"{pin}={value:g}" for pin, value in values.items())
                         for cell, values in probabilities.items())
     return [
@@ -263,11 +291,15 @@ def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabiliti
         f"dVtp = 0.1 Vtp_nom exp(gamma (Vgs - Vdd)) t^n / (Aratio^0.5 tfail^n), tfail = eta (-ln(1 - p))^(1/beta)",
         f"n = {nbti.N:.6f}, gamma = {nbti.GAMMA:g}, eta = {eta:g} years, beta = {beta:g}",
         f"age = {age:g} years, percentile = {percentile:g}",
-        f"percentile instance: {chosen}",
+        "Percentile instance of each cell: a rise and a fall group of each output pin, each group's statistic the",
+        "mean over its tables' ranking points (corners and centre of the kit template) of (aged - fresh) over",
+        "max(5% of fresh, 2 ps); the group's sample sits at rank ceil(q N / 100) by that statistic, ties by index;",
+        "each PMOS takes its shift from the sample of the group whose statistic correlates most strongly with it.",
+        *[f"  {line}" for line in chosen],
+        "The instance netlist, with its gate-series sources, ships beside the library.",
         f"seed = {seed}, samples = {samples}",
         f"signal probabilities: {signals}",
         f"temperature = {spice.TEMPERATURE:g} C, Vdd = {spice.VDD:g} V, Vtp_nom = {vtp_nom:.4f} V",
-        "Each cell is one Monte Carlo sample, ranked by mean delay push-out over the fresh output transition.",
         *grid_lines(grids),
         f"Command: {command}",
     ]
@@ -302,32 +334,25 @@ def build_grids(build, cells, eta, beta, probabilities):
     return [build.refine_grid(cell, eta, beta, vtp_nom, probabilities.get(cell, {})) for cell in cells]
 
 
-def reduce_cell(build, cell, age, percentile, shift_record, arc_list, fresh_result):
-    """Rank the stored samples of one cell and pick its percentile instance."""
-    samples = build.load_samples(cell, age, shift_record["samples"])
-    scores = [tables.slowdown(arc_list, fresh_result, sample) for sample in samples]
+def reduce_cell(build, cell, percentile, run_dir, shift_record, arc_list, fresh_result):
+    """Rank the stored ranking-point results of one cell by group and build its percentile instance."""
+    samples = build.load_samples(run_dir, shift_record["samples"])
     quantile = nbti.quantile_from_percentile(percentile)
-    index = tables.percentile_instance(scores, quantile)
-    if samples[index]["non_switching"]:
-        raise FlowError(f"{cell}: the percentile instance (sample {index}) has non-switching points, so no library is written")
-    return index, scores, samples
+    try:
+        choice = tables.percentile_groups(tables.groups(arc_list), fresh_result["points"], samples, shift_record, quantile)
+    except tables.ReduceError as error:
+        raise FlowError(f"{cell}: {error}") from error
+    return choice, samples
 
 
-def rank_report(arc_list, fresh_result, samples, index):
-    """Rank of the written instance within each arc's and each table's own distribution."""
-    rows = []
-    for arc in arc_list:
-        for table in (None,) + tables.DELAY_TABLES:
-            scores = [tables.slowdown(arc_list, fresh_result, sample, arc.name, table) for sample in samples]
-            rows.append({"arc": arc.name, "table": table or "all delays", "rank": tables.rank_of(scores, index),
-                         "samples": len(samples), "score": scores[index]})
-    return rows
+def instance_netlist(build, cell, corner):
+    return build.root / corner / f"{cell}.sp"
 
 
-def write_instance_netlist(build, cell, corner, shift_record, index):
-    """The percentile instance's netlist, which sign-off and playback replay."""
-    text = netlist.with_gate_sources(build.fresh_netlist(cell).read_text(), shift_record["shifts"][index])
-    target = build.root / corner / f"{cell}.sp"
+def write_instance_netlist(build, cell, corner, shifts):
+    """The percentile instance's netlist, which ships beside the library and which sign-off and playback replay."""
+    text = netlist.with_gate_sources(build.fresh_netlist(cell).read_text(), shifts)
+    target = instance_netlist(build, cell, corner)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     return target
@@ -337,18 +362,27 @@ def reduce_record(build, age, percentile):
     return read_json(build.root / "reports" / f"reduce_{aged_library_name(age, percentile)}.json")
 
 
+def cell_runs(build, record, cell):
+    """Run folder, shift record and instance folder of one cell of a reduce record."""
+    if cell not in record["cells"]:
+        raise FlowError(f"{cell} is not in the library's reduce record")
+    entry = record["cells"][cell]
+    run_dir = build.root / entry["run"]
+    return entry, run_dir, read_json(run_dir / "shifts.json"), build.root / entry["instance_dir"]
+
+
 def rewrite_netlists(build, cells, age, percentile):
     """Write every aged netlist again from the recorded shifts, without simulating."""
     record = reduce_record(build, age, percentile)
     corner = aged_corner(age, percentile)
     for cell in cells:
-        shift_record = read_json(build.root / "runs" / cell / age_tag(age) / "shifts.json")
+        entry, run_dir, shift_record, instance_dir = cell_runs(build, record, cell)
         fresh_text = build.fresh_netlist(cell).read_text()
         for k, shifts in enumerate(shift_record["shifts"]):
-            path = build.root / "runs" / cell / age_tag(age) / f"s{k:03d}" / f"{cell}.sp"
-            path.write_text(netlist.with_gate_sources(fresh_text, shifts))
-        write_instance_netlist(build, cell, corner, shift_record, record["cells"][cell]["instance"])
-        log(f"rewrote {len(shift_record['shifts']) + 1} aged netlists of {cell}")
+            (run_dir / f"s{k:03d}" / f"{cell}.sp").write_text(netlist.with_gate_sources(fresh_text, shifts))
+        (instance_dir / f"{cell}.sp").write_text(netlist.with_gate_sources(fresh_text, entry["shifts"]))
+        write_instance_netlist(build, cell, corner, entry["shifts"])
+        log(f"rewrote {len(shift_record['shifts']) + 2} aged netlists of {cell}")
 
 
 def check_structure(build, cells, age, percentile):
@@ -357,12 +391,10 @@ def check_structure(build, cells, age, percentile):
     corner = aged_corner(age, percentile)
     problems = []
     for cell in cells:
-        shift_record = read_json(build.root / "runs" / cell / age_tag(age) / "shifts.json")
+        entry, run_dir, shift_record, instance_dir = cell_runs(build, record, cell)
         fresh_text = build.fresh_netlist(cell).read_text()
-        index = record["cells"][cell]["instance"]
-        targets = [(build.root / "runs" / cell / age_tag(age) / f"s{k:03d}" / f"{cell}.sp", shifts)
-                   for k, shifts in enumerate(shift_record["shifts"])]
-        targets.append((build.root / corner / f"{cell}.sp", shift_record["shifts"][index]))
+        targets = [(run_dir / f"s{k:03d}" / f"{cell}.sp", shifts) for k, shifts in enumerate(shift_record["shifts"])]
+        targets += [(instance_dir / f"{cell}.sp", entry["shifts"]), (instance_netlist(build, cell, corner), entry["shifts"])]
         for path, shifts in targets:
             if not path.is_file():
                 problems.append(f"{path}: missing")
@@ -372,26 +404,52 @@ def check_structure(build, cells, age, percentile):
     return problems
 
 
+def age_cost(samples, instance):
+    """Transients and core-seconds of one age: the samples at their ranking points and the instance deck."""
+    runs = samples + [instance]
+    return {"transients": sum(result["transients"] for result in runs),
+            "transients_per_sample": samples[0]["transients"],
+            "instance_transients": instance["transients"],
+            "core_seconds": sum(result["core_seconds"] for result in runs),
+            "sample_core_seconds": sum(result["core_seconds"] for result in samples),
+            "instance_core_seconds": instance["core_seconds"],
+            "peak_rss_mb": max(result["peak_rss_mb"] for result in runs)}
+
+
 def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabilities, command):
+    try:
+        tables.check_sample_count(samples, percentile)
+    except tables.ReduceError as error:
+        raise FlowError(str(error)) from error
     vtp_nom = build.prepare(cells)
     header = build.header()
     corner = aged_corner(age, percentile)
+    quantile = nbti.quantile_from_percentile(percentile)
     records, instances, used_probabilities, reports = [], {}, {}, {}
     for cell in cells:
         arc_list = build.arcs(cell)
         plans, fresh_result = build.fresh(cell, arc_list)
         shift_record = build.shifts(cell, age, eta, beta, seed, samples, vtp_nom, probabilities.get(cell, {}))
-        build.monte_carlo(cell, age, shift_record, plans, arc_list)
-        index, scores, sample_results = reduce_cell(build, cell, age, percentile, shift_record, arc_list, fresh_result)
-        instances[cell] = index
+        run_dir = build.run_dir(cell, age, eta, beta, seed, samples, probabilities.get(cell, {}))
+        build.monte_carlo(cell, run_dir, shift_record, plans, arc_list)
+        choice, sample_results = reduce_cell(build, cell, percentile, run_dir, shift_record, arc_list, fresh_result)
+        instance_dir, instance_result = build.instance(cell, run_dir, percentile, choice["shifts"], plans, arc_list)
+        if instance_result["non_switching"]:
+            raise FlowError(f"{cell}: the percentile instance does not switch at {instance_result['non_switching'][:4]}, "
+                            "so no library is written")
+        instances[cell] = choice
         used_probabilities[cell] = shift_record["signal_probabilities"]
-        records.append(tables.cell_record(build.kit_cell(cell), arc_list, sample_results[index], spice.VDD))
+        records.append(tables.cell_record(build.kit_cell(cell), arc_list, instance_result, spice.VDD))
+        write_instance_netlist(build, cell, corner, choice["shifts"])
 
-        write_instance_netlist(build, cell, corner, shift_record, index)
-        reports[cell] = {"instance": index, "scores": scores, "ranks": rank_report(arc_list, fresh_result, sample_results, index),
-                         "core_seconds": sum(result["core_seconds"] for result in sample_results),
-                         "transients_per_sample": sample_results[0]["transients"],
-                         "peak_rss_mb": max(result["peak_rss_mb"] for result in sample_results)}
+        rows = tables.distances(arc_list, fresh_result["points"], sample_results, instance_result, quantile)
+        reports[cell] = {"run": str(run_dir.relative_to(build.root)), "instance_dir": str(instance_dir.relative_to(build.root)),
+                         "samples": len(sample_results), "groups": choice["groups"], "devices": choice["devices"],
+                         "shifts": choice["shifts"], "distances": rows, "far_tables": tables.far_tables(rows),
+                         "cost": age_cost(sample_results, instance_result)}
+        for table, row in reports[cell]["far_tables"].items():
+            log(f"{cell} {table}: the instance is {row['distance_ps']:+.2f} ps ({row['distance_bounds']:+.2f} bounds) "
+                f"from the per-entry quantile at {row['point']}")
     name = aged_library_name(age, percentile)
     grids = {cell: build.grid_record(cell) for cell in cells}
     comment = aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, used_probabilities, instances, grids, command)
@@ -407,8 +465,9 @@ def run_readback(build, cell, age, percentile):
              "rows": len(arc.slews), "columns": len(arc.loads)} for arc in arc_list]
     corner = aged_corner(age, percentile)
     lib_path = build.root / "lib" / corner / f"{aged_library_name(age, percentile)}.lib"
-    return readback.check(lib_path, cell, percentile, build.root / "runs" / cell / age_tag(age),
-                                 build.root / "runs" / cell / "fresh", arcs)
+    entry, run_dir, _, instance_dir = cell_runs(build, reduce_record(build, age, percentile), cell)
+    return readback.check(lib_path, cell, percentile, run_dir, build.root / "runs" / cell / "fresh", instance_dir,
+                          instance_netlist(build, cell, corner), arcs)
 
 
 def run_playback(build, cells, age=None, percentile=None):
@@ -421,14 +480,15 @@ def run_playback(build, cells, age=None, percentile=None):
     else:
         corner, name = aged_corner(age, percentile), aged_library_name(age, percentile)
         record = reduce_record(build, age, percentile)
+        for cell in cells:
+            cell_runs(build, record, cell)
     lib_path = build.root / "lib" / corner / f"{name}.lib"
     limits = montecarlo.thresholds(build.header())
-    rows, costs = [], {}
+    rows, costs, transients = [], {}, {}
     for cell in cells:
         shifts = {}
         if age is not None:
-            shift_record = read_json(build.root / "runs" / cell / age_tag(age) / "shifts.json")
-            shifts = shift_record["shifts"][record["cells"][cell]["instance"]]
+            shifts = record["cells"][cell]["shifts"]
         target = build.root / "playback" / corner / f"{cell}.sp"
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(playback.aged_netlist(build.fresh_netlist(cell).read_text(), shifts))
@@ -437,9 +497,51 @@ def run_playback(build, cells, age=None, percentile=None):
                                            build.root / "playback" / corner / f"run_{cell}", build.jobs)
         rows += cell_rows
         costs[cell] = seconds
+        # each unseen point is probed, then measured on its own plan
+        transients[cell] = 2 * len({(row["arc"], row["slew_ns"], row["load_pf"]) for row in cell_rows})
     report = playback.write_report(rows, build.root / "reports" / f"playback_{name}.csv")
     write_json(build.root / "reports" / f"playback_{name}.json",
-               {"library": str(lib_path), "points": len(rows), "core_seconds": costs, "worst": playback.worst(rows),
+               {"library": str(lib_path), "points": len(rows), "core_seconds": costs, "transients": transients, "worst": playback.worst(rows),
                 "misses": playback.misses(rows)})
     log(f"wrote {report}")
     return rows
+
+
+def ranking_study(build, cell, age, percentile, eta, beta, seed, samples, probabilities):
+    """The samples of a built age again on the whole grid, against their ranking-point statistics.
+
+    For each group it gives the rank correlation of the two statistics and where
+    the written instance falls among the samples by the whole-grid statistic.
+    """
+    record = reduce_record(build, age, percentile)
+    entry, run_dir, shift_record, instance_dir = cell_runs(build, record, cell)
+    if run_dir != build.run_dir(cell, age, eta, beta, seed, samples, probabilities):
+        raise FlowError(f"{cell}: the library's run folder {run_dir.name} has other settings than the study asks for")
+    arc_list = build.arcs(cell)
+    plans, fresh_result = build.fresh(cell, arc_list)
+    points, _ = montecarlo.grid_points(arc_list)
+    log(f"characterising {samples} samples of {cell} on the whole grid of {len(points)} points")
+    whole = montecarlo.run_samples(build.kit_cell(cell), build.fresh_netlist(cell), run_dir, points,
+                                   montecarlo.thresholds(build.header()), plans, shift_record["shifts"], build.jobs, folder="w")
+    ranked = build.load_samples(run_dir, samples)
+    instance = read_json(instance_dir / "result.json")
+    quantile = nbti.quantile_from_percentile(percentile)
+    position = tables.percentile_rank(quantile, samples)
+    rows = []
+    for at_points, on_grid in zip(tables.groups(arc_list), tables.groups(arc_list, points)):
+        by_points = [tables.statistic(at_points, fresh_result["points"], sample) for sample in ranked]
+        by_grid = [tables.statistic(on_grid, fresh_result["points"], sample) for sample in whole]
+        instance_value = tables.statistic(on_grid, fresh_result["points"], instance)
+        chosen = tables.percentile_instance(by_points, quantile)
+        rows.append({"group": at_points["name"], "rank_correlation": tables.rank_correlation(by_points, by_grid),
+                     "sample": chosen, "sample_rank_on_grid": tables.rank_of(by_grid, chosen),
+                     "grid_sample": tables.percentile_instance(by_grid, quantile),
+                     "instance_rank_on_grid": sum(1 for value in by_grid if value <= instance_value),
+                     "target_rank": position + 1})
+    cost = {"whole_grid": {"transients": sum(result["transients"] for result in whole),
+                           "core_seconds": sum(result["core_seconds"] for result in whole)},
+            "ranking_points": entry["cost"]}
+    study = {"cell": cell, "age_years": age, "percentile": percentile, "run": entry["run"], "samples": samples,
+             "groups": rows, "cost": cost}
+    write_json(build.root / "reports" / f"ranking_study_{cell}_{age_tag(age)}.json", study)
+    return study

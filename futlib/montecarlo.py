@@ -225,25 +225,37 @@ def fresh(cell_record, netlist_path, build_dir, header, arc_list):
     return plans, result
 
 
-def _sample_task(arguments):
-    cell_record, fresh_netlist, sample_dir, arc_list, limits, plans, shifts, label = arguments
-    points, charge = grid_points(arc_list)
-    sample_dir = Path(sample_dir)
-    sample_dir.mkdir(parents=True, exist_ok=True)
-    aged_path = sample_dir / f"{cell_record['name']}.sp"
+def ranking_points(arc_list):
+    """The ranking points of every arc as (arc, key, slew, load), in arc order."""
+    points = []
+    for arc in arc_list:
+        for i, j in arc.ranking_indices():
+            points.append((arc, f"{arc.name}/{i}/{j}", arc.slews[i] * 1e-9, arc.loads[j] * 1e-12))
+    return points
+
+
+def aged_run(cell_record, fresh_netlist, run_dir, points, limits, plans, shifts, label, charge=()):
+    """Characterise the fresh netlist with gate-series shifts, in its own run folder."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    aged_path = run_dir / f"{cell_record['name']}.sp"
     aged_text = netlist.with_gate_sources(Path(fresh_netlist).read_text(), shifts)
     if not aged_path.is_file() or aged_path.read_text() != aged_text:
         aged_path.write_text(aged_text)
-    return characterise(cell_record, aged_path, sample_dir, points, limits, plans, charge, label)
+    return characterise(cell_record, aged_path, run_dir, points, limits, plans, charge, label)
 
 
-def run_samples(cell_record, fresh_netlist, age_dir, arc_list, limits, plans, sample_shifts, jobs=None):
-    """Characterise every sample in a process pool, one run folder a sample."""
+def _sample_task(arguments):
+    return aged_run(*arguments)
+
+
+def run_samples(cell_record, fresh_netlist, run_dir, points, limits, plans, sample_shifts, jobs=None, folder="s"):
+    """Characterise every sample at the given points in a process pool, one run folder a sample."""
     jobs = jobs or os.cpu_count() or 1
     tasks = []
     for index, shifts in enumerate(sample_shifts):
-        sample_dir = Path(age_dir) / f"s{index:03d}"
-        tasks.append((cell_record, str(fresh_netlist), str(sample_dir), arc_list, limits, plans, shifts, f"sample {index}"))
+        sample_dir = Path(run_dir) / f"{folder}{index:03d}"
+        tasks.append((cell_record, str(fresh_netlist), str(sample_dir), points, limits, plans, shifts, f"sample {index}"))
     results = [None] * len(tasks)
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(_sample_task, task): index for index, task in enumerate(tasks)}

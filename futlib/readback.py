@@ -1,4 +1,4 @@
-"""Read-back check of a written library's percentile instance"""
+"""Read-back check of a percentile library"""
 
 import json
 import math
@@ -6,9 +6,16 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import netlist
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-TRANSITION = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+EDGE_TABLES = (("rise", ("cell_rise", "rise_transition")), ("fall", ("cell_fall", "fall_transition")))
 MATCH_NS = 5e-6
+BOUND_FRACTION = 0.05
+BOUND_FLOOR = 2e-12
+TIE = 1e-12
+SHIFT_ABSOLUTE = 1e-9
+SHIFT_RELATIVE = 1e-7
 
 
 class ReadbackError(RuntimeError):
@@ -19,8 +26,37 @@ def _load(path):
     path = Path(path)
     if not path.is_file():
         raise ReadbackError(f"missing {path}")
-    return json.loads(path.read_text())
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise ReadbackError(f"{path} can't be read: {error}") from error
+    if not isinstance(record, dict):
+        raise ReadbackError(f"{path} does not hold a JSON object")
+    return record
 
+
+def _field(record, key, where):
+    if not isinstance(record, dict) or key not in record:
+        raise ReadbackError(f"{where} has no {key}")
+    return record[key]
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ReadbackError(f"{where} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ReadbackError(f"{where} is not finite: {value}")
+    return float(value)
+
+
+def _read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ReadbackError(f"missing {what} {path}")
+    return path.read_text()
+
+
+# Library and instance tables
 
 def library_tables(lib_path, cell):
     """{(pin, related_pin, when): {table: rows in ns}} of one cell of a written library."""
@@ -52,8 +88,9 @@ def library_tables(lib_path, cell):
     return found
 
 
-def sample_tables(result, arcs):
-    """The same tables rebuilt from one stored result, keyed as the library's."""
+def sample_tables(result, arcs, where="result"):
+    """The same tables rebuilt from one whole-grid result, keyed as the library's."""
+    points = _field(result, "points", where)
     tables = {}
     for arc in arcs:
         key = (arc["pin"], arc["related_pin"], arc["when"])
@@ -61,7 +98,12 @@ def sample_tables(result, arcs):
         for name in TABLES:
             rows = []
             for i in range(arc["rows"]):
-                rows.append([result["points"][f"{arc['name']}/{i}/{j}"][name] * 1e9 for j in range(arc["columns"])])
+                row = []
+                for j in range(arc["columns"]):
+                    point = f"{arc['name']}/{i}/{j}"
+                    entry = _field(points, point, where)
+                    row.append(_number(_field(entry, name, f"{where} {point}"), f"{where} {point} {name}") * 1e9)
+                rows.append(row)
             tables[key][name] = rows
     return tables
 
@@ -82,54 +124,274 @@ def same_tables(first, second):
     return True
 
 
-def push_out(fresh, sample, arcs):
-    """Mean over every delay entry of (aged - fresh) / fresh transition; inf for a non-switching sample."""
+# Stored shifts and samples
+
+def _shift_record(run_dir, cell):
+    path = Path(run_dir) / "shifts.json"
+    record = _load(path)
+    if _field(record, "cell", path) != cell:
+        raise ReadbackError(f"{path} belongs to {record['cell']}, not {cell}")
+    count = _field(record, "samples", path)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ReadbackError(f"{path}: samples is not a positive count: {count!r}")
+
+    devices = _field(record, "devices", path)
+    if not isinstance(devices, list) or not all(isinstance(name, str) and name for name in devices):
+        raise ReadbackError(f"{path}: devices is not a list of names")
+    if len(set(devices)) != len(devices):
+        raise ReadbackError(f"{path}: devices names a PMOS twice")
+    stress = _field(record, "stress_time_years", path)
+    if not isinstance(stress, list) or len(stress) != len(devices):
+        raise ReadbackError(f"{path}: stress_time_years does not hold one entry a device")
+    stress = [_number(value, f"{path} stress_time_years of {name}") for name, value in zip(devices, stress)]
+    if any(value < 0 for value in stress):
+        raise ReadbackError(f"{path}: negative stress time")
+
+    rows = _field(record, "shifts", path)
+    if not isinstance(rows, list) or len(rows) != count:
+        raise ReadbackError(f"{path}: shifts does not hold {count} samples")
+    shifts = []
+    for k, row in enumerate(rows):
+        if not isinstance(row, dict) or set(row) != set(devices):
+            raise ReadbackError(f"{path}: shifts of sample {k} do not name exactly the listed devices")
+        shifts.append({name: _number(row[name], f"{path} sample {k} {name}") for name in devices})
+    return devices, stress, shifts
+
+
+def _sample_results(run_dir, count):
+    samples = []
+    for k in range(count):
+        path = Path(run_dir) / f"s{k:03d}" / "result.json"
+        result = _load(path)
+        points = _field(result, "points", path)
+        flags = _field(result, "non_switching", path)
+        if not isinstance(points, dict) or not isinstance(flags, list):
+            raise ReadbackError(f"{path}: points or non_switching has the wrong type")
+        for key, entry in points.items():
+            if not isinstance(entry, dict):
+                raise ReadbackError(f"{path}: point {key} is not a record")
+            for name in TABLES:
+                if name in entry:
+                    _number(entry[name], f"{path} {key} {name}")
+        samples.append((path, result))
+    return samples
+
+
+def _ranking_points(samples, arcs):
+    """Ranking keys of each arc, taken from the stored samples."""
+    first_path, first = samples[0]
+    keys = set(first["points"])
+    for path, result in samples[1:]:
+        if set(result["points"]) != keys:
+            missing = sorted(keys - set(result["points"]))
+            extra = sorted(set(result["points"]) - keys)
+            raise ReadbackError(f"{path} holds other ranking points than {first_path} (missing {missing[:4]}, extra {extra[:4]})")
+
+    shapes = {arc["name"]: (arc["rows"], arc["columns"]) for arc in arcs}
+    by_arc = {name: [] for name in shapes}
+    for key in keys:
+        parts = key.rsplit("/", 2)
+        if len(parts) != 3 or parts[0] not in shapes or not (parts[1].isdigit() and parts[2].isdigit()):
+            raise ReadbackError(f"{first_path}: point {key} is no point of a listed arc")
+        rows, columns = shapes[parts[0]]
+        if int(parts[1]) >= rows or int(parts[2]) >= columns:
+            raise ReadbackError(f"{first_path}: point {key} lies outside its {rows} x {columns} grid")
+        by_arc[parts[0]].append(key)
+
+    # Accept an arc without ranking points only when its table is scalar
+    for name, (rows, columns) in shapes.items():
+        if not by_arc[name] and rows > 1 and columns > 1:
+            raise ReadbackError(f"{first_path}: arc {name} has no ranking point")
+        by_arc[name].sort(key=lambda key: tuple(int(part) for part in key.rsplit("/", 2)[1:]))
+    return by_arc
+
+
+def _fresh_result(path, by_arc):
+    fresh = _load(path)
+    points = _field(fresh, "points", path)
+    if _field(fresh, "non_switching", path):
+        raise ReadbackError(f"{path}: the fresh cell did not switch at {fresh['non_switching'][:4]}")
+    for keys in by_arc.values():
+        for key in keys:
+            entry = _field(points, key, path)
+            for name in TABLES:
+                _number(_field(entry, name, f"{path} {key}"), f"{path} {key} {name}")
+    return fresh
+
+
+# Groups, statistics and ranks
+
+def output_groups(arcs):
+    """Rise and fall group of each output pin, pins in the order of their first arc."""
+    pins = list(dict.fromkeys(arc["pin"] for arc in arcs))
+    groups = []
+    for pin in pins:
+        members = [arc["name"] for arc in arcs if arc["pin"] == pin]
+        for edge, tables in EDGE_TABLES:
+            groups.append({"name": f"{pin} {edge}", "arcs": members, "tables": tables})
+    return groups
+
+
+def _bound(value):
+    return max(BOUND_FRACTION * abs(value), BOUND_FLOOR)
+
+
+def group_statistic(sample, fresh, group, by_arc, where):
+    """Mean push-out over the group's ranking entries, each in its own accuracy bounds."""
     if sample["non_switching"]:
         return math.inf
-    total, count = 0.0, 0
-    for arc in arcs:
-        for name in ("cell_rise", "cell_fall"):
-            for i in range(arc["rows"]):
-                for j in range(arc["columns"]):
-                    key = f"{arc['name']}/{i}/{j}"
-                    aged, base = sample["points"][key][name], fresh["points"][key][name]
-                    transition = fresh["points"][key][TRANSITION[name]]
-                    if not all(math.isfinite(value) for value in (aged, base, transition)) or transition <= 0:
-                        raise ReadbackError(f"unusable entry {key} {name}: {aged}, {base}, {transition}")
-                    total += (aged - base) / transition
-                    count += 1
-    if count == 0:
-        raise ReadbackError("no delay entries to rank")
-    return total / count
+    terms = []
+    for arc in group["arcs"]:
+        for key in by_arc[arc]:
+            aged_entry = sample["points"][key]
+            for name in group["tables"]:
+                aged = _number(_field(aged_entry, name, f"{where} {key}"), f"{where} {key} {name}")
+                base = fresh["points"][key][name]
+                terms.append((aged - base) / _bound(base))
+    if not terms:
+        raise ReadbackError(f"group {group['name']} has no ranking entries")
+    return math.fsum(terms) / len(terms)
 
 
-def expected_instance(scores, percentile):
-    """Sample at the inverted empirical CDF, fastest first, ties by index."""
+def check_sample_count(percentile, count):
     if not 0 < percentile < 100:
         raise ReadbackError(f"percentile {percentile} is outside (0, 100)")
-    ordered = sorted(range(len(scores)), key=lambda k: (scores[k], k))
-    position = math.ceil(percentile / 100.0 * len(scores) - 1e-9)
-    return ordered[max(position, 1) - 1], ordered
+    need = max(100.0 / percentile, 100.0 / (100.0 - percentile))
+    if count < need * (1 - 1e-9):
+        raise ReadbackError(f"{count} samples are too few for the {percentile:g}th percentile, which needs {math.ceil(need - 1e-9)}")
 
 
-def check(lib_path, cell, percentile, run_dir, fresh_dir, arcs):
-    """Find which stored sample the library holds and compare it with the rank-q sample.
+def rank_position(percentile, count):
+    return math.ceil(percentile * count / 100 - 1e-9)
+
+
+def ranked(statistics, percentile):
+    """(1-based position, sample index) of the percentile sample, ties to the lower index."""
+    order = sorted(range(len(statistics)), key=lambda k: (statistics[k], k))
+    position = rank_position(percentile, len(statistics))
+    return position, order[position - 1]
+
+
+def correlation(first, second):
+    """Pearson coefficient, 0 when second does not vary."""
+    if max(second) == min(second):
+        return 0.0
+    mean_first = math.fsum(first) / len(first)
+    mean_second = math.fsum(second) / len(second)
+    dev_first = [value - mean_first for value in first]
+    dev_second = [value - mean_second for value in second]
+    spread = math.sqrt(math.fsum(a * a for a in dev_first) * math.fsum(b * b for b in dev_second))
+    if spread == 0:
+        return 0.0
+    return max(-1.0, min(1.0, math.fsum(a * b for a, b in zip(dev_first, dev_second)) / spread))
+
+
+def attribute(device, shifts, statistics, group_names):
+    """(group index, signed correlation) of a stressed device over the finite samples."""
+    if max(shifts) == min(shifts):
+        raise ReadbackError(f"{device} is stressed but its shift does not vary over the samples")
+    values = [correlation(shifts, [row[g] for row in statistics]) for g in range(len(group_names))]
+    largest = max(abs(value) for value in values)
+    chosen = next(g for g, value in enumerate(values) if abs(value) >= largest - TIE)
+    return chosen, values[chosen]
+
+
+# Written shifts
+
+def written_shifts(text, devices, where):
+    """Value of each device's gate-series source in an aged netlist."""
+    try:
+        circuit, sources = netlist.gate_sources(text)
+    except netlist.NetlistError as error:
+        raise ReadbackError(f"{where} can't be read: {error}") from error
+
+    pmos = [device.name for device in circuit.pmos]
+    if set(pmos) != set(devices):
+        raise ReadbackError(f"{where} holds PMOS {sorted(set(pmos) - set(devices))[:4]} outside shifts.json "
+                            f"and lacks {sorted(set(devices) - set(pmos))[:4]}")
+    written = {}
+    prefix = netlist.GATE_SOURCE.format(device="")
+    for name, (plus, _, value) in sources.items():
+        device = name[len(prefix):] if name.startswith(prefix) else None
+        if device not in devices:
+            raise ReadbackError(f"{where}: source {name} names no device in shifts.json")
+        if plus != netlist.GATE_NODE.format(device=device):
+            raise ReadbackError(f"{where}: source {name} does not drive {netlist.GATE_NODE.format(device=device)}")
+        written[device] = value
+    for device in devices:
+        if device not in written:
+            raise ReadbackError(f"{where}: {device} has no gate-series source")
+    return written
+
+
+# Check
+
+def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_path, arcs):
+    """Redo the group ranks of a percentile library and compare every written PMOS shift.
 
     arcs lists {name, pin, related_pin, when, rows, columns} of the cell. Returns
-    (written, expected, rank of the written sample) and raises when they differ.
+    {"groups": [...], "devices": [...]}, with None for the statistic of a
+    non-switching group sample and for the group, sample and correlation of an
+    unstressed device. Raises ReadbackError at the first disagreement.
     """
-    shifts = _load(Path(run_dir) / "shifts.json")
-    samples = [_load(Path(run_dir) / f"s{k:03d}" / "result.json") for k in range(shifts["samples"])]
-    fresh = _load(Path(fresh_dir) / "result.json")
-    written_tables = library_tables(lib_path, cell)
-    matches = [k for k, sample in enumerate(samples) if not sample["non_switching"] and same_tables(written_tables, sample_tables(sample, arcs))]
-    if len(matches) != 1:
-        raise ReadbackError(f"{cell}: the library's tables match {len(matches)} stored samples, not one")
-    written = matches[0]
-    scores = [push_out(fresh, sample, arcs) for sample in samples]
-    expected, ordered = expected_instance(scores, percentile)
-    rank = ordered.index(written) + 1
-    if written != expected:
-        raise ReadbackError(f"{cell}: the library holds sample {written}, at rank {rank} of {len(samples)}, "
-                            f"but the {percentile:g}th percentile is sample {expected}, at rank {ordered.index(expected) + 1}")
-    return written, expected, rank
+    # compare library with instance result
+    instance_path = Path(instance_dir) / "result.json"
+    instance = _load(instance_path)
+    if _field(instance, "non_switching", instance_path):
+        raise ReadbackError(f"{instance_path}: the instance did not switch at {instance['non_switching'][:4]}")
+    if not same_tables(library_tables(lib_path, cell), sample_tables(instance, arcs, str(instance_path))):
+        raise ReadbackError(f"{cell}: {lib_path} does not hold the instance's tables of {instance_path}")
+
+    # compare instance netlists
+    instance_netlist = Path(instance_dir) / f"{cell}.sp"
+    text = _read_text(netlist_path, "instance netlist")
+    if _read_text(instance_netlist, "simulated instance netlist") != text:
+        raise ReadbackError(f"{cell}: {netlist_path} differs from the netlist the instance was simulated on, {instance_netlist}")
+
+    # load samples
+    devices, stress, shifts = _shift_record(run_dir, cell)
+    count = len(shifts)
+    check_sample_count(percentile, count)
+    samples = _sample_results(run_dir, count)
+    by_arc = _ranking_points(samples, arcs)
+    fresh = _fresh_result(Path(fresh_dir) / "result.json", by_arc)
+
+    # rank each group
+    groups = output_groups(arcs)
+    statistics = [[group_statistic(result, fresh, group, by_arc, path) for group in groups] for path, result in samples]
+    chosen = []
+    for g, group in enumerate(groups):
+        position, sample = ranked([row[g] for row in statistics], percentile)
+        value = statistics[sample][g]
+        chosen.append({"name": group["name"],
+                       "tables": [f"{arc} {table}" for arc in group["arcs"] for table in group["tables"]],
+                       "sample": sample, "rank": position, "statistic": value if math.isfinite(value) else None})
+
+    # attribute stressed devices
+    finite = [k for k in range(count) if all(math.isfinite(value) for value in statistics[k])]
+    if len(finite) < 3:
+        raise ReadbackError(f"{cell}: {len(finite)} samples have finite statistics, too few to attribute devices")
+    finite_statistics = [statistics[k] for k in finite]
+    names = [group["name"] for group in groups]
+    expected = []
+    for d, device in enumerate(devices):
+        if stress[d] == 0.0:
+            expected.append({"name": device, "group": None, "sample": None, "expected": 0.0, "correlation": None})
+            continue
+        g, value = attribute(device, [shifts[k][device] for k in finite], finite_statistics, names)
+        sample = chosen[g]["sample"]
+        expected.append({"name": device, "group": names[g], "sample": sample, "expected": shifts[sample][device],
+                         "correlation": value})
+
+    # compare written shifts
+    written = written_shifts(text, devices, netlist_path)
+    for entry in expected:
+        entry["written"] = written[entry["name"]]
+        if abs(entry["written"] - entry["expected"]) > SHIFT_ABSOLUTE + SHIFT_RELATIVE * abs(entry["expected"]):
+            group = entry["group"] or "none"
+            sample = "none" if entry["sample"] is None else entry["sample"]
+            raise ReadbackError(f"{cell}: {entry['name']} is written with {entry['written']:.6g} V, but the {percentile:g}th "
+                                f"percentile gives {entry['expected']:.6g} V (group {group}, sample {sample})")
+    return {"groups": chosen,
+            "devices": [{key: entry[key] for key in ("name", "group", "sample", "expected", "written", "correlation")}
+                        for entry in expected]}

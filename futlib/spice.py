@@ -12,6 +12,11 @@ TEMPERATURE = 25.0
 # Corner switches that the combined library's .lib section sets before its includes
 CORNER_PARAMS = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
 
+# Select KLU over ngspice's default Sparse 1.3. noinit stops every transient
+# printing its initial solution, which is otherwise most of a deck's output.
+SOLVER_OPTIONS = ".options klu noinit"
+OPTIONS_LINE = re.compile(r"^\s*\.options?\b(.*)$", re.IGNORECASE | re.MULTILINE)
+
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.IGNORECASE)
 
 
@@ -67,6 +72,14 @@ def full_library_include(corner="tt", pdk="sky130A"):
 
 def needs_special_nfet(netlist_text):
     return "sky130_fd_pr__special_nfet_01v8" in netlist_text
+
+
+def has_solver_options(deck_text):
+    """True when the deck's .options lines select KLU with noinit and no other solver."""
+    words = set()
+    for match in OPTIONS_LINE.finditer(deck_text):
+        words.update(match.group(1).lower().split())
+    return {"klu", "noinit"} <= words and "sparse" not in words
 
 
 MEASURE_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)(?:\s|$)", re.IGNORECASE)
@@ -233,12 +246,14 @@ def point_block(index, point, arc, inputs, vdd=VDD, thresholds=None, charge=Fals
 
 
 def characterisation_deck(cell, ports, netlist_path, arcs_points, inputs, outputs, label, options="", vdd=VDD,
-                          temperature=TEMPERATURE, thresholds=None, special_nfet=False, charge_points=()):
+                          temperature=TEMPERATURE, thresholds=None, special_nfet=False, charge_points=(),
+                          solver=SOLVER_OPTIONS):
     """One deck holding every measurement of a cell, one transient a point.
 
     arcs_points is a list of (arc, point) pairs in measurement order.
     charge_points holds the indices whose input charge is integrated for the
-    pin capacitance.
+    pin capacitance. options adds lines after the solver line, so a caller's
+    own settings keep the solver.
     """
     sources = [f"V_{node(pin)} {node(pin)} 0 pulse(0 0 0 1p 1p 1 2)" for pin in inputs]
     loads = [f"C_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
@@ -251,7 +266,7 @@ def characterisation_deck(cell, ports, netlist_path, arcs_points, inputs, output
         models="\n".join(model_includes("tt", special_nfet)),
         netlist=str(netlist_path),
         temperature=f"{temperature:g}",
-        options=options or "",
+        options="\n".join(line for line in (solver, options) if line),
         vdd=f"{vdd:g}",
         sources="\n".join(sources),
         ports=port_nodes(ports),

@@ -60,7 +60,7 @@ def operating_points(cell, ports, netlist_path, inputs, run_dir, vdd=spice.VDD, 
     # write one deck with an op per vector
     lines = [f"* futlib stress: {cell}"]
     lines += spice.model_includes("tt", spice.needs_special_nfet(Path(netlist_path).read_text()))
-    lines += [f'.include "{Path(netlist_path).resolve()}"', f".temp {temperature:g}", f"Vvdd vdd 0 {vdd:g}"]
+    lines += [f'.include "{Path(netlist_path).resolve()}"', f".temp {temperature:g}", spice.SOLVER_OPTIONS, f"Vvdd vdd 0 {vdd:g}"]
     lines += [f"V_{spice.node(pin)} {spice.node(pin)} 0 0" for pin in inputs]
     lines += [f"Xdut {spice.port_nodes(ports)} {cell}", ".control", "set num_threads=1"]
     terminals = {}

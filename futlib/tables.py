@@ -4,10 +4,16 @@ import math
 
 import numpy as np
 
+from . import montecarlo
 from .montecarlo import grid
 
-DELAY_TABLES = ("cell_rise", "cell_fall")
-TRANSITION_OF = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+RELATIVE_BOUND = 0.05
+ABSOLUTE_BOUND = 2e-12
+CONSTRAINT_BOUND = 10e-12
+# Correlations this close to the largest count as a tie
+TIE = 1e-12
 
 
 class ReduceError(ValueError):
@@ -76,45 +82,169 @@ def cell_record(kit_cell, arc_list, result, vdd):
             "pg_pins": kit_cell["pg_pins"], "pins": pins, "arcs": arcs}
 
 
-def delay_entries(arc_list, points):
-    """Each delay entry of every arc with the transition of the same output edge, in table order."""
-    entries = []
-    for arc in arc_list:
-        for name in DELAY_TABLES:
-            for i, j, _, _ in grid(arc):
-                key = f"{arc.name}/{i}/{j}"
-                if key not in points or name not in points[key] or TRANSITION_OF[name] not in points[key]:
-                    raise ReduceError(f"{arc.cell} {arc.name}: {name} missing at point {i},{j}")
-                entry = points[key]
-                entries.append((arc.name, name, entry[name], entry[TRANSITION_OF[name]]))
-    return entries
+def bound(fresh_value, kind="delay"):
+    """Accuracy bound of one entry in seconds: 5% or 2 ps for delays and transitions, 10 ps for constraints."""
+    if not math.isfinite(fresh_value):
+        raise ReduceError(f"fresh value {fresh_value} is not finite")
+    if kind == "constraint":
+        return CONSTRAINT_BOUND
+    if kind != "delay":
+        raise ReduceError(f"unknown entry kind {kind!r}")
+    return max(RELATIVE_BOUND * abs(fresh_value), ABSOLUTE_BOUND)
 
 
-def slowdown(arc_list, fresh, sample, arc_name=None, table=None):
-    """Mean delay push-out of a sample, each entry over the fresh output transition.
+def groups(arc_list, points=None):
+    """Rise and fall group of each output pin, over the ranking points of every arc to it.
 
-    The fresh transition is always positive, while a delay can be negative at a
-    slow input and a light load, so a ratio of delays or its logarithm would
-    misorder such samples. A non-switching sample is slowest (infinite).
+    Output pins follow the arc list, which follows the kit's pin order, and rise
+    comes before fall. Each entry is (arc name, point key, table, kind).
     """
+    points = points if points is not None else montecarlo.ranking_points(arc_list)
+    found = {}
+    for arc, key, _, _ in points:
+        for edge in ("rise", "fall"):
+            name = f"{arc.output} {edge}"
+            group = found.setdefault(name, {"name": name, "pin": arc.output, "edge": edge,
+                                            "tables": EDGE_TABLES[edge], "entries": []})
+            for table in EDGE_TABLES[edge]:
+                group["entries"].append((arc.name, key, table, "delay"))
+    outputs = [arc.output for arc in arc_list]
+    ordered = sorted(found.values(), key=lambda group: (outputs.index(group["pin"]), group["edge"] != "rise"))
+    if not ordered:
+        raise ReduceError("no ranking points, so no groups")
+    return ordered
+
+
+def statistic(group, fresh_points, sample):
+    """Mean push-out of a group's entries in units of each entry's bound; inf for a non-switching sample."""
     if sample["non_switching"]:
         return math.inf
-    fresh_entries = delay_entries(arc_list, fresh["points"])
-    sample_entries = delay_entries(arc_list, sample["points"])
     terms = []
-    for (name, table_name, fresh_delay, fresh_transition), (_, _, aged_delay, _) in zip(fresh_entries, sample_entries):
-        if arc_name is not None and name != arc_name:
-            continue
-        if table is not None and table_name != table:
-            continue
-        if not (math.isfinite(fresh_delay) and math.isfinite(aged_delay) and math.isfinite(fresh_transition)):
-            raise ReduceError(f"non-finite delay in {name} {table_name}")
-        if fresh_transition <= 0:
-            raise ReduceError(f"fresh transition of {name} {table_name} is not positive")
-        terms.append((aged_delay - fresh_delay) / fresh_transition)
+    for arc_name, key, table, kind in group["entries"]:
+        fresh_entry, aged_entry = fresh_points.get(key), sample["points"].get(key)
+        if fresh_entry is None or table not in fresh_entry:
+            raise ReduceError(f"{arc_name}: fresh {table} missing at {key}")
+        if aged_entry is None or table not in aged_entry:
+            raise ReduceError(f"{arc_name}: {sample.get('label', 'sample')} has no {table} at {key}")
+        fresh_value, aged_value = fresh_entry[table], aged_entry[table]
+        if not (math.isfinite(fresh_value) and math.isfinite(aged_value)):
+            raise ReduceError(f"{arc_name}: {table} at {key} is not finite")
+        terms.append((aged_value - fresh_value) / bound(fresh_value, kind))
     if not terms:
-        raise ReduceError(f"no delay entries for {arc_name or 'the cell'} {table or ''}".strip())
-    return float(np.mean(terms))
+        raise ReduceError(f"group {group['name']} has no entries")
+    return sum(terms) / len(terms)
+
+
+def correlation(first, second):
+    """Pearson correlation; 0 where the second series does not vary."""
+    x, y = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    dx, dy = x - x.mean(), y - y.mean()
+    spread_x, spread_y = math.sqrt(float(dx @ dx)), math.sqrt(float(dy @ dy))
+    if spread_x == 0.0:
+        raise ReduceError("a stressed device's shift does not vary over the samples")
+    if spread_y == 0.0:
+        return 0.0
+    return float(dx @ dy) / (spread_x * spread_y)
+
+
+def rank_correlation(first, second):
+    """Spearman's rank correlation of two series without ties."""
+    if len(first) != len(second) or len(first) < 3:
+        raise ReduceError(f"rank correlation needs two series of equal length, at least 3 ({len(first)}, {len(second)})")
+    if len(set(first)) != len(first) or len(set(second)) != len(second):
+        raise ReduceError("rank correlation of tied values is not defined here")
+    if not all(math.isfinite(value) for value in list(first) + list(second)):
+        raise ReduceError("rank correlation of a non-finite value")
+    ranks = [np.argsort(np.argsort(series)).astype(float) for series in (first, second)]
+    return correlation(ranks[0], ranks[1])
+
+
+def check_sample_count(samples, percentile):
+    """Refuse a sample count too small for the percentile's rank to mean anything."""
+    if not 0.0 < percentile < 100.0:
+        raise ReduceError(f"percentile {percentile:g} is outside (0, 100)")
+    needed = max(100.0 / percentile, 100.0 / (100.0 - percentile))
+    if samples < needed - 1e-9:
+        raise ReduceError(f"{samples} samples are too few for the {percentile:g}th percentile, which needs {math.ceil(needed - 1e-9)}")
+
+
+def percentile_groups(group_list, fresh_points, samples, shift_record, quantile):
+    """Each group's sample at the quantile, each stressed PMOS's group, and the instance's shifts."""
+    count = len(samples)
+    if count != shift_record["samples"] or count != len(shift_record["shifts"]):
+        raise ReduceError(f"{count} sample results for {shift_record['samples']} recorded shifts")
+    statistics = [[statistic(group, fresh_points, sample) for sample in samples] for group in group_list]
+    chosen = [percentile_instance(values, quantile) for values in statistics]
+
+    # Correlate over the samples that switch everywhere
+    finite = [k for k in range(count) if all(math.isfinite(values[k]) for values in statistics)]
+    if len(finite) < 3:
+        raise ReduceError(f"only {len(finite)} samples switch at every ranking point, too few to correlate")
+    devices, shifts = [], {}
+    for index, device in enumerate(shift_record["devices"]):
+        if shift_record["stress_time_years"][index] == 0.0:
+            devices.append({"name": device, "group": None, "sample": None, "correlations": [], "shift": 0.0})
+            shifts[device] = 0.0
+            continue
+        series = [shift_record["shifts"][k][device] for k in finite]
+        correlations = [correlation(series, [values[k] for k in finite]) for values in statistics]
+        strongest = max(abs(value) for value in correlations)
+        group_index = next(g for g, value in enumerate(correlations) if abs(value) >= strongest - TIE)
+        sample = chosen[group_index]
+        shifts[device] = shift_record["shifts"][sample][device]
+        devices.append({"name": device, "group": group_list[group_index]["name"], "sample": sample,
+                        "correlations": correlations, "shift": shifts[device]})
+    group_rows = [{"name": group["name"], "tables": list(group["tables"]), "sample": chosen[g],
+                   "rank": rank_of(statistics[g], chosen[g]), "statistic": statistics[g][chosen[g]],
+                   "statistics": statistics[g]} for g, group in enumerate(group_list)]
+    return {"groups": group_rows, "devices": devices, "shifts": shifts}
+
+
+def sample_value(sample, key, table):
+    """One stored entry of a sample, inf where the sample did not switch."""
+    entry = sample["points"].get(key)
+    if entry is None:
+        raise ReduceError(f"{sample.get('label', 'a sample')} has no point {key}")
+    if table in entry:
+        return entry[table]
+    edge = "rise" if table in EDGE_TABLES["rise"] else "fall"
+    if f"{key}/{edge}" not in sample["non_switching"]:
+        raise ReduceError(f"{sample.get('label', 'a sample')} has no {table} at {key}")
+    return math.inf
+
+
+def distances(arc_list, fresh_points, samples, instance, quantile):
+    """The instance against the per-entry quantile of the samples at every ranking point of every table.
+
+    rank counts the samples at or below the instance, so an instance equal to
+    the quantile sits at rank ceil(q N). A sample that does not switch at a point
+    counts as infinitely slow there.
+    """
+    position = percentile_rank(quantile, len(samples))
+    rows = []
+    for arc, key, _, _ in montecarlo.ranking_points(arc_list):
+        for table in TABLES:
+            fresh_value = fresh_points[key][table]
+            if key not in instance["points"] or table not in instance["points"][key]:
+                raise ReduceError(f"{arc.name}: the instance has no {table} at {key}")
+            value = instance["points"][key][table]
+            values = sorted(sample_value(sample, key, table) for sample in samples)
+            quantile_value = values[position]
+            distance = value - quantile_value
+            rows.append({"arc": arc.name, "table": table, "point": key, "rank": sum(1 for other in values if other <= value),
+                         "samples": len(samples), "instance_ps": value * 1e12, "quantile_ps": quantile_value * 1e12,
+                         "distance_ps": distance * 1e12, "distance_bounds": distance / bound(fresh_value)})
+    return rows
+
+
+def far_tables(rows):
+    """Worst distance of each table past its bound, keyed by table name: {table: row}."""
+    worst = {}
+    for row in rows:
+        if abs(row["distance_bounds"]) > 1.0:
+            if row["table"] not in worst or abs(row["distance_bounds"]) > abs(worst[row["table"]]["distance_bounds"]):
+                worst[row["table"]] = row
+    return worst
 
 
 def rank_order(scores):

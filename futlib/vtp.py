@@ -147,6 +147,7 @@ def _deck(title, corner, subcircuit, aged, gate_voltage, control):
         raise VtpError(str(error)) from error
     lines = [f"* {title}"] + includes + [
         f".temp {spice.TEMPERATURE}",
+        spice.SOLVER_OPTIONS,
         aged.rstrip("\n"),
         f"Xdut drain gate supply supply {subcircuit}",
         f"Vsupply supply 0 {spice.VDD}",

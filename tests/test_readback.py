@@ -2,21 +2,37 @@
 
 import copy
 import json
+import math
 import re
 from pathlib import Path
 
 import pytest
 
-from futlib import kit, liberty, readback, tables
+from futlib import kit, liberty, netlist, readback, tables
 from futlib.arcs import Arc, SideState
 from futlib.readback import ReadbackError
 
 CASES = Path(__file__).parent / "cases" / "readback"
+CELL = "case_nand2"
 PS = 1e-12
 VDD = 1.8
-COUNT = 12
-# Unequal push-outs of the stored samples, in storage order when ascending
-PUSH_OUTS = [-0.02, 0.013, 0.031, 0.047, 0.052, 0.068, 0.071, 0.089, 0.094, 0.12, 0.135, 0.19]
+COUNT = 100
+DEVICES = ("XP1", "XP2", "XP3", "XP4", "XP5")
+STRESS_YEARS = (8.0, 8.0, 8.0, 8.0, 0.0)
+RANKING = ((0, 0), (0, 2), (1, 0), (1, 2), (0, 1))
+GROUP_TABLES = {"Y rise": ("cell_rise", "rise_transition"), "Y fall": ("cell_fall", "fall_transition")}
+FALL_STRIDE = 37
+
+# Push-out of each group in accuracy bounds per volt of shift. In "rise alone"
+# XP1 pushes Y fall eight times harder than Y rise, but XP3 and XP4 dominate
+# Y fall, so XP1 belongs to Y rise; "fall alone" is the same case mirrored.
+WEIGHTS = {
+    "split": {"Y rise": {"XP1": 10.0, "XP2": 10.0}, "Y fall": {"XP3": 10.0, "XP4": 10.0}},
+    "rise alone": {"Y rise": {"XP1": 0.5}, "Y fall": {"XP1": 4.0, "XP3": 400.0, "XP4": 400.0}},
+    "fall alone": {"Y rise": {"XP3": 4.0, "XP1": 400.0, "XP2": 400.0}, "Y fall": {"XP3": 0.5}},
+    "mirrored": {"Y rise": {"XP1": 10.0, "XP2": 10.0}, "Y fall": {"XP1": -10.0, "XP2": -10.0}},
+}
+SPLIT = {"XP1": "Y rise", "XP2": "Y rise", "XP3": "Y fall", "XP4": "Y fall", "XP5": None}
 
 
 def progress(message):
@@ -32,6 +48,8 @@ def case():
 def header():
     return kit.read_header(kit.liberty_path())
 
+
+# Made-up cell
 
 def arc_list(case, loads=None):
     slews, loads = tuple(case["slews"]), tuple(loads or case["loads"])
@@ -64,26 +82,53 @@ def fresh_result(case):
     return {"points": points, "non_switching": []}
 
 
-def aged_result(fresh, push_out):
-    """A sample whose every delay moves by push_out fresh output transitions."""
-    sample = copy.deepcopy(fresh)
-    for entry in sample["points"].values():
-        for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-            entry[delay] += push_out * entry[transition]
-        for transition in ("rise_transition", "fall_transition"):
-            entry[transition] *= 1 + push_out
-    return sample
+def ranking_keys(case):
+    return [f"{name}/{i}/{j}" for name in case["arcs"] for i, j in RANKING]
 
 
-def store(root, fresh, samples):
-    run_dir, fresh_dir = root / "run", root / "fresh"
-    for k, sample in enumerate(samples):
-        (run_dir / f"s{k:03d}").mkdir(parents=True)
-        (run_dir / f"s{k:03d}" / "result.json").write_text(json.dumps(sample))
-    (run_dir / "shifts.json").write_text(json.dumps({"samples": len(samples)}))
-    fresh_dir.mkdir(parents=True)
-    (fresh_dir / "result.json").write_text(json.dumps(fresh))
-    return run_dir, fresh_dir
+# Stored samples
+
+def levels(count, order):
+    """(rise level, fall level) of each stored sample; both run through 0 .. count - 1."""
+    rises = range(count) if order == "ascending" else range(count - 1, -1, -1)
+    return [(rise, FALL_STRIDE * rise % count) for rise in rises]
+
+
+def shift_rows(pairs):
+    return [{"XP1": 0.040 + 2e-4 * rise, "XP2": 0.050 + 1e-4 * rise,
+             "XP3": 0.045 + 2e-4 * fall, "XP4": 0.055 + 1e-4 * fall, "XP5": 0.0} for rise, fall in pairs]
+
+
+def at_position(pairs, position):
+    """Sample of each group at a 1-based rank, where the weights order samples by level."""
+    return {group: next(k for k, pair in enumerate(pairs) if pair[side] == position - 1)
+            for side, group in enumerate(GROUP_TABLES)}
+
+
+def instance_shifts(rows, picks, groups=SPLIT):
+    return {device: rows[picks[group]][device] if group else 0.0 for device, group in groups.items()}
+
+
+def bound(value):
+    return max(0.05 * abs(value), 2 * PS)
+
+
+def aged_result(fresh, weights, shifts, keys):
+    """Each entry of a group moved by the group's push-out times the entry's accuracy bound."""
+    points = {}
+    for key in keys:
+        entry = copy.deepcopy(fresh["points"][key])
+        for group, names in GROUP_TABLES.items():
+            push_out = sum(weight * shifts[device] for device, weight in weights[group].items())
+            for name in names:
+                entry[name] += push_out * bound(entry[name])
+        points[key] = entry
+    return {"points": points, "non_switching": []}
+
+
+def write_json(path, record):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record))
 
 
 def write_library(path, case, header, result, arcs=None):
@@ -92,139 +137,407 @@ def write_library(path, case, header, result, arcs=None):
     return path
 
 
-@pytest.fixture(params=["ascending", "descending"])
-def stored(request, tmp_path, case):
-    """Twelve stored samples with unequal push-outs, in both storage orders."""
-    push_outs = PUSH_OUTS if request.param == "ascending" else PUSH_OUTS[::-1]
+def store(root, case, header, rows, weights, instance, flagged=()):
+    """Write a run as the build leaves it: samples, fresh and instance results, netlists and library."""
     fresh = fresh_result(case)
-    samples = [aged_result(fresh, value) for value in push_outs]
-    run_dir, fresh_dir = store(tmp_path, fresh, samples)
-    by_score = sorted(range(COUNT), key=lambda k: push_outs[k])
-    return {"order": request.param, "root": tmp_path, "run": run_dir, "fresh": fresh_dir, "samples": samples,
-            "fresh_result": fresh, "slowest": by_score[-1], "fastest": by_score[0], "median": by_score[5],
-            "push_outs": push_outs}
+    keys = ranking_keys(case)
+    for k, shifts in enumerate(rows):
+        sample = aged_result(fresh, weights, shifts, keys)
+        if k in flagged:
+            del sample["points"][keys[0]]["cell_rise"], sample["points"][keys[0]]["rise_transition"]
+            sample["non_switching"] = [f"{keys[0]}/rise"]
+        write_json(root / "run" / f"s{k:03d}" / "result.json", sample)
+    write_json(root / "run" / "shifts.json",
+               {"cell": CELL, "age_years": 16.0, "eta_years": 10.0, "beta": 2.0, "seed": 1, "samples": len(rows),
+                "vtp_nom": 0.83, "devices": list(DEVICES), "stress_time_years": list(STRESS_YEARS),
+                "p": [[0.5] * len(DEVICES) for _ in rows], "shifts": rows})
+    write_json(root / "fresh" / "result.json", fresh)
+
+    result = aged_result(fresh, weights, instance, fresh["points"])
+    write_json(root / "instance" / "result.json", result)
+    text = netlist.with_gate_sources((CASES / f"{CELL}.sp").read_text(), instance)
+    (root / "instance" / f"{CELL}.sp").write_text(text)
+    (root / "build" / "tt").mkdir(parents=True)
+    (root / "build" / "tt" / f"{CELL}.sp").write_text(text)
+    write_library(root / "case.lib", case, header, result)
+    return {"root": root, "run": root / "run", "fresh": root / "fresh", "instance": root / "instance",
+            "netlist": root / "build" / "tt" / f"{CELL}.sp", "library": root / "case.lib", "rows": rows,
+            "result": result, "fresh_result": fresh}
 
 
-def check(stored, case, lib_path, percentile, arcs=None):
-    return readback.check(lib_path, case["cell"], percentile, stored["run"], stored["fresh"], arc_dicts(arcs or arc_list(case)))
+def run(stored, case, percentile, arcs=None):
+    return readback.check(stored["library"], CELL, percentile, stored["run"], stored["fresh"], stored["instance"],
+                          stored["netlist"], arc_dicts(arcs or arc_list(case)))
 
 
-# Correct libraries
-
-@pytest.mark.parametrize("percentile, pick, rank", [(99, "slowest", 12), (1, "fastest", 1), (50, "median", 6)])
-def test_percentile_instance_passes(stored, case, header, percentile, pick, rank):
-    index = stored[pick]
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["samples"][index])
-    written, expected, found_rank = check(stored, case, lib_path, percentile)
-    progress(f"{stored['order']}: p{percentile} library holds sample {written}, rank {found_rank}")
-    assert (written, expected, found_rank) == (index, index, rank)
+def groups_of(report):
+    return {entry["name"]: entry["group"] for entry in report["devices"]}
 
 
-def test_push_out_matches_reduction(stored, case):
-    arcs = arc_list(case)
-    for k, sample in enumerate(stored["samples"]):
-        ours = readback.push_out(stored["fresh_result"], sample, arc_dicts(arcs))
-        theirs = tables.slowdown(arcs, stored["fresh_result"], sample)
-        assert ours == pytest.approx(stored["push_outs"][k], abs=1e-12)
-        assert ours == pytest.approx(theirs, abs=1e-12)
+def samples_of(report):
+    return {entry["name"]: entry["sample"] for entry in report["groups"]}
 
 
-# Wrong instance
-
-def test_first_percentile_written_for_99th_raises(stored, case, header):
-    fast, slow = stored["fastest"], stored["slowest"]
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["samples"][fast])
-    with pytest.raises(ReadbackError) as caught:
-        check(stored, case, lib_path, 99)
-    message = str(caught.value)
-    progress(f"{stored['order']}: {message}")
-    assert re.search(rf"holds sample {fast}\b", message)
-    assert re.search(rf"percentile is sample {slow}\b", message)
+@pytest.fixture
+def good(tmp_path, case, header):
+    """Ascending samples and the right 99th percentile instance."""
+    pairs = levels(COUNT, "ascending")
+    rows = shift_rows(pairs)
+    return store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, at_position(pairs, 99)))
 
 
-def test_neighbour_rank_raises(stored, case, header):
-    by_score = sorted(range(COUNT), key=lambda k: stored["push_outs"][k])
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["samples"][by_score[-2]])
-    with pytest.raises(ReadbackError, match=rf"at rank 11 of {COUNT}"):
-        check(stored, case, lib_path, 99)
+# Right instances
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+@pytest.mark.parametrize("percentile, position", [(99, 99), (1, 1), (50, 50)])
+def test_percentile_instance_passes(tmp_path, case, header, order, percentile, position):
+    pairs = levels(COUNT, order)
+    rows = shift_rows(pairs)
+    picks = at_position(pairs, position)
+    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, picks))
+    report = run(stored, case, percentile)
+    progress(f"{order}: p{percentile} takes rise sample {picks['Y rise']} and fall sample {picks['Y fall']}")
+    assert samples_of(report) == picks
+    assert [entry["rank"] for entry in report["groups"]] == [position, position]
+    assert groups_of(report) == SPLIT
+    for entry in report["devices"]:
+        assert entry["written"] == pytest.approx(entry["expected"], abs=1e-12)
+    json.dumps(report, allow_nan=False)
 
 
-def test_non_switching_sample_ranks_slowest(tmp_path, case, header):
-    fresh = fresh_result(case)
-    samples = [aged_result(fresh, value) for value in PUSH_OUTS]
-    samples[4] = {"points": {}, "non_switching": ["Y_A_B1/1/2/rise"]}
-    run_dir, fresh_dir = store(tmp_path, fresh, samples)
-    layout = {"run": run_dir, "fresh": fresh_dir}
-    lib_path = write_library(tmp_path / "case.lib", case, header, samples[COUNT - 1])
-    written, _, rank = check(layout, case, lib_path, 90)
-    progress(f"with sample 4 non-switching, p90 holds sample {written} at rank {rank}")
-    assert (written, rank) == (COUNT - 1, COUNT - 1)
-    with pytest.raises(ReadbackError, match="percentile is sample 4,"):
-        check(layout, case, lib_path, 99)
+def test_statistic_and_rank_by_hand(good, case):
+    report = run(good, case, 99)
+    rise = report["groups"][0]
+
+    # Work the Y rise statistic of every sample from the stored files
+    fresh = json.loads((good["fresh"] / "result.json").read_text())["points"]
+    statistics = []
+    for k in range(COUNT):
+        points = json.loads((good["run"] / f"s{k:03d}" / "result.json").read_text())["points"]
+        terms = [(points[key][name] - fresh[key][name]) / max(0.05 * abs(fresh[key][name]), 2e-12)
+                 for key in points for name in ("cell_rise", "rise_transition")]
+        assert len(terms) == 20
+        statistics.append(sum(terms) / len(terms))
+
+    # Sample 98 has XP1 = 0.0596 V and XP2 = 0.0598 V, so 10 bounds a volt make 1.194
+    assert statistics[98] == pytest.approx(1.194, rel=1e-9)
+    # Its Y_A_B1/1/0 cell_rise is 12.5 ps fresh, so the 2 ps floor bounds it
+    aged = json.loads((good["run"] / "s098" / "result.json").read_text())["points"]["Y_A_B1/1/0"]["cell_rise"]
+    assert aged == pytest.approx(12.5e-12 + 1.194 * 2e-12, rel=1e-9)
+    # Samples 0 to 97 are faster and ceil(0.99 * 100) = 99
+    rank = 1 + sum(1 for k in range(COUNT) if (statistics[k], k) < (statistics[98], 98))
+    progress(f"Y rise: sample 98 at {statistics[98]:.6f} bounds, rank {rank}")
+    assert rank == 99
+    assert rise["name"] == "Y rise" and rise["sample"] == 98 and rise["rank"] == rank
+    assert rise["statistic"] == pytest.approx(statistics[98], rel=1e-12)
+    assert rise["tables"] == ["Y_A_B1 cell_rise", "Y_A_B1 rise_transition", "Y_B_A1 cell_rise", "Y_B_A1 rise_transition"]
 
 
-# Libraries that match no sample or several
+# Wrong instances
 
-@pytest.mark.parametrize("offset_ns, matches", [(2e-5, False), (1e-6, True)])
-def test_library_off_by_one_entry(stored, case, header, offset_ns, matches):
-    index = stored["slowest"]
-    edited = copy.deepcopy(stored["samples"][index])
-    edited["points"]["Y_B_A1/1/2"]["fall_transition"] += offset_ns * 1e-9
-    lib_path = write_library(stored["root"] / "case.lib", case, header, edited)
-    if matches:
-        assert check(stored, case, lib_path, 99)[0] == index
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_first_percentile_instance_raises(tmp_path, case, header, order):
+    pairs = levels(COUNT, order)
+    rows = shift_rows(pairs)
+    wrong, right = at_position(pairs, 1), at_position(pairs, 99)
+    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, wrong))
+    with pytest.raises(ReadbackError, match="but the 99th percentile gives") as caught:
+        run(stored, case, 99)
+    progress(f"{order}: {caught.value}")
+    written, expected = rows[wrong["Y rise"]]["XP1"], rows[right["Y rise"]]["XP1"]
+    assert str(caught.value) == (f"{CELL}: XP1 is written with {written:.6g} V, but the 99th percentile gives "
+                                 f"{expected:.6g} V (group Y rise, sample {right['Y rise']})")
+
+
+@pytest.mark.parametrize("factor, passes", [(1.2, False), (0.8, True)])
+def test_shift_tolerance(tmp_path, case, header, factor, passes):
+    pairs = levels(COUNT, "ascending")
+    rows = shift_rows(pairs)
+    instance = instance_shifts(rows, at_position(pairs, 99))
+    instance["XP3"] += factor * (1e-9 + 1e-7 * abs(instance["XP3"]))
+    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance)
+    progress(f"XP3 written {factor} tolerances off")
+    if passes:
+        run(stored, case, 99)
     else:
-        with pytest.raises(ReadbackError, match="match 0 stored samples"):
-            check(stored, case, lib_path, 99)
+        with pytest.raises(ReadbackError, match=r"XP3 is written with .* \(group Y fall, sample \d+\)"):
+            run(stored, case, 99)
 
 
-def test_library_of_fresh_tables_raises(stored, case, header):
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["fresh_result"])
-    with pytest.raises(ReadbackError, match="match 0 stored samples"):
-        check(stored, case, lib_path, 99)
+# Attribution
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+@pytest.mark.parametrize("scenario, device", [("rise alone", "XP1"), ("fall alone", "XP3")])
+def test_attribution_follows_correlation(tmp_path, case, header, order, scenario, device):
+    pairs = levels(COUNT, order)
+    rows = shift_rows(pairs)
+    picks = at_position(pairs, 99)
+    stored = store(tmp_path, case, header, rows, WEIGHTS[scenario], instance_shifts(rows, picks))
+    report = run(stored, case, 99)
+    entry = next(entry for entry in report["devices"] if entry["name"] == device)
+    progress(f"{scenario}, {order}: {device} goes to {entry['group']} with correlation {entry['correlation']:.6f}")
+    assert groups_of(report) == SPLIT
+    assert samples_of(report) == picks
+    assert entry["correlation"] == pytest.approx(1.0, abs=1e-9)
+
+    # Check that the group with the larger push-out per volt gives the wrong shift
+    other = "Y fall" if SPLIT[device] == "Y rise" else "Y rise"
+    wrong = instance_shifts(rows, picks, {**SPLIT, device: other})
+    wrong_dir = tmp_path / "slope"
+    with pytest.raises(ReadbackError, match=rf"{device} is written with"):
+        run(store(wrong_dir, case, header, rows, WEIGHTS[scenario], wrong), case, 99)
 
 
-def test_library_matching_two_samples_raises(tmp_path, case, header):
-    fresh = fresh_result(case)
-    samples = [aged_result(fresh, value) for value in PUSH_OUTS]
-    samples[3] = copy.deepcopy(samples[COUNT - 1])
-    run_dir, fresh_dir = store(tmp_path, fresh, samples)
-    lib_path = write_library(tmp_path / "case.lib", case, header, samples[COUNT - 1])
-    with pytest.raises(ReadbackError, match="match 2 stored samples"):
-        check({"run": run_dir, "fresh": fresh_dir}, case, lib_path, 99)
+def test_attribution_tie_goes_to_first_group(tmp_path, case, header):
+    # Y fall mirrors Y rise, so every stressed device has equal |correlation| with both
+    pairs = levels(COUNT, "ascending")
+    rows = shift_rows(pairs)
+    picks = {"Y rise": 98, "Y fall": 1}
+    first = {**SPLIT, "XP3": "Y rise", "XP4": "Y rise"}
+    stored = store(tmp_path / "first", case, header, rows, WEIGHTS["mirrored"], instance_shifts(rows, picks, first))
+    report = run(stored, case, 99)
+    progress(f"mirrored groups: devices go to {sorted(set(groups_of(report).values()) - {None})}, samples {samples_of(report)}")
+    assert samples_of(report) == picks
+    assert groups_of(report) == first
+    assert all(abs(abs(entry["correlation"]) - 1.0) < 1e-9 for entry in report["devices"][:2])
+
+    last = {device: group and "Y fall" for device, group in first.items()}
+    stored = store(tmp_path / "last", case, header, rows, WEIGHTS["mirrored"], instance_shifts(rows, picks, last))
+    with pytest.raises(ReadbackError, match=r"\(group Y rise, sample 98\)"):
+        run(stored, case, 99)
 
 
-def test_library_with_a_column_fewer_raises(stored, case, header):
-    # The library keeps the first two loads of every table, so every entry it
-    # holds equals the slowest sample's.
-    index = stored["slowest"]
+@pytest.mark.parametrize("rise_sample, passes", [(49, True), (50, False)])
+def test_rank_tie_goes_to_lower_index(tmp_path, case, header, rise_sample, passes):
+    # Sample 50 swaps sample 49's XP1 and XP2, whose equal weights give it the same Y rise statistic
+    pairs = levels(COUNT, "ascending")
+    rows = shift_rows(pairs)
+    rows[50]["XP1"], rows[50]["XP2"] = rows[49]["XP2"], rows[49]["XP1"]
+    picks = {"Y rise": rise_sample, "Y fall": at_position(pairs, 50)["Y fall"]}
+    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, picks))
+    progress(f"tie between samples 49 and 50 at p50, instance from sample {rise_sample}")
+    if passes:
+        report = run(stored, case, 50)
+        assert report["groups"][0]["sample"] == 49 and report["groups"][0]["rank"] == 50
+    else:
+        with pytest.raises(ReadbackError, match=r"\(group Y rise, sample 49\)"):
+            run(stored, case, 50)
+
+
+@pytest.mark.parametrize("written", [0.0, 1e-3])
+def test_unstressed_device(tmp_path, case, header, written):
+    pairs = levels(COUNT, "ascending")
+    rows = shift_rows(pairs)
+    instance = {**instance_shifts(rows, at_position(pairs, 99)), "XP5": written}
+    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance)
+    progress(f"XP5 written with {written} V")
+    if written == 0.0:
+        entry = run(stored, case, 99)["devices"][4]
+        assert entry == {"name": "XP5", "group": None, "sample": None, "expected": 0.0, "written": 0.0, "correlation": None}
+    else:
+        with pytest.raises(ReadbackError, match=r"XP5 is written with 0\.001 V, but .* gives 0 V \(group none, sample none\)"):
+            run(stored, case, 99)
+
+
+@pytest.mark.parametrize("flagged, picks", [((10,), None), ((10, 20), {"Y rise": 10, "Y fall": 10})])
+def test_non_switching_sample_ranks_slowest(tmp_path, case, header, flagged, picks):
+    # With sample 10 last in both groups, rank 99 falls on level 99 of each; a second
+    # flagged sample pushes rank 99 onto sample 10, the lower index of the two
+    pairs = levels(COUNT, "ascending")
+    rows = shift_rows(pairs)
+    picks = picks or at_position(pairs, 100)
+    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, picks), flagged)
+    report = run(stored, case, 99)
+    progress(f"non-switching samples {flagged}: p99 takes {samples_of(report)}")
+    assert samples_of(report) == picks
+    statistics = [entry["statistic"] for entry in report["groups"]]
+    if len(flagged) == 2:
+        assert statistics == [None, None]
+    else:
+        assert all(math.isfinite(value) for value in statistics)
+
+
+def test_degenerate_attribution(tmp_path, case, header):
+    pairs = levels(COUNT, "ascending")
+    rows = shift_rows(pairs)
+    picks = at_position(pairs, 99)
+    first = {**SPLIT, "XP3": "Y rise", "XP4": "Y rise"}
+
+    # Give a constant Y fall correlation 0, so every stressed device goes to Y rise
+    weights = {"Y rise": WEIGHTS["split"]["Y rise"], "Y fall": {}}
+    report = run(store(tmp_path / "flat", case, header, rows, weights, instance_shifts(rows, picks, first)), case, 99)
+    progress(f"constant Y fall: groups {groups_of(report)}")
+    assert groups_of(report) == first
+
+    # Hold XP2 still, which a stressed device must not be
+    still = [{**row, "XP2": 0.05} for row in rows]
+    stored = store(tmp_path / "still", case, header, still, WEIGHTS["split"], instance_shifts(still, picks))
+    with pytest.raises(ReadbackError, match="XP2 is stressed but its shift does not vary"):
+        run(stored, case, 99)
+
+    # Leave two finite samples of four at the median
+    few = shift_rows(levels(4, "ascending"))
+    stored = store(tmp_path / "few", case, header, few, WEIGHTS["split"], instance_shifts(few, {"Y rise": 1, "Y fall": 1}), (2, 3))
+    with pytest.raises(ReadbackError, match="2 samples have finite statistics"):
+        run(stored, case, 50)
+
+
+@pytest.mark.parametrize("count, percentile, passes", [(99, 99, False), (99, 1, False), (100, 99, True), (100, 1, True)])
+def test_sample_count(tmp_path, case, header, count, percentile, passes):
+    pairs = levels(count, "ascending")
+    rows = shift_rows(pairs)
+    position = math.ceil(percentile * count / 100 - 1e-9)
+    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, at_position(pairs, position)))
+    progress(f"{count} samples at p{percentile}")
+    if passes:
+        run(stored, case, percentile)
+    else:
+        with pytest.raises(ReadbackError, match="too few"):
+            run(stored, case, percentile)
+
+
+@pytest.mark.parametrize("percentile", [0, 100, -1, 100.5, math.nan])
+def test_percentile_outside_open_interval_raises(good, case, percentile):
+    with pytest.raises(ReadbackError, match="outside"):
+        run(good, case, percentile)
+
+
+# Library and netlist against the instance
+
+@pytest.mark.parametrize("offset_ns, passes", [(2e-5, False), (1e-6, True)])
+def test_library_off_by_one_entry(good, case, header, offset_ns, passes):
+    edited = copy.deepcopy(good["result"])
+    edited["points"]["Y_B_A1/1/2"]["fall_transition"] += offset_ns * 1e-9
+    write_library(good["library"], case, header, edited)
+    progress(f"library entry {offset_ns} ns off the instance")
+    if passes:
+        run(good, case, 99)
+    else:
+        with pytest.raises(ReadbackError, match="does not hold the instance's tables"):
+            run(good, case, 99)
+
+
+def test_library_of_fresh_tables_raises(good, case, header):
+    write_library(good["library"], case, header, good["fresh_result"])
+    with pytest.raises(ReadbackError, match="does not hold the instance's tables"):
+        run(good, case, 99)
+
+
+@pytest.mark.parametrize("side", ["library", "check"])
+def test_library_with_other_columns_raises(good, case, header, side):
     short_arcs = arc_list(case, loads=case["loads"][:2])
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["samples"][index], short_arcs)
+    if side == "library":
+        write_library(good["library"], case, header, good["result"], short_arcs)
+        short_arcs = None
     with pytest.raises(ReadbackError):
-        check(stored, case, lib_path, 99)
+        run(good, case, 99, arcs=short_arcs)
 
 
-def test_library_with_a_column_more_raises(stored, case, header):
-    index = stored["slowest"]
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["samples"][index])
-    with pytest.raises(ReadbackError):
-        check(stored, case, lib_path, 99, arcs=arc_list(case, loads=case["loads"][:2]))
+def test_instance_netlist_differs_raises(good, case):
+    good["netlist"].write_text(good["netlist"].read_text() + "* edited\n")
+    with pytest.raises(ReadbackError, match="differs from the netlist the instance was simulated on"):
+        run(good, case, 99)
+
+
+def drop_source(text):
+    return re.sub(r"^Vnbti_XP3 .*\n", "", text, flags=re.MULTILINE)
+
+
+def add_source(text):
+    return text.replace(".ends", "Vnbti_XP9 G_nbti_XP9 A 0.0\n.ends")
+
+
+def reverse_source(text):
+    return re.sub(r"^Vnbti_XP1 (\S+) (\S+)", r"Vnbti_XP1 \2 \1", text, flags=re.MULTILINE)
+
+
+@pytest.mark.parametrize("edit, message", [(drop_source, "XP3 has no gate-series source"),
+                                           (add_source, "Vnbti_XP9 names no device"),
+                                           (reverse_source, "Vnbti_XP1 does not drive G_nbti_XP1")])
+def test_netlist_sources_must_match_devices(good, case, edit, message):
+    text = edit(good["netlist"].read_text())
+    for path in (good["netlist"], good["instance"] / f"{CELL}.sp"):
+        path.write_text(text)
+    with pytest.raises(ReadbackError, match=message):
+        run(good, case, 99)
 
 
 # Missing and garbled inputs
 
-@pytest.mark.parametrize("missing", ["s004/result.json", "shifts.json", "fresh"])
-def test_missing_result_raises(stored, case, header, missing):
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["samples"][stored["slowest"]])
-    target = stored["fresh"] / "result.json" if missing == "fresh" else stored["run"] / missing
-    target.unlink()
-    with pytest.raises(ReadbackError, match="missing"):
-        check(stored, case, lib_path, 99)
+STORED_FILES = {
+    "library": lambda stored: stored["library"],
+    "shifts": lambda stored: stored["run"] / "shifts.json",
+    "sample": lambda stored: stored["run"] / "s042" / "result.json",
+    "fresh": lambda stored: stored["fresh"] / "result.json",
+    "instance result": lambda stored: stored["instance"] / "result.json",
+    "instance netlist": lambda stored: stored["instance"] / f"{CELL}.sp",
+    "netlist": lambda stored: stored["netlist"],
+}
 
 
-def test_missing_library_raises(stored, case):
-    with pytest.raises(ReadbackError, match="library missing"):
-        check(stored, case, stored["root"] / "none.lib", 99)
+@pytest.mark.parametrize("which", list(STORED_FILES))
+def test_missing_file_raises(good, case, which):
+    path = STORED_FILES[which](good)
+    path.unlink()
+    with pytest.raises(ReadbackError, match="missing") as caught:
+        run(good, case, 99)
+    progress(f"{which}: {caught.value}")
+    assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("which", ["shifts", "sample", "fresh", "instance result"])
+def test_garbled_json_raises(good, case, which):
+    path = STORED_FILES[which](good)
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(ReadbackError, match="can't be read"):
+        run(good, case, 99)
+
+
+def edit_record(path, edit):
+    record = json.loads(path.read_text())
+    edit(record)
+    path.write_text(json.dumps(record))
+
+
+EDITS = {
+    "ranking point missing": ("sample", lambda record: record["points"].pop("Y_B_A1/1/2"), "other ranking points"),
+    "extra point": ("sample", lambda record: record["points"].update({"Y_B_A1/1/1": record["points"]["Y_B_A1/1/2"]}),
+                    "other ranking points"),
+    "table missing": ("sample", lambda record: record["points"]["Y_A_B1/0/1"].pop("cell_fall"), "has no cell_fall"),
+    "sample not finite": ("sample", lambda record: record["points"]["Y_A_B1/0/1"].update(rise_transition=math.nan),
+                          "not finite"),
+    "no non_switching": ("sample", lambda record: record.pop("non_switching"), "has no non_switching"),
+    "fresh entry missing": ("fresh", lambda record: record["points"].pop("Y_A_B1/0/2"), "has no Y_A_B1/0/2"),
+    "fresh not finite": ("fresh", lambda record: record["points"]["Y_B_A1/1/0"].update(cell_fall=math.inf), "not finite"),
+    "instance not finite": ("instance result", lambda record: record["points"]["Y_B_A1/1/1"].update(cell_rise=math.nan),
+                            "not finite"),
+    "instance point missing": ("instance result", lambda record: record["points"].pop("Y_B_A1/1/1"), "has no Y_B_A1/1/1"),
+    "instance non-switching": ("instance result", lambda record: record.update(non_switching=["Y_A_B1/0/0/rise"]),
+                               "did not switch"),
+    "shift not finite": ("shifts", lambda record: record["shifts"][7].update(XP2=math.nan), "not finite"),
+    "shift missing": ("shifts", lambda record: record["shifts"][7].pop("XP4"), "do not name exactly"),
+    "sample count": ("shifts", lambda record: record.update(samples=101), "does not hold 101 samples"),
+    "stress list short": ("shifts", lambda record: record["stress_time_years"].pop(), "one entry a device"),
+    "other cell": ("shifts", lambda record: record.update(cell="case_nor2"), "belongs to case_nor2"),
+}
+
+
+@pytest.mark.parametrize("how", list(EDITS))
+def test_bad_stored_entry_raises(good, case, how):
+    which, edit, message = EDITS[how]
+    edit_record(STORED_FILES[which](good), edit)
+    with pytest.raises(ReadbackError, match=message) as caught:
+        run(good, case, 99)
+    progress(f"{how}: {caught.value}")
+
+
+def test_unknown_arc_in_every_sample_raises(good, case):
+    for k in range(COUNT):
+        edit_record(good["run"] / f"s{k:03d}" / "result.json",
+                    lambda record: record["points"].update({"Y_C_A1/0/0": record["points"]["Y_A_B1/0/0"]}))
+    with pytest.raises(ReadbackError, match="no point of a listed arc"):
+        run(good, case, 99)
 
 
 def garble(text, how):
@@ -242,30 +555,21 @@ def garble(text, how):
 
 
 @pytest.mark.parametrize("how", ["truncated", "brace", "cell name", "no timing", "table dropped"])
-def test_garbled_library_raises(stored, case, header, how):
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["samples"][stored["slowest"]])
-    text = lib_path.read_text()
+def test_garbled_library_raises(good, case, how):
+    text = good["library"].read_text()
     garbled = garble(text, how)
     assert garbled != text
-    lib_path.write_text(garbled)
+    good["library"].write_text(garbled)
     with pytest.raises(ReadbackError):
-        check(stored, case, lib_path, 99)
+        run(good, case, 99)
 
 
 @pytest.mark.parametrize("how", ["ragged row", "not a number"])
-def test_garbled_values_raise(stored, case, header, how):
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["samples"][stored["slowest"]])
-    text = lib_path.read_text()
+def test_garbled_values_raise(good, case, how):
+    text = good["library"].read_text()
     row = re.compile(r'values \("([^"]+)"').search(text, text.index("cell_rise ("))
     first = row.group(1)
     replacement = ", ".join(first.split(", ")[:-1]) if how == "ragged row" else first.replace(",", ", x", 1)
-    lib_path.write_text(text[:row.start(1)] + replacement + text[row.end(1):])
+    good["library"].write_text(text[:row.start(1)] + replacement + text[row.end(1):])
     with pytest.raises((ReadbackError, ValueError)):
-        check(stored, case, lib_path, 99)
-
-
-@pytest.mark.parametrize("percentile", [0, 100, -1, 100.5])
-def test_percentile_outside_open_interval_raises(stored, case, header, percentile):
-    lib_path = write_library(stored["root"] / "case.lib", case, header, stored["samples"][stored["slowest"]])
-    with pytest.raises(ReadbackError, match="outside"):
-        check(stored, case, lib_path, percentile)
+        run(good, case, 99)

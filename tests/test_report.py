@@ -147,3 +147,35 @@ def test_playback_worst_garbled_fails(tmp_path):
     path = write_csv(tmp_path / "playback.csv", header, [("a", "Y_A", "cell_rise", "0.1", "0.01", "-2.0", "high")])
     with pytest.raises(report.ReportError, match="not a number"):
         report.playback_worst(path)
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_table_summary_keeps_ranks_and_the_worst_distance(order):
+    rows = [{"arc": "Y_A", "table": "cell_fall", "point": "Y_A/0/0", "rank": 97, "distance_bounds": -0.4},
+            {"arc": "Y_A", "table": "cell_fall", "point": "Y_A/6/6", "rank": 3, "distance_bounds": 0.9},
+            {"arc": "Y_A", "table": "cell_rise", "point": "Y_A/0/0", "rank": 99, "distance_bounds": 0.1}]
+    if order == "reverse":
+        rows = rows[::-1]
+    found = report.table_summary(rows)
+    assert sorted(found[("Y_A", "cell_fall")]["ranks"]) == [3, 97]
+    assert found[("Y_A", "cell_fall")]["worst"]["point"] == "Y_A/6/6"
+    assert found[("Y_A", "cell_rise")]["worst"]["point"] == "Y_A/0/0"
+
+
+@pytest.mark.parametrize("instance, gap", [(99, 0), (96, -3), (97, 0), (100, 0), (101, None), (-1, None)])
+def test_far_from_quantile_past_2_ranks(instance, gap):
+    row = {"group": "Y rise", "instance_rank_on_grid": instance, "target_rank": 99}
+    if gap is None:
+        with pytest.raises(report.ReportError):
+            report.far_from_quantile(row, 100)
+    else:
+        assert report.far_from_quantile(row, 100) == gap
+
+
+def test_far_from_quantile_above():
+    assert report.far_from_quantile({"group": "Y fall", "instance_rank_on_grid": 4, "target_rank": 1}, 100) == 3
+
+
+def test_fresh_transients_missing_result_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="missing"):
+        report.fresh_transients(tmp_path, "sky130_fd_sc_hd__clkinv_8")

@@ -1,8 +1,6 @@
 """Reduction and ranking tests"""
 
-import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,7 +9,6 @@ from futlib import tables
 from futlib.arcs import Arc, SideState
 from futlib.tables import ReduceError
 
-CASES = Path(__file__).parent / "cases" / "tables"
 PS = 1e-12
 VDD = 1.8
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -35,22 +32,12 @@ def result_from(grids, name="Y_A", scale=PS):
     return {"points": points, "non_switching": []}
 
 
-def single_point(rise, fall, rise_transition=50.0, fall_transition=40.0):
-    return result_from({"cell_rise": [[rise]], "rise_transition": [[rise_transition]],
-                        "cell_fall": [[fall]], "fall_transition": [[fall_transition]]})
-
-
 def kit_cell():
     return {"name": "case_inv", "lef_area": 3.75, "cell_footprint": "inv",
             "pg_pins": [{"name": "VGND", "pg_type": "primary_ground", "voltage_name": "VGND"},
                         {"name": "VPWR", "pg_type": "primary_power", "voltage_name": "VPWR"}],
             "pins": [{"name": "A", "direction": "input"},
                      {"name": "Y", "direction": "output", "function": "!A"}]}
-
-
-@pytest.fixture
-def hand_case():
-    return json.loads((CASES / "hand_2x2.json").read_text())
 
 
 @pytest.fixture
@@ -62,91 +49,7 @@ def measured():
     return result
 
 
-# Slowdown
-
-def test_slowdown_hand_value(hand_case):
-    arc = inverter_arc()
-    fresh, aged = result_from(hand_case["fresh"]), result_from(hand_case["aged"])
-    expected = hand_case["slowdown"]
-    whole = tables.slowdown([arc], fresh, aged)
-    rise = tables.slowdown([arc], fresh, aged, arc.name, "cell_rise")
-    fall = tables.slowdown([arc], fresh, aged, arc.name, "cell_fall")
-    progress(f"2 x 2 slowdown {whole:.6f} (rise {rise:.6f}, fall {fall:.6f})")
-    assert whole == pytest.approx(expected["all"], rel=1e-12)
-    assert rise == pytest.approx(expected["cell_rise"], rel=1e-12)
-    assert fall == pytest.approx(expected["cell_fall"], rel=1e-12)
-    assert tables.slowdown([arc], fresh, fresh) == 0.0
-
-
-def test_slowdown_unknown_arc_raises(hand_case):
-    arc = inverter_arc()
-    with pytest.raises(ReduceError, match="no delay entries"):
-        tables.slowdown([arc], result_from(hand_case["fresh"]), result_from(hand_case["aged"]), "Y_B")
-
-
-def test_negative_delay_speed_up():
-    arc = inverter_arc((0.5,), (0.001,))
-    fresh = single_point(-100, 30)
-    faster = single_point(-110, 30)
-    slower = single_point(-90, 30)
-    value = tables.slowdown([arc], fresh, faster, table="cell_rise")
-    progress(f"fresh -100 ps, aged -110 ps: push-out {value:.4f}")
-    assert value == pytest.approx(-0.2, rel=1e-12)
-    assert tables.slowdown([arc], fresh, slower, table="cell_rise") == pytest.approx(0.2, rel=1e-12)
-    scores = [tables.slowdown([arc], fresh, sample) for sample in (slower, faster)]
-    assert tables.rank_order(scores) == [1, 0]
-
-
-def test_delay_crossing_zero_is_finite():
-    arc = inverter_arc((0.5,), (0.001,))
-    value = tables.slowdown([arc], single_point(1, 30, rise_transition=30), single_point(-2, 30), table="cell_rise")
-    progress(f"fresh +1 ps, aged -2 ps: push-out {value:.4f}")
-    assert math.isfinite(value)
-    assert value == pytest.approx(-0.1, rel=1e-12)
-
-
-def test_non_switching_sample_is_slowest(hand_case):
-    arc = inverter_arc()
-    fresh = result_from(hand_case["fresh"])
-    stuck = {"points": {}, "non_switching": ["Y_A/1/1/rise"]}
-    scores = [tables.slowdown([arc], fresh, sample) for sample in (result_from(hand_case["aged"]), stuck, fresh)]
-    progress(f"scores with a non-switching sample: {scores}")
-    assert scores[1] == math.inf
-    assert tables.rank_of(scores, 1) == 3
-    assert tables.percentile_instance(scores, 0.99) == 1
-
-
-@pytest.mark.parametrize("which", ["fresh", "aged"])
-def test_nan_delay_raises(hand_case, which):
-    arc = inverter_arc()
-    fresh, aged = result_from(hand_case["fresh"]), result_from(hand_case["aged"])
-    target = fresh if which == "fresh" else aged
-    target["points"]["Y_A/0/1"]["cell_fall"] = math.nan
-    with pytest.raises(ReduceError, match="non-finite"):
-        tables.slowdown([arc], fresh, aged)
-
-
-@pytest.mark.parametrize("transition, fails", [(0.0, True), (-5.0, True), (1e-3, False)])
-def test_fresh_transition_must_be_positive(transition, fails):
-    arc = inverter_arc((0.5,), (0.001,))
-    fresh = single_point(10, 10, rise_transition=transition)
-    aged = single_point(11, 10)
-    if fails:
-        with pytest.raises(ReduceError, match="not positive"):
-            tables.slowdown([arc], fresh, aged)
-    else:
-        assert tables.slowdown([arc], fresh, aged) == pytest.approx(1 / 1e-3 / 2, rel=1e-9)
-
-
-def test_missing_delay_entry_raises(hand_case):
-    arc = inverter_arc()
-    aged = result_from(hand_case["aged"])
-    del aged["points"]["Y_A/1/0"]
-    with pytest.raises(tables.ReduceError, match="missing at point 1,0"):
-        tables.slowdown([arc], result_from(hand_case["fresh"]), aged)
-
-
-# Percentile instance
+# Percentile rank
 
 @pytest.mark.parametrize("quantile, count, rank", [
     (0.99, 100, 98), (0.01, 100, 0), (0.5, 100, 49), (0.5, 3, 1), (0.99, 10, 9), (0.01, 1, 0),

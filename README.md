@@ -1,6 +1,6 @@
 # futlib
 
-futlib writes Liberty libraries for sky130_fd_sc_hd cells aged by PMOS NBTI. Every table comes from futlib's own ngspice runs on netlists that it re-extracts from the kit's layouts with Magic, with wire resistance on the signal pins (`extresist`). Each PMOS gets the threshold shift of the statistical NBTI model in "Statistical model of NBTI and reliability simulation for analogue circuits" (Sections 3 and 4), applied as a gate-series source and sampled by Monte Carlo with a fixed seed. The library at percentile q is one sample, the percentile instance, which ships beside the library as a netlist so that it can be replayed exactly.
+futlib writes Liberty libraries for sky130_fd_sc_hd cells aged by PMOS NBTI. Every table comes from futlib's own ngspice runs on netlists that it re-extracts from the kit's layouts with Magic, with wire resistance on the signal pins (`extresist`). Each PMOS gets the threshold shift of the statistical NBTI model in "Statistical model of NBTI and reliability simulation for analogue circuits" (Sections 3 and 4), applied as a gate-series source and sampled by Monte Carlo with a fixed seed. The library at percentile q holds the tables of one netlist, the percentile instance, whose every PMOS takes its shift from the sample at rank q of the tables that the device drives. The instance ships beside the library as a netlist, so it can be replayed exactly.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make library
     make check
 
-`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and mux2i_2 and the aged library of the CI sample (clkinv_8), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
+`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a2bb2o_1 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and mux2i_2 and the aged library of the CI sample (clkinv_8 and a2bb2o_1), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
 
 ## Release
 
@@ -18,7 +18,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
 
 `make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The fresh library is built first by `make release-fresh`, and every age reads the committed grids.
 
-The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`) built clkinv_8 at every age, on the extraction that came before the two-pass one described under Method. Until each sample is simulated at its ranking points only, one age of a2bb2o_1 or mux2i_2 costs 100 samples of 864 transients, so you may want to build one age at a time: `make release AGE=16 RELEASE_CELLS="clkinv_8 a2bb2o_1"`.
+The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`) built clkinv_8 at every age, on the extraction that came before the two-pass one described under Method. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
 
 ## Requirements
 
@@ -48,9 +48,12 @@ The stages write under `build/`, and each reads what the one before it wrote, so
 | Vtp_nom | `build/vtp/tt.json` |
 | stress | `build/stress/CELL.json` |
 | fresh characterisation | `build/runs/CELL/probe/`, `build/runs/CELL/fresh/` |
-| samples | `build/runs/CELL/AGE/shifts.json`, `build/runs/CELL/AGE/sNNN/` |
-| library | `build/lib/CORNER/LIBRARY.lib`, `build/CORNER/CELL.sp`, `build/reports/reduce_LIBRARY.json` |
+| samples | `build/runs/CELL/RUN/shifts.json`, `build/runs/CELL/RUN/sNNN/` |
+| percentile instance | `build/runs/CELL/RUN/instance_pQ/` |
+| library | `build/lib/CORNER/LIBRARY.lib`, `build/CORNER/CELL.sp` (the instance netlist), `build/reports/reduce_LIBRARY.json` |
 | playback | `build/playback/CORNER/CELL.sp`, `build/reports/playback_LIBRARY.csv` and `.json` |
+
+A run folder is named from every setting that changes a shift, for example `16y_eta10_beta2_seed1_n100_sp49a4305f`, where the last field is a hash of the signal probabilities that `shifts.json` records in full. A run with other settings therefore never replaces the samples that a written library names, and the reduce record names the run folder of each cell.
 
 Every build reads the refined index grids from `futlib/grids/CELL.json`, which are committed. `make grids` writes them again (see Method), and a build stops, naming the cell, when the committed grid was made from another netlist.
 
@@ -64,7 +67,7 @@ Signal probabilities default to 0.5 for every input. Give others as `--probabili
 | `--samples`, `--seed` | Monte Carlo count (100) and seed (1) |
 | `--jobs` | worker processes (default: every core) |
 
-A library is named `sky130_fd_sc_hd__tt_025C_1v80_nbti_AGEy_pPCT.lib`, with `p` for a decimal point (`..._nbti_0p5y_p99.lib`). Its header comment states the model, n, gamma, eta, beta, age, percentile, the percentile instance of each cell, the seed, the sample count, the signal probabilities, the temperature, Vtp_nom and the command.
+A library is named `sky130_fd_sc_hd__tt_025C_1v80_nbti_AGEy_pPCT.lib`, with `p` for a decimal point (`..._nbti_0p5y_p99.lib`). Its header comment states the model, n, gamma, eta, beta, age, percentile, the rule that built the percentile instance with each group's sample, the seed, the sample count, the signal probabilities, the temperature, Vtp_nom and the command.
 
 ## Method
 
@@ -74,13 +77,25 @@ Every build also extracts each cell with capacitance only and compares every net
 
 Vtp_nom is the threshold of the kit's minimum `pfet_01v8_hvt` (W 0.42 um, L 0.15 um) by a DC sweep at |Vds| = 50 mV, extrapolated at peak transconductance. Aratio is a device's gate area over the smallest W times L of the `pfet_01v8_hvt` model bins, both in square metres. A PMOS is under stress in an input vector when its gate sits below Vdd/2 in that vector's operating point, and unequal stress voltages fold into one equivalent time at Vgs = Vdd.
 
-Each sample is one ngspice deck that holds every measurement of the cell: one transient a grid point with both input edges, delays at 50% and transitions from 20% to 80%, and the pin capacitance as charge over swing. The largest time step of a point is 0.05 of the smaller of its fresh output transitions, and at most a sixth of its input ramp, which ngspice follows exactly at the ramp's corners. The window of each edge ends one and a half fresh edges after the input edge.
+Each sample is one ngspice deck that holds every measurement of the cell at its ranking points: one transient a point with both input edges, delays at 50% and transitions from 20% to 80%, and the pin capacitance as charge over swing. The largest time step of a point is 0.05 of the smaller of its fresh output transitions, and at most a sixth of its input ramp, which ngspice follows exactly at the ramp's corners. The window of each edge ends one and a half fresh edges after the input edge.
 
 A cell with side inputs gets one arc per sensitising side state, each with its `when` and its own `timing_sense`. a2bb2o_1 has 12 such states and mux2i_2 has 6. The side inputs are held at their levels for the whole transient.
 
 The kit's index grids are refined once a cell by `make grids`, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years (eta 10 years, beta 2). An interval gains its midpoint when bilinear interpolation misses the simulated midpoint by more than 3% or 1.2 ps, up to 12 points an axis. The grids are committed in `futlib/grids/`, each with a hash of its netlist's sorted element lines, and every library of a cell shares its grid. Run `make grids` again after any change to extraction.
 
-Samples are ranked by their mean delay push-out, each entry's aged minus fresh delay over the fresh output transition of the same entry. A delay can be negative at a slow input and a light load, so a ratio of delays would misorder such samples. The percentile instance is the sample at rank ceil(qN) of that ranking, ties broken by sample index.
+The ranking points of a table are the four corners and the centre of its kit template, which refinement keeps. Every sample is simulated at the ranking points of every arc and side state only, and the fresh cell and the percentile instance are each simulated on the whole grid in one deck. Every deck sets `.options klu noinit`.
+
+The percentile instance is built from groups of tables.
+
+| Step | Rule |
+|---|---|
+| groups | a rise group (`cell_rise` and `rise_transition`) and a fall group (`cell_fall` and `fall_transition`) of each output pin, over every arc and side state to it |
+| statistic | the mean over the group's tables and ranking points of aged minus fresh, each over its accuracy bound, max(5% of the fresh value, 2 ps) |
+| rank | the group's sample is the one at rank ceil(qN / 100) by its statistic, ties broken by sample index |
+| attribution | each PMOS belongs to the group whose statistic has the largest absolute correlation with its shift over the samples, ties to the first group (kit pin order, rise before fall) |
+| instance | each PMOS takes its shift in its group's sample; a device that no vector stresses has no shift and no group |
+
+A sample that does not switch at a ranking point ranks slowest in every group, and is left out of the correlations. A library is refused before any simulation when the sample count is below 100/q or 100/(100 - q). The reduce record gives, at every ranking point of every table, the instance's rank among the samples and its distance from the per-entry q-quantile in ps and in bounds. A table whose instance is more than one bound from the quantile is listed in `signoff/pending` as `futlib:percentile:CELL:TABLE`. Such a table still replays its netlist exactly, but one netlist cannot sit at q in it.
 
 ## Checks of your own build
 
@@ -88,7 +103,7 @@ Samples are ranked by their mean delay push-out, each entry's aged minus fresh d
 |---|---|
 | `make capacitance` | each of the nine cells (the six of the statement of work, inv_1, buf_1 and nand2_1), extracted where it is not yet, holds in every net the capacitance of its C-only extraction, within 0.5% or 0.01 fF |
 | `make check-structure` | every aged netlist has one gate-series source a PMOS, none elsewhere, each equal to its recorded shift |
-| `make readback` | the written library holds the sample that its percentile asks for, ranked again by separate code, with q taken from the command |
+| `make readback` | the written library holds the instance's tables, and each PMOS of the instance netlist has the shift that the groups, ranks and attribution give when they are worked again by separate code from the stored ranking-point results, with q taken from the command |
 | `make playback` | the percentile instance, with its shifts applied by playback's own gate-series source, simulated at two unseen points in every grid cell (0.25 and 0.7 of each interval, crossed, the last intervals included) is within 5% or 2 ps of the library's bilinear lookup in every delay and transition; a miss fails |
 | `make states` | every written cell has one arc for each sensitising side state of its kit function, with the right sense, by code separate from the writer's |
 | `make test` | the unit and flow tests |
