@@ -131,6 +131,26 @@ These findings are those of the design review's section "Second review: extracti
      - Ranking points include the corners, and the report gives the distance from the per-entry q-quantile in picoseconds and in bounds, both directions, at every ranking point.
      - the distances of every table in ``reports/ci_16y_p99.md``, with each table past its bound listed as ``futlib:percentile:CELL:TABLE``; ``tests/test_percentile.py::test_distance_of_one_table_by_hand`` and ``test_table_just_past_its_bound_is_listed``
 
+Found in building the groups
+----------------------------
+
+This case came from the CI run of commit 1892ff7 and the ranking study on its build (``reports/ranking_study_clkinv_8_16y.md``). It needs a change to the plan's attribution rule, so it stands open for the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - clkinv_8's rise and fall statistics both follow the sum of the twelve PMOS shifts, with opposite signs, so each device's absolute correlation with the two groups differs by 0.04 at most. Seven of the twelve devices go to Y fall, whose 99th-percentile sample (sample 1) is among the least aged, because a weaker PMOS speeds up the fall. On the whole grid the instance ranks 97 of 100 in Y rise and 8 of 100 in Y fall, although every table lies within 0.9 bounds of its per-entry quantile at the ranking points.
+     - medium
+     - Open. The plan attributes a device by the largest magnitude of the correlation, and that rule was built as written. A signed rule, or a margin below which a device stays with the group that its shift slows, would change the plan.
+     - ``futlib:ranking-study:sky130_fd_sc_hd__clkinv_8:Y-fall`` in ``signoff/pending``, and the group table of ``reports/ci_16y_p99.md``
+
 Review of ranking and playback
 ------------------------------
 

@@ -127,6 +127,12 @@ def instance_lines(cell, record):
         worst = entry["worst"]
         lines.append(f"| {arc} | {table} | {min(entry['ranks'])} to {max(entry['ranks'])} | "
                      f"{worst['distance_ps']:+.2f} ps ({worst['distance_bounds']:+.2f} bounds) | {worst['point']} |")
+    far = record["far_tables"]
+    if far:
+        listed = [f"{table} ({row['distance_bounds']:+.2f} bounds at {row['point']}, rank {row['rank']})" for table, row in far.items()]
+        lines += ["", f"Past its bound at a ranking point, and listed in `signoff/pending`: {', '.join(listed)}."]
+    else:
+        lines += ["", "No table is past its bound at any ranking point."]
     lines.append("")
     return lines
 

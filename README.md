@@ -97,6 +97,10 @@ The percentile instance is built from groups of tables.
 
 A sample that does not switch at a ranking point ranks slowest in every group, and is left out of the correlations. A library is refused before any simulation when the sample count is below 100/q or 100/(100 - q). The reduce record gives, at every ranking point of every table, the instance's rank among the samples and its distance from the per-entry q-quantile in ps and in bounds. A table whose instance is more than one bound from the quantile is listed in `signoff/pending` as `futlib:percentile:CELL:TABLE`. Such a table still replays its netlist exactly, but one netlist cannot sit at q in it.
 
+    futlib study-ranking --cells clkinv_8 --age 16 --percentile 99 --eta 10 --beta 2
+
+simulates the samples of a built age again on the whole grid, in `wNNN` folders beside the `sNNN` ones, and gives for each group the rank correlation of the two statistics and the instance's rank on the whole grid. `python3 -m futlib.report ranking-study` writes its report, and `reports/ranking_study_clkinv_8_16y.md` is the one for clkinv_8 at 16 years.
+
 ## Checks of your own build
 
 | Command | Checks |
