@@ -1,9 +1,9 @@
 """Net capacitance check of an RC extraction"""
 
-import json
 import re
 from pathlib import Path
 
+from . import files
 from .extract import ExtractError, spice_number, subcircuits
 
 RELATIVE = 0.005
@@ -141,7 +141,7 @@ def check_cell(cell, rc_path, c_path, report_path=None):
     if report_path is not None:
         report_path = Path(report_path)
         report_path.parent.mkdir(parents=True, exist_ok=True)
-        report_path.write_text(json.dumps(record, indent=1) + "\n")
+        files.write_json(report_path, record)
     bad = failures(rows)
     if bad:
         raise CapacitanceError(f"{cell}: {len(bad)} nets differ from the C-only extraction: "

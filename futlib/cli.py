@@ -25,10 +25,6 @@ def probabilities(items):
     return chosen
 
 
-def cell_probabilities(chosen, cells):
-    return {cell: {**chosen.get("*", {}), **chosen.get(cell, {})} for cell in cells}
-
-
 def common(parser):
     parser.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
     parser.add_argument("--build", default="build")
@@ -85,22 +81,29 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     cells = [flow.full_name(cell) for cell in arguments.cells]
+    chosen = probabilities(getattr(arguments, "probability", []))
+    settings = {name: getattr(arguments, name, None) for name in ("jobs", "age", "percentile", "eta", "beta", "seed", "samples")}
+    problems = flow.setting_problems(**settings, probabilities=chosen)
+    if problems:
+        for problem in problems:
+            print(f"futlib: {problem}", file=sys.stderr)
+        print(f"futlib: {len(problems)} values of the command line refused before any work", file=sys.stderr)
+        return 2
     build = flow.Build(arguments.build, arguments.jobs)
     command = flow.command_line()
     try:
+        if arguments.command in ("lib", "grids", "study-ranking"):
+            chosen = flow.signal_probabilities(build, cells, chosen)
         if arguments.command == "fresh":
             flow.build_fresh(build, cells, command)
         elif arguments.command == "grids":
             if arguments.out:
                 build.grid_dir = Path(arguments.out)
-            chosen = cell_probabilities(probabilities(arguments.probability), cells)
             flow.build_grids(build, cells, arguments.eta, arguments.beta, chosen)
         elif arguments.command == "lib":
-            chosen = cell_probabilities(probabilities(arguments.probability), cells)
             flow.build_aged(build, cells, arguments.age, arguments.percentile, arguments.eta, arguments.beta,
                             arguments.seed, arguments.samples, chosen, command)
         elif arguments.command == "study-ranking":
-            chosen = cell_probabilities(probabilities(arguments.probability), cells)
             for cell in cells:
                 study = flow.ranking_study(build, cell, arguments.age, arguments.percentile, arguments.eta, arguments.beta,
                                            arguments.seed, arguments.samples, chosen.get(cell, {}))
@@ -135,7 +138,7 @@ def main(argv=None):
                 answer = flow.run_readback(build, cell, arguments.age, arguments.percentile)
                 picks = ", ".join(f"{group['name']} sample {group['sample']}" for group in answer["groups"])
                 print(f"futlib: readback {cell}: the {len(answer['devices'])} PMOS shifts are those of the "
-                      f"{arguments.percentile:g}th percentile ({picks})")
+                      f"{flow.exact(arguments.percentile)}th percentile ({picks})")
         elif arguments.command == "playback":
             if (arguments.age is None) != (arguments.percentile is None):
                 raise flow.FlowError("playback of an aged library needs both --age and --percentile")

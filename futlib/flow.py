@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import capacitance, extract, gridstore, kit, liberty, montecarlo, nbti, netlist, playback, readback, refine, spice, stress, tables, vtp
+from . import capacitance, extract, files, gridstore, kit, liberty, montecarlo, nbti, netlist, playback, readback, refine, spice, stress, tables, vtp
 
 PREFIX = "sky130_fd_sc_hd__"
 KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
@@ -24,11 +24,16 @@ def full_name(cell):
     return cell if cell.startswith(PREFIX) else PREFIX + cell
 
 
+def exact(value):
+    """The shortest text that reads back as exactly value, so two distinct settings never share a name."""
+    text = repr(float(value))
+    return text[:-2] if text.endswith(".0") else text
+
+
 def age_tag(age):
-    if age <= 0 or not math.isfinite(age):
+    if not (math.isfinite(age) and age > 0):
         raise FlowError(f"age {age} must be positive")
-    text = f"{age:g}".replace(".", "p")
-    return f"{text}y"
+    return f"{exact(age).replace('.', 'p')}y"
 
 
 def run_tag(age, eta, beta, seed, samples, probabilities):
@@ -39,12 +44,14 @@ def run_tag(age, eta, beta, seed, samples, probabilities):
     """
     text = json.dumps(sorted(probabilities.items()))
     digest = hashlib.sha256(text.encode()).hexdigest()[:8]
-    settings = f"eta{eta:g}_beta{beta:g}".replace(".", "p")
+    settings = f"eta{exact(eta)}_beta{exact(beta)}".replace(".", "p")
     return f"{age_tag(age)}_{settings}_seed{seed}_n{samples}_sp{digest}"
 
 
 def percentile_tag(percentile):
-    return f"p{percentile:g}".replace(".", "p")
+    if not (math.isfinite(percentile) and 0 < percentile < 100):
+        raise FlowError(f"percentile {percentile} must lie between 0 and 100")
+    return f"p{exact(percentile)}".replace(".", "p")
 
 
 def aged_corner(age, percentile):
@@ -57,6 +64,62 @@ def aged_library_name(age, percentile):
 
 def fresh_library_name():
     return f"{KIT_LIBRARY}_fresh"
+
+
+def setting_problems(jobs=None, age=None, percentile=None, eta=None, beta=None, seed=None, samples=None,
+                     probabilities=None):
+    """Every value of a command line that no stage could use, found before any stage runs.
+
+    probabilities maps a cell, or '*' for every cell, to {pin: p}. A value of
+    None was not given.
+    """
+    problems = []
+    if jobs is not None and jobs < 1:
+        problems.append(f"--jobs {jobs}: at least one worker is needed")
+    for name, value in (("age", age), ("eta", eta), ("beta", beta)):
+        if value is not None and not (math.isfinite(value) and value > 0):
+            problems.append(f"--{name} {value}: must be a positive number")
+    if percentile is not None and not (math.isfinite(percentile) and 0 < percentile < 100):
+        problems.append(f"--percentile {percentile}: must lie between 0 and 100, both excluded")
+    if seed is not None and seed < 0:
+        problems.append(f"--seed {seed}: must not be negative")
+    if samples is not None and samples < 1:
+        problems.append(f"--samples {samples}: at least one sample is needed")
+    elif samples is not None and percentile is not None and not any(text.startswith("--percentile") for text in problems):
+        try:
+            tables.check_sample_count(samples, percentile)
+        except tables.ReduceError as error:
+            problems.append(f"--samples {samples}: {error}")
+    for cell, values in (probabilities or {}).items():
+        for pin, value in values.items():
+            if not (math.isfinite(value) and 0.0 <= value <= 1.0):
+                where = f"{cell.replace(PREFIX, '')}:{pin}" if cell != "*" else pin
+                problems.append(f"--probability {where}={value}: must lie between 0 and 1")
+    return problems
+
+
+def signal_probabilities(build, cells, chosen):
+    """Each cell's signal probabilities from the command line's, refused where they name a pin or cell it lacks.
+
+    A pin given for every cell must be an input of at least one of them, and
+    it applies to those that have it.
+    """
+    build.kit_facts(cells)
+    inputs = {cell: arcs_module.input_pins(build.kit_cell(cell)) for cell in cells}
+    strangers = sorted(set(chosen) - set(cells) - {"*"})
+    if strangers:
+        raise FlowError(f"signal probabilities given for {', '.join(strangers)}, which is not among --cells")
+    for cell, values in chosen.items():
+        if cell == "*":
+            unknown = [pin for pin in values if not any(pin in pins for pins in inputs.values())]
+            reason = f"no cell among {', '.join(cells)} has such an input"
+        else:
+            unknown = [pin for pin in values if pin not in inputs[cell]]
+            reason = f"{cell} has no such input (its inputs are {', '.join(inputs[cell])})"
+        if unknown:
+            raise FlowError(f"signal probability for pin {', '.join(unknown)}, but {reason}")
+    return {cell: {pin: value for pin, value in {**chosen.get("*", {}), **chosen.get(cell, {})}.items() if pin in inputs[cell]}
+            for cell in cells}
 
 
 def log(message):
@@ -74,11 +137,7 @@ def read_json(path):
 
 
 def write_json(path, record):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(path.suffix + ".tmp")
-    temporary.write_text(json.dumps(record, indent=1))
-    temporary.replace(path)
+    files.write_json(path, record)
 
 
 class Build:
@@ -96,21 +155,30 @@ class Build:
     def fresh_netlist(self, cell):
         return self.root / "tt" / f"{cell}.sp"
 
+    def shared(self, stage):
+        """Lock of a stage that every age shares, so two builds at once run it once and the second reuses it."""
+        return files.lock(self.root / "locks" / f"{stage}.lock")
+
+    def kit_facts(self, cells):
+        with self.shared("kit"):
+            missing = [cell for cell in cells if not (self.root / "kit" / "cells" / f"{cell}.json").is_file()]
+            if missing or not (self.root / "kit" / "header.json").is_file():
+                log(f"reading kit facts for {', '.join(cells)}")
+                kit.write_kit(self.root / "kit", cells)
+
     # kit facts, extraction, devices and Vtp_nom
     def prepare(self, cells):
-        missing = [cell for cell in cells if not (self.root / "kit" / "cells" / f"{cell}.json").is_file()]
-        if missing or not (self.root / "kit" / "header.json").is_file():
-            log(f"reading kit facts for {', '.join(cells)}")
-            kit.write_kit(self.root / "kit", cells)
-        for cell in cells:
-            self.check_capacitance(cell)
-            pmos = read_json(self.root / "kit" / "pmos.json")
-            netlist.write_device_table(self.fresh_netlist(cell), self.root / "devices" / f"{cell}.json", pmos["area"])
-        if not (self.root / "vtp" / "tt.json").is_file():
-            log("measuring Vtp_nom")
-            record = vtp.measure(self.root / "vtp" / "run_tt")
-            record["command"] = "futlib (vtp stage)"
-            write_json(self.root / "vtp" / "tt.json", record)
+        self.kit_facts(cells)
+        with self.shared("prepare"):
+            for cell in cells:
+                self.check_capacitance(cell)
+                pmos = read_json(self.root / "kit" / "pmos.json")
+                netlist.write_device_table(self.fresh_netlist(cell), self.root / "devices" / f"{cell}.json", pmos["area"])
+            if not (self.root / "vtp" / "tt.json").is_file():
+                log("measuring Vtp_nom")
+                record = vtp.measure(self.root / "vtp" / "run_tt")
+                record["command"] = "futlib (vtp stage)"
+                write_json(self.root / "vtp" / "tt.json", record)
         return read_json(self.root / "vtp" / "tt.json")["vtp_nom"]
 
     def check_capacitance(self, cell):
@@ -132,14 +200,19 @@ class Build:
     def stress(self, cell, probabilities):
         kit_cell = self.kit_cell(cell)
         inputs = arcs_module.input_pins(kit_cell)
+        unknown = sorted(set(probabilities) - set(inputs))
+        if unknown:
+            raise FlowError(f"{cell} has no input pin {', '.join(unknown)} (its inputs are {', '.join(inputs)})")
         chosen = {pin: probabilities.get(pin, 0.5) for pin in inputs}
         path = self.root / "stress" / f"{cell}.json"
-        if path.is_file():
-            stored = read_json(path)
-            if stored["signal_probabilities"] == chosen:
-                return stored
-        log(f"stress fractions of {cell}")
-        return stress.build(cell, kit_cell["ports"], self.fresh_netlist(cell), inputs, chosen, path, self.root / "stress" / f"run_{cell}")
+        with self.shared(f"stress_{cell}"):
+            if path.is_file():
+                stored = read_json(path)
+                if stored["signal_probabilities"] == chosen:
+                    return stored
+            log(f"stress fractions of {cell}")
+            return stress.build(cell, kit_cell["ports"], self.fresh_netlist(cell), inputs, chosen, path,
+                                self.root / "stress" / f"run_{cell}")
 
     def strong_shifts(self, cell, eta, beta, vtp_nom, probabilities):
         """Every PMOS at p = 0.01 and 16 years: the strongly aged netlist of grid refinement."""
@@ -164,7 +237,7 @@ class Build:
         work = self.root / "grids"
         work.mkdir(parents=True, exist_ok=True)
         strong_path = work / f"{cell}_strong.sp"
-        strong_path.write_text(strong_text)
+        files.write_text(strong_path, strong_text)
         log(f"refining the grid of {cell} on the fresh and strongly aged netlists")
         groups = refine.refine_cell(kit_cell, kit_arcs, {"fresh": self.fresh_netlist(cell), "strong": strong_path},
                                     montecarlo.thresholds(self.header()), work / f"run_{cell}", self.jobs)
@@ -189,8 +262,8 @@ class Build:
 
     def fresh(self, cell, arc_list):
         log(f"characterising fresh {cell}")
-        plans, result = montecarlo.fresh(self.kit_cell(cell), self.fresh_netlist(cell), self.root, self.header(), arc_list)
-        return plans, result
+        with self.shared(f"fresh_{cell}"):
+            return montecarlo.fresh(self.kit_cell(cell), self.fresh_netlist(cell), self.root, self.header(), arc_list)
 
     # NBTI samples
     def run_dir(self, cell, age, eta, beta, seed, samples, probabilities):
@@ -232,20 +305,27 @@ class Build:
         limits = montecarlo.thresholds(self.header())
         points = montecarlo.ranking_points(arc_list)
         log(f"characterising {len(shift_record['shifts'])} samples of {cell} at {len(points)} ranking points each ({run_dir.name})")
-        return montecarlo.run_samples(self.kit_cell(cell), self.fresh_netlist(cell), run_dir, points, limits, plans,
-                                      shift_record["shifts"], self.jobs)
+        results = montecarlo.run_samples(self.kit_cell(cell), self.fresh_netlist(cell), run_dir, points, limits, plans,
+                                         shift_record["shifts"], self.jobs)
+        for result in results:
+            if result["non_switching"]:
+                log(montecarlo.not_switching(result))
+        return results
 
     def instance(self, cell, run_dir, percentile, shifts, plans, arc_list):
         """The percentile instance over the whole grid, in one deck."""
         points, charge = montecarlo.grid_points(arc_list)
         instance_dir = run_dir / f"instance_{percentile_tag(percentile)}"
-        log(f"characterising the {percentile:g}th percentile instance of {cell} at {len(points)} points")
+        log(f"characterising the {exact(percentile)}th percentile instance of {cell} at {len(points)} points")
         result = montecarlo.aged_run(self.kit_cell(cell), self.fresh_netlist(cell), instance_dir, points,
                                      montecarlo.thresholds(self.header()), plans, shifts, "instance", charge)
         return instance_dir, result
 
     def load_samples(self, run_dir, count):
-        return [read_json(Path(run_dir) / f"s{k:03d}" / "result.json") for k in range(count)]
+        try:
+            return [montecarlo.load_result(Path(run_dir) / f"s{k:03d}" / "result.json") for k in range(count)]
+        except montecarlo.CharacteriseError as error:
+            raise FlowError(str(error)) from error
 
 
 def command_line():
@@ -283,14 +363,14 @@ def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabiliti
     for cell, choice in instances.items():
         picks = ", ".join(f"{group['name']} sample {group['sample']}" for group in choice["groups"])
         chosen.append(f"{cell.replace(PREFIX, '')}: {picks}")
-    signals = "; ".join(f"{cell}: " + ", ".join(f"{pin}={value:g}" for pin, value in values.items())
+    signals = "; ".join(f"{cell}: " + ", ".join(f"{pin}={exact(value)}" for pin, value in values.items())
                         for cell, values in probabilities.items())
     return [
         f"{aged_library_name(age, percentile)}: PMOS NBTI end-of-life library of futlib's own ngspice runs.",
         f"Ageing model: {MODEL_NAME}.",
         f"dVtp = 0.1 Vtp_nom exp(gamma (Vgs - Vdd)) t^n / (Aratio^0.5 tfail^n), tfail = eta (-ln(1 - p))^(1/beta)",
-        f"n = {nbti.N:.6f}, gamma = {nbti.GAMMA:g}, eta = {eta:g} years, beta = {beta:g}",
-        f"age = {age:g} years, percentile = {percentile:g}",
+        f"n = {nbti.N:.6f}, gamma = {nbti.GAMMA:g}, eta = {exact(eta)} years, beta = {exact(beta)}",
+        f"age = {exact(age)} years, percentile = {exact(percentile)}",
         "Percentile instance of each cell: a rise and a fall group of each output pin, each group's statistic the",
         "mean over its tables' ranking points (corners and centre of the kit template) of (aged - fresh) over",
         "max(5% of fresh, 2 ps); the group's sample sits at rank ceil(q N / 100) by that statistic, ties by index;",
@@ -309,8 +389,10 @@ def write_library(path, name, header, cells, comment):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     text = liberty.write(name, header, cells, comment)
-    path.write_text(text)
-    log(f"wrote {path}")
+    if files.write_text(path, text):
+        log(f"wrote {path}")
+    else:
+        log(f"{path} already holds this library")
     return path
 
 
@@ -325,7 +407,8 @@ def build_fresh(build, cells, command):
         _, result = build.fresh(cell, arc_list)
         records.append(tables.cell_record(build.kit_cell(cell), arc_list, result, spice.VDD))
     path = build.root / "lib" / "tt" / f"{fresh_library_name()}.lib"
-    return write_library(path, fresh_library_name(), header, records, fresh_comment(vtp_nom, grids, command))
+    with build.shared("fresh_library"):
+        return write_library(path, fresh_library_name(), header, records, fresh_comment(vtp_nom, grids, command))
 
 
 def build_grids(build, cells, eta, beta, probabilities):
@@ -353,8 +436,7 @@ def write_instance_netlist(build, cell, corner, shifts):
     """The percentile instance's netlist, which ships beside the library and which sign-off and playback replay."""
     text = netlist.with_gate_sources(build.fresh_netlist(cell).read_text(), shifts)
     target = instance_netlist(build, cell, corner)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
+    files.write_text(target, text)
     return target
 
 
@@ -379,8 +461,8 @@ def rewrite_netlists(build, cells, age, percentile):
         entry, run_dir, shift_record, instance_dir = cell_runs(build, record, cell)
         fresh_text = build.fresh_netlist(cell).read_text()
         for k, shifts in enumerate(shift_record["shifts"]):
-            (run_dir / f"s{k:03d}" / f"{cell}.sp").write_text(netlist.with_gate_sources(fresh_text, shifts))
-        (instance_dir / f"{cell}.sp").write_text(netlist.with_gate_sources(fresh_text, entry["shifts"]))
+            files.write_text(run_dir / f"s{k:03d}" / f"{cell}.sp", netlist.with_gate_sources(fresh_text, shifts))
+        files.write_text(instance_dir / f"{cell}.sp", netlist.with_gate_sources(fresh_text, entry["shifts"]))
         write_instance_netlist(build, cell, corner, entry["shifts"])
         log(f"rewrote {len(shift_record['shifts']) + 2} aged netlists of {cell}")
 
@@ -435,8 +517,7 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
         choice, sample_results = reduce_cell(build, cell, percentile, run_dir, shift_record, arc_list, fresh_result)
         instance_dir, instance_result = build.instance(cell, run_dir, percentile, choice["shifts"], plans, arc_list)
         if instance_result["non_switching"]:
-            raise FlowError(f"{cell}: the percentile instance does not switch at {instance_result['non_switching'][:4]}, "
-                            "so no library is written")
+            raise FlowError(f"{montecarlo.not_switching(instance_result)}, so no library is written")
         instances[cell] = choice
         used_probabilities[cell] = shift_record["signal_probabilities"]
         records.append(tables.cell_record(build.kit_cell(cell), arc_list, instance_result, spice.VDD))
@@ -453,9 +534,19 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
     name = aged_library_name(age, percentile)
     grids = {cell: build.grid_record(cell) for cell in cells}
     comment = aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, used_probabilities, instances, grids, command)
-    path = write_library(build.root / "lib" / corner / f"{name}.lib", name, header, records, comment)
+    return write_aged(build, age, percentile, header, records, comment, reports)
+
+
+def write_aged(build, age, percentile, header, records, comment, reports):
+    """Write the reduce record, then the library.
+
+    The record goes first, so a library on disk always has the record that
+    read-back and playback need.
+    """
+    name = aged_library_name(age, percentile)
+    path = build.root / "lib" / aged_corner(age, percentile) / f"{name}.lib"
     write_json(build.root / "reports" / f"reduce_{name}.json", {"library": str(path), "percentile": percentile, "cells": reports})
-    return path
+    return write_library(path, name, header, records, comment)
 
 
 def run_readback(build, cell, age, percentile):
@@ -471,6 +562,13 @@ def run_readback(build, cell, age, percentile):
 
 
 def run_playback(build, cells, age=None, percentile=None):
+    """Play one written library back under its corner's lock, so two builds never share its run folders."""
+    corner = "tt" if age is None else aged_corner(age, percentile)
+    with build.shared(f"playback_{corner}"):
+        return play_library(build, cells, age, percentile)
+
+
+def play_library(build, cells, age=None, percentile=None):
     """Play one written library back at its unseen points; fresh when no age is given.
 
     Returns the rows of every cell and writes them to the library's playback report.
@@ -490,8 +588,7 @@ def run_playback(build, cells, age=None, percentile=None):
         if age is not None:
             shifts = record["cells"][cell]["shifts"]
         target = build.root / "playback" / corner / f"{cell}.sp"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(playback.aged_netlist(build.fresh_netlist(cell).read_text(), shifts))
+        files.write_text(target, playback.aged_netlist(build.fresh_netlist(cell).read_text(), shifts))
         log(f"playing {cell} back against {lib_path.name}")
         cell_rows, seconds = playback.play(build.kit_cell(cell), build.arcs(cell), lib_path, target, limits,
                                            build.root / "playback" / corner / f"run_{cell}", build.jobs)
@@ -524,7 +621,7 @@ def ranking_study(build, cell, age, percentile, eta, beta, seed, samples, probab
     whole = montecarlo.run_samples(build.kit_cell(cell), build.fresh_netlist(cell), run_dir, points,
                                    montecarlo.thresholds(build.header()), plans, shift_record["shifts"], build.jobs, folder="w")
     ranked = build.load_samples(run_dir, samples)
-    instance = read_json(instance_dir / "result.json")
+    instance = montecarlo.load_result(instance_dir / "result.json")
     quantile = nbti.quantile_from_percentile(percentile)
     position = tables.percentile_rank(quantile, samples)
     rows = []

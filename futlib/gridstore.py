@@ -4,7 +4,7 @@ import hashlib
 import json
 from pathlib import Path
 
-from . import extract
+from . import extract, files
 
 GRID_DIR = Path(__file__).with_name("grids")
 GENERATOR = "make grids (python3 -m futlib.cli grids)"
@@ -50,10 +50,7 @@ def write(cell, netlist_text, groups, settings, directory=GRID_DIR):
         "groups": groups,
     }
     path = path_of(cell, directory)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".json.tmp")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    temporary.replace(path)
+    files.write_json(path, record)
     return path
 
 

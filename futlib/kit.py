@@ -2,7 +2,6 @@
 
 import argparse
 import functools
-import json
 import os
 import re
 import sys
@@ -11,7 +10,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from . import netlist
+from . import files, netlist
 
 LIBRARY_NAME = "sky130_fd_sc_hd"
 TT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -663,7 +662,7 @@ def write_kit(out_dir, cells, pdk="sky130A"):
     for path, data in [(out_dir / "header.json", header), (out_dir / "pmos.json", pmos)] + [
         (out_dir / "cells" / f"{cell}.json", facts[cell]) for cell in cells
     ]:
-        path.write_text(json.dumps({"generator": "futlib.kit", **data}, indent=1) + "\n")
+        files.write_json(path, {"generator": "futlib.kit", **data})
         written.append(path)
     return written
 

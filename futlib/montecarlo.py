@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import netlist, spice
+from . import files, netlist, spice
 
 T0 = 20e-12
 PROBE_SETTLE = 2e-9
@@ -110,6 +110,7 @@ def parse_points(run, order, keys, charge, limits, vdd=spice.VDD):
 
     charge holds the indices of the points whose input charge was integrated.
     """
+    threshold = limits["output"] * vdd
     points, non_switching = {}, []
     for index, ((arc, point), key) in enumerate(zip(order, keys)):
         edges = arc.edges()
@@ -117,9 +118,13 @@ def parse_points(run, order, keys, charge, limits, vdd=spice.VDD):
         for edge_number, (delay_table, transition_table, output_edge) in enumerate(edges, start=1):
             delay_name, slew_name = f"d{edge_number}_{index}", f"s{edge_number}_{index}"
             if delay_name in run.failed or slew_name in run.failed:
-                settled = run.value(f"v{edge_number}_{index}")
-                crossed = settled > limits["output"] * vdd if output_edge == "rise" else settled < limits["output"] * vdd
-                if crossed:
+                # the edge switched only if the output began on one side of the threshold and settled on the other
+                before = run.value(f"v{edge_number - 1}_{index}")
+                after = run.value(f"v{edge_number}_{index}")
+                rising = output_edge == "rise"
+                started = before < threshold if rising else before > threshold
+                settled = after > threshold if rising else after < threshold
+                if started and settled:
                     raise CharacteriseError(f"{run.deck}: {arc.name} point {key} crossed but was not measured")
                 non_switching.append(f"{key}/{output_edge}")
                 continue
@@ -168,11 +173,15 @@ def characterise(cell_record, netlist_path, run_dir, points, limits, plans=None,
     key = digest(deck_text, Path(netlist_path).read_text())
     result_path = run_dir / "result.json"
     if result_path.is_file():
-        stored = json.loads(result_path.read_text())
-        if stored.get("deck_hash") == key:
-            return stored
+        try:
+            stored = load_result(result_path)
+        except CharacteriseError as error:
+            print(f"futlib: {error}, so {label} runs again", flush=True)
+        else:
+            if stored["deck_hash"] == key:
+                return stored
     deck = run_dir / "deck.sp"
-    deck.write_text(deck_text)
+    files.write_text(deck, deck_text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.time()
     run = spice.run(deck, allow_failed_measures=True)
@@ -191,16 +200,42 @@ def characterise(cell_record, netlist_path, run_dir, points, limits, plans=None,
         "wall_seconds": time.time() - started,
         "peak_rss_mb": after.ru_maxrss / 1024.0,
     }
-    temporary = result_path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(result))
-    temporary.replace(result_path)
+    result["result_digest"] = result_digest(result)
+    files.write_text(result_path, json.dumps(result))
     return result
+
+
+def result_digest(result):
+    """Hash of a result's own content, every field but the digest itself."""
+    body = {name: value for name, value in result.items() if name != "result_digest"}
+    return digest(json.dumps(body, sort_keys=True))
+
+
+def load_result(path):
+    """A stored result, refused when it is not whole JSON or no longer matches its own digest."""
+    path = Path(path)
+    try:
+        stored = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CharacteriseError(f"stored result {path} is not readable ({error})") from error
+    if not isinstance(stored, dict) or "deck_hash" not in stored:
+        raise CharacteriseError(f"stored result {path} has no deck hash")
+    if stored.get("result_digest") != result_digest(stored):
+        raise CharacteriseError(f"stored result {path} does not match its own digest")
+    return stored
+
+
+def not_switching(result, shown=4):
+    """One line naming the run, and the arc, point and output edge of each entry that did not switch."""
+    entries = result["non_switching"]
+    listed = ", ".join(entries[:shown]) + (f" and {len(entries) - shown} more" if len(entries) > shown else "")
+    return f"{result['label']} of {result['cell']} did not switch at {listed} (arc/row/column/output edge)"
 
 
 def plans_from_probe(points, probe, limits, charge=()):
     """Measured windows and steps of every point, from a probe run of the fresh cell."""
     if probe["non_switching"]:
-        raise CharacteriseError(f"fresh probe of {probe['cell']} did not switch at {probe['non_switching'][:4]}")
+        raise CharacteriseError(not_switching(probe))
     plans = {}
     for arc, key, slew, load in points:
         first, second = arc.edges()
@@ -218,10 +253,10 @@ def fresh(cell_record, netlist_path, build_dir, header, arc_list):
     base = Path(build_dir) / "runs" / cell_record["name"]
     probe = characterise(cell_record, netlist_path, base / "probe", points, limits, charge=charge, label="probe")
     plans = plans_from_probe(points, probe, limits, charge)
-    (base / "plan.json").write_text(json.dumps(plans, indent=1))
+    files.write_json(base / "plan.json", plans)
     result = characterise(cell_record, netlist_path, base / "fresh", points, limits, plans, charge, label="fresh")
     if result["non_switching"]:
-        raise CharacteriseError(f"fresh {cell_record['name']} did not switch at {result['non_switching'][:4]}")
+        raise CharacteriseError(not_switching(result))
     return plans, result
 
 
@@ -239,9 +274,7 @@ def aged_run(cell_record, fresh_netlist, run_dir, points, limits, plans, shifts,
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     aged_path = run_dir / f"{cell_record['name']}.sp"
-    aged_text = netlist.with_gate_sources(Path(fresh_netlist).read_text(), shifts)
-    if not aged_path.is_file() or aged_path.read_text() != aged_text:
-        aged_path.write_text(aged_text)
+    files.write_text(aged_path, netlist.with_gate_sources(Path(fresh_netlist).read_text(), shifts))
     return characterise(cell_record, aged_path, run_dir, points, limits, plans, charge, label)
 
 

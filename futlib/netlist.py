@@ -1,10 +1,11 @@
 """Cell netlists, device tables and threshold transforms"""
 
-import json
 import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import files
 
 # Magic writes W and L in micrometres, which the kit's models scale by 1u
 SCALE = 1e-6
@@ -183,8 +184,7 @@ def device_table(circuit, min_pmos_area_m2):
 def write_device_table(netlist_path, out_path, min_pmos_area_m2):
     circuit = read(netlist_path)
     table = device_table(circuit, min_pmos_area_m2)
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text(json.dumps({"cell": circuit.name, "min_pmos_area_m2": min_pmos_area_m2, "devices": table}, indent=1))
+    files.write_json(out_path, {"cell": circuit.name, "min_pmos_area_m2": min_pmos_area_m2, "devices": table})
     return table
 
 

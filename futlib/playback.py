@@ -1,12 +1,13 @@
 """Playback at unseen points"""
 
 import csv
+import io
 import math
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import lookup, montecarlo, netlist
+from . import files, lookup, montecarlo, netlist
 
 # Refinement judges interval midpoints, so playback stays off them
 FRACTIONS = (0.25, 0.7)
@@ -160,14 +161,13 @@ def play(cell_record, arc_list, lib_path, netlist_path, limits, run_dir, jobs=No
 
 
 def write_report(rows, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
-    return path
+    buffer = io.StringIO(newline="")
+    writer = csv.DictWriter(buffer, fieldnames=COLUMNS)
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+    files.write_text(path, buffer.getvalue())
+    return Path(path)
 
 
 def worst(rows):

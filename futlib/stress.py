@@ -1,11 +1,10 @@
 """Stress fractions from operating points"""
 
 import itertools
-import json
 import re
 from pathlib import Path
 
-from . import netlist, spice
+from . import files, netlist, spice
 
 VOLTAGE = re.compile(r"^\s*v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -127,6 +126,5 @@ def build(cell, ports, netlist_path, inputs, probabilities, out_path, run_dir):
     points = operating_points(cell, ports, netlist_path, inputs, run_dir)
     table = stress_table(points, probabilities)
     record = {"cell": cell, "netlist": str(netlist_path), "signal_probabilities": probabilities, "devices": table}
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text(json.dumps(record, indent=1))
+    files.write_json(out_path, record)
     return record

@@ -1,14 +1,13 @@
 """Nominal PMOS threshold from a DC sweep"""
 
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from futlib import netlist, spice
+from futlib import files, netlist, spice
 
 MODEL = "sky130_fd_pr__pfet_01v8_hvt"
 
@@ -244,7 +243,7 @@ def main(argv=None):
         **result,
     }
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(record, indent=1) + "\n")
+    files.write_json(out, record)
     print(f"Vtp_nom {result['vtp_nom']:.4f} V, ngspice vth {result['vth_ngspice']:.4f} V, "
           f"difference {result['agreement']:.2%}, gm peak at Vgs {result['gm_max_vgs']:.3f} V")
     print(f"wrote {out}")

@@ -107,6 +107,42 @@ def test_failed_measurement(index, edge, output_edge, settled, crossed):
     assert other in points[KEYS[index]]
 
 
+def stuck(text, index, level):
+    """The output of one point held at one level: both edges failed, every level measured there."""
+    for edge in (1, 2):
+        text = failed(text, index, edge, level)
+    text, count = re.subn(rf"^v0_{index}\s+=.*$", f"v0_{index}                =  {level:e}", text, flags=re.M)
+    assert count == 1
+    return text
+
+
+# Point, level the output never leaves, and its output edges in order
+STUCK_CASES = [(0, 1.8, ["rise", "fall"]), (0, 0.0, ["rise", "fall"]), (2, 1.8, ["fall", "rise"]), (2, 0.0, ["fall", "rise"])]
+
+
+@pytest.mark.parametrize("index, level, edges", STUCK_CASES)
+def test_output_on_its_rail_did_not_switch(index, level, edges):
+    points, non_switching = parse(stuck(output_text(), index, level))
+    progress(f"point {index} held at {level} V: non-switching {non_switching}")
+    assert non_switching == [f"{KEYS[index]}/{edge}" for edge in edges]
+    assert not {"cell_rise", "cell_fall"} & set(points[KEYS[index]])
+
+
+def test_second_edge_back_to_start_raises():
+    """The second edge began on its start side and settled on its end side, so it crossed."""
+    text = failed(output_text(), 0, 2, 0.0)
+    with pytest.raises(CharacteriseError, match="crossed but was not measured"):
+        parse(text)
+
+
+def test_not_switching_names_run_arc_point_and_edge():
+    result = {"label": "sample 12", "cell": CLKINV, "non_switching": [f"Y_A/{i}/3/rise" for i in range(6)]}
+    message = montecarlo.not_switching(result)
+    progress(message)
+    assert message.startswith(f"sample 12 of {CLKINV} did not switch at Y_A/0/3/rise")
+    assert "and 2 more" in message
+
+
 @pytest.mark.parametrize("name", ["d1_0", "s2_1", "d2_2", "q1_1", "q2_1"])
 def test_missing_value_raises(name):
     with pytest.raises(spice.SpiceError, match=re.escape(str(DECK))):
@@ -183,7 +219,7 @@ def test_step_takes_the_smaller_limit():
 
 
 def test_plan_from_probe_raises_on_non_switching_probe():
-    probe = {"cell": "case_buf", "non_switching": ["X_A/0/0/rise"], "points": {}}
+    probe = {"cell": "case_buf", "label": "probe", "non_switching": ["X_A/0/0/rise"], "points": {}}
     with pytest.raises(CharacteriseError, match="did not switch"):
         montecarlo.plans_from_probe([(BUFFER, "X_A/0/0", 1e-11, 1e-15)], probe, LIMITS)
 
@@ -264,7 +300,7 @@ def test_characterise_result(first_run):
 def test_settled_levels_measured_at_every_point(first_run):
     output = (first_run["run"] / "deck.out").read_text()
     run = spice.Run(first_run["run"] / "deck.sp", output)
-    levels = [f"v{edge}_{index}" for index in range(2) for edge in (1, 2)]
+    levels = [f"v{edge}_{index}" for index in range(2) for edge in (0, 1, 2)]
     lost = sorted(name for name in levels if name in run.failed or name not in run.values)
     progress(f"settled levels not measured: {lost}")
     assert lost == [], "a non-switching edge at these points could not be told from a crossed one"
@@ -304,12 +340,65 @@ def test_changed_netlist_reruns(first_run, clkinv, monkeypatch):
         assert entry["cell_rise"] == pytest.approx(first_run["result"]["points"][key]["cell_rise"], rel=1e-6)
 
 
-def test_garbled_stored_result_raises(clkinv):
-    run_dir = clkinv["root"] / "garbled_result"
+def counted_runs(monkeypatch):
+    calls = []
+    real_run = spice.run
+
+    def counted(*arguments, **options):
+        calls.append(arguments[0])
+        return real_run(*arguments, **options)
+
+    monkeypatch.setattr(spice, "run", counted)
+    return calls
+
+
+def stored_copy(first_run, clkinv, name):
+    run_dir = clkinv["root"] / name
     run_dir.mkdir()
-    (run_dir / "result.json").write_text('{"deck_hash": "')
-    with pytest.raises(ValueError):
-        characterise(clkinv, clkinv["netlist"], run_dir)
+    characterise(clkinv, first_run["netlist"], run_dir)
+    return run_dir
+
+
+def test_truncated_stored_result_named_and_rerun(first_run, clkinv, monkeypatch, capsys):
+    run_dir = stored_copy(first_run, clkinv, "truncated_result")
+    path = run_dir / "result.json"
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    calls = counted_runs(monkeypatch)
+    again = characterise(clkinv, first_run["netlist"], run_dir)
+    message = capsys.readouterr().out
+    progress(f"truncated result: {len(calls)} deck run, message {message.strip()!r}")
+    assert str(path) in message and "runs again" in message
+    assert len(calls) == 1
+    assert again["points"] == json.loads(path.read_text())["points"]
+
+
+def test_edited_stored_result_rerun(first_run, clkinv, monkeypatch, capsys):
+    run_dir = stored_copy(first_run, clkinv, "edited_result")
+    path = run_dir / "result.json"
+    stored = json.loads(path.read_text())
+    stored["points"]["Y_A/0/0"]["cell_rise"] = 9.99e-9
+    path.write_text(json.dumps(stored))
+    calls = counted_runs(monkeypatch)
+    again = characterise(clkinv, first_run["netlist"], run_dir)
+    message = capsys.readouterr().out
+    progress(f"edited result: {len(calls)} deck run, cell_rise {again['points']['Y_A/0/0']['cell_rise']:.4g} s")
+    assert "does not match its own digest" in message and str(path) in message
+    assert len(calls) == 1
+    assert again["points"]["Y_A/0/0"]["cell_rise"] < 1e-9
+
+
+@pytest.mark.parametrize("text", ['{"deck_hash": "', "[]", '{"points": {}}', ""])
+def test_load_result_refuses_garbled(tmp_path, text):
+    path = tmp_path / "result.json"
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match=re.escape(str(path))):
+        montecarlo.load_result(path)
+
+
+def test_load_result_refuses_missing(tmp_path):
+    with pytest.raises(CharacteriseError, match="result.json"):
+        montecarlo.load_result(tmp_path / "result.json")
 
 
 def garble(text, how):

@@ -7,6 +7,7 @@ meas tran d1_${index} trig v(${input}) val=${vmid} rise=1 targ v(${output}) val=
 meas tran s1_${index} trig v(${output}) val=${vstart1} ${out1}=1 targ v(${output}) val=${vend1} ${out1}=1
 meas tran d2_${index} trig v(${input}) val=${vmid} fall=1 targ v(${output}) val=${vmid} ${out2}=1
 meas tran s2_${index} trig v(${output}) val=${vstart2} ${out2}=1 targ v(${output}) val=${vend2} ${out2}=1
+meas tran v0_${index} find v(${output}) at=${t0}
 meas tran v1_${index} find v(${output}) at=${t_second}
 meas tran v2_${index} find v(${output}) at=${t_last}
 ${charge}

@@ -1,0 +1,333 @@
+"""Command line checks, run names, stage locks and whole-file writes"""
+
+import fcntl
+import json
+import multiprocessing
+import pathlib
+import time
+from pathlib import Path
+
+import pytest
+
+from futlib import cli, files, flow, kit, liberty, montecarlo, netlist, playback
+
+CLKINV = "sky130_fd_sc_hd__clkinv_8"
+CASES = Path(__file__).parent / "cases"
+RC_NETLIST = CASES / "capacitance" / "clkinv_8_rc.sp"
+AGED = ["lib", "--cells", "clkinv_8", "--eta", "10", "--beta", "2"]
+WRITE_KIT = kit.write_kit
+
+
+def progress(message):
+    print(f"[flow] {message}")
+
+
+@pytest.fixture
+def no_work(monkeypatch):
+    """Every stage that does work stops the test."""
+    def refuse(*arguments, **options):
+        raise AssertionError("a stage ran before the command line was checked")
+
+    for name in ("prepare", "fresh", "check_capacitance", "stress"):
+        monkeypatch.setattr(flow.Build, name, refuse)
+    for name in ("build_aged", "build_fresh", "build_grids", "run_playback", "run_readback", "check_structure",
+                 "rewrite_netlists", "ranking_study"):
+        monkeypatch.setattr(flow, name, refuse)
+    monkeypatch.setattr(kit, "write_kit", refuse)
+
+
+# Values refused before any work
+
+REFUSED = [
+    (AGED + ["--age", "16", "--percentile", "100"], ["--percentile 100"]),
+    (AGED + ["--age", "16", "--percentile", "nan"], ["--percentile nan"]),
+    (AGED + ["--age", "nan", "--percentile", "99"], ["--age nan"]),
+    (AGED + ["--age", "-1", "--percentile", "99"], ["--age -1"]),
+    (AGED + ["--age", "16", "--percentile", "99", "--samples", "99"], ["--samples 99"]),
+    (AGED + ["--age", "16", "--percentile", "99", "--jobs", "0"], ["--jobs 0"]),
+    (AGED + ["--age", "16", "--percentile", "99", "--probability", "A=1.5"], ["A=1.5"]),
+    (AGED + ["--age", "16", "--percentile", "99", "--probability", "A=nan"], ["A=nan"]),
+    (["lib", "--cells", "clkinv_8", "--eta", "0", "--beta", "inf", "--age", "nan", "--percentile", "100", "--jobs", "0",
+      "--probability", "clkinv_8:A=-0.1"], ["--eta 0", "--beta inf", "--age nan", "--percentile 100", "--jobs 0", "A=-0.1"]),
+    (["fresh", "--cells", "clkinv_8", "--jobs", "0"], ["--jobs 0"]),
+    (["readback", "--cells", "clkinv_8", "--age", "nan", "--percentile", "99"], ["--age nan"]),
+    (["playback", "--cells", "clkinv_8", "--age", "16", "--percentile", "nan"], ["--percentile nan"]),
+    (["grids", "--cells", "clkinv_8", "--eta", "nan", "--beta", "2"], ["--eta nan"]),
+]
+
+
+@pytest.mark.parametrize("argv, named", REFUSED)
+def test_bad_values_refused_before_work(argv, named, no_work, tmp_path, capsys):
+    code = cli.main(argv + ["--build", str(tmp_path / "build")])
+    error = capsys.readouterr().err
+    progress(f"{' '.join(argv)}: exit {code}, {error.strip().splitlines()[-1] if error else 'no message'}")
+    assert code == 2
+    for text in named:
+        assert text in error
+    assert f"{len(named)} values of the command line refused" in error
+    assert not (tmp_path / "build").exists()
+
+
+def test_good_values_pass_the_check():
+    assert flow.setting_problems(jobs=1, age=0.5, percentile=99.9, eta=10, beta=2, seed=0, samples=1000,
+                                 probabilities={"*": {"A": 0.0}, CLKINV: {"A": 1.0}}) == []
+
+
+def test_percentile_just_inside_and_outside():
+    assert flow.setting_problems(percentile=1e-9) == []
+    assert flow.setting_problems(percentile=99.999999) == []
+    assert flow.setting_problems(percentile=0.0) and flow.setting_problems(percentile=100.0)
+
+
+# Run and library names
+
+CLOSE_PERCENTILES = [99.0, 99.9, 99.99, 99.999, 99.9999, 99.99999, 99.999999, 99.99999999999999]
+
+
+def test_close_percentiles_never_share_a_name():
+    names = [flow.aged_library_name(16, value) for value in CLOSE_PERCENTILES]
+    progress(f"names end in {[name.rsplit('_', 1)[1] for name in names]}")
+    assert len(set(names)) == len(names)
+    assert flow.percentile_tag(99.99999) == "p99p99999"
+    assert flow.percentile_tag(99) == "p99"
+    assert flow.age_tag(0.5) == "0p5y"
+
+
+def test_close_ages_and_settings_never_share_a_run():
+    tags = {flow.run_tag(age, eta, 2.0, 1, 100, {"A": 0.5}) for age in (16, 16.000001, 16.0000000001) for eta in (10, 10.0000001)}
+    assert len(tags) == 6
+
+
+def test_header_keeps_the_percentile_digits():
+    lines = flow.aged_comment(16, 99.99999, 10, 2, 1, 100, 0.4, {}, {}, {}, "futlib lib")
+    assert "age = 16 years, percentile = 99.99999" in lines
+    assert not any("percentile = 100" in line for line in lines)
+
+
+@pytest.mark.parametrize("value", [100.0, 0.0, float("nan")])
+def test_percentile_tag_refuses_bad_value(value):
+    with pytest.raises(flow.FlowError):
+        flow.percentile_tag(value)
+
+
+# Signal probabilities against the cell's pins
+
+@pytest.fixture(scope="module")
+def kit_build(tmp_path_factory):
+    build = flow.Build(tmp_path_factory.mktemp("kit_build"))
+    build.kit_facts([CLKINV])
+    return build
+
+
+@pytest.mark.parametrize("chosen, named", [
+    ({"*": {"Z": 0.2}}, "Z"),
+    ({CLKINV: {"Z": 0.2}}, "Z"),
+    ({CLKINV: {"A": 0.2, "B": 0.3}}, "B"),
+    ({"sky130_fd_sc_hd__nand2_1": {"A": 0.2}}, "nand2_1"),
+])
+def test_probability_for_missing_pin_refused(kit_build, chosen, named):
+    with pytest.raises(flow.FlowError, match=named) as caught:
+        flow.signal_probabilities(kit_build, [CLKINV], chosen)
+    progress(str(caught.value))
+
+
+def test_probability_for_present_pin_kept(kit_build):
+    chosen = flow.signal_probabilities(kit_build, [CLKINV], {"*": {"A": 0.2}})
+    assert chosen == {CLKINV: {"A": 0.2}}
+    assert flow.signal_probabilities(kit_build, [CLKINV], {CLKINV: {"A": 0.9}, "*": {"A": 0.2}}) == {CLKINV: {"A": 0.9}}
+
+
+def test_missing_pin_refused_before_work(no_work, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(kit, "write_kit", WRITE_KIT)
+    code = cli.main(AGED + ["--age", "16", "--percentile", "99", "--probability", "Z=0.2", "--build", str(tmp_path)])
+    error = capsys.readouterr().err
+    progress(error.strip())
+    assert code == 1 and "pin Z" in error
+
+
+def test_stress_refuses_unknown_pin(kit_build):
+    with pytest.raises(flow.FlowError, match="no input pin Z"):
+        kit_build.stress(CLKINV, {"Z": 0.2})
+
+
+# Stage locks
+
+def lock_held(path):
+    with open(path, "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        return False
+
+
+def test_fresh_stage_holds_its_lock(tmp_path, monkeypatch):
+    build = flow.Build(tmp_path)
+    seen = []
+    monkeypatch.setattr(flow.Build, "kit_cell", lambda self, cell: {"name": cell})
+    monkeypatch.setattr(flow.Build, "header", lambda self: {})
+
+    def stage(*arguments):
+        seen.append(lock_held(tmp_path / "locks" / f"fresh_{CLKINV}.lock"))
+        return {}, {}
+
+    monkeypatch.setattr(montecarlo, "fresh", stage)
+    build.fresh(CLKINV, [])
+    assert seen == [True]
+
+
+def test_fresh_playback_holds_its_lock(tmp_path, monkeypatch):
+    seen = []
+
+    def play(build, cells, age, percentile):
+        seen.append(lock_held(tmp_path / "locks" / "playback_tt.lock"))
+        return []
+
+    monkeypatch.setattr(flow, "play_library", play)
+    flow.run_playback(flow.Build(tmp_path), [CLKINV])
+    assert seen == [True]
+
+
+def shared_stage(root, log_path, count):
+    """A stand-in for a shared stage: the first build makes its output, a later one reuses it."""
+    build = flow.Build(root)
+    with build.shared("fresh_case"):
+        with open(log_path, "a") as log:
+            log.write("start\n")
+        output = Path(root) / "output.txt"
+        if output.is_file():
+            outcome = "reused"
+        else:
+            for _ in range(count):
+                time.sleep(0.01)
+            files.write_text(output, "built once\n")
+            outcome = "built"
+        with open(log_path, "a") as log:
+            log.write(f"{outcome}\nend\n")
+
+
+def test_two_builds_at_once_run_a_shared_stage_once(tmp_path):
+    log_path = tmp_path / "log.txt"
+    context = multiprocessing.get_context("fork")
+    workers = [context.Process(target=shared_stage, args=(tmp_path, log_path, 30)) for _ in range(2)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    lines = log_path.read_text().split()
+    progress(f"log of two builds: {lines}")
+    assert [worker.exitcode for worker in workers] == [0, 0]
+    assert lines in (["start", "built", "end", "start", "reused", "end"],)
+
+
+def test_unchanged_output_not_written_again(tmp_path):
+    path = tmp_path / "a" / "plan.json"
+    assert files.write_text(path, "one\n") is True
+    before = path.stat().st_mtime_ns
+    time.sleep(0.01)
+    assert files.write_text(path, "one\n") is False
+    assert path.stat().st_mtime_ns == before
+    assert files.write_text(path, "two\n") is True and path.read_text() == "two\n"
+
+
+def test_fresh_plan_not_written_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(montecarlo, "characterise",
+                        lambda *arguments, **options: {"cell": CLKINV, "label": "fresh", "non_switching": [], "points": {}})
+    monkeypatch.setattr(montecarlo, "plans_from_probe", lambda *arguments: {"Y_A/0/0": {"tmax": 1e-12}})
+    header = {"thresholds": {**{f"slew_lower_threshold_pct_{edge}": 20.0 for edge in ("rise", "fall")},
+                             **{f"slew_upper_threshold_pct_{edge}": 80.0 for edge in ("rise", "fall")},
+                             **{f"{kind}_threshold_pct_{edge}": 50.0 for kind in ("input", "output") for edge in ("rise", "fall")}},
+              "slew_derate_from_library": 1.0}
+    montecarlo.fresh({"name": CLKINV}, RC_NETLIST, tmp_path, header, [])
+    plan = tmp_path / "runs" / CLKINV / "plan.json"
+    before = plan.stat().st_mtime_ns
+    time.sleep(0.01)
+    montecarlo.fresh({"name": CLKINV}, RC_NETLIST, tmp_path, header, [])
+    assert plan.stat().st_mtime_ns == before
+
+
+# Whole-file writes
+
+def killed_write(self, data, *arguments, **options):
+    """Path.write_text that stops half way, as a kill would."""
+    with open(self, "w") as handle:
+        handle.write(data[:len(data) // 2])
+    raise KeyboardInterrupt
+
+
+def write_liberty(tmp_path, monkeypatch):
+    monkeypatch.setattr(liberty, "write", lambda *arguments: "library (x) {\n" + "  cell (y) { }\n" * 50 + "}\n")
+    path = tmp_path / "lib.lib"
+    return path, lambda: flow.write_library(path, "x", {}, [], [])
+
+
+def write_instance(tmp_path, monkeypatch):
+    build = flow.Build(tmp_path)
+    build.fresh_netlist(CLKINV).parent.mkdir(parents=True)
+    build.fresh_netlist(CLKINV).write_text(RC_NETLIST.read_text())
+    path = flow.instance_netlist(build, CLKINV, "tt_nbti_16y_p99")
+    return path, lambda: flow.write_instance_netlist(build, CLKINV, "tt_nbti_16y_p99", {})
+
+
+def write_kit_facts(tmp_path, monkeypatch):
+    return tmp_path / "kit" / "header.json", lambda: kit.write_kit(tmp_path / "kit", [CLKINV])
+
+
+def write_devices(tmp_path, monkeypatch):
+    path = tmp_path / "devices" / f"{CLKINV}.json"
+    return path, lambda: netlist.write_device_table(RC_NETLIST, path, 6.3e-14)
+
+
+def write_plan(tmp_path, monkeypatch):
+    monkeypatch.setattr(montecarlo, "thresholds", lambda header: {})
+    monkeypatch.setattr(montecarlo, "characterise", lambda *arguments, **options: {"non_switching": [], "points": {}})
+    monkeypatch.setattr(montecarlo, "plans_from_probe", lambda *arguments: {f"Y_A/{i}/0": {"tmax": 1e-12} for i in range(20)})
+    path = tmp_path / "runs" / CLKINV / "plan.json"
+    return path, lambda: montecarlo.fresh({"name": CLKINV}, RC_NETLIST, tmp_path, {}, [])
+
+
+def write_playback_csv(tmp_path, monkeypatch):
+    row = {column: 1.0 for column in playback.COLUMNS}
+    path = tmp_path / "playback.csv"
+    return path, lambda: playback.write_report([row] * 20, path)
+
+
+def write_record(tmp_path, monkeypatch):
+    path = tmp_path / "reports" / "reduce.json"
+    return path, lambda: flow.write_json(path, {"cells": {str(k): k for k in range(50)}})
+
+
+WRITERS = {"liberty": write_liberty, "instance netlist": write_instance, "kit JSON": write_kit_facts,
+           "device JSON": write_devices, "plan": write_plan, "playback CSV": write_playback_csv, "reduce record": write_record}
+
+
+@pytest.mark.parametrize("name", list(WRITERS))
+def test_kill_while_writing_keeps_the_old_file(name, tmp_path, monkeypatch):
+    path, write = WRITERS[name](tmp_path, monkeypatch)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("old and whole\n")
+    monkeypatch.setattr(pathlib.Path, "write_text", killed_write)
+    with pytest.raises(KeyboardInterrupt):
+        write()
+    monkeypatch.undo()
+    left = sorted(item.name for item in path.parent.iterdir())
+    progress(f"{name}: after the kill {path.name} holds {path.read_text()!r}, folder {left}")
+    assert path.read_text() == "old and whole\n"
+    assert not [item for item in left if item.endswith(".tmp")]
+
+
+# Reduce record before the library
+
+def test_reduce_record_written_before_the_library(tmp_path, monkeypatch):
+    def broken(*arguments):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(liberty, "write", broken)
+    build = flow.Build(tmp_path)
+    with pytest.raises(KeyboardInterrupt):
+        flow.write_aged(build, 16, 99, {}, [], [], {CLKINV: {"run": "runs/x"}})
+    name = flow.aged_library_name(16, 99)
+    record = json.loads((tmp_path / "reports" / f"reduce_{name}.json").read_text())
+    assert record["cells"] == {CLKINV: {"run": "runs/x"}}
+    assert not (tmp_path / "lib" / flow.aged_corner(16, 99) / f"{name}.lib").exists()

@@ -16,7 +16,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make release
     make release AGE=4
 
-`make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The fresh library is built first by `make release-fresh`, and every age reads the committed grids.
+`make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The stages that every age shares run once under a lock (see Interruptions and stored results). The fresh library is built first by `make release-fresh`, and every age reads the committed grids.
 
 The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`) built clkinv_8 at every age, on the extraction that came before the two-pass one described under Method. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
 
@@ -38,7 +38,7 @@ The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`r
     futlib lib --cells clkinv_8 --age 16 --percentile 99 --eta 10 --beta 2
     futlib fresh --cells clkinv_8 a2bb2o_1 mux2i_2
 
-The stages write under `build/`, and each reads what the one before it wrote, so a stage can be rerun alone. A stored sample is keyed by a hash of its deck, so an interrupted build resumes where it stopped.
+The stages write under `build/`, and each reads what the one before it wrote, so a stage can be rerun alone. Every value of the command line is checked before the first stage runs, and a bad one (`--percentile 100`, `--age nan`, `--jobs 0`, a probability outside 0 to 1 or for a pin that the cell lacks) stops the command with every problem listed and nothing written.
 
 | Stage | Writes |
 |---|---|
@@ -55,9 +55,17 @@ The stages write under `build/`, and each reads what the one before it wrote, so
 
 A run folder is named from every setting that changes a shift, for example `16y_eta10_beta2_seed1_n100_sp49a4305f`, where the last field is a hash of the signal probabilities that `shifts.json` records in full. A run with other settings therefore never replaces the samples that a written library names, and the reduce record names the run folder of each cell.
 
+### Interruptions and stored results
+
+Each deck's result is stored beside it with two hashes, one of the deck and netlist it ran and one of the result's own content. A later build reuses a stored result only when both hashes still hold. A result that is truncated, edited or made by another deck is named in the log and simulated again, so a build that was stopped resumes where it stopped and writes the same library as one that ran through.
+
+Press Ctrl-C to stop a build. The queued decks are cancelled, the workers and their ngspice runs end, and one line tells you how many samples finished. Workers and ngspice runs also end when the build is killed. The first deck that fails stops the pool and is named in the error.
+
+Every output (libraries, netlists, JSON records, the plan and the playback tables) is written to a temporary file and renamed into place, so a kill never leaves half a file. The reduce record is written before its library. A stage that every age shares (kit facts, extraction, devices, Vtp_nom, stress, fresh characterisation, the fresh library and its playback) runs under a lock in `build/locks/`, and a file whose content is unchanged is not written again. Two ages built at once in the same `build/` folder therefore build the shared stages once, and each age has its own run and playback folders.
+
 Every build reads the refined index grids from `futlib/grids/CELL.json`, which are committed. `make grids` writes them again (see Method), and a build stops, naming the cell, when the committed grid was made from another netlist.
 
-Signal probabilities default to 0.5 for every input. Give others as `--probability A=0.2` or, for one cell, `--probability clkinv_8:A=0.2`.
+Signal probabilities default to 0.5 for every input. Give others as `--probability A=0.2` or, for one cell, `--probability clkinv_8:A=0.2`. A pin given without a cell applies to every cell that has it, and at least one must.
 
 | Option | Meaning |
 |---|---|
@@ -65,9 +73,9 @@ Signal probabilities default to 0.5 for every input. Give others as `--probabili
 | `--percentile` | percentile of the written instance, strictly between 0 and 100 |
 | `--eta`, `--beta` | Weibull scale (years) and shape of the minimum device's failure time, with no default |
 | `--samples`, `--seed` | Monte Carlo count (100) and seed (1) |
-| `--jobs` | worker processes (default: every core) |
+| `--jobs` | worker processes, at least 1 (default: every core) |
 
-A library is named `sky130_fd_sc_hd__tt_025C_1v80_nbti_AGEy_pPCT.lib`, with `p` for a decimal point (`..._nbti_0p5y_p99.lib`). Its header comment states the model, n, gamma, eta, beta, age, percentile, the rule that built the percentile instance with each group's sample, the seed, the sample count, the signal probabilities, the temperature, Vtp_nom and the command.
+A library is named `sky130_fd_sc_hd__tt_025C_1v80_nbti_AGEy_pPCT.lib`, with `p` for a decimal point (`..._nbti_0p5y_p99.lib`). Names and headers carry the shortest digits that read back as exactly the value given, so 99.99999 is written `p99p99999` and never collides with another percentile. Its header comment states the model, n, gamma, eta, beta, age, percentile, the rule that built the percentile instance with each group's sample, the seed, the sample count, the signal probabilities, the temperature, Vtp_nom and the command.
 
 ## Method
 
