@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from futlib import kit, nbti, netlist, spice, vtp
-from futlib.montecarlo import PROBE_SETTLE, PROBE_SETTLE_PER_FARAD, T0
+from futlib.montecarlo import PROBE_SETTLE, PROBE_SETTLE_PER_FARAD, T0, CharacteriseError, full_ramp, thresholds
 
 CELL = "sky130_fd_sc_hd__clkinv_8"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -28,16 +28,13 @@ ETA_YEARS = 10.0
 BETA = 2.0
 MIN_PMOS_AREA_M2 = 6.3e-14
 
-# Input ramp runs rail to rail, and the slew is measured from 20% to 80%
-LOWER, UPPER = 0.2, 0.8
-
 # Probe windows
 PROBE_STEPS = 200
 
 # The first edge settles for three transitions (within 1% of the rail) before
-# the second edge starts, and the second needs only to pass 80%. The step is a
-# hundredth of the smaller of slew and transition, so the fast_heavy corner
-# runs about 100k steps, most of the comparison's time.
+# the second edge starts, and the second needs only to pass the upper slew
+# threshold. The step is a hundredth of the smaller of slew and transition, so
+# the fast_heavy corner runs about 100k steps, most of the comparison's time.
 SETTLE_TRANSITIONS = 3.0
 TAIL_TRANSITIONS = 1.0
 WINDOW_MARGIN = 1.2
@@ -114,24 +111,20 @@ def usable(table, value):
     return value > 0 if table.endswith("transition") else True
 
 
-def ramp(slew):
-    return slew / (UPPER - LOWER)
-
-
-def probe_plan(point):
-    full = ramp(point["slew"])
+def probe_plan(point, limits):
+    full = full_ramp(point["slew"], limits)
     settle = PROBE_SETTLE + PROBE_SETTLE_PER_FARAD * point["load"] + 3 * full
     t_second = T0 + full + settle
     return {**point, "t0": T0, "ramp": full, "t_second": t_second, "tstop": t_second + full + settle,
             "tmax": min(point["slew"] / 5, (full + settle) / PROBE_STEPS)}
 
 
-def measured_plan(point, probe):
+def measured_plan(point, probe, limits):
     """Windows sized from the probe's delays and transitions, step from the smaller of slew and transition."""
     for table in TABLES:
         if not usable(table, probe.get(table)):
             raise DelvtoError(f"point {point['name']}: probe has no usable {table}")
-    full = ramp(point["slew"])
+    full = full_ramp(point["slew"], limits)
     first = full / 2 + max(probe["cell_fall"], 0.0) + SETTLE_TRANSITIONS * probe["fall_transition"]
     second = full / 2 + max(probe["cell_rise"], 0.0) + TAIL_TRANSITIONS * probe["rise_transition"]
     t_second = T0 + max(WINDOW_MARGIN * first, 1.2 * full)
@@ -142,13 +135,14 @@ def measured_plan(point, probe):
 
 # Deck
 
-def point_lines(index, plan, input_node, output_node, vdd=spice.VDD):
+def point_lines(index, plan, input_node, output_node, limits, vdd=spice.VDD):
     if plan["ramp"] <= 0 or plan["tmax"] <= 0 or plan["t_second"] <= plan["t0"] + plan["ramp"] \
             or plan["tstop"] <= plan["t_second"] + plan["ramp"]:
         raise DelvtoError(f"point {plan['name']} has an impossible time plan: {plan}")
-    low, mid, high = LOWER * vdd, 0.5 * vdd, UPPER * vdd
+    low, high = limits["lower"] * vdd, limits["upper"] * vdd
+    mid = limits["output"] * vdd
     width = plan["t_second"] - plan["t0"] - plan["ramp"]
-    edge = f"trig v({input_node}) val={mid:g}"
+    edge = f"trig v({input_node}) val={limits['input'] * vdd:g}"
     return [
         f"* point {index}: {plan['name']}, slew {plan['slew'] * 1e9:.7g} ns, load {plan['load'] * 1e12:.7g} pF",
         f"alter @v{input_node}[pulse] = [ 0 {vdd:g} {spice.format_time(plan['t0'])} {spice.format_time(plan['ramp'])} "
@@ -163,7 +157,7 @@ def point_lines(index, plan, input_node, output_node, vdd=spice.VDD):
     ]
 
 
-def deck(title, models, netlist_path, cell, ports, input_pin, output_pin, plans, control=(), vdd=spice.VDD):
+def deck(title, models, netlist_path, cell, ports, input_pin, output_pin, plans, limits, control=(), vdd=spice.VDD):
     """One deck that measures both edges of every planned point, one transient a point."""
     input_node, output_node = spice.node(input_pin), spice.node(output_pin)
     lines = [f"* {title}"] + list(models) + [
@@ -181,14 +175,20 @@ def deck(title, models, netlist_path, cell, ports, input_pin, output_pin, plans,
         f"save v({input_node}) v({output_node})",
     ] + list(control)
     for index, plan in enumerate(plans):
-        lines += point_lines(index, plan, input_node, output_node, vdd)
+        lines += point_lines(index, plan, input_node, output_node, limits, vdd)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def point_values(run, count):
-    """The four tables of every point of a run, in seconds."""
-    return [{table: run.value(f"{table}_{index}") for table in TABLES} for index in range(count)]
+def point_values(run, count, limits):
+    """The four tables of every point of a run, in seconds, transitions derated to library values."""
+    values = []
+    for index in range(count):
+        entry = {table: run.value(f"{table}_{index}") for table in TABLES}
+        for table in ("rise_transition", "fall_transition"):
+            entry[table] /= limits["derate"]
+        values.append(entry)
+    return values
 
 
 def delvto_control(circuit, shifts):
@@ -265,8 +265,11 @@ def reconcile(rows, known, limit=LIMIT):
     return sorted(found - listed), sorted(listed - found)
 
 
-def compare(cell_record_or_ports, fresh_netlist, shifts, points, run_dir, jobs=2):
-    """Measure each point on the gate-series source netlist and with delvto, and table both."""
+def compare(cell_record_or_ports, fresh_netlist, shifts, points, run_dir, limits, jobs=2):
+    """Measure each point on the gate-series source netlist and with delvto, and table both.
+
+    limits are the kit header's thresholds and derate, as kit_limits gives them.
+    """
     ports, input_pin, output_pin = pins(cell_record_or_ports)
     fresh_path = Path(fresh_netlist)
     if not fresh_path.is_file():
@@ -290,18 +293,19 @@ def compare(cell_record_or_ports, fresh_netlist, shifts, points, run_dir, jobs=2
     common = (circuit.name, ports, input_pin, output_pin)
 
     # Probe the aged cell for windows and steps
-    probe_plans = [probe_plan(point) for point in points]
+    probe_plans = [probe_plan(point, limits) for point in points]
     probe_deck = run_dir / "probe.sp"
-    probe_deck.write_text(deck(f"futlib delvto probe: {circuit.name}", models, aged_path, *common, probe_plans))
-    probe = point_values(spice.run(probe_deck), len(points))
-    plans = [measured_plan(point, values) for point, values in zip(points, probe)]
+    probe_deck.write_text(deck(f"futlib delvto probe: {circuit.name}", models, aged_path, *common, probe_plans, limits))
+    probe = point_values(spice.run(probe_deck), len(points), limits)
+    plans = [measured_plan(point, values, limits) for point, values in zip(points, probe)]
 
     # Measure both variants on the same plans
     decks = {
         "source": (run_dir / "source.sp", deck(f"futlib delvto comparison: {circuit.name} gate-series source",
-                                               models, aged_path, *common, plans)),
+                                               models, aged_path, *common, plans, limits)),
         "delvto": (run_dir / "delvto.sp", deck(f"futlib delvto comparison: {circuit.name} delvto",
-                                               models, fresh_path, *common, plans, delvto_control(circuit, shifts))),
+                                               models, fresh_path, *common, plans, limits,
+                                               delvto_control(circuit, shifts))),
     }
     for path, text in decks.values():
         path.write_text(text)
@@ -309,8 +313,8 @@ def compare(cell_record_or_ports, fresh_netlist, shifts, points, run_dir, jobs=2
         futures = {variant: pool.submit(spice.run, path) for variant, (path, _) in decks.items()}
         runs = {variant: future.result() for variant, future in futures.items()}
     check_delvto_edits(runs["delvto"], circuit, shifts)
-    source = point_values(runs["source"], len(points))
-    delvto = point_values(runs["delvto"], len(points))
+    source = point_values(runs["source"], len(points), limits)
+    delvto = point_values(runs["delvto"], len(points), limits)
 
     rows = []
     for point, plan, source_values, delvto_values in zip(points, plans, source, delvto):
@@ -347,6 +351,11 @@ def kit_record(cell=CELL, pdk="sky130A"):
     return {**record, "ports": kit.spice_ports(kit.spice_path(pdk), cell)}
 
 
+def kit_limits(pdk="sky130A"):
+    """Thresholds and slew derate of the kit's tt library header."""
+    return thresholds(kit.read_header(kit.liberty_path(pdk)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m futlib.delvto",
                                      description="Compare delvto with the gate-series source on clkinv_8.")
@@ -359,6 +368,7 @@ def main(argv=None):
     started = time.monotonic()
     try:
         record = kit_record()
+        limits = kit_limits()
         points = grid_points(record)
         circuit = netlist.read(args.netlist)
         vtp_nom, vtp_source = vtp_nominal(args.vtp, args.run_dir)
@@ -366,8 +376,8 @@ def main(argv=None):
         shifts = hand_shifts(circuit, vtp_nom, min_area_m2=min_area)
         print(f"{circuit.name}: {len(shifts)} PMOS, Vtp_nom {vtp_nom:.4f} V from {vtp_source}, "
               f"shift {min(shifts.values()) * 1e3:.2f} to {max(shifts.values()) * 1e3:.2f} mV")
-        rows = compare(record, args.netlist, shifts, points, args.run_dir)
-    except (DelvtoError, kit.KitError, netlist.NetlistError, spice.SpiceError, vtp.VtpError) as error:
+        rows = compare(record, args.netlist, shifts, points, args.run_dir, limits)
+    except (DelvtoError, CharacteriseError, kit.KitError, netlist.NetlistError, spice.SpiceError, vtp.VtpError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(table(rows))
@@ -386,6 +396,7 @@ def main(argv=None):
         "eta_years": ETA_YEARS,
         "beta": BETA,
         "min_pmos_area_m2": min_area,
+        "thresholds": limits,
         "shifts": shifts,
         "limit": LIMIT,
         "points": rows,

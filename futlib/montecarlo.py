@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import netlist, spice
+from . import kit, netlist, spice
 
 T0 = 20e-12
 PROBE_SETTLE = 2e-9
@@ -25,7 +25,14 @@ class CharacteriseError(RuntimeError):
 
 
 def thresholds(header):
-    values = header["thresholds"]
+    """Slew, delay and derate figures of the decks, from the stored kit header."""
+    values = header.get("thresholds") or {}
+    missing = [name for name in kit.THRESHOLD_KEYS if values.get(name) is None]
+    if header.get("slew_derate_from_library") is None:
+        missing.append("slew_derate_from_library")
+    if missing:
+        raise CharacteriseError(f"kit header has no {', '.join(missing)}")
+
     lower = values["slew_lower_threshold_pct_rise"] / 100.0
     upper = values["slew_upper_threshold_pct_rise"] / 100.0
     for edge in ("fall",):

@@ -195,9 +195,14 @@ def constant_pulse(level):
     return f"[ {level:g} {level:g} 0 1p 1p 1 2 ]"
 
 
-def point_block(index, point, arc, inputs, vdd=VDD, thresholds=None, charge=False):
-    """The control lines of one grid point: both input edges in one transient."""
-    thresholds = thresholds or {"lower": 0.2, "upper": 0.8, "input": 0.5, "output": 0.5}
+def point_block(index, point, arc, inputs, vdd, thresholds, charge=False):
+    """The control lines of one grid point: both input edges in one transient.
+
+    thresholds are the kit header's, as montecarlo.thresholds gives them.
+    """
+    missing = [name for name in ("lower", "upper", "input", "output") if (thresholds or {}).get(name) is None]
+    if missing:
+        raise SpiceError(f"point {index} of {arc.name} has no {', '.join(missing)} threshold from the kit header")
     rising_first = arc.edges()[0][2] == "rise"
     low, high = thresholds["lower"] * vdd, thresholds["upper"] * vdd
     side_levels = dict(arc.state.side)
@@ -224,7 +229,8 @@ def point_block(index, point, arc, inputs, vdd=VDD, thresholds=None, charge=Fals
         "tmax": format_time(point["tmax"]),
         "input": node(arc.related_pin),
         "output": node(arc.output),
-        "vmid": f"{thresholds['output'] * vdd:g}",
+        "vin": f"{thresholds['input'] * vdd:g}",
+        "vout": f"{thresholds['output'] * vdd:g}",
         "out1": "rise" if rising_first else "fall",
         "out2": "fall" if rising_first else "rise",
         "vstart1": f"{low:g}" if rising_first else f"{high:g}",
@@ -245,12 +251,12 @@ def point_block(index, point, arc, inputs, vdd=VDD, thresholds=None, charge=Fals
     return template("point.sp").substitute(fields)
 
 
-def characterisation_deck(cell, ports, netlist_path, arcs_points, inputs, outputs, label, options="", vdd=VDD,
-                          temperature=TEMPERATURE, thresholds=None, special_nfet=False, charge_points=(),
-                          solver=SOLVER_OPTIONS):
+def characterisation_deck(cell, ports, netlist_path, arcs_points, inputs, outputs, label, *, thresholds, options="",
+                          vdd=VDD, temperature=TEMPERATURE, special_nfet=False, charge_points=(), solver=SOLVER_OPTIONS):
     """One deck holding every measurement of a cell, one transient a point.
 
     arcs_points is a list of (arc, point) pairs in measurement order.
+    thresholds are the kit header's, as montecarlo.thresholds gives them.
     charge_points holds the indices whose input charge is integrated for the
     pin capacitance. options adds lines after the solver line, so a caller's
     own settings keep the solver.

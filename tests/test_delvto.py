@@ -25,6 +25,9 @@ KNOWN_MISSES = {
 
 ZERO_SHIFT_LIMIT = 1e-3
 
+# The thresholds and slew derate of the kit's tt header
+KIT_LIMITS = {"lower": 0.2, "upper": 0.8, "input": 0.5, "output": 0.5, "derate": 1.0}
+
 
 def made_up_row(name="fast_light", table="cell_rise", factor=1.0, source=100e-12):
     values = {entry: source for entry in delvto.TABLES}
@@ -37,6 +40,11 @@ def made_up_row(name="fast_light", table="cell_rise", factor=1.0, source=100e-12
 @pytest.fixture(scope="module")
 def record():
     return delvto.kit_record()
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return delvto.kit_limits()
 
 
 @pytest.fixture(scope="module")
@@ -60,13 +68,57 @@ def shifts(fresh, vtp_nom):
 
 
 @pytest.fixture(scope="module")
-def comparison(record, fresh, shifts, tmp_path_factory):
+def comparison(record, fresh, shifts, limits, tmp_path_factory):
     run_dir = tmp_path_factory.mktemp("delvto_runs")
     points = delvto.grid_points(record)
     print(f"comparing {len(points)} points at {max(shifts.values()) * 1e3:.2f} mV")
-    rows = delvto.compare(record, fresh, shifts, points, run_dir)
+    rows = delvto.compare(record, fresh, shifts, points, run_dir, limits)
     print(delvto.table(rows))
     return {row["name"]: row for row in rows}, run_dir
+
+
+# Kit thresholds
+
+def test_kit_limits(limits):
+    assert limits == KIT_LIMITS
+    print(f"kit header thresholds {limits}")
+
+
+def test_deck_follows_header_thresholds():
+    limits = {"lower": 0.1, "upper": 0.9, "input": 0.45, "output": 0.55, "derate": 0.5}
+    point = {"name": "mid", "slew": 0.1e-9, "load": 0.02e-12}
+    plan = delvto.probe_plan(point, limits)
+    assert plan["ramp"] == pytest.approx(0.1e-9 * 0.5 / 0.8, rel=1e-12)
+    lines = delvto.point_lines(0, plan, "a", "y", limits)
+    assert "meas tran cell_fall_0 trig v(a) val=0.81 rise=1 targ v(y) val=0.99 fall=1" in lines
+    assert "meas tran fall_transition_0 trig v(y) val=1.62 fall=1 targ v(y) val=0.18 fall=1" in lines
+    assert "meas tran cell_rise_0 trig v(a) val=0.81 fall=1 targ v(y) val=0.99 rise=1" in lines
+    assert "meas tran rise_transition_0 trig v(y) val=0.18 rise=1 targ v(y) val=1.62 rise=1" in lines
+    print("10/90 slew, 45/55 delay thresholds and derate 0.5 reach the deck")
+
+
+def test_transitions_derated(tmp_path):
+    output = "\n".join(f"{table}_0 = 1.0e-10" for table in delvto.TABLES)
+    values = delvto.point_values(spice.Run(tmp_path / "deck.sp", output), 1, dict(KIT_LIMITS, derate=0.5))[0]
+    assert values == {"cell_rise": 1e-10, "cell_fall": 1e-10, "rise_transition": 2e-10, "fall_transition": 2e-10}
+    print("transitions are divided by the derate, delays are not")
+
+
+def test_main_without_header_threshold_fails(tmp_path, capsys, monkeypatch):
+    read_header = kit.read_header
+
+    def without_lower(path):
+        header = read_header(path)
+        del header["thresholds"]["slew_lower_threshold_pct_rise"]
+        return header
+
+    monkeypatch.setattr(kit, "read_header", without_lower)
+    out = tmp_path / "delvto.json"
+    assert delvto.main(["--netlist", str(tmp_path / "nokit.sp"), "--run-dir", str(tmp_path), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert "kit header has no slew_lower_threshold_pct_rise" in error
+    assert not out.exists()
 
 
 # Shifts and points
@@ -137,10 +189,10 @@ def test_decks(comparison, shifts):
     assert aged.count("\nVnbti_") == len(shifts)
 
 
-def test_zero_shift_agrees(record, fresh, tmp_path):
+def test_zero_shift_agrees(record, fresh, limits, tmp_path):
     circuit = netlist.read(fresh)
     mid = [point for point in delvto.grid_points(record) if point["name"] == delvto.MID]
-    rows = delvto.compare(record, fresh, {device.name: 0.0 for device in circuit.pmos}, mid, tmp_path)
+    rows = delvto.compare(record, fresh, {device.name: 0.0 for device in circuit.pmos}, mid, tmp_path, limits)
     for table, entry in rows[0]["tables"].items():
         print(f"zero shift, mid {table}: {entry['difference']:+.4%}")
         assert abs(entry["difference"]) < ZERO_SHIFT_LIMIT
@@ -237,18 +289,18 @@ def test_non_positive_transition_or_zero_source_raises():
 def test_missing_measurement_in_ngspice_output_raises(tmp_path):
     output = "\n".join(f"{table}_0 = 1.0e-10 targ= 2e-10 trig= 1e-10" for table in delvto.TABLES[:3])
     with pytest.raises(spice.SpiceError, match="fall_transition_0"):
-        delvto.point_values(spice.Run(tmp_path / "deck.sp", output), 1)
+        delvto.point_values(spice.Run(tmp_path / "deck.sp", output), 1, KIT_LIMITS)
     failed = output + "\nmeas tran fall_transition_0 trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1 failed!"
     with pytest.raises(spice.SpiceError, match="fall_transition_0"):
-        delvto.point_values(spice.Run(tmp_path / "deck.sp", failed), 1)
+        delvto.point_values(spice.Run(tmp_path / "deck.sp", failed), 1, KIT_LIMITS)
 
 
 def test_probe_without_transition_raises():
     point = {"name": "mid", "slew": 1e-10, "load": 1e-14}
     probe = {"cell_rise": 1e-10, "cell_fall": -1e-11, "rise_transition": 5e-11}
     with pytest.raises(DelvtoError, match="fall_transition"):
-        delvto.measured_plan(point, probe)
-    plan = delvto.measured_plan(point, dict(probe, fall_transition=4e-11))
+        delvto.measured_plan(point, probe, KIT_LIMITS)
+    plan = delvto.measured_plan(point, dict(probe, fall_transition=4e-11), KIT_LIMITS)
     assert plan["tmax"] == pytest.approx(4e-13)
     assert plan["t_second"] > plan["t0"] + plan["ramp"]
 
@@ -296,19 +348,20 @@ def test_unequal_grids_raise(record):
         delvto.grid_points(dict(record, arcs=[dict(arc, tables=tables)]))
 
 
-def test_missing_netlist_raises(record, tmp_path):
+def test_missing_netlist_raises(record, limits, tmp_path):
     with pytest.raises(DelvtoError, match="missing"):
-        delvto.compare(record, tmp_path / "nokit.sp", {}, delvto.grid_points(record), tmp_path)
+        delvto.compare(record, tmp_path / "nokit.sp", {}, delvto.grid_points(record), tmp_path, limits)
 
 
-def test_wrong_cell_raises(record, fresh, tmp_path):
+def test_wrong_cell_raises(record, fresh, limits, tmp_path):
     with pytest.raises(DelvtoError, match="not sky130_fd_sc_hd__nokit_1"):
-        delvto.compare(dict(record, name="sky130_fd_sc_hd__nokit_1"), fresh, {}, delvto.grid_points(record), tmp_path)
+        delvto.compare(dict(record, name="sky130_fd_sc_hd__nokit_1"), fresh, {}, delvto.grid_points(record), tmp_path,
+                       limits)
 
 
-def test_shift_on_no_pmos_raises(record, fresh, tmp_path):
+def test_shift_on_no_pmos_raises(record, fresh, limits, tmp_path):
     with pytest.raises(netlist.NetlistError, match="no PMOS"):
-        delvto.compare(record, fresh, {"X0": 0.05}, delvto.grid_points(record), tmp_path)
+        delvto.compare(record, fresh, {"X0": 0.05}, delvto.grid_points(record), tmp_path, limits)
 
 
 def test_main_without_netlist_fails(tmp_path, capsys):

@@ -304,6 +304,18 @@ def test_garbled_liberty_raises(case, cell, message):
     report(f"{case} raises ({message})")
 
 
+@pytest.mark.parametrize("name", [*kit.THRESHOLD_KEYS, "slew_derate_from_library"])
+def test_header_without_threshold_raises(tmp_path, name):
+    lines = (CASES / "small.lib").read_text().splitlines(keepends=True)
+    kept = [line for line in lines if line.split(":")[0].strip() != name]
+    assert len(kept) == len(lines) - 1
+    case = tmp_path / f"no_{name}.lib"
+    case.write_text("".join(kept))
+    with pytest.raises(KitError, match=f"has no {name}$"):
+        kit.read_header(case)
+    report(f"small.lib without {name} raises")
+
+
 def test_garbled_header_raises():
     for case in ("header_open_brace.lib", "shifted_brace_header.lib"):
         with pytest.raises(KitError):

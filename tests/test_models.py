@@ -6,7 +6,7 @@ import time
 
 import pytest
 
-from futlib import delvto, extract, spice
+from futlib import delvto, extract, montecarlo, spice
 from futlib.spice import SpiceError
 
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
@@ -41,17 +41,19 @@ def relative(first, second):
 
 # Decks
 
-def clkinv_deck(path, netlist_path, models):
+def clkinv_deck(path, netlist_path, models, limits):
     point = {"name": "mid", "slew": SLEW, "load": LOAD}
-    plan = {**delvto.probe_plan(point), "tmax": SLEW / 100}
+    plan = {**delvto.probe_plan(point, limits), "tmax": SLEW / 100}
     ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     path.write_text(delvto.deck(f"clkinv_8 model include check: {path.stem}", models, netlist_path, CLKINV,
-                                ports, "A", "Y", [plan], control=["rusage all"]))
+                                ports, "A", "Y", [plan], limits, control=["rusage all"]))
     return path
 
 
-def sdfrtp_deck(path, netlist_path, models):
-    ramp = SLEW / 0.6
+def sdfrtp_deck(path, netlist_path, models, limits):
+    ramp = montecarlo.full_ramp(SLEW, limits)
+    low, high = limits["lower"] * spice.VDD, limits["upper"] * spice.VDD
+    vin, vout = limits["input"] * spice.VDD, limits["output"] * spice.VDD
     lines = [f"* sdfrtp_1 model include check: {path.stem}"] + list(models) + [
         f'.include "{netlist_path}"',
         f".temp {spice.TEMPERATURE:g}",
@@ -71,12 +73,12 @@ def sdfrtp_deck(path, netlist_path, models):
         "rusage all",
         f"tran 1p {spice.format_time(SDFRTP_STOP)} 0 {spice.format_time(SLEW / 100)}",
         f"meas tran q_loaded find v(q) at={spice.format_time(D_RISE)}",
-        f"meas tran clk_q_rise trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 rise=1 td={spice.format_time(D_RISE)}",
-        f"meas tran q_rise_transition trig v(q) val=0.36 rise=1 td={spice.format_time(D_RISE)} "
-        f"targ v(q) val=1.44 rise=1 td={spice.format_time(D_RISE)}",
-        f"meas tran clk_q_fall trig v(clk) val=0.9 rise=3 targ v(q) val=0.9 fall=1 td={spice.format_time(D_FALL)}",
-        f"meas tran q_fall_transition trig v(q) val=1.44 fall=1 td={spice.format_time(D_FALL)} "
-        f"targ v(q) val=0.36 fall=1 td={spice.format_time(D_FALL)}",
+        f"meas tran clk_q_rise trig v(clk) val={vin:g} rise=2 targ v(q) val={vout:g} rise=1 td={spice.format_time(D_RISE)}",
+        f"meas tran q_rise_transition trig v(q) val={low:g} rise=1 td={spice.format_time(D_RISE)} "
+        f"targ v(q) val={high:g} rise=1 td={spice.format_time(D_RISE)}",
+        f"meas tran clk_q_fall trig v(clk) val={vin:g} rise=3 targ v(q) val={vout:g} fall=1 td={spice.format_time(D_FALL)}",
+        f"meas tran q_fall_transition trig v(q) val={high:g} fall=1 td={spice.format_time(D_FALL)} "
+        f"targ v(q) val={low:g} fall=1 td={spice.format_time(D_FALL)}",
         "destroy all",
         ".endc",
         ".end",
@@ -94,6 +96,11 @@ def timed_run(deck):
 # Real runs, made once for the module
 
 @pytest.fixture(scope="module")
+def limits():
+    return delvto.kit_limits()
+
+
+@pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     root = tmp_path_factory.mktemp("models")
     print(f"\nextracting {CLKINV} and {SDFRTP}")
@@ -102,15 +109,17 @@ def netlists(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def runs(netlists, tmp_path_factory):
+def runs(netlists, limits, tmp_path_factory):
     root = tmp_path_factory.mktemp("model_runs")
     decks = {
         ("clkinv_8", "continuous"): clkinv_deck(root / "clkinv_continuous.sp", netlists[CLKINV],
-                                                spice.model_includes("tt", False)),
-        ("clkinv_8", "full"): clkinv_deck(root / "clkinv_full.sp", netlists[CLKINV], spice.full_library_include("tt")),
+                                                spice.model_includes("tt", False), limits),
+        ("clkinv_8", "full"): clkinv_deck(root / "clkinv_full.sp", netlists[CLKINV], spice.full_library_include("tt"),
+                                          limits),
         ("sdfrtp_1", "continuous"): sdfrtp_deck(root / "sdfrtp_continuous.sp", netlists[SDFRTP],
-                                                spice.model_includes("tt", True)),
-        ("sdfrtp_1", "full"): sdfrtp_deck(root / "sdfrtp_full.sp", netlists[SDFRTP], spice.full_library_include("tt")),
+                                                spice.model_includes("tt", True), limits),
+        ("sdfrtp_1", "full"): sdfrtp_deck(root / "sdfrtp_full.sp", netlists[SDFRTP], spice.full_library_include("tt"),
+                                          limits),
     }
 
     # Run side by side, because each full-library deck spends seconds parsing.
@@ -167,8 +176,8 @@ def test_load_times(runs, cell):
     assert times["continuous"] < times["full"]
 
 
-def test_sdfrtp_1_fails_without_special_nfet(netlists, tmp_path):
-    deck = sdfrtp_deck(tmp_path / "sdfrtp_no_special.sp", netlists[SDFRTP], spice.model_includes("tt", False))
+def test_sdfrtp_1_fails_without_special_nfet(netlists, limits, tmp_path):
+    deck = sdfrtp_deck(tmp_path / "sdfrtp_no_special.sp", netlists[SDFRTP], spice.model_includes("tt", False), limits)
     with pytest.raises(SpiceError, match=r"sdfrtp_no_special\.sp: .*unknown subckt.*special_nfet_01v8"):
         spice.run(deck)
 

@@ -206,11 +206,71 @@ def test_thresholds_that_differ_raise(name, value):
         montecarlo.thresholds({"thresholds": values, "slew_derate_from_library": 1.0})
 
 
-def test_thresholds_missing_value_raises():
-    values = dict(KIT_THRESHOLDS)
-    del values["slew_upper_threshold_pct_fall"]
-    with pytest.raises(KeyError):
-        montecarlo.thresholds({"thresholds": values, "slew_derate_from_library": 1.0})
+@pytest.mark.parametrize("name", [*KIT_THRESHOLDS, "slew_derate_from_library"])
+def test_thresholds_missing_value_raises(name):
+    header = {"thresholds": dict(KIT_THRESHOLDS), "slew_derate_from_library": 1.0}
+    header["thresholds"].pop(name, None)
+    header.pop(name, None)
+    with pytest.raises(CharacteriseError, match=f"kit header has no {name}$"):
+        montecarlo.thresholds(header)
+    progress(f"header without {name} raises")
+
+
+def test_thresholds_without_group_raises():
+    with pytest.raises(CharacteriseError, match="kit header has no input_threshold_pct_rise, "):
+        montecarlo.thresholds({"slew_derate_from_library": 1.0})
+
+
+# Deck thresholds
+
+KIT_BLOCK = """* point 3: X_A slew 0.1 ns load 0.01 pF
+alter @v_a[pulse] = [ 0 1.8 20.0000p 166.6667p 166.6667p 2700.0000p 1 ]
+
+alter c_x = 10.000000f
+tran 14.3333p 5753.3333p 0 14.3333p
+meas tran d1_3 trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1
+meas tran s1_3 trig v(x) val=0.36 rise=1 targ v(x) val=1.44 rise=1
+meas tran d2_3 trig v(a) val=0.9 fall=1 targ v(x) val=0.9 fall=1
+meas tran s2_3 trig v(x) val=1.44 fall=1 targ v(x) val=0.36 fall=1
+meas tran v1_3 find v(x) at=2886.6667p
+meas tran v2_3 find v(x) at=5739.0000p
+
+destroy all
+"""
+
+
+def test_point_block_of_kit_thresholds():
+    # Check the block of the kit's own thresholds line by line, so stored deck hashes stay valid
+    plan = montecarlo.probe_plan(0.1e-9, 0.01e-12, LIMITS)
+    text = spice.point_block(3, plan, BUFFER, ["A"], VDD, LIMITS)
+    assert text.splitlines() == KIT_BLOCK.splitlines()
+    progress("kit thresholds give the stored block")
+
+
+def test_point_block_follows_given_thresholds():
+    limits = {"lower": 0.1, "upper": 0.9, "input": 0.45, "output": 0.55, "derate": 0.5}
+    plan = montecarlo.probe_plan(0.1e-9, 0.01e-12, limits)
+    lines = spice.point_block(0, plan, INVERTER, ["A"], VDD, limits).splitlines()
+    assert "meas tran d1_0 trig v(a) val=0.81 rise=1 targ v(y) val=0.99 fall=1" in lines
+    assert "meas tran s1_0 trig v(y) val=1.62 fall=1 targ v(y) val=0.18 fall=1" in lines
+    assert "meas tran d2_0 trig v(a) val=0.81 fall=1 targ v(y) val=0.99 rise=1" in lines
+    assert "meas tran s2_0 trig v(y) val=0.18 rise=1 targ v(y) val=1.62 rise=1" in lines
+    assert plan["ramp"] == pytest.approx(0.1e-9 * 0.5 / 0.8, rel=1e-12)
+    progress("10/90 slew, 45/55 delay thresholds reach the measurements")
+
+
+@pytest.mark.parametrize("limits", [None, {}, {"lower": 0.2, "upper": 0.8, "output": 0.5, "derate": 1.0}])
+def test_point_block_without_thresholds_raises(limits):
+    plan = montecarlo.probe_plan(0.1e-9, 0.01e-12, LIMITS)
+    with pytest.raises(spice.SpiceError, match="threshold from the kit header"):
+        spice.point_block(0, plan, BUFFER, ["A"], VDD, limits)
+    progress(f"thresholds {limits} raise")
+
+
+def test_characterisation_deck_needs_thresholds():
+    with pytest.raises(TypeError, match="thresholds"):
+        spice.characterisation_deck("case_buf", ["A", "X"], "case_buf.sp", [], ["A"], ["X"], "fresh")
+    progress("a deck without thresholds is refused")
 
 
 # Runs on the real clkinv_8 extraction

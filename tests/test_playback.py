@@ -251,7 +251,7 @@ def test_playback_source_matches_characterisation_source(tmp_path):
     shifts = {name: 0.05 + 0.01 * index for index, name in enumerate(pmos)}
 
     arc = arcs.combinational_arcs(record)[0]
-    limits = {"lower": 0.2, "upper": 0.8, "input": 0.5, "output": 0.5, "derate": 1.0}
+    limits = montecarlo.thresholds(json.loads((tmp_path / "kit" / "header.json").read_text()))
     points = [(arc, "mid", 0.12e-9, 0.02e-12)]
     delays = {}
     for label, body in (("fresh", cell_text), ("playback", playback.aged_netlist(cell_text, shifts)),

@@ -154,9 +154,9 @@ def test_vtp_decks_have_solver_options(tmp_path):
 
 def test_delvto_deck_has_solver_options(clkinv):
     ports, input_pin, output_pin = delvto.pins(clkinv["cell"])
-    plans = [delvto.probe_plan(point) for point in delvto.grid_points(clkinv["cell"])]
+    plans = [delvto.probe_plan(point, clkinv["limits"]) for point in delvto.grid_points(clkinv["cell"])]
     text = delvto.deck("solver check", spice.model_includes("tt"), clkinv["netlist"], CLKINV, ports, input_pin,
-                       output_pin, plans)
+                       output_pin, plans, clkinv["limits"])
     assert spice.has_solver_options(text)
     progress("delvto deck carries the solver line")
 

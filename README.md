@@ -77,7 +77,7 @@ Every build also extracts each cell with capacitance only and compares every net
 
 Vtp_nom is the threshold of the kit's minimum `pfet_01v8_hvt` (W 0.42 um, L 0.15 um) by a DC sweep at |Vds| = 50 mV, extrapolated at peak transconductance. Aratio is a device's gate area over the smallest W times L of the `pfet_01v8_hvt` model bins, both in square metres. A PMOS is under stress in an input vector when its gate sits below Vdd/2 in that vector's operating point, and unequal stress voltages fold into one equivalent time at Vgs = Vdd.
 
-Each sample is one ngspice deck that holds every measurement of the cell at its ranking points: one transient a point with both input edges, delays at 50% and transitions from 20% to 80%, and the pin capacitance as charge over swing. The largest time step of a point is 0.05 of the smaller of its fresh output transitions, and at most a sixth of its input ramp, which ngspice follows exactly at the ramp's corners. The window of each edge ends one and a half fresh edges after the input edge.
+Each sample is one ngspice deck that holds every measurement of the cell at its ranking points: one transient a point with both input edges, delays and transitions at the thresholds of the kit's library header (50%, and 20% to 80%), and the pin capacitance as charge over swing. The largest time step of a point is 0.05 of the smaller of its fresh output transitions, and at most a sixth of its input ramp, which ngspice follows exactly at the ramp's corners. The window of each edge ends one and a half fresh edges after the input edge.
 
 A cell with side inputs gets one arc per sensitising side state, each with its `when` and its own `timing_sense`. a2bb2o_1 has 12 such states and mux2i_2 has 6. The side inputs are held at their levels for the whole transient.
 
