@@ -486,7 +486,7 @@ def run_playback(build, cells, age=None, percentile=None):
     limits = montecarlo.thresholds(build.header())
     rows, costs, transients = [], {}, {}
     for cell in cells:
-        shifts = {}
+        shifts = None
         if age is not None:
             shifts = record["cells"][cell]["shifts"]
         target = build.root / "playback" / corner / f"{cell}.sp"

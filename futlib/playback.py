@@ -24,18 +24,26 @@ class PlaybackError(RuntimeError):
 def aged_netlist(fresh_text, shifts):
     """The cell with a DC source in series with each PMOS gate, rebuilt from the parsed devices.
 
+    shifts must hold every PMOS of the cell, a recorded zero included. None
+    stands for the fresh cell, which gets no source.
+
     This edit is written apart from the one that characterisation uses, so a
     sign or device error in either shows up as a playback miss.
     """
     circuit = netlist.parse(fresh_text)
+    if shifts is None:
+        return "\n".join(circuit.lines) + "\n"
     pmos = {device.name: device for device in circuit.devices if device.model.startswith(netlist.PMOS_PREFIX)}
     unknown = sorted(set(shifts) - set(pmos))
     if unknown:
         raise PlaybackError(f"shifts name devices that are no PMOS of {circuit.name}: {unknown}")
+    missing = sorted(set(pmos) - set(shifts))
+    if missing:
+        raise PlaybackError(f"no shift recorded for PMOS {', '.join(missing)} of {circuit.name}")
     lines = list(circuit.lines)
     sources = []
     for name, device in pmos.items():
-        shift = shifts.get(name, 0.0)
+        shift = shifts[name]
         if not math.isfinite(shift) or shift < 0:
             raise PlaybackError(f"shift of {name} is {shift}: an NBTI shift is a finite rise of |Vtp|")
         if shift == 0.0:

@@ -223,18 +223,33 @@ def test_playback_source_raises_each_gate():
     assert "Vpb_X2 pb_gate_X2 A.t2 DC 1.200000000e-03" in lines
     assert "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15" in lines
     assert not any(line.startswith("Vpb_X1") for line in lines)
-    unshifted = playback.aged_netlist(NETLIST, {"X0": 0.0761})
+    unshifted = playback.aged_netlist(NETLIST, {"X0": 0.0761, "X2": 0.0})
     assert "X2 Y.t1 A.t2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.12 l=0.15" in unshifted.splitlines()
+    assert not any(line.startswith("Vpb_X2") for line in unshifted.splitlines())
+
+
+@pytest.mark.parametrize("shifts, named", [({"X0": 0.0761}, "X2"), ({"X2": 0.0}, "X0"), ({}, "X0, X2")])
+def test_playback_source_needs_every_pmos(shifts, named):
+    with pytest.raises(PlaybackError, match=f"no shift recorded for PMOS {named} of case_inv"):
+        playback.aged_netlist(NETLIST, shifts)
+    report(f"shifts {shifts} raise, naming {named}")
+
+
+def test_fresh_playback_adds_no_source():
+    text = playback.aged_netlist(NETLIST, None)
+    assert text.splitlines() == NETLIST.splitlines()
+    assert "Vpb_" not in text and "pb_gate_" not in text
+    report("fresh playback keeps the netlist as extracted")
 
 
 def test_playback_source_refuses_bad_shifts():
     report("a shift on an NMOS, a negative shift and a NaN fail")
     with pytest.raises(PlaybackError, match="no PMOS"):
         playback.aged_netlist(NETLIST, {"X1": 0.05})
-    with pytest.raises(PlaybackError):
-        playback.aged_netlist(NETLIST, {"X0": -0.05})
-    with pytest.raises(PlaybackError):
-        playback.aged_netlist(NETLIST, {"X0": math.nan})
+    with pytest.raises(PlaybackError, match="shift of X0"):
+        playback.aged_netlist(NETLIST, {"X0": -0.05, "X2": 0.0})
+    with pytest.raises(PlaybackError, match="shift of X0"):
+        playback.aged_netlist(NETLIST, {"X0": math.nan, "X2": 0.0})
 
 
 def test_playback_source_matches_characterisation_source(tmp_path):
