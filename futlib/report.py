@@ -14,6 +14,8 @@ CI_LINE = re.compile(r"ci: wall time (\d+) s, (\d+) core-seconds")
 STAMP_LINE = re.compile(r"^release: (start|stopped) age ([0-9.]+) cells ([\w ]+?) at (\d\d):(\d\d):(\d\d)")
 RELEASE_LINE = re.compile(r"^release: time age ([0-9.]+) cells ([\w ]+): ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s system$")
 AGES = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
+CI_AGE = 16.0
+CI_BUDGET_MINUTES = 100
 
 
 class ReportError(RuntimeError):
@@ -77,6 +79,57 @@ def transcript_verdict(path):
     if not lines or not lines[-1].startswith("SIGNOFF "):
         raise ReportError(f"{path} does not end in a sign-off verdict")
     return lines[-1]
+
+
+def listing(words):
+    """Words joined as in a sentence: a, b and c."""
+    words = list(words)
+    if len(words) < 2:
+        return "".join(words)
+    return f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def years(ages):
+    unit = "year" if list(ages) == [1.0] else "years"
+    return f"{listing(f'{age:g}' for age in ages)} {unit}"
+
+
+def short_name(cell):
+    return cell.replace(flow.PREFIX, "")
+
+
+def ci_conclusion(ci_cells, fitting, over, unknown):
+    """Which cells CI ages, and which others would fit its budget at their measured cost.
+
+    fitting and over hold (cell, core-minutes with it) pairs, unknown holds cells without a cost.
+    """
+    sentences = [f"CI ages {listing(short_name(cell) for cell in ci_cells)}."]
+    if fitting:
+        named = listing(f"{short_name(cell)} ({total:.1f} core-minutes with it)" for cell, total in fitting)
+        if len(fitting) == 1:
+            sentences.append(f"At its measured cost, {named} fits within the {CI_BUDGET_MINUTES} core-minutes.")
+        else:
+            sentences.append(f"At their measured costs, {named} each fit within the {CI_BUDGET_MINUTES} "
+                             "core-minutes when added alone.")
+    if over:
+        named = listing(f"{short_name(cell)} ({total:.1f} core-minutes with it)" for cell, total in over)
+        if len(over) == 1:
+            sentences.append(f"At its measured cost, {named} does not fit, so it is built and played back only in "
+                             "the release.")
+        else:
+            sentences.append(f"At their measured costs, {named} do not fit, so they are built and played back only "
+                             "in the release.")
+    if unknown:
+        named = listing(short_name(cell) for cell in unknown)
+        if len(unknown) == 1:
+            sentences.append(f"{named} has no Monte Carlo at {CI_AGE:g} years in this release, so whether it fits "
+                             "is unknown.")
+        else:
+            sentences.append(f"{named} have no Monte Carlo at {CI_AGE:g} years in this release, so whether they "
+                             "fit is unknown.")
+    if not (fitting or over or unknown):
+        sentences.append("Every cell of the release is aged in CI.")
+    return " ".join(sentences)
 
 
 def grid_misses(last_round):
@@ -212,8 +265,13 @@ def write(build, cells, fresh_cells, age, percentile, run_name, ci_log, out_path
     print(f"futlib: wrote {out_path}")
 
 
-def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_run, transcripts, out_path):
-    """The release report: cost of each cell, and each age's build, playback and sign-off."""
+def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_run, ci_cells, transcripts, out_path):
+    """The release report: cost of each cell, and each age's build, playback and sign-off.
+
+    ci_cells are the cells that CI ages, for the CI sample's conclusion.
+    """
+    if not ci_cells:
+        raise ReportError("no CI cells given for the CI sample")
     build = Path(build)
     reports = Path(reports)
     steps = release_steps(log_path)
@@ -244,8 +302,8 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
     # cells
     lines += ["", "## Cells", "",
               "| Cell | Arcs | Grid (kit, refined) | Refinement (core-s) | Fresh cost a point (s) | Transients a sample | "
-              "Monte Carlo cost a point (s) | Peak RSS (MB) |",
-              "|---|---|---|---|---|---|---|---|"]
+              "Monte Carlo cost a point (s) | Peak RSS (MB) | Ages |",
+              "|---|---|---|---|---|---|---|---|---|"]
     reduce_records = {}
     for age in AGES:
         path = reports / f"reduce_{flow.aged_library_name(age, percentile)}.json"
@@ -256,7 +314,10 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
         fresh = read(build / "runs" / cell / "fresh" / "result.json")
         group = grid["groups"][0]
         refine_seconds = sum(item["core_seconds"] for item in grid["groups"])
-        built = [record["cells"][cell] for record in reduce_records.values() if cell in record["cells"]]
+        built_ages = [age for age, record in reduce_records.items() if cell in record["cells"]]
+        built = [reduce_records[age]["cells"][cell] for age in built_ages]
+        missing = [age for age in AGES if age not in built_ages]
+        ages_text = f"not built at {years(missing)}" if missing else "every age built"
         arcs = len({key.split("/")[0] for key in fresh["points"]})
         if built:
             transients = built[0]["cost"]["transients_per_sample"]
@@ -267,7 +328,10 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
             sample_text = f"{fresh['transients']} | not run | not run"
         lines.append(f"| {cell} | {arcs} | {len(group['kit_slews'])} x {len(group['kit_loads'])}, "
                      f"{len(group['slews'])} x {len(group['loads'])} | {refine_seconds:.0f} | "
-                     f"{fresh['core_seconds'] / fresh['transients']:.3f} | {sample_text} |")
+                     f"{fresh['core_seconds'] / fresh['transients']:.3f} | {sample_text} | {ages_text} |")
+    unbuilt = [age for age in AGES if age not in reduce_records]
+    if unbuilt:
+        lines += ["", f"Not built: {years(unbuilt)}, which have no reduce record."]
 
     # ages
     lines += ["", "## Ages", "",
@@ -288,24 +352,31 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
                      f"({worst['error_pct']:+.2f}%, {worst['error_ps']:+.2f} ps) | {worst['cell']} {worst['arc']} "
                      f"{worst['table']}, {worst['slew_ns']:.4g} ns, {worst['load_pf']:.4g} pF | {len(record['misses'])} |")
     # CI sample
-    ci_wall, ci_core = ci_figures(ci_log)
+    _, ci_core = ci_figures(ci_log)
+    ci_minutes = ci_core / 60
     lines += ["", "## CI sample", "",
-              f"CI must stay within 100 core-minutes. Its last run ({ci_run}) took {ci_core / 60:.1f} core-minutes "
-              "with clkinv_8 as its only aged cell. The Monte Carlo of each cell at 16 years in this release cost:", "",
-              "| Cell | Monte Carlo at 16 years (core-minutes) | Fits in CI |", "|---|---|---|"]
-    at_sixteen = reduce_records.get(16.0, {"cells": {}})["cells"]
+              f"CI must stay within {CI_BUDGET_MINUTES} core-minutes. Its last run ({ci_run}) took {ci_minutes:.1f} "
+              f"core-minutes and aged {listing(short_name(cell) for cell in ci_cells)}. The Monte Carlo of each cell "
+              f"at {CI_AGE:g} years in this release cost:", "",
+              f"| Cell | Monte Carlo at {CI_AGE:g} years (core-minutes) | Fits in CI |", "|---|---|---|"]
+    at_ci_age = reduce_records.get(CI_AGE, {"cells": {}})["cells"]
+    fitting, over, unknown = [], [], []
     for cell in cells:
-        if cell not in at_sixteen:
-            lines.append(f"| {cell} | not run | unknown |")
-            continue
-        minutes = at_sixteen[cell]["cost"]["core_seconds"] / 60
-        if cell == flow.full_name("clkinv_8"):
-            fits = "already in CI"
+        minutes = at_ci_age[cell]["cost"]["core_seconds"] / 60 if cell in at_ci_age else None
+        minutes_text = "not run" if minutes is None else f"{minutes:.1f}"
+        if cell in ci_cells:
+            fits = "aged in CI"
+        elif minutes is None:
+            fits = "unknown"
+            unknown.append(cell)
+        elif ci_minutes + minutes <= CI_BUDGET_MINUTES:
+            fits = f"yes ({ci_minutes + minutes:.1f} core-minutes with it)"
+            fitting.append((cell, ci_minutes + minutes))
         else:
-            fits = "yes" if ci_core / 60 + minutes <= 100 else f"no ({ci_core / 60 + minutes:.0f} core-minutes with it)"
-        lines.append(f"| {cell} | {minutes:.1f} | {fits} |")
-    lines += ["", "CI therefore keeps clkinv_8 as its only aged cell, and the multi-stage cells are built and played back "
-              "only in the release.",
+            fits = f"no ({ci_minutes + minutes:.1f} core-minutes with it)"
+            over.append((cell, ci_minutes + minutes))
+        lines.append(f"| {cell} | {minutes_text} | {fits} |")
+    lines += ["", ci_conclusion(ci_cells, fitting, over, unknown),
               "", "## Sign-off", "", "| Run of `signoff run signoff/release.toml` | Verdict |", "|---|---|"]
     for label, path in transcripts:
         lines.append(f"| {label} | {transcript_verdict(path)} |")
@@ -559,6 +630,7 @@ def main(argv=None):
         parser.add_argument("--log", required=True, help="the release driver's log with its timed steps")
         parser.add_argument("--ci-log", required=True, help="the log of a CI run, for the CI sample's budget")
         parser.add_argument("--ci-run", required=True, help="name of that CI run")
+        parser.add_argument("--ci-cells", nargs="+", required=True, help="the cells that CI ages")
         parser.add_argument("--reports", default=None, help="the folder of reduce and playback records (default BUILD/reports)")
         parser.add_argument("--signoff", nargs="+", required=True, metavar="LABEL=TRANSCRIPT",
                             help="sign-off transcripts of the release, each with the state of the build it judged")
@@ -573,7 +645,8 @@ def main(argv=None):
                 transcripts.append((label, path))
             release(arguments.build, arguments.reports or Path(arguments.build) / "reports",
                     [flow.full_name(cell) for cell in arguments.cells], arguments.percentile, arguments.run, arguments.log,
-                    arguments.ci_log, arguments.ci_run, transcripts, arguments.out)
+                    arguments.ci_log, arguments.ci_run, [flow.full_name(cell) for cell in arguments.ci_cells],
+                    transcripts, arguments.out)
         except (ReportError, KeyError) as error:
             print(f"futlib: report: {error}", file=sys.stderr)
             return 1

@@ -1,8 +1,10 @@
 """Build report inputs"""
 
+import json
+
 import pytest
 
-from futlib import report
+from futlib import flow, report
 
 
 def test_ci_figures_read(tmp_path):
@@ -179,3 +181,134 @@ def test_far_from_quantile_above():
 def test_fresh_transients_missing_result_fails(tmp_path):
     with pytest.raises(report.ReportError, match="missing"):
         report.fresh_transients(tmp_path, "sky130_fd_sc_hd__clkinv_8")
+
+
+# Release report on a made-up build
+
+CLKINV = "sky130_fd_sc_hd__clkinv_8"
+A2BB2O = "sky130_fd_sc_hd__a2bb2o_1"
+MUX2I = "sky130_fd_sc_hd__mux2i_2"
+CI_CORE_SECONDS = 4800
+
+
+def write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+
+
+def release_build(tmp_path, minutes, ages=report.AGES):
+    """A build whose cells cost the given Monte Carlo core-minutes at every age in ages.
+
+    The cells are among those with committed grids, which the report reads.
+    """
+    build = tmp_path / "build"
+    for cell, cost in minutes.items():
+        write_json(build / "runs" / cell / "fresh" / "result.json",
+                   {"points": {"Y_A/0/0": {}}, "core_seconds": 30.0, "transients": 144})
+    for age in ages:
+        cells = {cell: {"cost": {"transients_per_sample": 144, "core_seconds": cost * 60, "transients": 14400,
+                                 "peak_rss_mb": 70.0}}
+                 for cell, cost in minutes.items() if cost is not None}
+        write_json(build / "reports" / f"reduce_{flow.aged_library_name(age, 99)}.json", {"cells": cells})
+    (tmp_path / "release.log").write_text("release: time age 16 cells clkinv_8: 100 s wall, 600 s user, 0 s system\n")
+    (tmp_path / "ci.log").write_text(f"ci: wall time 1800 s, {CI_CORE_SECONDS} core-seconds\n")
+    (tmp_path / "signoff.txt").write_text("SIGNOFF OPEN release: 5 passed\n")
+    return build
+
+
+def run_release(tmp_path, build, cells, ci_cells):
+    out = tmp_path / "release.md"
+    argv = ["release", "--build", str(build), "--cells", *cells, "--run", "a made-up run",
+            "--log", str(tmp_path / "release.log"), "--ci-log", str(tmp_path / "ci.log"), "--ci-run", "a made-up CI run",
+            "--ci-cells", *ci_cells, "--signoff", f"every cell={tmp_path / 'signoff.txt'}", "--out", str(out)]
+    assert report.main(argv) == 0
+    return out.read_text()
+
+
+def row_of(text, cell, section):
+    body = text.split(f"## {section}\n", 1)[1].split("\n## ", 1)[0]
+    rows = [line for line in body.splitlines() if line.startswith(f"| {cell} |")]
+    assert len(rows) == 1, rows
+    return rows[0]
+
+
+def ci_closing(text):
+    body = text.split("## CI sample\n", 1)[1].split("\n## ", 1)[0]
+    closing = [line for line in body.splitlines() if line.startswith("CI ages ")]
+    assert len(closing) == 1, body
+    return closing[0]
+
+
+def test_release_names_missing_ages(tmp_path):
+    print("ages without a reduce record, or without a cell's entry, are named")
+    build = release_build(tmp_path, {CLKINV: 70.0}, ages=(2.0, 4.0, 8.0, 16.0))
+    write_json(build / "runs" / A2BB2O / "fresh" / "result.json",
+               {"points": {"X_A1_N/0/0": {}}, "core_seconds": 30.0, "transients": 144})
+    sixteen = build / "reports" / f"reduce_{flow.aged_library_name(16, 99)}.json"
+    record = json.loads(sixteen.read_text())
+    record["cells"][A2BB2O] = record["cells"][CLKINV]
+    sixteen.write_text(json.dumps(record))
+    text = run_release(tmp_path, build, ["clkinv_8", "a2bb2o_1"], ["clkinv_8"])
+    lines = text.splitlines()
+    assert "Not built: 0.5 and 1 years, which have no reduce record." in lines
+    assert row_of(text, CLKINV, "Cells").endswith("| not built at 0.5 and 1 years |")
+    assert row_of(text, A2BB2O, "Cells").endswith("| not built at 0.5, 1, 2, 4 and 8 years |")
+
+
+def test_release_with_every_age_names_none(tmp_path):
+    build = release_build(tmp_path, {CLKINV: 70.0})
+    text = run_release(tmp_path, build, ["clkinv_8"], ["clkinv_8"])
+    cells = text.split("## Cells\n", 1)[1].split("\n## ", 1)[0]
+    assert "not built" not in cells.lower()
+    assert row_of(text, CLKINV, "Cells").endswith("| every age built |")
+    print("a release with every age names none missing")
+
+
+def test_release_without_ci_cells_fails(tmp_path, capsys):
+    build = release_build(tmp_path, {CLKINV: 70.0})
+    with pytest.raises(SystemExit):
+        report.main(["release", "--build", str(build), "--cells", "clkinv_8", "--run", "r", "--log",
+                     str(tmp_path / "release.log"), "--ci-log", str(tmp_path / "ci.log"), "--ci-run", "c",
+                     "--signoff", f"all={tmp_path / 'signoff.txt'}", "--out", str(tmp_path / "release.md")])
+    assert "--ci-cells" in capsys.readouterr().err
+    print("a release report without --ci-cells is refused")
+
+
+@pytest.mark.parametrize("cheap", [A2BB2O, MUX2I])
+@pytest.mark.parametrize("order", [1, -1])
+def test_release_ci_conclusion_follows_figures(tmp_path, cheap, order):
+    dear = MUX2I if cheap == A2BB2O else A2BB2O
+    build = release_build(tmp_path, {CLKINV: 70.0, cheap: 15.0, dear: 40.0})
+    cells = ["clkinv_8", "a2bb2o_1", "mux2i_2"][::order]
+    text = run_release(tmp_path, build, cells, ["clkinv_8"])
+    closing = ci_closing(text)
+    print(f"{cheap} at 15 core-minutes, {dear} at 40, cells {cells}: {closing}")
+    assert closing == (f"CI ages clkinv_8. At its measured cost, {cheap.replace(flow.PREFIX, '')} (95.0 core-minutes "
+                       "with it) fits within the 100 core-minutes. At its measured cost, "
+                       f"{dear.replace(flow.PREFIX, '')} (120.0 core-minutes with it) does not fit, so it is built and "
+                       "played back only in the release.")
+    assert row_of(text, cheap, "CI sample") == f"| {cheap} | 15.0 | yes (95.0 core-minutes with it) |"
+    assert row_of(text, dear, "CI sample") == f"| {dear} | 40.0 | no (120.0 core-minutes with it) |"
+    assert row_of(text, CLKINV, "CI sample") == f"| {CLKINV} | 70.0 | aged in CI |"
+    assert "only aged cell" not in text
+
+
+def test_release_ci_conclusion_of_two_ci_cells(tmp_path):
+    build = release_build(tmp_path, {CLKINV: 70.0, A2BB2O: 15.0, MUX2I: None})
+    text = run_release(tmp_path, build, ["clkinv_8", "a2bb2o_1", "mux2i_2"], ["clkinv_8", "a2bb2o_1"])
+    closing = ci_closing(text)
+    print(closing)
+    assert closing == ("CI ages clkinv_8 and a2bb2o_1. mux2i_2 has no Monte Carlo at 16 years in this release, "
+                       "so whether it fits is unknown.")
+    assert row_of(text, A2BB2O, "CI sample") == f"| {A2BB2O} | 15.0 | aged in CI |"
+    assert row_of(text, MUX2I, "CI sample") == f"| {MUX2I} | not run | unknown |"
+    assert "took 80.0 core-minutes and aged clkinv_8 and a2bb2o_1." in text
+
+
+@pytest.mark.parametrize("minutes, fits", [(20.0, True), (20.1, False)])
+def test_release_ci_budget_edge(tmp_path, minutes, fits):
+    build = release_build(tmp_path, {CLKINV: 70.0, A2BB2O: minutes})
+    closing = ci_closing(run_release(tmp_path, build, ["clkinv_8", "a2bb2o_1"], ["clkinv_8"]))
+    print(f"a2bb2o_1 at {minutes} core-minutes: {closing}")
+    assert ("fits within" in closing) == fits
+    assert ("does not fit" in closing) == (not fits)

@@ -20,6 +20,8 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
 
 The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`) built clkinv_8 at every age, on the extraction that came before the two-pass one described under Method. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
 
+The release report is written by `python3 -m futlib.report release`. You give it the cells that CI ages with `--ci-cells` (the Makefile's `CELLS`), and its CI section judges every other cell against the 100 core-minutes of CI at the cell's measured cost at 16 years. An age without a reduce record, or without a cell's entry in it, is listed as not built.
+
 ## Requirements
 
 | Tool | Used for |
