@@ -277,8 +277,16 @@ def test_faulty_cell_raises(header, fault):
 def test_close_indices_pass(header):
     cell = small_cell()
     table_of(cell)["index_1"] = [15.0, 15.000001]
-    futlib_liberty.write(LIBRARY, header, [cell], [])
-    report("index rising by 1e-6 passes")
+    text = futlib_liberty.write(LIBRARY, header, [cell], [])
+
+    # Check that the cell_rise index keeps both values apart as written
+    table = text.split("cell_rise (", 1)[1]
+    index_line = next(line.strip() for line in table.splitlines() if line.strip().startswith("index_1"))
+    written = index_line.split('"')[1].split(", ")
+    assert written == [futlib_liberty.number(15.0), futlib_liberty.number(15.000001)]
+    assert written[0] != written[1]
+    assert [float(value) for value in written] == [15.0, 15.000001]
+    report(f"index rising by 1e-6 passes and is written as {index_line}")
 
 
 @pytest.mark.parametrize("comment", ["ends early */ here", "*/", "a*/"])
