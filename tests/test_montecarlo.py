@@ -268,6 +268,7 @@ meas tran d1_3 trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1
 meas tran s1_3 trig v(x) val=0.36 rise=1 targ v(x) val=1.44 rise=1
 meas tran d2_3 trig v(a) val=0.9 fall=1 targ v(x) val=0.9 fall=1
 meas tran s2_3 trig v(x) val=1.44 fall=1 targ v(x) val=0.36 fall=1
+meas tran v0_3 find v(x) at=20.0000p
 meas tran v1_3 find v(x) at=2886.6667p
 meas tran v2_3 find v(x) at=5739.0000p
 
@@ -276,7 +277,7 @@ destroy all
 
 
 def test_point_block_of_kit_thresholds():
-    # Check the block of the kit's own thresholds line by line, so stored deck hashes stay valid
+    # Check the block of the kit's own thresholds line by line, so a change to every deck's hash is seen
     plan = montecarlo.probe_plan(0.1e-9, 0.01e-12, LIMITS)
     text = spice.point_block(3, plan, BUFFER, ["A"], VDD, LIMITS)
     assert text.splitlines() == KIT_BLOCK.splitlines()
