@@ -154,6 +154,11 @@ def main(argv=None):
     except (flow.FlowError, ValueError, RuntimeError, LookupError) as error:
         print(f"futlib: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt as error:
+        # Only a pool's Interrupted says what finished, so a bare Ctrl-C gets the general line
+        detail = str(error) or f"interrupted: the runs that finished are stored in {arguments.build}; a rerun resumes from them"
+        print(f"futlib: {detail}", file=sys.stderr)
+        return 130
     return 0
 
 

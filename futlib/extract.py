@@ -11,11 +11,10 @@ import sys
 import tempfile
 import time
 from collections import Counter
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from futlib import kit
+from futlib import kit, workers
 
 LIBRARY = "sky130_fd_sc_hd"
 SCRIPT = Path(__file__).with_name("extract.tcl")
@@ -372,6 +371,7 @@ def run_magic(cell, layouts, work, pins, mode="rc", pdk="sky130A"):
         stdin=subprocess.DEVNULL,
         capture_output=True,
         text=True,
+        preexec_fn=workers.child_setup(),
     )
     log = proc.stdout + proc.stderr
     (work / "magic.log").write_text(log)
@@ -444,26 +444,25 @@ def extract_cell(cell, out_dir, work_root, mode="rc", pdk="sky130A"):
     return netlist
 
 
+def _extract_task(arguments):
+    # Return the cell's own failure, so the other cells still run and every failure is reported
+    try:
+        return extract_cell(*arguments), None
+    except ExtractError as error:
+        return None, str(error)
+
+
 def extract_cells(cells, out_dir, work_root, jobs=None, mode="rc", pdk="sky130A"):
     """Extract cells side by side and return their netlists in the order given."""
     cells = list(cells)
     if len(set(cells)) != len(cells):
         raise ExtractError(f"cell list repeats a cell: {cells}")
-    failures = []
-    paths = {}
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count()) as pool:
-        futures = {
-            cell: pool.submit(extract_cell, cell, out_dir, work_root, mode, pdk)
-            for cell in cells
-        }
-        for cell, future in futures.items():
-            try:
-                paths[cell] = future.result()
-            except ExtractError as error:
-                failures.append(str(error))
+    tasks = [(cell, out_dir, work_root, mode, pdk) for cell in cells]
+    results = workers.run(_extract_task, tasks, jobs, "cells")
+    failures = [error for _, error in results if error]
     if failures:
         raise ExtractError("extraction failed:\n" + "\n".join(failures))
-    return [paths[cell] for cell in cells]
+    return [path for path, _ in results]
 
 
 def main(argv=None):
@@ -479,9 +478,12 @@ def main(argv=None):
     start = time.monotonic()
     try:
         paths = extract_cells(args.cells, args.out, args.work, args.jobs, args.mode, args.pdk)
-    except ExtractError as error:
+    except (ExtractError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt as error:
+        print(f"error: {error or 'interrupted'}", file=sys.stderr)
+        return 130
     for path in paths:
         record = json.loads(path.with_suffix(".json").read_text())
         print(f"{path}: {record['devices']} devices, {record['resistors']} R, {record['capacitors']} C")

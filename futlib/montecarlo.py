@@ -1,6 +1,5 @@
 """Characterisation runs and the Monte Carlo over NBTI samples"""
 
-import concurrent.futures
 import hashlib
 import json
 import os
@@ -9,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import netlist, spice
+from . import netlist, spice, workers
 
 T0 = 20e-12
 PROBE_SETTLE = 2e-9
@@ -251,22 +250,17 @@ def _sample_task(arguments):
 
 def run_samples(cell_record, fresh_netlist, run_dir, points, limits, plans, sample_shifts, jobs=None, folder="s"):
     """Characterise every sample at the given points in a process pool, one run folder a sample."""
-    jobs = jobs or os.cpu_count() or 1
+    name = cell_record["name"]
     tasks = []
     for index, shifts in enumerate(sample_shifts):
         sample_dir = Path(run_dir) / f"{folder}{index:03d}"
         tasks.append((cell_record, str(fresh_netlist), str(sample_dir), points, limits, plans, shifts, f"sample {index}"))
-    results = [None] * len(tasks)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(_sample_task, task): index for index, task in enumerate(tasks)}
-        done = 0
-        for future in concurrent.futures.as_completed(futures):
-            index = futures[future]
-            results[index] = future.result()
-            done += 1
-            if done % 10 == 0 or done == len(tasks):
-                print(f"  {cell_record['name']}: {done}/{len(tasks)} samples", flush=True)
-    return results
+
+    def progress(done, total):
+        if done % 10 == 0 or done == total:
+            print(f"  {name}: {done}/{total} samples", flush=True)
+
+    return workers.run(_sample_task, tasks, jobs, f"samples of {name}", run_dir, progress)
 
 
 def _points_task(arguments):
@@ -279,13 +273,11 @@ def _points_task(arguments):
 
 def measure_points(cell_record, netlist_path, run_dir, points, limits, jobs=None, chunk=32):
     """Delays and transitions at arbitrary points, probed then measured, in parallel chunks."""
-    jobs = jobs or os.cpu_count() or 1
     tasks = [(cell_record, str(netlist_path), str(Path(run_dir) / f"chunk{start // chunk:03d}"), points[start:start + chunk], limits)
              for start in range(0, len(points), chunk)]
     measured, non_switching, core_seconds = {}, [], 0.0
-    with concurrent.futures.ProcessPoolExecutor(max_workers=min(jobs, max(len(tasks), 1))) as pool:
-        for result, seconds in pool.map(_points_task, tasks):
-            measured.update(result["points"])
-            non_switching += result["non_switching"]
-            core_seconds += seconds
+    for result, seconds in workers.run(_points_task, tasks, jobs, f"chunks of points of {cell_record['name']}", run_dir):
+        measured.update(result["points"])
+        non_switching += result["non_switching"]
+        core_seconds += seconds
     return measured, non_switching, core_seconds

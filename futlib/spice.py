@@ -6,6 +6,8 @@ import string
 import subprocess
 from pathlib import Path
 
+from . import workers
+
 VDD = 1.8
 TEMPERATURE = 25.0
 
@@ -117,11 +119,13 @@ def run(deck, cwd=None, allow_failed_measures=False):
     An error line, a non-zero exit or, unless allowed, a failed measurement
     stops the caller with the deck's path in the message. Failed measurements
     that are allowed come back in Run.failed for the caller to judge.
+    ngspice is killed when the process that started it ends.
     """
     deck = Path(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=str(cwd or deck.parent), capture_output=True, text=True, env=env)
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=str(cwd or deck.parent), capture_output=True, text=True, env=env,
+                              preexec_fn=workers.child_setup())
     except FileNotFoundError as error:
         raise SpiceError(f"ngspice is not installed: {error}") from error
     output = proc.stdout + proc.stderr

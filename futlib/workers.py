@@ -1,0 +1,137 @@
+"""Worker pools of deck runs"""
+
+import concurrent.futures
+import ctypes
+import multiprocessing
+import os
+import signal
+
+PR_SET_PDEATHSIG = 1
+
+# Resolve prctl now, so a forked child calls it without loading anything
+_prctl = ctypes.CDLL(None, use_errno=True).prctl
+
+_stop = None
+
+
+class Interrupted(KeyboardInterrupt):
+    """A pool stopped by Ctrl-C. The message says what finished, in one line."""
+
+
+class Skipped(Exception):
+    """A queued task that a worker dropped because the pool is stopping."""
+
+
+def count(jobs):
+    """Workers for a jobs setting, where None means every core."""
+    if jobs is None:
+        return os.cpu_count() or 1
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise ValueError(f"jobs must be a whole number of at least 1, or None for every core, not {jobs!r}")
+    return jobs
+
+
+def die_with(parent):
+    """Have the kernel kill this process once its parent ends, and exit now if the parent is gone.
+
+    The kernel sends the signal when the thread that forked the process ends,
+    so a child must be started from a thread that outlives it.
+    """
+    if _prctl(PR_SET_PDEATHSIG, int(signal.SIGKILL), 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+def child_setup():
+    """A preexec_fn that ties a subprocess to the process that starts it."""
+    parent = os.getpid()
+    return lambda: die_with(parent)
+
+
+def _start_worker(parent, stop):
+    global _stop
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
+    die_with(parent)
+    _stop = stop
+
+
+def _call(function, task):
+    # A worker takes the next queued task as soon as its own one fails, before
+    # the parent hears of the failure, so the failing worker raises the flag itself
+    if _stop.is_set():
+        raise Skipped()
+    try:
+        return function(task)
+    except BaseException:
+        _stop.set()
+        raise
+
+
+def _finished(future):
+    return future.done() and not future.cancelled() and future.exception() is None
+
+
+def _stop_pool(pool, stop, others):
+    stop.set()
+    pool.shutdown(wait=False, cancel_futures=True)
+    live = [child for child in multiprocessing.active_children() if child not in others]
+    for child in live:
+        child.terminate()
+    for child in live:
+        child.join()
+    pool.shutdown(wait=True)
+
+
+def run(function, tasks, jobs=None, what="tasks", where=None, progress=None):
+    """Results of function over tasks, in task order, from a pool of forked workers.
+
+    The first task to raise stops the pool: queued tasks are cancelled, the
+    workers are ended with their ngspice runs, and the task's own exception is
+    raised. Ctrl-C does the same and raises Interrupted. progress, when given,
+    is called with the finished and total counts after every task.
+    """
+    size = min(count(jobs), len(tasks))
+    if not tasks:
+        return []
+    context = multiprocessing.get_context("fork")
+    stop = context.Event()
+    others = set(multiprocessing.active_children())
+    pool = concurrent.futures.ProcessPoolExecutor(max_workers=size, mp_context=context,
+                                                  initializer=_start_worker, initargs=(os.getpid(), stop))
+    futures = []
+    try:
+        # Block Ctrl-C while the workers are forked, until each one ignores it
+        previous = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+        try:
+            for task in tasks:
+                futures.append(pool.submit(_call, function, task))
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+
+        done = 0
+        pending = set(futures)
+        while pending:
+            ready, pending = concurrent.futures.wait(pending, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in ready:
+                error = future.exception()
+                if isinstance(error, Skipped):
+                    continue
+                if error is not None:
+                    raise error
+                done += 1
+                if progress:
+                    progress(done, len(tasks))
+        pool.shutdown(wait=True)
+    except KeyboardInterrupt:
+        _stop_pool(pool, stop, others)
+        finished = sum(1 for future in futures if _finished(future))
+        message = f"interrupted: {finished} of {len(tasks)} {what} finished"
+        if where is not None:
+            message += f" and are stored in {where}; a rerun resumes from them"
+        raise Interrupted(message) from None
+    except BaseException:
+        _stop_pool(pool, stop, others)
+        raise
+    return [future.result() for future in futures]

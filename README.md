@@ -40,6 +40,8 @@ The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`r
 
 The stages write under `build/`, and each reads what the one before it wrote, so a stage can be rerun alone. A stored sample is keyed by a hash of its deck, so an interrupted build resumes where it stopped.
 
+The decks of a stage run in a pool of worker processes. Ctrl-C cancels the queued decks, ends the running ones, prints one line that says how many finished and exits with status 130. The stored samples are kept, and a rerun of the same command resumes from them. The first deck that fails stops the pool in the same way, and the error names its deck. When futlib is killed, its workers and their ngspice runs end with it.
+
 | Stage | Writes |
 |---|---|
 | kit facts | `build/kit/header.json`, `build/kit/cells/CELL.json`, `build/kit/pmos.json` |
@@ -65,7 +67,7 @@ Signal probabilities default to 0.5 for every input. Give others as `--probabili
 | `--percentile` | percentile of the written instance, strictly between 0 and 100 |
 | `--eta`, `--beta` | Weibull scale (years) and shape of the minimum device's failure time, with no default |
 | `--samples`, `--seed` | Monte Carlo count (100) and seed (1) |
-| `--jobs` | worker processes (default: every core) |
+| `--jobs` | worker processes, at least 1 (default: every core) |
 
 A library is named `sky130_fd_sc_hd__tt_025C_1v80_nbti_AGEy_pPCT.lib`, with `p` for a decimal point (`..._nbti_0p5y_p99.lib`). Its header comment states the model, n, gamma, eta, beta, age, percentile, the rule that built the percentile instance with each group's sample, the seed, the sample count, the signal probabilities, the temperature, Vtp_nom and the command.
 
