@@ -2,16 +2,24 @@
 
 import dataclasses
 import json
+import os
+import pickle
 import re
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
-from futlib import arcs, extract, kit, montecarlo, spice
+from futlib import arcs, extract, kit, montecarlo, netlist, spice
 from futlib.arcs import Arc, SideState
 from futlib.montecarlo import CharacteriseError
 
 CASES = Path(__file__).parent / "cases" / "montecarlo"
+ROOT = Path(__file__).resolve().parents[1]
+DRIVER = ROOT / "tests" / "cases" / "workers" / "driver.py"
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
 VDD = 1.8
 LIMITS = {"lower": 0.2, "upper": 0.8, "input": 0.5, "output": 0.5, "derate": 1.0}
@@ -338,3 +346,83 @@ def test_garbled_netlist_names_deck(clkinv, how):
 def test_missing_netlist_raises(clkinv):
     with pytest.raises(FileNotFoundError):
         characterise(clkinv, clkinv["root"] / "none" / f"{CLKINV}.sp", clkinv["root"] / "none_run")
+
+
+# Interrupted samples
+
+POLL_SECONDS = 0.1
+
+
+def poll(condition, polls):
+    for _ in range(polls):
+        if condition():
+            return True
+        time.sleep(POLL_SECONDS)
+    return condition()
+
+
+def made_up_shifts(netlist_path, rows):
+    names = [device.name for device in netlist.parse(Path(netlist_path).read_text()).pmos]
+    return [{name: 0.01 * (row + 1) + 0.002 * index for index, name in enumerate(names)} for row in range(rows)]
+
+
+def start_samples(settings, folder):
+    """The driver running run_samples through futlib's command line, in its own session."""
+    folder.mkdir(parents=True, exist_ok=True)
+    arguments = folder / "samples.pickle"
+    arguments.write_bytes(pickle.dumps(settings))
+    with open(folder / "driver.out", "w") as stdout, open(folder / "driver.err", "w") as stderr:
+        return subprocess.Popen([sys.executable, str(DRIVER), "samples", str(folder / "build"), str(arguments)],
+                                env=dict(os.environ, PYTHONPATH=str(ROOT)), stdin=subprocess.DEVNULL,
+                                stdout=stdout, stderr=stderr, start_new_session=True)
+
+
+def stored(run_dir):
+    return sorted(path.parent.name for path in Path(run_dir).glob("s*/result.json"))
+
+
+def test_interrupted_samples_resume(clkinv, tmp_path):
+    shifts = made_up_shifts(clkinv["netlist"], 4)
+    settings = {"cell_record": clkinv["cell"], "fresh_netlist": str(clkinv["netlist"]), "points": clkinv["points"],
+                "limits": clkinv["limits"], "plans": None, "sample_shifts": shifts, "jobs": 1}
+    run_dir = tmp_path / "interrupted"
+    first = tmp_path / "first"
+    driver = start_samples(dict(settings, run_dir=str(run_dir)), first)
+    try:
+        # Interrupt once the first sample is stored
+        started = poll(lambda: (run_dir / "s000" / "result.json").is_file() or driver.poll() is not None, 1200)
+        progress(f"first sample stored: {stored(run_dir)}")
+        assert started and driver.poll() is None, "the first sample was not stored while the driver ran"
+        os.killpg(driver.pid, signal.SIGINT)
+        ended = poll(lambda: driver.poll() is not None, 100)
+    finally:
+        if driver.poll() is None:
+            os.killpg(driver.pid, signal.SIGKILL)
+        driver.wait()
+    stderr = (first / "driver.err").read_text()
+    progress(f"interrupted run: exit {driver.returncode}, {stored(run_dir)} stored, stderr {stderr!r}")
+    assert ended and driver.returncode == 130
+    assert "Traceback" not in stderr and len(stderr.splitlines()) == 1
+    assert stderr.startswith("futlib: interrupted: ") and "of 4 samples" in stderr and "rerun" in stderr
+    assert "s000" in stored(run_dir) and len(stored(run_dir)) < 4
+    kept = (run_dir / "s000" / "result.json").stat().st_mtime_ns
+
+    # Rerun to the end
+    second = tmp_path / "second"
+    driver = start_samples(dict(settings, run_dir=str(run_dir)), second)
+    try:
+        ended = poll(lambda: driver.poll() is not None, 3000)
+    finally:
+        if driver.poll() is None:
+            os.killpg(driver.pid, signal.SIGKILL)
+        driver.wait()
+    progress(f"rerun: exit {driver.returncode}, {stored(run_dir)} stored")
+    assert ended and driver.returncode == 0, (second / "driver.err").read_text()
+    assert (run_dir / "s000" / "result.json").stat().st_mtime_ns == kept
+
+    # Compare with a run that was never interrupted
+    whole = montecarlo.run_samples(**dict(settings, run_dir=tmp_path / "whole"))
+    for index, result in enumerate(whole):
+        resumed = json.loads((run_dir / f"s{index:03d}" / "result.json").read_text())
+        assert resumed["points"] == result["points"], f"sample {index} differs after the resume"
+    progress(f"{len(whole)} resumed samples match the uninterrupted run")
