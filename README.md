@@ -42,6 +42,8 @@ The release report is written by `python3 -m futlib.report release`. You give it
 
 The stages write under `build/`, and each reads what the one before it wrote, so a stage can be rerun alone. Every value of the command line is checked before the first stage runs, and a bad one (`--percentile 100`, `--age nan`, `--jobs 0`, a probability outside 0 to 1 or for a pin that the cell lacks) stops the command with every problem listed and nothing written.
 
+The decks of a stage run in a pool of worker processes. Ctrl-C cancels the queued decks, ends the running ones, prints one line that says how many finished and exits with status 130. The stored samples are kept, and a rerun of the same command resumes from them. The first deck that fails stops the pool in the same way, and the error names its deck. When futlib is killed, its workers and their ngspice runs end with it.
+
 | Stage | Writes |
 |---|---|
 | kit facts | `build/kit/header.json`, `build/kit/cells/CELL.json`, `build/kit/pmos.json` |
