@@ -42,8 +42,6 @@ The release report is written by `python3 -m futlib.report release`. You give it
 
 The stages write under `build/`, and each reads what the one before it wrote, so a stage can be rerun alone. Every value of the command line is checked before the first stage runs, and a bad one (`--percentile 100`, `--age nan`, `--jobs 0`, a probability outside 0 to 1 or for a pin that the cell lacks) stops the command with every problem listed and nothing written.
 
-The decks of a stage run in a pool of worker processes. Ctrl-C cancels the queued decks, ends the running ones, prints one line that says how many finished and exits with status 130. The stored samples are kept, and a rerun of the same command resumes from them. The first deck that fails stops the pool in the same way, and the error names its deck. When futlib is killed, its workers and their ngspice runs end with it.
-
 | Stage | Writes |
 |---|---|
 | kit facts | `build/kit/header.json`, `build/kit/cells/CELL.json`, `build/kit/pmos.json` |
@@ -63,7 +61,7 @@ A run folder is named from every setting that changes a shift, for example `16y_
 
 Each deck's result is stored beside it with two hashes, one of the deck and netlist it ran and one of the result's own content. A later build reuses a stored result only when both hashes still hold. A result that is truncated, edited or made by another deck is named in the log and simulated again, so a build that was stopped resumes where it stopped and writes the same library as one that ran through.
 
-Press Ctrl-C to stop a build. The queued decks are cancelled, the workers and their ngspice runs end, and one line tells you how many samples finished. Workers and ngspice runs also end when the build is killed. The first deck that fails stops the pool and is named in the error.
+The decks of a stage run in a pool of worker processes. Press Ctrl-C to stop a build: the queued decks are cancelled, the running ones end, and one line tells you how many finished before futlib exits with status 130. A rerun of the same command resumes from the stored results. The first deck that fails stops the pool in the same way, and the error names its deck. When futlib is killed, its workers and their ngspice runs end with it.
 
 Every output (libraries, netlists, JSON records, the plan and the playback tables) is written to a temporary file and renamed into place, so a kill never leaves half a file. The reduce record is written before its library. A stage that every age shares (kit facts, extraction, devices, Vtp_nom, stress, fresh characterisation, the fresh library and its playback) runs under a lock in `build/locks/`, and a file whose content is unchanged is not written again. Two ages built at once in the same `build/` folder therefore build the shared stages once, and each age has its own run and playback folders.
 
