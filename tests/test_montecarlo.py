@@ -389,26 +389,6 @@ def test_characterise_resumes(first_run, clkinv, monkeypatch):
     assert result_path.stat().st_mtime_ns == before
 
 
-def test_changed_netlist_reruns(first_run, clkinv, monkeypatch):
-    netlist = first_run["netlist"]
-    netlist.write_text(netlist.read_text() + "* comment added to change the netlist text\n")
-    calls = []
-    real_run = spice.run
-
-    def counted(*arguments, **options):
-        calls.append(arguments[0])
-        return real_run(*arguments, **options)
-
-    monkeypatch.setattr(spice, "run", counted)
-    rerun = characterise(clkinv, netlist, first_run["run"])
-    progress(f"changed netlist: {len(calls)} deck run")
-    assert len(calls) == 1
-    assert rerun["deck_hash"] != first_run["result"]["deck_hash"]
-    assert json.loads((first_run["run"] / "result.json").read_text())["deck_hash"] == rerun["deck_hash"]
-    for key, entry in rerun["points"].items():
-        assert entry["cell_rise"] == pytest.approx(first_run["result"]["points"][key]["cell_rise"], rel=1e-6)
-
-
 def counted_runs(monkeypatch):
     calls = []
     real_run = spice.run
@@ -419,6 +399,19 @@ def counted_runs(monkeypatch):
 
     monkeypatch.setattr(spice, "run", counted)
     return calls
+
+
+def test_changed_netlist_reruns(first_run, clkinv, monkeypatch):
+    netlist = first_run["netlist"]
+    netlist.write_text(netlist.read_text() + "* comment added to change the netlist text\n")
+    calls = counted_runs(monkeypatch)
+    rerun = characterise(clkinv, netlist, first_run["run"])
+    progress(f"changed netlist: {len(calls)} deck run")
+    assert len(calls) == 1
+    assert rerun["deck_hash"] != first_run["result"]["deck_hash"]
+    assert json.loads((first_run["run"] / "result.json").read_text())["deck_hash"] == rerun["deck_hash"]
+    for key, entry in rerun["points"].items():
+        assert entry["cell_rise"] == pytest.approx(first_run["result"]["points"][key]["cell_rise"], rel=1e-6)
 
 
 def stored_copy(first_run, clkinv, name):
