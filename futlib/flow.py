@@ -110,10 +110,11 @@ def signal_probabilities(build, cells, chosen):
     if strangers:
         raise FlowError(f"signal probabilities given for {', '.join(strangers)}, which is not among --cells")
     for cell, values in chosen.items():
-        if cell == "*":
+        if cell == "*" and len(cells) > 1:
             unknown = [pin for pin in values if not any(pin in pins for pins in inputs.values())]
             reason = f"no cell among {', '.join(cells)} has such an input"
         else:
+            cell = cells[0] if cell == "*" else cell
             unknown = [pin for pin in values if pin not in inputs[cell]]
             reason = f"{cell} has no such input (its inputs are {', '.join(inputs[cell])})"
         if unknown:
