@@ -8,13 +8,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from futlib import kit, workers
+from futlib import files, kit, workers
 
 LIBRARY = "sky130_fd_sc_hd"
 SCRIPT = Path(__file__).with_name("extract.tcl")
@@ -387,18 +386,6 @@ def run_magic(cell, layouts, work, pins, mode="rc", pdk="sky130A"):
 
 # Output
 
-def write_atomic(path, text):
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-
-
 def extract_cell(cell, out_dir, work_root, mode="rc", pdk="sky130A"):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -430,7 +417,7 @@ def extract_cell(cell, out_dir, work_root, mode="rc", pdk="sky130A"):
     text, counts = finish_netlist(cell, magic_text, reference, ports, title)
 
     # Write the netlist and its summary
-    write_atomic(netlist, text)
+    files.write_text(netlist, text)
     record = dict(
         cell=cell,
         devices=counts["devices"],
@@ -440,7 +427,7 @@ def extract_cell(cell, out_dir, work_root, mode="rc", pdk="sky130A"):
         resisted=pins if mode == "rc" else [],
         magic=version,
     )
-    write_atomic(summary, json.dumps(record, indent=2) + "\n")
+    files.write_text(summary, json.dumps(record, indent=2) + "\n")
     return netlist
 
 
