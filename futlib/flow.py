@@ -532,7 +532,6 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
         for table, row in reports[cell]["far_tables"].items():
             log(f"{cell} {table}: the instance is {row['distance_ps']:+.2f} ps ({row['distance_bounds']:+.2f} bounds) "
                 f"from the per-entry quantile at {row['point']}")
-    name = aged_library_name(age, percentile)
     grids = {cell: build.grid_record(cell) for cell in cells}
     comment = aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, used_probabilities, instances, grids, command)
     return write_aged(build, age, percentile, header, records, comment, reports)
