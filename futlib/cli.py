@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import extract, flow, playback
+from . import extract, flow, playback, refine
 
 DEFAULT_CELLS = ["clkinv_8"]
 DEFAULT_SEED = 1
@@ -58,6 +58,8 @@ def main(argv=None):
     grids.add_argument("--beta", type=float, required=True)
     grids.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
     grids.add_argument("--out", default=None, help="folder of the grids (default: the package's futlib/grids)")
+    grids.add_argument("--max-points", type=int, default=refine.MAX_INDEX,
+                       help=f"most index points an axis after refinement (default {refine.MAX_INDEX})")
 
     study = commands.add_parser("study-ranking", help="simulate a built age's samples on the whole grid and compare their ranks")
     common(study)
@@ -82,7 +84,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     cells = [flow.full_name(cell) for cell in arguments.cells]
     chosen = probabilities(getattr(arguments, "probability", []))
-    settings = {name: getattr(arguments, name, None) for name in ("jobs", "age", "percentile", "eta", "beta", "seed", "samples")}
+    settings = {name: getattr(arguments, name, None) for name in ("jobs", "age", "percentile", "eta", "beta", "seed", "samples", "max_points")}
     problems = flow.setting_problems(**settings, probabilities=chosen)
     if problems:
         for problem in problems:
@@ -99,7 +101,7 @@ def main(argv=None):
         elif arguments.command == "grids":
             if arguments.out:
                 build.grid_dir = Path(arguments.out)
-            flow.build_grids(build, cells, arguments.eta, arguments.beta, chosen)
+            flow.build_grids(build, cells, arguments.eta, arguments.beta, chosen, arguments.max_points)
         elif arguments.command == "lib":
             flow.build_aged(build, cells, arguments.age, arguments.percentile, arguments.eta, arguments.beta,
                             arguments.seed, arguments.samples, chosen, command)

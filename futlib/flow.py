@@ -67,7 +67,7 @@ def fresh_library_name():
 
 
 def setting_problems(jobs=None, age=None, percentile=None, eta=None, beta=None, seed=None, samples=None,
-                     probabilities=None):
+                     probabilities=None, max_points=None):
     """Every value of a command line that no stage could use, found before any stage runs.
 
     probabilities maps a cell, or '*' for every cell, to {pin: p}. A value of
@@ -83,6 +83,8 @@ def setting_problems(jobs=None, age=None, percentile=None, eta=None, beta=None, 
         problems.append(f"--percentile {percentile}: must lie between 0 and 100, both excluded")
     if seed is not None and seed < 0:
         problems.append(f"--seed {seed}: must not be negative")
+    if max_points is not None and max_points < 2:
+        problems.append(f"--max-points {max_points}: an axis needs at least two points")
     if samples is not None and samples < 1:
         problems.append(f"--samples {samples}: at least one sample is needed")
     elif samples is not None and percentile is not None and not any(text.startswith("--percentile") for text in problems):
@@ -229,7 +231,7 @@ class Build:
             shifts[device["name"]] = float(nbti.shift(stress_time, failure_time, vtp_nom, device["aratio"])) if stress_time > 0 else 0.0
         return shifts
 
-    def refine_grid(self, cell, eta, beta, vtp_nom, probabilities):
+    def refine_grid(self, cell, eta, beta, vtp_nom, probabilities, max_index=refine.MAX_INDEX):
         """Refine a cell's grid on the fresh and strongly aged netlists and commit it to grid_dir."""
         kit_cell = self.kit_cell(cell)
         kit_arcs = arcs_module.combinational_arcs(kit_cell)
@@ -241,11 +243,11 @@ class Build:
         files.write_text(strong_path, strong_text)
         log(f"refining the grid of {cell} on the fresh and strongly aged netlists")
         groups = refine.refine_cell(kit_cell, kit_arcs, {"fresh": self.fresh_netlist(cell), "strong": strong_path},
-                                    montecarlo.thresholds(self.header()), work / f"run_{cell}", self.jobs)
+                                    montecarlo.thresholds(self.header()), work / f"run_{cell}", self.jobs, max_index)
         settings = {"strong": {"p": STRONG_P, "age_years": STRONG_AGE, "eta_years": eta, "beta": beta,
                                "vtp_nom": vtp_nom, "signal_probabilities": self.stress(cell, probabilities)["signal_probabilities"]},
                     "limits": {"relative": refine.RELATIVE, "absolute_s": refine.ABSOLUTE,
-                               "max_index": refine.MAX_INDEX, "max_rounds": refine.MAX_ROUNDS}}
+                               "max_index": max_index, "max_rounds": refine.MAX_ROUNDS}}
         path = gridstore.write(cell, fresh_text, groups, settings, self.grid_dir)
         log(f"wrote {path}")
         return path
@@ -343,6 +345,10 @@ def grid_lines(grids):
     lines = ["Index grids: the kit's, refined on the fresh netlist and on one with every PMOS at"]
     for (p, age, eta, beta), names in settings.items():
         lines.append(f"p = {p:g} and {age:g} years (eta = {eta:g} years, beta = {beta:g}): {', '.join(names)},")
+    caps = sorted({record["limits"]["max_index"] for record in grids.values() if "limits" in record})
+    if caps:
+        lines.append("each interval split where bilinear interpolation missed its midpoint by 3% or 1.2 ps, furthest "
+                     f"past that bound first, up to {' or '.join(str(cap) for cap in caps)} points an axis,")
     lines.append("committed with futlib (make grids) and shared by every age of a cell.")
     return lines
 
@@ -412,10 +418,10 @@ def build_fresh(build, cells, command):
         return write_library(path, fresh_library_name(), header, records, fresh_comment(vtp_nom, grids, command))
 
 
-def build_grids(build, cells, eta, beta, probabilities):
+def build_grids(build, cells, eta, beta, probabilities, max_index=refine.MAX_INDEX):
     """Refine and commit the grid of every cell."""
     vtp_nom = build.prepare(cells)
-    return [build.refine_grid(cell, eta, beta, vtp_nom, probabilities.get(cell, {})) for cell in cells]
+    return [build.refine_grid(cell, eta, beta, vtp_nom, probabilities.get(cell, {}), max_index) for cell in cells]
 
 
 def reduce_cell(build, cell, percentile, run_dir, shift_record, arc_list, fresh_result):

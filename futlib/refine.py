@@ -1,6 +1,7 @@
 """Grid refinement"""
 
 import dataclasses
+import math
 from pathlib import Path
 
 from . import montecarlo
@@ -40,59 +41,67 @@ def evaluation_points(arc_list, slews, loads):
     return wanted
 
 
+def measured_value(values, arc, slew, load, table):
+    """One measured entry at a grid or check point (ns, pF), which must be a finite number."""
+    key = point_key(arc, slew * 1e-9, load * 1e-12)
+    if key not in values:
+        raise montecarlo.CharacteriseError(f"refinement point {key} was not measured")
+    entry = values[key]
+    if table not in entry:
+        raise montecarlo.CharacteriseError(f"refinement point of {arc.name} at {slew} ns, {load} pF has no {table}")
+    value = entry[table]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise montecarlo.CharacteriseError(f"refinement point of {arc.name} at {slew} ns, {load} pF has {table} {value!r}, not a number")
+    return value
+
+
 def interval_errors(arc_list, slews, loads, values):
-    """Worst relative miss of each slew and load interval, and whether it breaks the bound.
+    """Worst relative error and worst error over the bound of each slew and load interval.
 
     values maps point keys to measured entries. A centre that misses marks
     both of its intervals. Each checked point is listed as (relative error,
     miss, arc, table, slew, load, error over its bound).
     """
-    slew_marks = [0.0] * (len(slews) - 1)
-    load_marks = [0.0] * (len(loads) - 1)
-    slew_bad = [False] * (len(slews) - 1)
-    load_bad = [False] * (len(loads) - 1)
-    worst = []
+    slew_errors, slew_ratios = [0.0] * (len(slews) - 1), [0.0] * (len(slews) - 1)
+    load_errors, load_ratios = [0.0] * (len(loads) - 1), [0.0] * (len(loads) - 1)
+    checked = []
 
-    def at(arc, slew, load, table):
-        key = point_key(arc, slew * 1e-9, load * 1e-12)
-        if key not in values:
-            raise montecarlo.CharacteriseError(f"refinement point {key} was not measured")
-        entry = values[key]
-        if table not in entry:
-            raise montecarlo.CharacteriseError(f"refinement point of {arc.name} at {slew} ns, {load} pF has no {table}")
-        return entry[table]
-
-    def judge(simulated, interpolated):
-        return (abs(simulated - interpolated) / max(abs(simulated), 1e-15), misses(simulated, interpolated),
-                over_bound(simulated, interpolated))
+    def judge(arc, table, slew, load, interpolated, slew_interval=None, load_interval=None):
+        simulated = measured_value(values, arc, slew, load, table)
+        ratio = over_bound(simulated, interpolated)
+        error = abs(simulated - interpolated) / max(abs(simulated), 1e-15)
+        if slew_interval is not None:
+            slew_errors[slew_interval] = max(slew_errors[slew_interval], error)
+            slew_ratios[slew_interval] = max(slew_ratios[slew_interval], ratio)
+        if load_interval is not None:
+            load_errors[load_interval] = max(load_errors[load_interval], error)
+            load_ratios[load_interval] = max(load_ratios[load_interval], ratio)
+        checked.append((error, ratio > 1, arc.name, table, slew, load, ratio))
 
     for arc in arc_list:
         for table in TABLES:
+            def at(slew, load):
+                return measured_value(values, arc, slew, load, table)
+
+            # slew midpoints on every load line
             for i in range(len(slews) - 1):
-                slew = (slews[i] + slews[i + 1]) / 2
-                for j, load in enumerate(loads):
-                    error, bad, ratio = judge(at(arc, slew, load, table), (at(arc, slews[i], load, table) + at(arc, slews[i + 1], load, table)) / 2)
-                    slew_marks[i] = max(slew_marks[i], error)
-                    slew_bad[i] |= bad
-                    worst.append((error, bad, arc.name, table, slew, load, ratio))
+                for load in loads:
+                    judge(arc, table, (slews[i] + slews[i + 1]) / 2, load,
+                          (at(slews[i], load) + at(slews[i + 1], load)) / 2, slew_interval=i)
+
+            # load midpoints on every slew line
             for j in range(len(loads) - 1):
-                load = (loads[j] + loads[j + 1]) / 2
-                for i, slew in enumerate(slews):
-                    error, bad, ratio = judge(at(arc, slew, load, table), (at(arc, slew, loads[j], table) + at(arc, slew, loads[j + 1], table)) / 2)
-                    load_marks[j] = max(load_marks[j], error)
-                    load_bad[j] |= bad
-                    worst.append((error, bad, arc.name, table, slew, load, ratio))
+                for slew in slews:
+                    judge(arc, table, slew, (loads[j] + loads[j + 1]) / 2,
+                          (at(slew, loads[j]) + at(slew, loads[j + 1])) / 2, load_interval=j)
+
+            # cell centres
             for i in range(len(slews) - 1):
                 for j in range(len(loads) - 1):
-                    slew, load = (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2
-                    corners = [at(arc, s, l, table) for s in slews[i:i + 2] for l in loads[j:j + 2]]
-                    error, bad, ratio = judge(at(arc, slew, load, table), sum(corners) / 4)
-                    slew_marks[i] = max(slew_marks[i], error)
-                    load_marks[j] = max(load_marks[j], error)
-                    slew_bad[i] |= bad
-                    load_bad[j] |= bad
-                    worst.append((error, bad, arc.name, table, slew, load, ratio))
-    return slew_marks, slew_bad, load_marks, load_bad, worst
+                    corners = [at(s, l) for s in slews[i:i + 2] for l in loads[j:j + 2]]
+                    judge(arc, table, (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2,
+                          sum(corners) / 4, slew_interval=i, load_interval=j)
+    return slew_errors, slew_ratios, load_errors, load_ratios, checked
 
 
 def worst_point(items):
@@ -101,18 +110,40 @@ def worst_point(items):
     return max(items, key=lambda item: item[-1])
 
 
-def split(values, marks, bad, limit):
-    """Add the midpoint of each interval that breaks the bound, worst first, up to limit points."""
-    order = sorted((index for index, flag in enumerate(bad) if flag), key=lambda index: (-marks[index], index))
+def split(values, ratios, limit):
+    """Add the midpoint of each interval past the bound, furthest past first, up to limit points.
+
+    Intervals are ranked by error over the bound and not by relative error,
+    because a light-load interval can miss 4% on a delay of a few picoseconds
+    while a heavy-load interval misses its bound by far more.
+    """
+    order = sorted((index for index, ratio in enumerate(ratios) if ratio > 1), key=lambda index: (-ratios[index], index))
     room = max(limit - len(values), 0)
     chosen = sorted(order[:room])
     added = [(values[index] + values[index + 1]) / 2 for index in chosen]
     return sorted(values + added), len(order) - len(chosen)
 
 
-def refine_group(cell_record, arc_list, netlists, limits, run_dir, jobs=None):
+def combine(per_label, slews, loads):
+    """Interval figures of several netlists, each the worst over them, and every checked point labelled."""
+    slew_errors, slew_ratios = [0.0] * (len(slews) - 1), [0.0] * (len(slews) - 1)
+    load_errors, load_ratios = [0.0] * (len(loads) - 1), [0.0] * (len(loads) - 1)
+    checked = []
+    for label, figures in per_label.items():
+        slew_errors = [max(a, b) for a, b in zip(slew_errors, figures[0])]
+        slew_ratios = [max(a, b) for a, b in zip(slew_ratios, figures[1])]
+        load_errors = [max(a, b) for a, b in zip(load_errors, figures[2])]
+        load_ratios = [max(a, b) for a, b in zip(load_ratios, figures[3])]
+        checked += [(label,) + item for item in figures[4]]
+    return slew_errors, slew_ratios, load_errors, load_ratios, checked
+
+
+def refine_group(cell_record, arc_list, netlists, limits, run_dir, jobs=None, max_index=MAX_INDEX):
     """Refine one shared grid of arcs on every netlist given (label -> path)."""
     slews, loads = list(arc_list[0].slews), list(arc_list[0].loads)
+    if max_index < max(len(slews), len(loads)):
+        raise montecarlo.CharacteriseError(f"{cell_record['name']}: a cap of {max_index} points an axis is below the kit's "
+                                           f"{len(slews)} x {len(loads)} grid")
     measured = {label: {} for label in netlists}
     rounds, core_seconds = [], 0.0
     for number in range(MAX_ROUNDS + 1):
@@ -126,24 +157,19 @@ def refine_group(cell_record, arc_list, netlists, limits, run_dir, jobs=None):
                     raise montecarlo.CharacteriseError(f"refinement of {cell_record['name']} on {label}: no switching at {non_switching[:4]}")
                 measured[label].update(points)
                 core_seconds += seconds
-        slew_marks, slew_bad, load_marks, load_bad = [0.0] * (len(slews) - 1), [False] * (len(slews) - 1), [0.0] * (len(loads) - 1), [False] * (len(loads) - 1)
-        worst = []
-        for label in netlists:
-            marks = interval_errors(arc_list, slews, loads, measured[label])
-            slew_marks = [max(a, b) for a, b in zip(slew_marks, marks[0])]
-            slew_bad = [a or b for a, b in zip(slew_bad, marks[1])]
-            load_marks = [max(a, b) for a, b in zip(load_marks, marks[2])]
-            load_bad = [a or b for a, b in zip(load_bad, marks[3])]
-            worst += [(label,) + item for item in marks[4]]
-        worst_item = worst_point(worst)
-        rounds.append({"slews": slews, "loads": loads, "slew_interval_errors": slew_marks, "load_interval_errors": load_marks,
-                       "misses": sum(1 for item in worst if item[2]), "worst": list(worst_item)})
-        if not any(slew_bad) and not any(load_bad):
+        slew_errors, slew_ratios, load_errors, load_ratios, checked = combine(
+            {label: interval_errors(arc_list, slews, loads, measured[label]) for label in netlists}, slews, loads)
+        record = {"slews": slews, "loads": loads,
+                  "slew_interval_errors": slew_errors, "slew_interval_over_bound": slew_ratios,
+                  "load_interval_errors": load_errors, "load_interval_over_bound": load_ratios,
+                  "misses": sum(1 for item in checked if item[2]), "worst": list(worst_point(checked))}
+        rounds.append(record)
+        if max(slew_ratios + load_ratios, default=0.0) <= 1 or number == MAX_ROUNDS:
             break
-        if number == MAX_ROUNDS:
-            break
-        new_slews, slew_left = split(slews, slew_marks, slew_bad, MAX_INDEX)
-        new_loads, load_left = split(loads, load_marks, load_bad, MAX_INDEX)
+
+        # split the intervals furthest past the bound while the cap leaves room
+        new_slews, record["slew_intervals_left"] = split(slews, slew_ratios, max_index)
+        new_loads, record["load_intervals_left"] = split(loads, load_ratios, max_index)
         if new_slews == slews and new_loads == loads:
             break
         slews, loads = new_slews, new_loads
@@ -151,12 +177,12 @@ def refine_group(cell_record, arc_list, netlists, limits, run_dir, jobs=None):
             "rounds": rounds, "core_seconds": core_seconds}
 
 
-def refine_cell(cell_record, arc_list, netlists, limits, run_dir, jobs=None):
+def refine_cell(cell_record, arc_list, netlists, limits, run_dir, jobs=None, max_index=MAX_INDEX):
     """Refine every group of arcs that shares a kit grid."""
     groups = {}
     for arc in arc_list:
         groups.setdefault((arc.slews, arc.loads), []).append(arc)
-    return [refine_group(cell_record, members, netlists, limits, Path(run_dir) / f"group{index}", jobs)
+    return [refine_group(cell_record, members, netlists, limits, Path(run_dir) / f"group{index}", jobs, max_index)
             for index, members in enumerate(groups.values())]
 
 

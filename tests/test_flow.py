@@ -53,6 +53,7 @@ REFUSED = [
     (["readback", "--cells", "clkinv_8", "--age", "nan", "--percentile", "99"], ["--age nan"]),
     (["playback", "--cells", "clkinv_8", "--age", "16", "--percentile", "nan"], ["--percentile nan"]),
     (["grids", "--cells", "clkinv_8", "--eta", "nan", "--beta", "2"], ["--eta nan"]),
+    (["grids", "--cells", "clkinv_8", "--eta", "10", "--beta", "2", "--max-points", "1"], ["--max-points 1"]),
 ]
 
 

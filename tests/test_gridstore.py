@@ -103,3 +103,12 @@ def test_header_names_the_strongly_aged_netlist_of_each_grid():
     lines = flow.grid_lines(grids)
     assert "p = 0.01 and 16 years (eta = 10 years, beta = 2): clkinv_8, a2bb2o_1," in lines
     assert "p = 0.01 and 16 years (eta = 10 years, beta = 1.5): mux2i_2," in lines
+    assert not any("points an axis" in line for line in lines)
+
+
+def test_header_names_the_cap_of_each_grid():
+    strong = {"p": 0.01, "age_years": 16.0, "eta_years": 10.0, "beta": 2.0}
+    grids = {"sky130_fd_sc_hd__clkinv_8": {"strong": strong, "limits": {"max_index": 16}},
+             "sky130_fd_sc_hd__a2bb2o_1": {"strong": strong, "limits": {"max_index": 12}}}
+    lines = flow.grid_lines(grids)
+    assert lines[-2].endswith("furthest past that bound first, up to 12 or 16 points an axis,")

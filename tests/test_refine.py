@@ -69,8 +69,8 @@ def move(values, arc, slew, load, table, relative=None, absolute=None, sign=1):
 
 
 def marked(result):
-    slew_marks, slew_bad, load_marks, load_bad, _ = result
-    return [index for index, flag in enumerate(slew_bad) if flag], [index for index, flag in enumerate(load_bad) if flag]
+    _, slew_ratios, _, load_ratios, _ = result
+    return [index for index, ratio in enumerate(slew_ratios) if ratio > 1], [index for index, ratio in enumerate(load_ratios) if ratio > 1]
 
 
 # Midpoints and the bound
@@ -136,8 +136,8 @@ def test_relative_miss_marks_its_intervals(case, kind, first, second, slews_mark
     exact, moved = move(values, arc, slew, load, table, relative=0.0301, sign=sign)
     result = refine.interval_errors([arc], case["slews"], case["loads"], values)
     assert marked(result) == (slews_marked, loads_marked)
-    marks = result[0] + result[2]
-    assert max(marks) == pytest.approx(0.0301, rel=1e-9)
+    assert max(result[0] + result[2]) == pytest.approx(0.0301, rel=1e-9)
+    assert max(result[1] + result[3]) == pytest.approx(0.0301 / 0.03, rel=1e-9)
     worst = max(result[4], key=lambda item: item[0])
     assert worst[1:6] == (True, arc.name, table, slew, load)
     assert worst[6] == pytest.approx(0.0301 / 0.03, rel=1e-9)
@@ -214,34 +214,137 @@ def test_worst_point_is_furthest_past_its_bound(order):
 GRID = [0.0, 1.0, 2.0, 3.0, 4.0]
 
 
-@pytest.mark.parametrize("marks, chosen", [([0.05, 0.2, 0.09, 0.07], [2.5, 3.5]), ([0.09, 0.2, 0.05, 0.07], [0.5, 3.5])])
-def test_split_worst_first(marks, chosen):
-    bad = [True, False, True, True]
-    values, left = refine.split(GRID, marks, bad, 7)
-    progress(f"marks {marks}: adds {sorted(set(values) - set(GRID))}, {left} left")
+@pytest.mark.parametrize("ratios, chosen", [([1.1, 0.2, 1.4, 1.3], [2.5, 3.5]), ([1.4, 0.2, 1.1, 1.3], [0.5, 3.5])])
+def test_split_furthest_past_bound_first(ratios, chosen):
+    values, left = refine.split(GRID, ratios, 7)
+    progress(f"over bound {ratios}: adds {sorted(set(values) - set(GRID))}, {left} left")
     assert values == sorted(GRID + chosen)
     assert left == 1
 
 
+@pytest.mark.parametrize("ratios, chosen", [([1.001, 0.999, 0.5, 0.0], [0.5]), ([0.999, 1.001, 0.5, 0.0], [1.5])])
+def test_split_just_past_and_just_inside(ratios, chosen):
+    values, left = refine.split(GRID, ratios, 12)
+    assert values == sorted(GRID + chosen)
+    assert left == 0
+
+
 def test_split_ties_by_interval_index():
-    values, left = refine.split(GRID, [0.05, 0.05, 0.05, 0.05], [True] * 4, 6)
+    values, left = refine.split(GRID, [1.5, 1.5, 1.5, 1.5], 6)
     assert values == sorted(GRID + [0.5])
     assert left == 3
 
 
 def test_split_all_with_room():
-    values, left = refine.split(GRID, [0.05, 0.0, 0.09, 0.07], [True, False, True, True], 12)
+    values, left = refine.split(GRID, [1.6, 0.0, 3.0, 2.3], 12)
     assert values == [0.0, 0.5, 1.0, 2.0, 2.5, 3.0, 3.5, 4.0]
     assert left == 0
 
 
 @pytest.mark.parametrize("limit", [5, 4])
 def test_split_at_cap_adds_nothing(limit):
-    values, left = refine.split(GRID, [0.05, 0.2, 0.09, 0.07], [True, True, True, True], limit)
+    values, left = refine.split(GRID, [1.6, 6.0, 3.0, 2.3], limit)
     assert values == GRID
     assert left == 4
 
 
 def test_split_nothing_bad():
-    values, left = refine.split(GRID, [0.02, 0.01, 0.0, 0.029], [False] * 4, 12)
+    values, left = refine.split(GRID, [0.6, 0.3, 0.0, 1.0], 12)
     assert (values, left) == (GRID, 0)
+
+
+def two_misses(case, small_interval):
+    """A small arc that misses 6.5% relative but only 1.08 of 1.2 ps, and a large arc that misses 3.45%,
+    1.15 of its bound, on load midpoints of the two load intervals."""
+    small_arc, large_arc = make_arc(case, "A"), make_arc(case, "B")
+    values = measured(case, [small_arc], small=True)
+    values.update(measured(case, [large_arc]))
+    small_at = place(case, "load", 0, small_interval)
+    large_at = place(case, "load", 2, 1 - small_interval)
+    exact, moved = move(values, small_arc, *small_at, "cell_fall", absolute=1.3 * PS)
+    assert abs(moved - exact) / moved > 0.06
+    move(values, large_arc, *large_at, "cell_rise", relative=0.0345)
+    return [small_arc, large_arc], values
+
+
+@pytest.mark.parametrize("small_interval", [0, 1])
+def test_room_for_one_goes_to_the_interval_furthest_past_its_bound(case, small_interval):
+    arcs, values = two_misses(case, small_interval)
+    load_errors, load_ratios = refine.interval_errors(arcs, case["slews"], case["loads"], values)[2:4]
+    large_interval = 1 - small_interval
+    assert load_errors[small_interval] > load_errors[large_interval]
+    assert load_ratios[large_interval] > load_ratios[small_interval] > 1
+    loads, left = refine.split(case["loads"], load_ratios, len(case["loads"]) + 1)
+    progress(f"relative errors {[round(e, 4) for e in load_errors]}, over bound {[round(r, 3) for r in load_ratios]}: "
+             f"loads become {loads}")
+    assert loads == sorted(case["loads"] + [refine.midpoints(case["loads"])[large_interval]])
+    assert left == 1
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), float("inf"), None, "12.3e-12", True])
+def test_garbled_measurement_raises(case, garbled):
+    arc = make_arc(case)
+    values = measured(case, [arc])
+    slew, load = place(case, "slew", 1, 2)
+    values[refine.point_key(arc, slew * 1e-9, load * 1e-12)]["cell_fall"] = garbled
+    with pytest.raises(CharacteriseError, match="not a number"):
+        refine.interval_errors([arc], case["slews"], case["loads"], values)
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), "x"])
+def test_garbled_grid_point_raises(case, garbled):
+    arc = make_arc(case)
+    values = measured(case, [arc])
+    values[refine.point_key(arc, case["slews"][2] * 1e-9, case["loads"][2] * 1e-12)]["rise_transition"] = garbled
+    with pytest.raises(CharacteriseError, match="not a number"):
+        refine.interval_errors([arc], case["slews"], case["loads"], values)
+
+
+# Rounds on a stub simulator
+
+def stub_simulator(case, bumps, calls):
+    """measure_points on the bilinear tables, with a relative bump on cell_rise wherever (ns, pF) is in bumps."""
+    def measure_points(cell_record, netlist_path, run_dir, points, limits, jobs=None):
+        calls.append((Path(run_dir).parent.name, Path(run_dir).name, len(points)))
+        found = {}
+        for arc, key, slew, load in points:
+            entry = {table: bilinear(case["tables"][table], slew * 1e9, load * 1e12) for table in TABLES}
+            bump = bumps.get((round(slew * 1e9, 9), round(load * 1e12, 9)))
+            if bump:
+                entry["cell_rise"] *= 1 + bump
+            found[key] = entry
+        return found, [], 1.5
+    return measure_points
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rounds_keep_both_figures_and_split_by_bound(case, monkeypatch, order):
+    slews, loads = case["slews"], case["loads"]
+    load_mids = refine.midpoints(loads)
+    # the first load interval misses 3.3% (1.10 of its bound), the second 3.8% (1.25)
+    bumps = {(round(slews[0], 9), round(load_mids[0], 9)): 0.034, (round(slews[2], 9), round(load_mids[1], 9)): 0.039}
+    netlists = {"fresh": "fresh.sp", "strong": "strong.sp"}
+    if order < 0:
+        netlists = dict(reversed(list(netlists.items())))
+    calls = []
+    monkeypatch.setattr(refine.montecarlo, "measure_points", stub_simulator(case, bumps, calls))
+    arc = make_arc(case)
+    record = refine.refine_group({"name": "case_nand2"}, [arc], netlists, {}, "run", max_index=4)
+    progress(f"rounds {[(len(r['slews']), len(r['loads']), r['misses']) for r in record['rounds']]}, calls {calls}")
+    first = record["rounds"][0]
+    assert first["load_interval_errors"] == pytest.approx([0.034 / 1.034, 0.039 / 1.039], rel=1e-9)
+    assert first["load_interval_over_bound"] == pytest.approx([0.034 / 1.034 / 0.03, 0.039 / 1.039 / 0.03], rel=1e-9)
+    assert first["slew_interval_over_bound"] == pytest.approx([0.0, 0.0], abs=1e-9)
+    assert first["misses"] == 4 and first["load_intervals_left"] == 1 and first["slew_intervals_left"] == 0
+    assert record["loads"] == sorted(loads + [load_mids[1]])
+    assert record["slews"] == slews
+    # a second round on the cap, which stops with the first interval still past its bound
+    assert len(record["rounds"]) == 2
+    assert record["rounds"][1]["load_interval_over_bound"][0] == pytest.approx(0.034 / 1.034 / 0.03, rel=1e-9)
+    assert record["core_seconds"] == pytest.approx(1.5 * len(calls))
+    assert len(calls) == 4
+
+
+def test_cap_below_kit_grid_refused(case):
+    with pytest.raises(CharacteriseError, match="below the kit's 3 x 3 grid"):
+        refine.refine_group({"name": "case_nand2"}, [make_arc(case)], {"fresh": "fresh.sp"}, {}, "run", max_index=2)

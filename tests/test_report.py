@@ -312,3 +312,43 @@ def test_release_ci_budget_edge(tmp_path, minutes, fits):
     print(f"a2bb2o_1 at {minutes} core-minutes: {closing}")
     assert ("fits within" in closing) == fits
     assert ("does not fit" in closing) == (not fits)
+
+
+@pytest.mark.parametrize("misses, opening", [(0, "no midpoint misses 3% or 1.2 ps, and the worst sits at 0.82"),
+                                             (31, "31 midpoints still miss 3% or 1.2 ps, the worst at 1.42")])
+def test_grid_line_gives_the_worst_midpoint(misses, opening):
+    print("the grid line names the worst midpoint's figure over the bound, missed or not")
+    ratio = 1.4196 if misses else 0.8227
+    last = {"misses": misses, "worst": ["strong", 0.0426, ratio > 1, "Y_A", "cell_fall", 1.5, 0.875173, ratio]}
+    line = report.grid_misses(last)
+    assert line.startswith(opening)
+    assert line.endswith("(4.3%, strong netlist, Y_A cell_fall, slew 1.5 ns, load 0.8752 pF)")
+
+
+def test_grid_line_without_worst_fails():
+    print("a round record without its worst point fails")
+    with pytest.raises(KeyError):
+        report.grid_misses({"misses": 0})
+
+
+KIT_LOADS = [0.0005, 0.00187, 0.00702, 0.02628, 0.09845, 0.3688, 1.38154]
+
+
+@pytest.mark.parametrize("extra, split", [([0.875], True), ([0.2336], False), ([0.3688 + 1e-6], True), ([], False)])
+def test_grid_figures_last_load_interval(extra, split):
+    print("a grid record tells whether the kit's heaviest load interval gained a point")
+    loads = sorted(KIT_LOADS + extra)
+    last = {"misses": 3, "worst": ["strong", 0.04, True, "Y_A", "cell_fall", 1.5, 0.875, 1.42]}
+    record = {"cell": "c", "limits": {"max_index": 16},
+              "groups": [{"kit_slews": [0.01, 1.5], "kit_loads": KIT_LOADS, "slews": [0.01, 0.7, 1.5], "loads": loads,
+                          "rounds": [last], "core_seconds": 178.1}]}
+    figures = report.grid_figures(record)
+    assert figures["last_load_split"] is split
+    assert figures["grid"] == f"3 x {len(loads)}" and figures["kit"] == "2 x 7"
+    assert figures["worst"] == 1.42 and figures["misses"] == 3 and figures["cap"] == 16
+
+
+def test_grid_figures_two_groups_fail():
+    print("a grid record with two groups is refused by the grid study")
+    with pytest.raises(report.ReportError):
+        report.grid_figures({"cell": "c", "groups": [{}, {}]})
