@@ -68,8 +68,8 @@ First review
    * - 11
      - Bilinear interpolation on the kit grid missed an aged clkinv_8 by 4.3% in rise delay and 4.6% in rise transition.
      - medium
-     - Refine at 3% or 1.2 ps on the fresh and a strongly aged netlist.
-     - the committed grids ``futlib/grids/CELL.json`` written by ``make grids``, sign-off's between-point arcs, and the playback gate at two unseen points in every grid cell of every library (``make playback`` in CI, and each age of ``make release``)
+     - Refine at 3% or 1.2 ps on the fresh and a strongly aged netlist. Where the cap of points an axis leaves room for only some intervals, those furthest past that bound are split first, not those with the largest relative error, and the cap is 16 points an axis. With a cap of 12 either order left clkinv_8's last load interval unsplit and 31 midpoints past the bound (worst 1.42 of it), and its playback worst was 0.959 fresh and 0.965 at 16 years. With 16 every midpoint of the three cells lies within the bound.
+     - the committed grids ``futlib/grids/CELL.json`` written by ``make grids``, with the grids and playback before and after the change in ``reports/grids.md``; ``tests/test_refine.py`` (the interval furthest past its bound wins the one split left, in both orders, against one with the larger relative error; a case just past and just inside the bound; a garbled measurement; the rounds of a stub simulator); sign-off's between-point arcs; and the playback gate at two unseen points in every grid cell of every library (``make playback`` in CI, and each age of ``make release``)
    * - 12
      - The 1st and 99th percentile libraries of clkinv_8 differ by only 0.9% to 3.1%, so no value bound catches the planted percentile fault.
      - medium

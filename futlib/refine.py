@@ -8,7 +8,7 @@ from . import montecarlo
 
 RELATIVE = 0.03
 ABSOLUTE = 1.2e-12
-MAX_INDEX = 12
+MAX_INDEX = 16
 MAX_ROUNDS = 4
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

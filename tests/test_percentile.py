@@ -103,9 +103,9 @@ def test_ranking_points_of_the_committed_clkinv_8_grid():
               tuple(group["loads"]), tuple(group["kit_slews"]), tuple(group["kit_loads"]))
     indices = arc.ranking_indices()
     centre = (group["slews"].index(group["kit_slews"][3]), group["loads"].index(group["kit_loads"][3]))
-    progress(f"clkinv_8 12 x 12: {indices}, kit centre at {centre}")
-    assert indices == [(0, 0), (0, 11), (11, 0), (11, 11), (4, 6)]
-    assert centre == (4, 6)
+    progress(f"clkinv_8 {len(group['slews'])} x {len(group['loads'])}: {indices}, kit centre at {centre}")
+    assert indices == [(0, 0), (0, 15), (12, 0), (12, 15), (4, 7)]
+    assert centre == (4, 7)
 
 
 def test_ranking_points_without_a_template_use_the_grid():

@@ -91,7 +91,7 @@ Each sample is one ngspice deck that holds every measurement of the cell at its 
 
 A cell with side inputs gets one arc per sensitising side state, each with its `when` and its own `timing_sense`. a2bb2o_1 has 12 such states and mux2i_2 has 6. The side inputs are held at their levels for the whole transient.
 
-The kit's index grids are refined once a cell by `make grids`, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years (eta 10 years, beta 2). An interval gains its midpoint when bilinear interpolation misses the simulated midpoint by more than 3% or 1.2 ps, up to 12 points an axis. The grids are committed in `futlib/grids/`, each with a hash of its netlist's sorted element lines, and every library of a cell shares its grid. Run `make grids` again after any change to extraction.
+The kit's index grids are refined once a cell by `make grids`, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years (eta 10 years, beta 2). An interval gains its midpoint when bilinear interpolation misses the simulated midpoint or cell centre by more than 3% or 1.2 ps, whichever is larger, up to 16 points an axis (`futlib grids --max-points`). Where the cap leaves room for only some intervals, those furthest past that bound are split first, ties to the lower index, because a light-load interval can miss by a large relative error on a delay of a few picoseconds. `reports/grids.md` compares the grids and their playback with those of the former cap of 12. The grids are committed in `futlib/grids/`, each with a hash of its netlist's sorted element lines, and every library of a cell shares its grid. Run `make grids` again after any change to extraction.
 
 The ranking points of a table are the four corners and the centre of its kit template, which refinement keeps. Every sample is simulated at the ranking points of every arc and side state only, and the fresh cell and the percentile instance are each simulated on the whole grid in one deck. Every deck sets `.options klu noinit`.
 
