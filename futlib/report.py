@@ -609,7 +609,8 @@ def grid_study(cells, before_grids, after_grids, before_build, after_build, befo
         "",
         "A midpoint or centre misses when bilinear interpolation is off the simulation by more than 3% or 1.2 ps, "
         "whichever is larger, on the fresh or the strongly aged netlist. The worst figure is that error over the bound "
-        "in the last round. The last load interval is the kit's heaviest one.",
+        "in the last round. The last load interval is the kit's heaviest one. The fresh cell and the percentile "
+        "instance each take one transient a grid point, in one deck.",
         "",
         "| Cell | Kit grid | Grid before | Grid after | Cap before, after | Misses before, after | Worst before, after | "
         "Last load interval split, before, after | Refinement core-seconds before, after |",
@@ -622,17 +623,30 @@ def grid_study(cells, before_grids, after_grids, before_build, after_build, befo
         lines.append(f"| {cell} | {new['kit']} | {old['grid']} | {new['grid']} | {old['cap']}, {new['cap']} | "
                      f"{old['misses']}, {new['misses']} | {old['worst']:.2f}, {new['worst']:.2f} | {split_text} | "
                      f"{old['core_seconds']:.0f}, {new['core_seconds']:.0f} |")
+    for cell in cells:
+        old = read(Path(before_grids) / f"{cell}.json")["groups"]
+        new = read(Path(after_grids) / f"{cell}.json")["groups"]
+        if [(group["slews"], group["loads"]) for group in old] == [(group["slews"], group["loads"]) for group in new]:
+            lines += ["", f"The grid of {cell} did not change, so its libraries and playback points are those of before."]
     lines += ["", "## Playback", "",
               "Each library was played back at two unseen points in every grid cell. The figure is the worst error over "
-              "5% or 2 ps.", "",
-              "| Cell | Library | Worst before | Worst after | Where after |", "|---|---|---|---|---|"]
+              "5% or 2 ps. Each unseen point takes two transients, a probe that sets its windows and the measured run, "
+              "each with both output edges.", "",
+              "| Cell | Library | Worst before | Worst after | Where after | Transients before, after | "
+              "Core-seconds before, after |", "|---|---|---|---|---|---|---|"]
     for cell, library in libraries:
-        old, new = (playback_worst(Path(build) / "reports" / f"playback_{library}.csv") for build in (before_build, after_build))
-        if cell not in old or cell not in new:
-            raise ReportError(f"{library}: no playback of {cell} in {before_build} or {after_build}")
-        old, new = old[cell], new[cell]
+        worst, cost = [], []
+        for build in (before_build, after_build):
+            record = read(Path(build) / "reports" / f"playback_{library}.json")
+            rows = playback_worst(Path(build) / "reports" / f"playback_{library}.csv")
+            if cell not in rows or cell not in record["transients"]:
+                raise ReportError(f"{build}: no playback of {cell} in {library}")
+            worst.append(rows[cell])
+            cost.append((record["transients"][cell], record["core_seconds"][cell]))
+        old, new = worst
         lines.append(f"| {cell} | {library} | {old['ratio']:.3f} | {new['ratio']:.3f} | {new['arc']} {new['table']} at "
-                     f"{float(new['slew_ns']):.4g} ns, {float(new['load_pf']):.4g} pF |")
+                     f"{float(new['slew_ns']):.4g} ns, {float(new['load_pf']):.4g} pF | {cost[0][0]}, {cost[1][0]} | "
+                     f"{cost[0][1]:.0f}, {cost[1][1]:.0f} |")
     lines.append("")
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text("\n".join(lines))

@@ -352,3 +352,39 @@ def test_grid_figures_two_groups_fail():
     print("a grid record with two groups is refused by the grid study")
     with pytest.raises(report.ReportError):
         report.grid_figures({"cell": "c", "groups": [{}, {}]})
+
+
+def grid_record(cell, loads, cap, worst):
+    last = {"misses": 0, "worst": ["strong", 0.02, False, "Y_A", "cell_fall", 1.5, 0.6, worst]}
+    return {"cell": cell, "limits": {"max_index": cap},
+            "groups": [{"kit_slews": [0.01, 1.5], "kit_loads": KIT_LOADS, "slews": [0.01, 1.5], "loads": loads,
+                        "rounds": [last], "core_seconds": 10.0}]}
+
+
+def study_build(path, cell, ratio, transients):
+    (path / "reports").mkdir(parents=True)
+    write_csv(path / "reports" / "playback_lib.csv",
+              ["cell", "arc", "table", "slew_ns", "load_pf", "error_pct", "ratio"],
+              [[cell, "Y_A", "cell_fall", "1.436", "0.622", "-4.6", str(ratio)], [cell, "Y_A", "cell_rise", "0.1", "0.01", "1", "0.1"]])
+    (path / "reports" / "playback_lib.json").write_text(json.dumps({"transients": {cell: transients}, "core_seconds": {cell: 42.0}}))
+
+
+def test_grid_study_rows(tmp_path):
+    print("the grid study gives each cell's grids, misses and playback before and after")
+    cell, other = "sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__a2bb2o_1"
+    for folder, loads, cap, worst in (("before", KIT_LOADS, 12, 1.42), ("after", sorted(KIT_LOADS + [0.875]), 16, 0.82)):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / f"{cell}.json").write_text(json.dumps(grid_record(cell, loads, cap, worst)))
+        (tmp_path / folder / f"{other}.json").write_text(json.dumps(grid_record(other, KIT_LOADS, cap, 0.5)))
+    study_build(tmp_path / "old", cell, 0.959, 484)
+    study_build(tmp_path / "new", cell, 0.466, 720)
+    out = tmp_path / "grids.md"
+    report.grid_study([cell, other], tmp_path / "before", tmp_path / "after", tmp_path / "old", tmp_path / "new",
+                      "run a", "run b", [(cell, "lib")], out)
+    text = out.read_text()
+    assert f"| {cell} | 2 x 7 | 2 x 7 | 2 x 8 | 12, 16 | 0, 0 | 1.42, 0.82 | no, yes | 10, 10 |" in text
+    assert f"The grid of {other} did not change" in text and f"The grid of {cell} did not change" not in text
+    assert f"| {cell} | lib | 0.959 | 0.466 | Y_A cell_fall at 1.436 ns, 0.622 pF | 484, 720 | 42, 42 |" in text
+    with pytest.raises(report.ReportError):
+        report.grid_study([cell], tmp_path / "before", tmp_path / "after", tmp_path / "old", tmp_path / "absent",
+                          "run a", "run b", [(cell, "lib")], out)
