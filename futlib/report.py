@@ -653,6 +653,17 @@ def grid_study(cells, before_grids, after_grids, before_build, after_build, befo
     print(f"futlib: wrote {out_path}")
 
 
+def pairs(items, form):
+    """NAME=VALUE items of a command line as (name, value), refusing any other form."""
+    found = []
+    for item in items:
+        name, separator, value = item.partition("=")
+        if not separator or not name or not value:
+            raise ReportError(f"{item!r} is not {form}")
+        found.append((name, value))
+    return found
+
+
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
@@ -684,12 +695,7 @@ def main(argv=None):
         parser.add_argument("--out", required=True)
         arguments = parser.parse_args(argv[1:])
         try:
-            libraries = []
-            for item in arguments.playback:
-                cell, separator, library = item.partition("=")
-                if not separator or not cell or not library:
-                    raise ReportError(f"playback {item!r} is not CELL=LIBRARY")
-                libraries.append((flow.full_name(cell), library))
+            libraries = [(flow.full_name(cell), library) for cell, library in pairs(arguments.playback, "CELL=LIBRARY")]
             grid_study([flow.full_name(cell) for cell in arguments.cells], arguments.before_grids, arguments.after_grids,
                        arguments.before_build, arguments.after_build, arguments.before_run, arguments.after_run,
                        libraries, arguments.out)
@@ -731,12 +737,7 @@ def main(argv=None):
         parser.add_argument("--out", required=True)
         arguments = parser.parse_args(argv[1:])
         try:
-            transcripts = []
-            for item in arguments.signoff:
-                label, separator, path = item.partition("=")
-                if not separator or not label or not path:
-                    raise ReportError(f"sign-off transcript {item!r} is not LABEL=FILE")
-                transcripts.append((label, path))
+            transcripts = pairs(arguments.signoff, "LABEL=FILE")
             release(arguments.build, arguments.reports or Path(arguments.build) / "reports",
                     [flow.full_name(cell) for cell in arguments.cells], arguments.percentile, arguments.run, arguments.log,
                     arguments.ci_log, arguments.ci_run, [flow.full_name(cell) for cell in arguments.ci_cells],

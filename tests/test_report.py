@@ -388,3 +388,15 @@ def test_grid_study_rows(tmp_path):
     with pytest.raises(report.ReportError):
         report.grid_study([cell], tmp_path / "before", tmp_path / "after", tmp_path / "old", tmp_path / "absent",
                           "run a", "run b", [(cell, "lib")], out)
+
+
+@pytest.mark.parametrize("item", ["aged", "=build/x.txt", "aged=", ""])
+def test_pairs_refuse_other_forms(item):
+    print(f"{item!r} is refused as a NAME=VALUE item")
+    with pytest.raises(report.ReportError):
+        report.pairs(["fresh=a.txt", item], "LABEL=FILE")
+
+
+def test_pairs_keep_order_and_later_equals():
+    print("NAME=VALUE items keep their order, and a value may hold '='")
+    assert report.pairs(["b=1", "a=x=y"], "LABEL=FILE") == [("b", "1"), ("a", "x=y")]
