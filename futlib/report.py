@@ -141,6 +141,13 @@ def grid_misses(last_round):
     return f"{last_round['misses']} midpoints still miss 3% or 1.2 ps, the worst at {ratio:.2f} of that bound ({where})"
 
 
+def publish(lines, out_path):
+    """Write a report's lines and say where."""
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text("\n".join(lines))
+    print(f"futlib: wrote {out_path}")
+
+
 def verdict(build, name):
     return transcript_verdict(Path(build) / f"signoff_{name}.txt")
 
@@ -260,9 +267,7 @@ def write(build, cells, fresh_cells, age, percentile, run_name, ci_log, out_path
         f"{fresh_report['figures']['kit_median_error_tt_extracted_pct']:.2f}%.",
         "",
     ]
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text("\n".join(lines))
-    print(f"futlib: wrote {out_path}")
+    publish(lines, out_path)
 
 
 def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_run, ci_cells, transcripts, out_path):
@@ -381,9 +386,7 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
     for label, path in transcripts:
         lines.append(f"| {label} | {transcript_verdict(path)} |")
     lines.append("")
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text("\n".join(lines))
-    print(f"futlib: wrote {out_path}")
+    publish(lines, out_path)
 
 
 def csv_rows(path, columns):
@@ -531,9 +534,7 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
         lines.append(f"| {cell} | {refine_seconds:.0f} | {fresh['transients']}, {fresh['core_seconds']:.1f}, "
                      f"{fresh['core_seconds'] / fresh['transients']:.3f} | {monte_carlo} | {fresh_playback[cell]:.0f} | {played} |")
     lines.append("")
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text("\n".join(lines))
-    print(f"futlib: wrote {out_path}")
+    publish(lines, out_path)
 
 
 def far_from_quantile(row, samples):
@@ -581,9 +582,7 @@ def ranking_study(build, cell, age, run_name, out_path):
               "| Samples simulated on | Transients | Core-seconds |", "|---|---|---|",
               f"| the whole grid | {whole['transients']} | {whole['core_seconds']:.0f} |",
               f"| the ranking points, with the instance deck | {points['transients']} | {points['core_seconds']:.0f} |", ""]
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text("\n".join(lines))
-    print(f"futlib: wrote {out_path}")
+    publish(lines, out_path)
 
 
 def grid_figures(record):
@@ -648,9 +647,7 @@ def grid_study(cells, before_grids, after_grids, before_build, after_build, befo
                      f"{float(new['slew_ns']):.4g} ns, {float(new['load_pf']):.4g} pF | {cost[0][0]}, {cost[1][0]} | "
                      f"{cost[0][1]:.0f}, {cost[1][1]:.0f} |")
     lines.append("")
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text("\n".join(lines))
-    print(f"futlib: wrote {out_path}")
+    publish(lines, out_path)
 
 
 def pairs(items, form):
