@@ -76,7 +76,7 @@ def interval_errors(arc_list, slews, loads, values):
         if load_interval is not None:
             load_errors[load_interval] = max(load_errors[load_interval], error)
             load_ratios[load_interval] = max(load_ratios[load_interval], ratio)
-        checked.append((error, ratio > 1, arc.name, table, slew, load, ratio))
+        checked.append((error, misses(simulated, interpolated), arc.name, table, slew, load, ratio))
 
     for arc in arc_list:
         for table in TABLES:
