@@ -75,13 +75,16 @@ def _finished(future):
 
 def _stop_pool(pool, stop, others):
     stop.set()
-    pool.shutdown(wait=False, cancel_futures=True)
     live = [child for child in multiprocessing.active_children() if child not in others]
     for child in live:
         child.terminate()
     for child in live:
         child.join()
-    pool.shutdown(wait=True)
+
+    # Join the pool's manager thread as well. A first shutdown without waiting
+    # drops the pool's hold on it, and one still running at exit races the
+    # interpreter's own clean-up, which then prints a traceback.
+    pool.shutdown(wait=True, cancel_futures=True)
 
 
 def run(function, tasks, jobs=None, what="tasks", where=None, progress=None):

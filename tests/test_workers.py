@@ -4,12 +4,13 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
 import pytest
 
-from futlib import extract, montecarlo
+from futlib import extract, montecarlo, workers
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "workers"
@@ -208,3 +209,38 @@ def test_none_means_every_core(monkeypatch):
     results = montecarlo.run_samples({"name": CELL}, "none.sp", "unused", [], {}, None, [0, 1], jobs=None)
     progress(f"jobs=None on a machine of {os.cpu_count()} cores: {results}")
     assert results == [0, 1]
+
+
+# Threads left by a stopped pool
+
+def sleeping_task(seconds):
+    time.sleep(seconds)
+    return seconds
+
+
+def failing_task(seconds):
+    if seconds == 0:
+        raise RuntimeError("deck 0 failed")
+    time.sleep(seconds)
+    return seconds
+
+
+def test_interrupted_pool_leaves_no_thread():
+    before = set(threading.enumerate())
+    timer = threading.Timer(1.0, os.kill, (os.getpid(), signal.SIGINT))
+    timer.start()
+    with pytest.raises(workers.Interrupted, match="0 of 4 tasks finished"):
+        workers.run(sleeping_task, [30] * 4, jobs=2)
+    timer.join()
+    left = set(threading.enumerate()) - before
+    progress(f"threads left after Ctrl-C: {[thread.name for thread in left]}")
+    assert not left
+
+
+def test_failed_pool_leaves_no_thread():
+    before = set(threading.enumerate())
+    with pytest.raises(RuntimeError, match="deck 0 failed"):
+        workers.run(failing_task, [0, 30, 30, 30], jobs=2)
+    left = set(threading.enumerate()) - before
+    progress(f"threads left after a failed task: {[thread.name for thread in left]}")
+    assert not left
