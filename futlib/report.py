@@ -592,7 +592,7 @@ def grid_figures(record):
     group = record["groups"][0]
     last = group["rounds"][-1]
     return {"kit": f"{len(group['kit_slews'])} x {len(group['kit_loads'])}",
-            "grid": f"{len(group['slews'])} x {len(group['loads'])}", "points": len(group["slews"]) * len(group["loads"]),
+            "grid": f"{len(group['slews'])} x {len(group['loads'])}", "axes": (group["slews"], group["loads"]),
             "cap": record["limits"]["max_index"], "misses": last["misses"], "worst": last["worst"][-1],
             "core_seconds": group["core_seconds"], "last_load_split": len(group["loads"]) > 1 and any(
                 group["kit_loads"][-2] < load < group["kit_loads"][-1] for load in group["loads"])}
@@ -615,6 +615,7 @@ def grid_study(cells, before_grids, after_grids, before_build, after_build, befo
         "Last load interval split, before, after | Refinement core-seconds before, after |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
+    unchanged = []
     for cell in cells:
         old = grid_figures(read(Path(before_grids) / f"{cell}.json"))
         new = grid_figures(read(Path(after_grids) / f"{cell}.json"))
@@ -622,11 +623,10 @@ def grid_study(cells, before_grids, after_grids, before_build, after_build, befo
         lines.append(f"| {cell} | {new['kit']} | {old['grid']} | {new['grid']} | {old['cap']}, {new['cap']} | "
                      f"{old['misses']}, {new['misses']} | {old['worst']:.2f}, {new['worst']:.2f} | {split_text} | "
                      f"{old['core_seconds']:.0f}, {new['core_seconds']:.0f} |")
-    for cell in cells:
-        old = read(Path(before_grids) / f"{cell}.json")["groups"]
-        new = read(Path(after_grids) / f"{cell}.json")["groups"]
-        if [(group["slews"], group["loads"]) for group in old] == [(group["slews"], group["loads"]) for group in new]:
-            lines += ["", f"The grid of {cell} did not change, so its libraries and playback points are those of before."]
+        if old["axes"] == new["axes"]:
+            unchanged.append(cell)
+    for cell in unchanged:
+        lines += ["", f"The grid of {cell} did not change, so its libraries and playback points are those of before."]
     lines += ["", "## Playback", "",
               "Each library was played back at two unseen points in every grid cell. The figure is the worst error over "
               "5% or 2 ps. Each unseen point takes two transients, a probe that sets its windows and the measured run, "
