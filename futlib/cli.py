@@ -65,6 +65,10 @@ def main(argv=None):
     common(study)
     aged(study)
 
+    rules = commands.add_parser("study-rules", help="simulate the instance of each percentile rule of the study at the ranking points")
+    common(rules)
+    aged(rules)
+
     check = commands.add_parser("capacitance", help="extract cells where needed and check every net's capacitance")
     common(check)
 
@@ -94,7 +98,7 @@ def main(argv=None):
     build = flow.Build(arguments.build, arguments.jobs)
     command = flow.command_line()
     try:
-        if arguments.command in ("lib", "grids", "study-ranking"):
+        if arguments.command in ("lib", "grids", "study-ranking", "study-rules"):
             chosen = flow.signal_probabilities(build, cells, chosen)
         if arguments.command == "fresh":
             flow.build_fresh(build, cells, command)
@@ -112,7 +116,16 @@ def main(argv=None):
                 for row in study["groups"]:
                     print(f"futlib: {cell} {row['group']}: rank correlation {row['rank_correlation']:.3f}, instance at "
                           f"rank {row['instance_rank_on_grid']} of {study['samples']} on the whole grid "
-                          f"(the quantile's rank is {row['target_rank']})")
+                          f"(the quantile's rank is {row['target_rank']}), {row['instance_distance_bounds']:+.2f} bounds "
+                          f"from the quantile")
+        elif arguments.command == "study-rules":
+            for cell in cells:
+                study = flow.rule_study(build, cell, arguments.age, arguments.percentile, arguments.eta, arguments.beta,
+                                        arguments.seed, arguments.samples, chosen.get(cell, {}))
+                for rule in study["rules"]:
+                    worst = max(rule["worst"].values(), key=lambda row: abs(row["distance_bounds"]))
+                    print(f"futlib: {cell} {rule['rule']}: worst {worst['table']} {worst['distance_bounds']:+.2f} bounds "
+                          f"at {worst['point']}, rank {worst['rank']}")
         elif arguments.command == "capacitance":
             failed = []
             for cell in cells:

@@ -365,11 +365,21 @@ def fresh_comment(vtp_nom, grids, command):
     ]
 
 
+def repair_text(record):
+    """The repair's moves as a header states them."""
+    if not record["moves"]:
+        return f"no device moved, predicted worst distance {record['worst_after']:.2f} bounds"
+    moves = ", ".join(f"{move['device']} from sample {move['from_sample']} to sample {move['sample']}" for move in record["moves"])
+    return f"{moves}; predicted worst distance {record['worst_before']:.2f} to {record['worst_after']:.2f} bounds"
+
+
 def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabilities, instances, grids, command):
     chosen = []
     for cell, choice in instances.items():
         picks = ", ".join(f"{group['name']} sample {group['sample']}" for group in choice["groups"])
         chosen.append(f"{cell.replace(PREFIX, '')}: {picks}")
+        if choice["repair"] is not None:
+            chosen.append(f"{cell.replace(PREFIX, '')} repair: {repair_text(choice['repair'])}")
     signals = "; ".join(f"{cell}: " + ", ".join(f"{pin}={exact(value)}" for pin, value in values.items())
                         for cell, values in probabilities.items())
     return [
@@ -378,10 +388,15 @@ def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabiliti
         f"dVtp = 0.1 Vtp_nom exp(gamma (Vgs - Vdd)) t^n / (Aratio^0.5 tfail^n), tfail = eta (-ln(1 - p))^(1/beta)",
         f"n = {nbti.N:.6f}, gamma = {nbti.GAMMA:g}, eta = {exact(eta)} years, beta = {exact(beta)}",
         f"age = {exact(age)} years, percentile = {exact(percentile)}",
-        "Percentile instance of each cell: a rise and a fall group of each output pin, each group's statistic the",
-        "mean over its tables' ranking points (corners and centre of the kit template) of (aged - fresh) over",
-        "max(5% of fresh, 2 ps); the group's sample sits at rank ceil(q N / 100) by that statistic, ties by index;",
-        "each PMOS takes its shift from the sample of the group whose statistic correlates most strongly with it.",
+        "Percentile instance of each cell: a rise and a fall group of each output pin and related pin, each",
+        "group's statistic the mean over its tables' ranking points (corners and centre of the kit template) of",
+        "(aged - fresh) over max(5% of fresh, 2 ps). The group's sample sits at rank ceil(q N / 100) by that",
+        "statistic, ties by index. Each PMOS takes its shift from the sample of the group on which its",
+        "least-squares slope is largest in magnitude, ties to the first group in pin order, rise before fall.",
+        "Repair: a linear model of every ranking-point entry on the shifts, fitted over the samples that switch",
+        f"everywhere, predicts the distance from each entry's quantile; while the worst exceeds {tables.REPAIR_STOP:g} bounds,",
+        "one device takes another of its sampled shifts, the move that lowers the worst most (ties to the",
+        f"smaller sum of squares, then device order, then sample index), at most {tables.REPAIR_MOVES} moves.",
         *[f"  {line}" for line in chosen],
         "The instance netlist, with its gate-series sources, ships beside the library.",
         f"seed = {seed}, samples = {samples}",
@@ -530,9 +545,11 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
         records.append(tables.cell_record(build.kit_cell(cell), arc_list, instance_result, spice.VDD))
         write_instance_netlist(build, cell, corner, choice["shifts"])
 
-        rows = tables.distances(arc_list, fresh_result["points"], sample_results, instance_result, quantile)
+        rows = tables.distances(arc_list, fresh_result["points"], sample_results, instance_result, quantile,
+                                choice["repair"]["predicted"] if choice["repair"] else None)
         reports[cell] = {"run": str(run_dir.relative_to(build.root)), "instance_dir": str(instance_dir.relative_to(build.root)),
                          "samples": len(sample_results), "groups": choice["groups"], "devices": choice["devices"],
+                         "repair": choice["repair"],
                          "shifts": choice["shifts"], "distances": rows, "far_tables": tables.far_tables(rows),
                          "cost": age_cost(sample_results, instance_result)}
         for table, row in reports[cell]["far_tables"].items():
@@ -636,15 +653,70 @@ def ranking_study(build, cell, age, percentile, eta, beta, seed, samples, probab
         by_grid = [tables.statistic(on_grid, fresh_result["points"], sample) for sample in whole]
         instance_value = tables.statistic(on_grid, fresh_result["points"], instance)
         chosen = tables.percentile_instance(by_points, quantile)
+        grid_sample = tables.percentile_instance(by_grid, quantile)
         rows.append({"group": at_points["name"], "rank_correlation": tables.rank_correlation(by_points, by_grid),
-                     "sample": chosen, "sample_rank_on_grid": tables.rank_of(by_grid, chosen),
-                     "grid_sample": tables.percentile_instance(by_grid, quantile),
+                     "sample": chosen, "sample_rank_on_grid": tables.rank_of(by_grid, chosen), "grid_sample": grid_sample,
                      "instance_rank_on_grid": sum(1 for value in by_grid if value <= instance_value),
-                     "target_rank": position + 1})
+                     "target_rank": position + 1, "instance_distance_bounds": instance_value - by_grid[grid_sample]})
     cost = {"whole_grid": {"transients": sum(result["transients"] for result in whole),
                            "core_seconds": sum(result["core_seconds"] for result in whole)},
             "ranking_points": entry["cost"]}
     study = {"cell": cell, "age_years": age, "percentile": percentile, "run": entry["run"], "samples": samples,
              "groups": rows, "cost": cost}
     write_json(build.root / "reports" / f"ranking_study_{cell}_{age_tag(age)}.json", study)
+    return study
+
+
+STUDY_RULES = (
+    ("correlation, groups per output edge", "output", "correlation", False),
+    ("slope, groups per output edge", "output", "slope", False),
+    ("slope, groups per arc edge", "arc", "slope", False),
+    ("slope, groups per arc edge, repaired", "arc", "slope", True),
+)
+
+
+def rule_study(build, cell, age, percentile, eta, beta, seed, samples, probabilities):
+    """The instance of each rule of the study, simulated at the ranking points of a built age."""
+    record = reduce_record(build, age, percentile)
+    entry, run_dir, shift_record, _ = cell_runs(build, record, cell)
+    if run_dir != build.run_dir(cell, age, eta, beta, seed, samples, probabilities):
+        raise FlowError(f"{cell}: the library's run folder {run_dir.name} has other settings than the study asks for")
+    arc_list = build.arcs(cell)
+    plans, fresh_result = build.fresh(cell, arc_list)
+    sample_results = build.load_samples(run_dir, samples)
+    quantile = nbti.quantile_from_percentile(percentile)
+
+    # Build each rule's instance from the stored samples
+    choices = []
+    for label, by, attribution, with_repair in STUDY_RULES:
+        try:
+            choice = tables.percentile_groups(tables.groups(arc_list, by=by), fresh_result["points"], sample_results,
+                                              shift_record, quantile, attribution, with_repair)
+        except tables.ReduceError as error:
+            raise FlowError(f"{cell} ({label}): {error}") from error
+        choices.append(choice)
+
+    # Simulate every instance at the ranking points
+    points = montecarlo.ranking_points(arc_list)
+    log(f"characterising {len(choices)} instances of {cell} at {len(points)} ranking points")
+    results = montecarlo.run_samples(build.kit_cell(cell), build.fresh_netlist(cell), run_dir, points,
+                                     montecarlo.thresholds(build.header()), plans, [choice["shifts"] for choice in choices],
+                                     build.jobs, folder="rule")
+    rules = []
+    for (label, by, attribution, with_repair), choice, result in zip(STUDY_RULES, choices, results):
+        if result["non_switching"]:
+            raise FlowError(f"{cell} ({label}): {montecarlo.not_switching(result)}")
+        repair = choice["repair"]
+        rows = tables.distances(arc_list, fresh_result["points"], sample_results, result, quantile,
+                                repair["predicted"] if repair else None)
+        worst = {}
+        for row in rows:
+            if row["table"] not in worst or abs(row["distance_bounds"]) > abs(worst[row["table"]]["distance_bounds"]):
+                worst[row["table"]] = row
+        rules.append({"rule": label, "groups": by, "attribution": attribution, "repaired": with_repair,
+                      "devices": choice["devices"], "worst": worst, "repair": repair,
+                      "model_error_bounds": max(abs(row["distance_bounds"] - row["predicted_bounds"]) for row in rows) if repair else None,
+                      "transients": result["transients"], "core_seconds": result["core_seconds"]})
+    study = {"cell": cell, "age_years": age, "percentile": percentile, "run": entry["run"], "samples": samples, "rules": rules}
+    write_json(build.root / "reports" / f"rule_study_{cell}_{age_tag(age)}.json", study)
     return study

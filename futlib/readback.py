@@ -13,7 +13,9 @@ EDGE_TABLES = (("rise", ("cell_rise", "rise_transition")), ("fall", ("cell_fall"
 MATCH_NS = 5e-6
 BOUND_FRACTION = 0.05
 BOUND_FLOOR = 2e-12
-TIE = 1e-12
+TIE = 1e-9
+REPAIR_STOP = 0.5
+REPAIR_MOVES = 50
 SHIFT_ABSOLUTE = 1e-9
 SHIFT_RELATIVE = 1e-7
 
@@ -221,14 +223,20 @@ def _fresh_result(path, by_arc):
 
 # Groups, statistics and ranks
 
-def output_groups(arcs):
-    """Rise and fall group of each output pin, pins in the order of their first arc."""
-    pins = list(dict.fromkeys(arc["pin"] for arc in arcs))
+def arc_groups(arcs):
+    """Rise and fall group of each output pin and related pin, in the order of their first arc."""
+    keys = []
+    for arc in arcs:
+        if arc.get("timing_type", "combinational") != "combinational":
+            raise ReadbackError(f"{arc['name']}: read-back of {arc['timing_type']} arcs is not built")
+        key = (arc["pin"], arc["related_pin"])
+        if key not in keys:
+            keys.append(key)
     groups = []
-    for pin in pins:
-        members = [arc["name"] for arc in arcs if arc["pin"] == pin]
+    for pin, related in keys:
+        members = [arc["name"] for arc in arcs if (arc["pin"], arc["related_pin"]) == (pin, related)]
         for edge, tables in EDGE_TABLES:
-            groups.append({"name": f"{pin} {edge}", "arcs": members, "tables": tables})
+            groups.append({"name": f"{pin} {related} {edge}", "arcs": members, "tables": tables})
     return groups
 
 
@@ -272,28 +280,112 @@ def ranked(statistics, percentile):
     return position, order[position - 1]
 
 
-def correlation(first, second):
-    """Pearson coefficient, 0 when second does not vary."""
-    if max(second) == min(second):
-        return 0.0
-    mean_first = math.fsum(first) / len(first)
-    mean_second = math.fsum(second) / len(second)
-    dev_first = [value - mean_first for value in first]
-    dev_second = [value - mean_second for value in second]
-    spread = math.sqrt(math.fsum(a * a for a in dev_first) * math.fsum(b * b for b in dev_second))
+def least_squares_slope(shifts, values):
+    """Slope of values against shifts by least squares."""
+    mean_x = math.fsum(shifts) / len(shifts)
+    mean_y = math.fsum(values) / len(values)
+    spread = math.fsum((x - mean_x) ** 2 for x in shifts)
     if spread == 0:
-        return 0.0
-    return max(-1.0, min(1.0, math.fsum(a * b for a, b in zip(dev_first, dev_second)) / spread))
+        raise ReadbackError("a stressed device's shift does not vary over the samples")
+    return math.fsum((x - mean_x) * (y - mean_y) for x, y in zip(shifts, values)) / spread
 
 
 def attribute(device, shifts, statistics, group_names):
-    """(group index, signed correlation) of a stressed device over the finite samples."""
+    """(group index, slope) of a stressed device over the finite samples; near ties go to the first group."""
     if max(shifts) == min(shifts):
         raise ReadbackError(f"{device} is stressed but its shift does not vary over the samples")
-    values = [correlation(shifts, [row[g] for row in statistics]) for g in range(len(group_names))]
+    values = [least_squares_slope(shifts, [row[g] for row in statistics]) for g in range(len(group_names))]
     largest = max(abs(value) for value in values)
-    chosen = next(g for g, value in enumerate(values) if abs(value) >= largest - TIE)
+    chosen = next(g for g, value in enumerate(values) if abs(value) >= largest * (1 - TIE) - TIE)
     return chosen, values[chosen]
+
+
+# Linear model and repair
+
+def _entry(result, key, table, where):
+    """A stored entry, inf where the sample did not switch on that edge."""
+    entry = _field(result["points"], key, where)
+    if table in entry:
+        return entry[table]
+    edge = "rise" if table in EDGE_TABLES[0][1] else "fall"
+    if f"{key}/{edge}" not in result["non_switching"]:
+        raise ReadbackError(f"{where} has no {table} at {key}")
+    return math.inf
+
+
+def solve(matrix, columns):
+    """Solve matrix @ x = each column by Gauss-Jordan elimination with partial pivoting."""
+    size = len(matrix)
+    rows = [list(matrix[i]) + [column[i] for column in columns] for i in range(size)]
+    scale = max(abs(value) for row in matrix for value in row)
+    for pivot in range(size):
+        best = max(range(pivot, size), key=lambda i: abs(rows[i][pivot]))
+        if abs(rows[best][pivot]) <= 1e-12 * scale:
+            raise ReadbackError(f"the device shifts do not determine a linear model (pivot {pivot} of {size} vanishes)")
+        rows[pivot], rows[best] = rows[best], rows[pivot]
+        lead = rows[pivot][pivot]
+        rows[pivot] = [value / lead for value in rows[pivot]]
+        for i in range(size):
+            if i != pivot and rows[i][pivot] != 0.0:
+                factor = rows[i][pivot]
+                rows[i] = [a - factor * b for a, b in zip(rows[i], rows[pivot])]
+    return [[rows[i][size + c] for i in range(size)] for c in range(len(columns))]
+
+
+def linear_model(shift_rows, values):
+    """Least squares by the normal equations: per entry, its coefficients and largest residual.
+
+    shift_rows holds each fitted sample's shifts, values each sample's entries
+    in bounds. Coefficients are [value at the mean shifts, then one a device].
+    """
+    count, width = len(shift_rows), len(shift_rows[0])
+    if count < width + 2:
+        raise ReadbackError(f"{count} samples switch at every ranking point, and a linear model of {width} device "
+                            f"shifts needs at least {width + 2}")
+    means = [math.fsum(row[d] for row in shift_rows) / count for d in range(width)]
+    design = [[1.0] + [row[d] - means[d] for d in range(width)] for row in shift_rows]
+    normal = [[math.fsum(x[i] * x[j] for x in design) for j in range(width + 1)] for i in range(width + 1)]
+    sides = [[math.fsum(x[i] * y[e] for x, y in zip(design, values)) for i in range(width + 1)]
+             for e in range(len(values[0]))]
+    coefficients = solve(normal, sides)
+    residuals = [max(abs(y[e] - sum(c * v for c, v in zip(coefficients[e], x))) for x, y in zip(design, values))
+                 for e in range(len(values[0]))]
+    return means, coefficients, residuals
+
+
+def repair(devices, current, sources, shift_rows, model, targets):
+    """Greedy single-device moves while the worst predicted distance exceeds half a bound."""
+    means, coefficients, _ = model
+    current, sources = dict(current), dict(sources)
+    distance = [c[0] + math.fsum(c[1 + d] * (current[name] - means[d]) for d, name in enumerate(devices)) - target
+                for c, target in zip(coefficients, targets)]
+    moves = []
+    while max(abs(value) for value in distance) > REPAIR_STOP and len(moves) < REPAIR_MOVES:
+        worst = max(abs(value) for value in distance)
+        best = None
+        for d, name in enumerate(devices):
+            for k, row in enumerate(shift_rows):
+                step = row[name] - current[name]
+                if step == 0.0:
+                    continue
+                trial = [value + c[1 + d] * step for value, c in zip(distance, coefficients)]
+                score = (max(abs(value) for value in trial), sum(value * value for value in trial))
+                if best is None or _lower(score, best[0]):
+                    best = (score, name, k, trial)
+        if best is None or not best[0][0] < worst - TIE:
+            break
+        _, name, k, trial = best
+        moves.append({"device": name, "from_sample": sources[name], "sample": k})
+        current[name], sources[name], distance = shift_rows[k][name], k, trial
+    return current, sources, moves, max(abs(value) for value in distance)
+
+
+def _lower(score, best):
+    if score[0] < best[0] - TIE:
+        return True
+    if score[0] > best[0] + TIE:
+        return False
+    return score[1] < best[1] - TIE
 
 
 # Written shifts
@@ -327,12 +419,13 @@ def written_shifts(text, devices, where):
 # Check
 
 def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_path, arcs):
-    """Redo the group ranks of a percentile library and compare every written PMOS shift.
+    """Redo the groups, ranks, slopes and repair of a percentile library and compare every written PMOS shift.
 
     arcs lists {name, pin, related_pin, when, rows, columns} of the cell. Returns
-    {"groups": [...], "devices": [...]}, with None for the statistic of a
-    non-switching group sample and for the group, sample and correlation of an
-    unstressed device. Raises ReadbackError at the first disagreement.
+    {"groups": [...], "moves": [...], "predicted_worst": bounds, "devices": [...]},
+    with None for the statistic of a non-switching group sample and for the
+    group, sample and slope of an unstressed device. Raises ReadbackError at the
+    first disagreement.
     """
     # compare library with instance result
     instance_path = Path(instance_dir) / "result.json"
@@ -357,7 +450,7 @@ def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_
     fresh = _fresh_result(Path(fresh_dir) / "result.json", by_arc)
 
     # rank each group
-    groups = output_groups(arcs)
+    groups = arc_groups(arcs)
     statistics = [[group_statistic(result, fresh, group, by_arc, path) for group in groups] for path, result in samples]
     chosen = []
     for g, group in enumerate(groups):
@@ -373,15 +466,36 @@ def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_
         raise ReadbackError(f"{cell}: {len(finite)} samples have finite statistics, too few to attribute devices")
     finite_statistics = [statistics[k] for k in finite]
     names = [group["name"] for group in groups]
-    expected = []
+    expected, stressed, current, sources = [], [], {}, {}
     for d, device in enumerate(devices):
         if stress[d] == 0.0:
-            expected.append({"name": device, "group": None, "sample": None, "expected": 0.0, "correlation": None})
+            expected.append({"name": device, "group": None, "sample": None, "expected": 0.0, "slope": None})
             continue
         g, value = attribute(device, [shifts[k][device] for k in finite], finite_statistics, names)
-        sample = chosen[g]["sample"]
-        expected.append({"name": device, "group": names[g], "sample": sample, "expected": shifts[sample][device],
-                         "correlation": value})
+        stressed.append(device)
+        sources[device] = chosen[g]["sample"]
+        current[device] = shifts[sources[device]][device]
+        expected.append({"name": device, "group": names[g], "sample": sources[device], "slope": value})
+
+    # repair toward each entry's quantile
+    moves, worst = [], None
+    if stressed:
+        entries = [(key, table) for group in groups for arc in group["arcs"] for key in by_arc[arc] for table in group["tables"]]
+        bounds = [_bound(fresh["points"][key][table]) for key, table in entries]
+        values = [[samples[k][1]["points"][key][table] / size for (key, table), size in zip(entries, bounds)] for k in finite]
+        model = linear_model([[shifts[k][device] for device in stressed] for k in finite], values)
+        position = rank_position(percentile, count)
+        targets = []
+        for (key, table), size in zip(entries, bounds):
+            column = sorted(_entry(result, key, table, path) for path, result in samples)
+            if not math.isfinite(column[position - 1]):
+                raise ReadbackError(f"{cell}: the {percentile:g}th percentile of {table} at {key} is a sample that does not switch")
+            targets.append(column[position - 1] / size)
+        current, sources, moves, worst = repair(stressed, current, sources, [shifts[k] for k in range(count)], model, targets)
+    for entry in expected:
+        if entry["group"] is not None:
+            entry["sample"] = sources[entry["name"]]
+            entry["expected"] = current[entry["name"]]
 
     # compare written shifts
     written = written_shifts(text, devices, netlist_path)
@@ -392,6 +506,6 @@ def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_
             sample = "none" if entry["sample"] is None else entry["sample"]
             raise ReadbackError(f"{cell}: {entry['name']} is written with {entry['written']:.6g} V, but the {percentile:g}th "
                                 f"percentile gives {entry['expected']:.6g} V (group {group}, sample {sample})")
-    return {"groups": chosen,
-            "devices": [{key: entry[key] for key in ("name", "group", "sample", "expected", "written", "correlation")}
+    return {"groups": chosen, "moves": moves, "predicted_worst": worst,
+            "devices": [{key: entry[key] for key in ("name", "group", "sample", "expected", "written", "slope")}
                         for entry in expected]}

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import statistics
 import sys
@@ -170,6 +171,23 @@ def table_summary(rows):
     return found
 
 
+def repair_sentence(repair, rows):
+    """The repair's moves, its model's residual and its error against the simulated instance."""
+    if repair["moves"]:
+        moved = ", ".join(f"{move['device']} from sample {move['from_sample']} to sample {move['sample']}"
+                          for move in repair["moves"])
+        text = (f"The repair moved {moved}, and the model's worst distance fell from {repair['worst_before']:.2f} "
+                f"to {repair['worst_after']:.2f} bounds.")
+    else:
+        text = f"The repair moved no device, at a predicted worst distance of {repair['worst_after']:.2f} bounds."
+    residual_table = max(repair["residuals"], key=repair["residuals"].get)
+    gap = max(abs(row["distance_bounds"] - row["predicted_bounds"]) for row in rows)
+    return (f"{text} The linear model was fitted on {repair['fitted_samples']} samples over {repair['entries']} entries. "
+            f"Its largest residual is {repair['residuals'][residual_table]:.3f} bounds ({residual_table}), and it "
+            f"missed the simulated instance by at most {gap:.3f} bounds. Fit and moves took {repair['fit_seconds']:.2f} s "
+            f"and {repair['move_seconds']:.2f} s.")
+
+
 def instance_lines(cell, record):
     """The groups, attribution and distances of one cell's percentile instance."""
     lines = [f"### {cell}", "",
@@ -181,12 +199,14 @@ def instance_lines(cell, record):
     idle = [device["name"] for device in record["devices"] if device["group"] is None]
     if idle:
         lines += ["", f"No vector stresses {', '.join(idle)}, so they have no shift and no group."]
-    lines += ["", "| Arc | Table | Ranks at the ranking points | Largest distance from the quantile | Where |",
-              "|---|---|---|---|---|"]
+    lines += ["", repair_sentence(record["repair"], record["distances"])]
+    lines += ["", "| Arc | Table | Ranks at the ranking points | Largest distance from the quantile | Model's distance there | Where |",
+              "|---|---|---|---|---|---|"]
     for (arc, table), entry in table_summary(record["distances"]).items():
         worst = entry["worst"]
         lines.append(f"| {arc} | {table} | {min(entry['ranks'])} to {max(entry['ranks'])} | "
-                     f"{worst['distance_ps']:+.2f} ps ({worst['distance_bounds']:+.2f} bounds) | {worst['point']} |")
+                     f"{worst['distance_ps']:+.2f} ps ({worst['distance_bounds']:+.2f} bounds) | "
+                     f"{worst['predicted_bounds']:+.2f} bounds | {worst['point']} |")
     far = record["far_tables"]
     if far:
         listed = [f"{table} ({row['distance_bounds']:+.2f} bounds at {row['point']}, rank {row['rank']})" for table, row in far.items()]
@@ -249,10 +269,13 @@ def write(build, cells, fresh_cells, age, percentile, run_name, ci_log, out_path
                          f"{len(group['slews'])} x {len(group['loads'])} by `make grids`, which is not part of CI. "
                          f"After its last round {grid_misses(group['rounds'][-1])}.")
     lines += ["", "## Percentile instance", "",
+              "A group holds the rise or the fall tables of one output pin and related pin over every side state. "
               "Each group's sample sits at rank ceil(q N / 100) by its statistic, and each PMOS takes its shift from "
-              "the sample of the group it correlates with most. The rank of a table counts the samples at or below the "
-              "instance at each ranking point. The distance is the instance less the per-entry quantile, in ps and in "
-              "bounds (5% of the fresh value or 2 ps).", ""]
+              "the sample of the group on which its least-squares slope is largest. The repair then moves single "
+              "devices to other sampled shifts while its linear model puts the worst entry more than half a bound from "
+              "its quantile. The rank of a table counts the samples at or below the instance at each ranking point. "
+              "The distance is the simulated instance less the per-entry quantile, in ps and in bounds (5% of the "
+              "fresh value or 2 ps), and the model's distance is the repair's prediction of it.", ""]
     for cell in cells:
         lines += instance_lines(cell, reduce_record[cell])
     lines += [
@@ -538,11 +561,13 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
 
 
 def far_from_quantile(row, samples):
-    """Ranks between the instance and the quantile on the whole grid, when they are more than 2 apart."""
-    gap = row["instance_rank_on_grid"] - row["target_rank"]
+    """The instance's whole-grid distance from the quantile in bounds, when it exceeds one bound, else 0."""
     if row["instance_rank_on_grid"] < 0 or row["instance_rank_on_grid"] > samples or row["target_rank"] < 1:
         raise ReportError(f"{row['group']}: ranks {row['instance_rank_on_grid']} and {row['target_rank']} of {samples} are impossible")
-    return gap if abs(gap) > 2 else 0
+    distance = row["instance_distance_bounds"]
+    if not math.isfinite(distance):
+        raise ReportError(f"{row['group']}: the whole-grid distance {distance} is not finite")
+    return distance if abs(distance) > 1.0 else 0
 
 
 def ranking_study(build, cell, age, run_name, out_path):
@@ -560,28 +585,80 @@ def ranking_study(build, cell, age, run_name, out_path):
         "were simulated a second time on the whole refined grid by `futlib study-ranking`, the way every sample was "
         "simulated before the ranking points. Each group's statistic was worked from both sets of results. The rank "
         "correlation is Spearman's, over the samples. The instance's rank on the whole grid counts the samples whose "
-        "whole-grid statistic is at or below the instance's own, which comes from its whole-grid deck.",
+        "whole-grid statistic is at or below the instance's own, which comes from its whole-grid deck. Its distance "
+        "is its whole-grid statistic less the quantile sample's, in bounds.",
         "",
         "| Group | Rank correlation | Group's sample (ranking points) | Its rank on the whole grid | Whole grid's own sample | "
-        "Instance's rank on the whole grid | Rank of the quantile |",
-        "|---|---|---|---|---|---|---|",
+        "Instance's rank on the whole grid | Rank of the quantile | Instance's distance (bounds) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     listed = []
     for row in study["groups"]:
         lines.append(f"| {row['group']} | {row['rank_correlation']:.4f} | {row['sample']} | {row['sample_rank_on_grid']} | "
-                     f"{row['grid_sample']} | {row['instance_rank_on_grid']} | {row['target_rank']} |")
+                     f"{row['grid_sample']} | {row['instance_rank_on_grid']} | {row['target_rank']} | "
+                     f"{row['instance_distance_bounds']:+.3f} |")
         if far_from_quantile(row, samples):
             listed.append(row)
     lines += [""]
     if listed:
-        lines.append("The instance falls more than 2 ranks from the quantile on the whole grid in "
+        lines.append("The instance lies more than one bound from the quantile on the whole grid in "
                      f"{', '.join(row['group'] for row in listed)}, which `signoff/pending` lists.")
     else:
-        lines.append("The instance falls within 2 ranks of the quantile on the whole grid in every group.")
+        lines.append("The instance lies within one bound of the quantile on the whole grid in every group.")
     lines += ["", "## Cost", "",
               "| Samples simulated on | Transients | Core-seconds |", "|---|---|---|",
               f"| the whole grid | {whole['transients']} | {whole['core_seconds']:.0f} |",
               f"| the ranking points, with the instance deck | {points['transients']} | {points['core_seconds']:.0f} |", ""]
+    publish(lines, out_path)
+
+
+def rule_study(build, cells, age, run_name, out_path):
+    """The rule study: each rule's instance simulated at the ranking points, by its worst distance per table kind."""
+    build = Path(build)
+    studies = [read(build / "reports" / f"rule_study_{cell}_{flow.age_tag(age)}.json") for cell in cells]
+    percentiles = {study["percentile"] for study in studies}
+    if len(percentiles) != 1:
+        raise ReportError(f"the studies hold percentiles {sorted(percentiles)}, not one")
+    percentile = percentiles.pop()
+    table_names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    lines = [
+        f"# Percentile rules at {age:g} years",
+        "",
+        f"Generated by `python3 -m futlib.report rule-study` from the build of {run_name}. Edit the generator, not this file.",
+        "",
+        f"Each rule built a {percentile:g}th percentile instance from the same {studies[0]['samples']} stored samples of "
+        "each cell, and `futlib study-rules` simulated every instance at the ranking points. A distance is the simulated "
+        "instance less the per-entry quantile of the samples, in bounds (5% of the fresh value or 2 ps), and the figure "
+        "given is the largest in magnitude over every arc and ranking point of that table kind, with the instance's rank "
+        "there. The last rule is the one that the library is built with.",
+        "",
+        "| Cell | Rule | " + " | ".join(table_names) + " | Moves |",
+        "|---|---|" + "---|" * len(table_names) + "---|",
+    ]
+    notes = []
+    for study in studies:
+        for rule in study["rules"]:
+            cells_text = []
+            for name in table_names:
+                if name not in rule["worst"]:
+                    raise ReportError(f"{study['cell']} {rule['rule']}: no {name} distance")
+                row = rule["worst"][name]
+                cells_text.append(f"{row['distance_bounds']:+.2f} (rank {row['rank']})")
+            repair = rule["repair"]
+            moves = str(len(repair["moves"])) if repair else "no repair"
+            lines.append(f"| {study['cell'].replace(flow.PREFIX, '')} | {rule['rule']} | {' | '.join(cells_text)} | {moves} |")
+            if repair:
+                notes.append(f"{study['cell'].replace(flow.PREFIX, '')}: the model's worst distance went from "
+                             f"{repair['worst_before']:.2f} to {repair['worst_after']:.2f} bounds, its largest residual "
+                             f"is {max(repair['residuals'].values()):.3f} bounds, and it missed the simulated instance by "
+                             f"at most {rule['model_error_bounds']:.3f} bounds. Fit {repair['fit_seconds']:.2f} s, moves "
+                             f"{repair['move_seconds']:.2f} s.")
+    lines += ["", "## Repair", "", *[f"- {note}" for note in notes], "",
+              "## Cost", "", "| Cell | Transients | Core-seconds |", "|---|---|---|"]
+    for study in studies:
+        lines.append(f"| {study['cell'].replace(flow.PREFIX, '')} | {sum(rule['transients'] for rule in study['rules'])} | "
+                     f"{sum(rule['core_seconds'] for rule in study['rules']):.0f} |")
+    lines.append("")
     publish(lines, out_path)
 
 
@@ -674,6 +751,21 @@ def main(argv=None):
         arguments = parser.parse_args(argv[1:])
         try:
             ranking_study(arguments.build, flow.full_name(arguments.cell), arguments.age, arguments.run, arguments.out)
+        except (ReportError, KeyError) as error:
+            print(f"futlib: report: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if argv and argv[0] == "rule-study":
+        parser = argparse.ArgumentParser(prog="python3 -m futlib.report rule-study")
+        parser.add_argument("--build", default="build", help="build folder that holds the studies (default: build)")
+        parser.add_argument("--cells", nargs="+", required=True, help="cells studied, in the report's order (required)")
+        parser.add_argument("--age", type=float, default=16, help="age of the studied library in years (default: 16)")
+        parser.add_argument("--run", required=True, help="the run that made the build, as the report names it (required)")
+        parser.add_argument("--out", required=True, help="report to write (required)")
+        arguments = parser.parse_args(argv[1:])
+        try:
+            rule_study(arguments.build, [flow.full_name(cell) for cell in arguments.cells], arguments.age, arguments.run,
+                       arguments.out)
         except (ReportError, KeyError) as error:
             print(f"futlib: report: {error}", file=sys.stderr)
             return 1

@@ -1,6 +1,7 @@
 """Tables, ranking and the percentile instance"""
 
 import math
+import time
 
 import numpy as np
 
@@ -9,11 +10,16 @@ from .montecarlo import grid
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+CONSTRAINT_TABLES = {"rise": ("rise_constraint",), "fall": ("fall_constraint",)}
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
 RELATIVE_BOUND = 0.05
 ABSOLUTE_BOUND = 2e-12
 CONSTRAINT_BOUND = 10e-12
-# Correlations this close to the largest count as a tie
-TIE = 1e-12
+# Figures this close, relative and absolute, count as a tie
+TIE = 1e-9
+# The repair stops below half a bound, or after this many moves
+REPAIR_STOP = 0.5
+REPAIR_MOVES = 50
 
 
 class ReduceError(ValueError):
@@ -93,26 +99,38 @@ def bound(fresh_value, kind="delay"):
     return max(RELATIVE_BOUND * abs(fresh_value), ABSOLUTE_BOUND)
 
 
-def groups(arc_list, points=None):
-    """Rise and fall group of each output pin, over the ranking points of every arc to it.
+def _group_key(arc):
+    """Group of an arc: its output and related pin, or for a constraint also its kind."""
+    if arc.timing_type in CONSTRAINT_TYPES:
+        return (arc.output, arc.timing_type), f"{arc.output} {arc.timing_type}", "constraint"
+    return (arc.output, arc.related_pin), f"{arc.output} {arc.related_pin}", "delay"
 
-    Output pins follow the arc list, which follows the kit's pin order, and rise
-    comes before fall. Each entry is (arc name, point key, table, kind).
+
+def groups(arc_list, points=None, by="arc"):
+    """Rise and fall group of each output pin and related pin, or of each constraint kind.
+
+    Groups follow the arc list, which follows the kit's pin order, and rise comes
+    before fall. by="output" gives the former groups of one output pin over every
+    related pin, kept for the rule study. Each entry is (arc name, point key,
+    table, kind).
     """
+    if by not in ("arc", "output"):
+        raise ReduceError(f"unknown grouping {by!r}")
     points = points if points is not None else montecarlo.ranking_points(arc_list)
     found = {}
     for arc, key, _, _ in points:
+        group_key, label, kind = _group_key(arc)
+        if by == "output":
+            group_key, label = (arc.output,), arc.output
         for edge in ("rise", "fall"):
-            name = f"{arc.output} {edge}"
-            group = found.setdefault(name, {"name": name, "pin": arc.output, "edge": edge,
-                                            "tables": EDGE_TABLES[edge], "entries": []})
-            for table in EDGE_TABLES[edge]:
-                group["entries"].append((arc.name, key, table, "delay"))
-    outputs = [arc.output for arc in arc_list]
-    ordered = sorted(found.values(), key=lambda group: (outputs.index(group["pin"]), group["edge"] != "rise"))
-    if not ordered:
+            names = CONSTRAINT_TABLES[edge] if kind == "constraint" else EDGE_TABLES[edge]
+            group = found.setdefault(group_key + (edge,), {"name": f"{label} {edge}", "pin": arc.output, "edge": edge,
+                                                            "tables": names, "entries": []})
+            for table in names:
+                group["entries"].append((arc.name, key, table, kind))
+    if not found:
         raise ReduceError("no ranking points, so no groups")
-    return ordered
+    return list(found.values())
 
 
 def statistic(group, fresh_points, sample):
@@ -159,6 +177,22 @@ def rank_correlation(first, second):
     return correlation(ranks[0], ranks[1])
 
 
+def slope(shifts, values):
+    """Least-squares slope of values against shifts."""
+    x, y = np.asarray(shifts, dtype=float), np.asarray(values, dtype=float)
+    dx = x - x.mean()
+    spread = float(dx @ dx)
+    if spread == 0.0:
+        raise ReduceError("a stressed device's shift does not vary over the samples")
+    return float(dx @ (y - y.mean())) / spread
+
+
+def strongest(values):
+    """Index of the largest magnitude; values within TIE of it go to the first."""
+    largest = max(abs(value) for value in values)
+    return next(index for index, value in enumerate(values) if abs(value) >= largest * (1.0 - TIE) - TIE)
+
+
 def check_sample_count(samples, percentile):
     """Refuse a sample count too small for the percentile's rank to mean anything."""
     if not 0.0 < percentile < 100.0:
@@ -168,36 +202,178 @@ def check_sample_count(samples, percentile):
         raise ReduceError(f"{samples} samples are too few for the {percentile:g}th percentile, which needs {math.ceil(needed - 1e-9)}")
 
 
-def percentile_groups(group_list, fresh_points, samples, shift_record, quantile):
-    """Each group's sample at the quantile, each stressed PMOS's group, and the instance's shifts."""
+def model_entries(group_list):
+    """Every (arc, point key, table, kind) that a group ranks on, each once, in group order."""
+    return list(dict.fromkeys(entry for group in group_list for entry in group["entries"]))
+
+
+def entry_bound(fresh_points, entry):
+    arc_name, key, table, kind = entry
+    fresh_entry = fresh_points.get(key)
+    if fresh_entry is None or table not in fresh_entry:
+        raise ReduceError(f"{arc_name}: fresh {table} missing at {key}")
+    return bound(fresh_entry[table], kind)
+
+
+def fit_model(entries, fresh_points, samples, shift_rows, devices, finite):
+    """Least-squares model of every entry, in bounds, on the shifts of the stressed devices.
+
+    Returns the intercept at the mean shifts, the mean shifts, the coefficients
+    (devices by entries, in bounds per volt) and each entry's largest residual
+    over the fitted samples.
+    """
+    needed = len(devices) + 2
+    if len(finite) < needed:
+        raise ReduceError(f"only {len(finite)} samples switch at every ranking point, and the linear model of "
+                          f"{len(devices)} device shifts needs at least {needed}")
+    bounds = np.array([entry_bound(fresh_points, entry) for entry in entries])
+    values = np.array([[sample_value(samples[k], key, table) for _, key, table, _ in entries] for k in finite]) / bounds
+    if not np.isfinite(values).all():
+        raise ReduceError("a sample that switches everywhere holds a value that is not finite")
+    shifts = np.array([[shift_rows[k][device] for device in devices] for k in finite], dtype=float)
+    means = shifts.mean(axis=0)
+    design = np.hstack([np.ones((len(finite), 1)), shifts - means])
+    solution, _, rank, _ = np.linalg.lstsq(design, values, rcond=None)
+    if rank < design.shape[1]:
+        raise ReduceError(f"the shifts of {len(devices)} devices over {len(finite)} samples do not determine a linear "
+                          f"model (rank {rank} of {design.shape[1]})")
+    residuals = np.abs(values - design @ solution).max(axis=0)
+    return {"intercept": solution[0], "means": means, "coefficients": solution[1:], "residuals": residuals}
+
+
+def entry_quantiles(entries, fresh_points, samples, quantile):
+    """Each entry's q-quantile over every sample, in bounds."""
+    position = percentile_rank(quantile, len(samples))
+    found = []
+    for entry in entries:
+        arc_name, key, table, _ = entry
+        value = sorted(sample_value(sample, key, table) for sample in samples)[position]
+        if not math.isfinite(value):
+            raise ReduceError(f"{arc_name}: the samples at the {table} quantile of {key} do not switch, so no instance sits there")
+        found.append(value / entry_bound(fresh_points, entry))
+    return np.array(found)
+
+
+def repair(model, targets, devices, shift_rows, current, sources):
+    """Move single devices to other sampled shifts while the worst predicted distance exceeds half a bound.
+
+    Each round takes the move that lowers the worst distance most; ties go to the
+    smaller sum of squared distances, then to device order, then to sample index.
+    """
+    def predicted(shifts):
+        return model["intercept"] + (np.array([shifts[device] for device in devices]) - model["means"]) @ model["coefficients"]
+
+    current, sources = dict(current), dict(sources)
+    distance = predicted(current) - targets
+    worst_before = float(np.abs(distance).max())
+    moves = []
+    while float(np.abs(distance).max()) > REPAIR_STOP and len(moves) < REPAIR_MOVES:
+        worst = float(np.abs(distance).max())
+        best = None
+        for index, device in enumerate(devices):
+            column = np.array([row[device] for row in shift_rows]) - current[device]
+            trial = distance[None, :] + column[:, None] * model["coefficients"][index][None, :]
+            worsts, squares = np.abs(trial).max(axis=1), (trial * trial).sum(axis=1)
+            for k in range(len(shift_rows)):
+                if column[k] == 0.0:
+                    continue
+                score = (float(worsts[k]), float(squares[k]))
+                if best is None or better(score, best["score"]):
+                    best = {"score": score, "device": device, "sample": k, "trial": trial[k]}
+        if best is None or not best["score"][0] < worst - TIE:
+            break
+        moves.append({"device": best["device"], "from_sample": sources[best["device"]], "sample": best["sample"],
+                      "shift": shift_rows[best["sample"]][best["device"]], "worst_before": worst,
+                      "worst_after": best["score"][0]})
+        current[best["device"]] = shift_rows[best["sample"]][best["device"]]
+        sources[best["device"]] = best["sample"]
+        distance = best["trial"]
+    return {"shifts": current, "sources": sources, "moves": moves, "distances": distance,
+            "worst_before": worst_before, "worst_after": float(np.abs(distance).max()),
+            "at_cap": len(moves) >= REPAIR_MOVES}
+
+
+def better(score, best):
+    """A worst distance lower by more than TIE wins, then a smaller sum of squares; a full tie keeps the first."""
+    if score[0] < best[0] - TIE:
+        return True
+    if score[0] > best[0] + TIE:
+        return False
+    return score[1] < best[1] - TIE
+
+
+def percentile_groups(group_list, fresh_points, samples, shift_record, quantile, attribution="slope", with_repair=True):
+    """Each group's sample at the quantile, each stressed PMOS's group, and the repaired instance's shifts.
+
+    attribution="correlation" and with_repair=False give the former rules, kept
+    for the rule study.
+    """
+    if attribution not in ("slope", "correlation"):
+        raise ReduceError(f"unknown attribution {attribution!r}")
     count = len(samples)
     if count != shift_record["samples"] or count != len(shift_record["shifts"]):
         raise ReduceError(f"{count} sample results for {shift_record['samples']} recorded shifts")
     statistics = [[statistic(group, fresh_points, sample) for sample in samples] for group in group_list]
     chosen = [percentile_instance(values, quantile) for values in statistics]
 
-    # Correlate over the samples that switch everywhere
+    # Attribute over the samples that switch everywhere
     finite = [k for k in range(count) if all(math.isfinite(values[k]) for values in statistics)]
     if len(finite) < 3:
-        raise ReduceError(f"only {len(finite)} samples switch at every ranking point, too few to correlate")
-    devices, shifts = [], {}
+        raise ReduceError(f"only {len(finite)} samples switch at every ranking point, too few to attribute devices")
+    measure = slope if attribution == "slope" else correlation
+    rows = shift_record["shifts"]
+    devices, stressed, shifts, sources = [], [], {}, {}
     for index, device in enumerate(shift_record["devices"]):
         if shift_record["stress_time_years"][index] == 0.0:
-            devices.append({"name": device, "group": None, "sample": None, "correlations": [], "shift": 0.0})
+            devices.append({"name": device, "group": None, "group_sample": None, "sample": None, "slopes": [],
+                            "shift": 0.0})
             shifts[device] = 0.0
             continue
-        series = [shift_record["shifts"][k][device] for k in finite]
-        correlations = [correlation(series, [values[k] for k in finite]) for values in statistics]
-        strongest = max(abs(value) for value in correlations)
-        group_index = next(g for g, value in enumerate(correlations) if abs(value) >= strongest - TIE)
-        sample = chosen[group_index]
-        shifts[device] = shift_record["shifts"][sample][device]
-        devices.append({"name": device, "group": group_list[group_index]["name"], "sample": sample,
-                        "correlations": correlations, "shift": shifts[device]})
+        series = [rows[k][device] for k in finite]
+        figures = [measure(series, [values[k] for k in finite]) for values in statistics]
+        group_index = strongest(figures)
+        stressed.append(device)
+        sources[device] = chosen[group_index]
+        shifts[device] = rows[chosen[group_index]][device]
+        devices.append({"name": device, "group": group_list[group_index]["name"], "group_sample": chosen[group_index],
+                        "sample": chosen[group_index], "slopes" if attribution == "slope" else "correlations": figures,
+                        "shift": shifts[device]})
+
+    # Repair toward every entry's quantile
+    repaired = None
+    if with_repair and stressed:
+        started = time.perf_counter()
+        entries = model_entries(group_list)
+        model = fit_model(entries, fresh_points, samples, rows, stressed, finite)
+        targets = entry_quantiles(entries, fresh_points, samples, quantile)
+        fitted = time.perf_counter()
+        repaired = repair(model, targets, stressed, rows, shifts, sources)
+        shifts.update(repaired["shifts"])
+        for device in devices:
+            if device["group"] is not None:
+                device["sample"] = repaired["sources"][device["name"]]
+                device["shift"] = shifts[device["name"]]
+        repaired = {"moves": repaired["moves"], "worst_before": repaired["worst_before"],
+                    "worst_after": repaired["worst_after"], "at_cap": repaired["at_cap"],
+                    "fitted_samples": len(finite), "entries": len(entries),
+                    "predicted": {f"{key} {table}": float(value)
+                                  for (_, key, table, _), value in zip(entries, repaired["distances"])},
+                    "residuals": table_residuals(entries, model["residuals"]),
+                    "fit_seconds": fitted - started, "move_seconds": time.perf_counter() - fitted}
+
     group_rows = [{"name": group["name"], "tables": list(group["tables"]), "sample": chosen[g],
                    "rank": rank_of(statistics[g], chosen[g]), "statistic": statistics[g][chosen[g]],
                    "statistics": statistics[g]} for g, group in enumerate(group_list)]
-    return {"groups": group_rows, "devices": devices, "shifts": shifts}
+    return {"groups": group_rows, "devices": devices, "shifts": shifts, "repair": repaired}
+
+
+def table_residuals(entries, residuals):
+    """Largest residual of each arc's table over its ranking points, in bounds."""
+    worst = {}
+    for (arc_name, _, table, _), value in zip(entries, residuals):
+        name = f"{arc_name} {table}"
+        worst[name] = max(worst.get(name, 0.0), float(value))
+    return worst
 
 
 def sample_value(sample, key, table):
@@ -213,12 +389,13 @@ def sample_value(sample, key, table):
     return math.inf
 
 
-def distances(arc_list, fresh_points, samples, instance, quantile):
+def distances(arc_list, fresh_points, samples, instance, quantile, predicted=None):
     """The instance against the per-entry quantile of the samples at every ranking point of every table.
 
     rank counts the samples at or below the instance, so an instance equal to
     the quantile sits at rank ceil(q N). A sample that does not switch at a point
-    counts as infinitely slow there.
+    counts as infinitely slow there. predicted gives the repair's model distance
+    of each "key table" in bounds, written beside the simulated one.
     """
     position = percentile_rank(quantile, len(samples))
     rows = []
@@ -234,6 +411,8 @@ def distances(arc_list, fresh_points, samples, instance, quantile):
             rows.append({"arc": arc.name, "table": table, "point": key, "rank": sum(1 for other in values if other <= value),
                          "samples": len(samples), "instance_ps": value * 1e12, "quantile_ps": quantile_value * 1e12,
                          "distance_ps": distance * 1e12, "distance_bounds": distance / bound(fresh_value)})
+            if predicted is not None:
+                rows[-1]["predicted_bounds"] = predicted[f"{key} {table}"]
     return rows
 
 

@@ -4,6 +4,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from futlib import flow, montecarlo, tables
@@ -53,6 +54,15 @@ def fresh_points(arc_list):
         points[key] = {"cell_rise": (40 + 7 * number) * PS, "rise_transition": (30 + 5 * number) * PS,
                        "cell_fall": (25 + 3 * number) * PS, "fall_transition": (20 + 2 * number) * PS}
     points[montecarlo.ranking_points(arc_list)[0][1]]["cell_fall"] = 0.0
+    return points
+
+
+def small_fresh(arc_list):
+    """Unequal fresh values under 40 ps, so every bound is 2 ps."""
+    points = {}
+    for number, (arc, key, _, _) in enumerate(montecarlo.ranking_points(arc_list)):
+        points[key] = {"cell_rise": (10 + number) * PS, "rise_transition": (12 + number) * PS,
+                       "cell_fall": (8 + number) * PS, "fall_transition": (11 + number) * PS}
     return points
 
 
@@ -133,9 +143,41 @@ def test_groups_follow_pin_order_rise_first():
     arcs = nand_arcs(("X", "Y"))
     found = tables.groups(arcs)
     progress(f"groups: {[group['name'] for group in found]}")
-    assert [group["name"] for group in found] == ["X rise", "X fall", "Y rise", "Y fall"]
+    assert [group["name"] for group in found] == ["X A rise", "X A fall", "X B rise", "X B fall",
+                                                  "Y A rise", "Y A fall", "Y B rise", "Y B fall"]
     assert {entry[2] for entry in found[0]["entries"]} == set(RISE)
+    assert {entry[0] for entry in found[0]["entries"]} == {"X_A_B1"}
+    assert len(found[0]["entries"]) == 5 * 2
+
+
+def test_groups_gather_every_side_state_of_an_arc_edge():
+    arcs = nand_arcs()
+    arcs.insert(1, Arc("case_nand", "Y", SideState("A", "negative_unate", (("B", False),)), "combinational",
+                       SLEWS, LOADS, KIT_SLEWS, KIT_LOADS))
+    found = tables.groups(arcs)
+    assert [group["name"] for group in found] == ["Y A rise", "Y A fall", "Y B rise", "Y B fall"]
+    assert sorted({entry[0] for entry in found[1]["entries"]}) == ["Y_A_B0", "Y_A_B1"]
+    assert len(found[1]["entries"]) == 2 * 5 * 2
+
+
+def test_groups_per_output_edge_for_the_rule_study():
+    found = tables.groups(nand_arcs(("X", "Y")), by="output")
+    assert [group["name"] for group in found] == ["X rise", "X fall", "Y rise", "Y fall"]
     assert len(found[0]["entries"]) == 2 * 5 * 2
+    with pytest.raises(ReduceError, match="unknown grouping"):
+        tables.groups(nand_arcs(), by="pin")
+
+
+def test_constraint_groups_per_kind_and_edge():
+    """Setup and hold of D and setup of SCD: one rise and one fall group each, counted in 10 ps bounds."""
+    arcs = [Arc("case_dff", pin, SideState("CLK", "non_unate", ()), kind, (0.01, 0.5, 1.5), (0.01, 0.5, 1.5))
+            for pin, kind in (("D", "setup_rising"), ("D", "hold_rising"), ("SCD", "setup_rising"))]
+    found = tables.groups(arcs)
+    assert [group["name"] for group in found] == [
+        "D setup_rising rise", "D setup_rising fall", "D hold_rising rise", "D hold_rising fall",
+        "SCD setup_rising rise", "SCD setup_rising fall"]
+    assert {entry[2:] for entry in found[0]["entries"]} == {("rise_constraint", "constraint")}
+    assert {entry[2:] for entry in found[3]["entries"]} == {("fall_constraint", "constraint")}
 
 
 @pytest.mark.parametrize("fresh_ps, bound_ps", [(0.0, 2.0), (40.0, 2.0), (39.9, 2.0), (40.1, 2.005), (-100.0, 5.0), (300.0, 15.0)])
@@ -211,10 +253,13 @@ def test_two_groups_of_disjoint_devices(order):
     picks = {group["name"]: group["sample"] for group in choice["groups"]}
     attribution = {device["name"]: device["group"] for device in choice["devices"]}
     progress(f"{order}: samples {picks}, attribution {attribution}")
-    assert picks == {"Y rise": indices.index(RISE_SAMPLE), "Y fall": indices.index(FALL_SAMPLE)}
-    assert attribution == {"P1": "Y rise", "P2": "Y rise", "P3": "Y fall", "P4": "Y fall", "P5": None}
+    rise, fall = indices.index(RISE_SAMPLE), indices.index(FALL_SAMPLE)
+    assert picks == {"Y A rise": rise, "Y A fall": fall, "Y B rise": rise, "Y B fall": fall}
+    assert attribution == {"P1": "Y A rise", "P2": "Y A rise", "P3": "Y A fall", "P4": "Y A fall", "P5": None}
     assert choice["shifts"] == pytest.approx(INSTANCE)
-    assert [group["rank"] for group in choice["groups"]] == [9, 9]
+    assert [group["rank"] for group in choice["groups"]] == [9, 9, 9, 9]
+    assert choice["repair"]["moves"] == []
+    assert choice["repair"]["worst_after"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_rank_of_the_quantile_on_100_samples():
@@ -231,8 +276,8 @@ def test_rank_of_the_quantile_on_100_samples():
 
 
 @pytest.mark.parametrize("strong_first", [True, False])
-def test_device_moving_two_groups_in_different_units(strong_first):
-    """P1 is the only driver of one group but moves it little; in the other it moves more but P2 dominates."""
+def test_slope_and_correlation_disagree(strong_first):
+    """The clkinv_8 case: P1 correlates fully with the group it alone drives, but moves the other group more."""
     arcs = nand_arcs()
     fresh = fresh_points(arcs)
     p1 = [0.03 + 0.004 * ((3 * k) % 10) for k in range(COUNT)]
@@ -242,39 +287,61 @@ def test_device_moving_two_groups_in_different_units(strong_first):
     for k in range(COUNT):
         rise, fall = (mixed[k], alone[k]) if strong_first else (alone[k], mixed[k])
         samples.append(sample_from(fresh, rise, fall, 5000.0, 5000.0))
-    choice = reduce(arcs, fresh, samples, shift_record({"P1": p1, "P2": p2}))
-    attribution = {device["name"]: device["group"] for device in choice["devices"]}
-    correlations = {device["name"]: [round(value, 3) for value in device["correlations"]] for device in choice["devices"]}
-    progress(f"mixed group {'rise' if strong_first else 'fall'}: attribution {attribution}, correlations {correlations}")
-    assert attribution == ({"P1": "Y fall", "P2": "Y rise"} if strong_first else {"P1": "Y rise", "P2": "Y fall"})
+    record = shift_record({"P1": p1, "P2": p2})
+    by_slope = reduce(arcs, fresh, samples, record)
+    by_correlation = tables.percentile_groups(tables.groups(arcs), fresh, samples, record, 0.9, "correlation", False)
+    slopes = [round(value, 1) for value in by_slope["devices"][0]["slopes"]]
+    correlations = [round(value, 3) for value in by_correlation["devices"][0]["correlations"]]
+    progress(f"mixed group {'rise' if strong_first else 'fall'}: P1 slopes {slopes}, correlations {correlations}")
+    mixed_group, alone_group = ("Y A rise", "Y A fall") if strong_first else ("Y A fall", "Y A rise")
+    assert by_slope["devices"][0]["group"] == mixed_group
+    assert by_correlation["devices"][0]["group"] == alone_group
 
 
-@pytest.mark.parametrize("rise_weight, fall_weight, expected", [(1.0, 0.5, "Y rise"), (0.5, 1.0, "Y fall")])
-def test_unequal_correlations_in_both_orders(rise_weight, fall_weight, expected):
-    """P1 shares each group with a device of its own; the larger weight gives the stronger correlation."""
+def orthogonal_case(rise_weight, fall_weight):
+    """P1 drives both groups by the given weights; P2 and P3, uncorrelated with P1, add to one each."""
     arcs = nand_arcs()
-    fresh = fresh_points(arcs)
-    p1 = [0.03 + 0.004 * ((3 * k) % 10) for k in range(COUNT)]
-    p2 = [0.02 + 0.004 * ((7 * k) % 10) for k in range(COUNT)]
-    p3 = [0.05 + 0.004 * ((9 * k + 4) % 10) for k in range(COUNT)]
-    samples = [sample_from(fresh, rise_weight * p1[k] + p2[k], fall_weight * p1[k] + p3[k]) for k in range(COUNT)]
-    choice = reduce(arcs, fresh, samples, shift_record({"P1": p1, "P2": p2, "P3": p3}))
+    fresh = small_fresh(arcs)
+    p1 = [0.03 + 0.004 * k for k in range(COUNT)]
+    p2 = [0.02 + 0.003 * abs(2 * k - 9) for k in range(COUNT)]
+    p3 = [0.05 + 0.001 * (2 * k - 9) ** 2 for k in range(COUNT)]
+    samples = [sample_from(fresh, rise_weight * p1[k] + p2[k], fall_weight * p1[k] + p3[k], 200.0, 200.0)
+               for k in range(COUNT)]
+    return arcs, fresh, samples, shift_record({"P1": p1, "P2": p2, "P3": p3})
+
+
+@pytest.mark.parametrize("rise_weight, fall_weight, expected", [(1.0, 0.5, "Y A rise"), (0.5, 1.0, "Y A fall"),
+                                                                 (1.0, -1.01, "Y A fall"), (-1.01, 1.0, "Y A rise")])
+def test_unequal_slopes_in_both_orders(rise_weight, fall_weight, expected):
+    arcs, fresh, samples, record = orthogonal_case(rise_weight, fall_weight)
+    choice = reduce(arcs, fresh, samples, record)
     device = choice["devices"][0]
-    progress(f"weights {rise_weight}/{fall_weight}: P1 correlations {device['correlations']} -> {device['group']}")
+    progress(f"weights {rise_weight}/{fall_weight}: P1 slopes {[round(value, 3) for value in device['slopes']]} -> {device['group']}")
+    assert device["slopes"][0] == pytest.approx(100.0 * rise_weight)
+    assert device["slopes"][1] == pytest.approx(100.0 * fall_weight)
+    assert device["group"] == expected
+
+
+@pytest.mark.parametrize("rise_weight, fall_weight, expected", [(1.0, -1.0, "Y A rise"), (-1.0, 1.0, "Y A rise"),
+                                                                 (0.0, 1.0, "Y A fall")])
+def test_slope_tie_goes_to_the_first_group(rise_weight, fall_weight, expected):
+    """Every bound is 2 ps, so the A and B groups of an edge tie, and equal magnitudes on rise and fall tie too."""
+    arcs, fresh, samples, record = orthogonal_case(rise_weight, fall_weight)
+    device = reduce(arcs, fresh, samples, record)["devices"][0]
+    progress(f"weights {rise_weight}/{fall_weight}: P1 slopes {[round(value, 9) for value in device['slopes']]} -> {device['group']}")
     assert device["group"] == expected
 
 
 @pytest.mark.parametrize("pins", [("Y",), ("X", "Y")])
-def test_attribution_tie_goes_to_the_first_group(pins):
-    """A device that moves the rise group up and the fall group down by the same law correlates equally with both."""
+def test_attribution_tie_across_output_pins(pins):
     arcs = nand_arcs(pins)
-    fresh = fresh_points(arcs)
+    fresh = small_fresh(arcs)
     p1 = [0.03 + 0.004 * ((3 * k) % 10) for k in range(COUNT)]
     samples = [sample_from(fresh, p1[k], -p1[k]) for k in range(COUNT)]
-    choice = reduce(arcs, fresh, samples, shift_record({"P1": p1}))
+    choice = tables.percentile_groups(tables.groups(arcs), fresh, samples, shift_record({"P1": p1}), 0.9, with_repair=False)
     device = choice["devices"][0]
-    progress(f"pins {pins}: correlations {[round(value, 12) for value in device['correlations']]} -> {device['group']}")
-    assert device["group"] == f"{pins[0]} rise"
+    progress(f"pins {pins}: slopes {[round(value, 9) for value in device['slopes']]} -> {device['group']}")
+    assert device["group"] == f"{pins[0]} A rise"
 
 
 def test_rank_tie_is_broken_by_index():
@@ -308,7 +375,7 @@ def test_non_switching_sample_ranks_slowest_in_every_group():
         order = sorted(range(COUNT), key=lambda k: (group["statistics"][k], k))
         progress(f"{group['name']}: order {order}")
         assert order[-1] == 2
-    assert [group["sample"] for group in choice["groups"]] == [8, 7]
+    assert [group["sample"] for group in choice["groups"]] == [8, 7, 8, 7]
 
 
 @pytest.mark.parametrize("how", ["count", "constant shift", "few switching"])
@@ -324,6 +391,142 @@ def test_unusable_samples_raise(how):
             sample["non_switching"] = ["Y_A_B1/0/0/rise"]
     with pytest.raises(ReduceError):
         reduce(arcs, fresh, samples, record)
+
+
+# Repair
+
+# Worked by hand. Every bound is 2 ps. The rise statistic is 100 P1 and the fall
+# statistic -50 P1 + 100 P2 (bounds), and P2 is uncorrelated with P1, so P1 goes
+# to rise (slope 100 against -50) and P2 to fall (0 against 100). At q = 0.9 the
+# rise sample is 8 (P1 = 0.10 V) and the fall sample 1 (statistic 7.5), so the
+# instance's fall entries sit at -5 + 9 = 4.0, 3.5 bounds below their quantile.
+# Moving P2 to sample 6 (0.125 V) puts them at 7.5, exactly on it; the best move
+# of P1 (to 0.08 V) still leaves 2.5.
+REPAIR_P1 = [0.02 + 0.01 * k for k in range(COUNT)]
+REPAIR_P2 = [0.07, 0.09, 0.055, 0.03, 0.05, 0.025, 0.125, 0.02, 0.065, 0.08]
+
+
+def repair_case(order):
+    arcs = nand_arcs()
+    fresh = small_fresh(arcs)
+    indices = list(range(COUNT)) if order == "ascending" else list(range(COUNT))[::-1]
+    p1, p2 = [REPAIR_P1[k] for k in indices], [REPAIR_P2[k] for k in indices]
+    samples = [sample_from(fresh, p1[k], -0.5 * p1[k] + p2[k], 200.0, 200.0) for k in range(COUNT)]
+    return arcs, fresh, samples, shift_record({"P1": p1, "P2": p2}), indices
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_repair_makes_the_one_move_worked_by_hand(order):
+    arcs, fresh, samples, record, indices = repair_case(order)
+    choice = reduce(arcs, fresh, samples, record)
+    repair = choice["repair"]
+    progress(f"{order}: moves {repair['moves']}, worst {repair['worst_before']:.3f} -> {repair['worst_after']:.3f} bounds")
+    assert [device["group"] for device in choice["devices"]] == ["Y A rise", "Y A fall"]
+    assert [group["sample"] for group in choice["groups"]][:2] == [indices.index(8), indices.index(1)]
+    assert repair["worst_before"] == pytest.approx(3.5)
+    assert len(repair["moves"]) == 1
+    move = repair["moves"][0]
+    assert (move["device"], move["from_sample"], move["sample"]) == ("P2", indices.index(1), indices.index(6))
+    assert repair["worst_after"] == pytest.approx(0.0, abs=1e-6)
+    assert choice["shifts"] == pytest.approx({"P1": 0.10, "P2": 0.125})
+    assert choice["devices"][1]["sample"] == indices.index(6)
+    assert choice["devices"][1]["group_sample"] == indices.index(1)
+    assert max(repair["residuals"].values()) < 1e-6
+
+
+def test_repair_prediction_matches_a_sample_built_from_the_repaired_shifts():
+    arcs, fresh, samples, record, _ = repair_case("ascending")
+    choice = reduce(arcs, fresh, samples, record)
+    instance = sample_from(fresh, 0.10, -0.05 + 0.125, 200.0, 200.0)
+    rows = tables.distances(arcs, fresh, samples, instance, 0.9, choice["repair"]["predicted"])
+    worst = max(abs(row["distance_bounds"] - row["predicted_bounds"]) for row in rows)
+    progress(f"largest gap between predicted and built distance {worst:.2e} bounds")
+    assert worst < 1e-6
+    assert max(abs(row["distance_bounds"]) for row in rows) < 1e-6
+
+
+@pytest.mark.parametrize("switching, fails", [(4, True), (5, False)])
+def test_too_few_switching_samples_for_the_fit_stop_the_build(switching, fails):
+    """Three stressed devices need five samples that switch everywhere; the message gives the count."""
+    arcs = nand_arcs()
+    fresh = small_fresh(arcs)
+    p1 = [0.03 + 0.004 * k for k in range(COUNT)]
+    p2 = [0.02 + 0.003 * ((3 * k) % 10) for k in range(COUNT)]
+    p3 = [0.05 + 0.002 * ((7 * k) % 10) for k in range(COUNT)]
+    samples = [sample_from(fresh, p1[k] + p2[k], p3[k]) for k in range(COUNT)]
+    for sample in samples[switching:]:
+        sample["non_switching"] = ["Y_A_B1/0/0/fall"]
+    record = shift_record({"P1": p1, "P2": p2, "P3": p3})
+    if fails:
+        with pytest.raises(ReduceError, match=f"only {switching} samples switch .* needs at least 5"):
+            tables.percentile_groups(tables.groups(arcs), fresh, samples, record, 0.5)
+    else:
+        tables.percentile_groups(tables.groups(arcs), fresh, samples, record, 0.5)
+
+
+def hand_model(coefficients, targets, rows, devices=("P1", "P2")):
+    """A model whose prediction is coefficients times the shifts, with its targets."""
+    model = {"intercept": np.zeros(len(targets)), "means": np.zeros(len(devices)),
+             "coefficients": np.array(coefficients, dtype=float), "residuals": np.zeros(len(targets))}
+    return model, np.array(targets, dtype=float), list(devices), rows
+
+
+# Entries P1, P2 and P1 + P2 at 100 bounds a volt; P1 and P2 both stand at 0.08 V
+SUM_MODEL = [[100.0, 0.0, 100.0], [0.0, 100.0, 100.0]]
+STEPS = [{"P1": 0.01 * k, "P2": 0.01 * k} for k in range(10)]
+
+
+def run_repair(coefficients, targets, rows, devices=("P1", "P2")):
+    model, targets, devices, rows = hand_model(coefficients, targets, rows, devices)
+    current = {device: 0.08 for device in devices}
+    sources = {device: 8 for device in devices}
+    return tables.repair(model, targets, devices, rows, current, sources)
+
+
+def test_repair_makes_no_move_when_none_helps():
+    """The sum sits 0.7 bounds above its quantile, and the nearest step of either device costs 1 bound."""
+    result = run_repair(SUM_MODEL, [8.0, 8.0, 15.3], STEPS)
+    progress(f"worst {result['worst_before']:.2f} bounds, moves {result['moves']}")
+    assert result["worst_before"] == pytest.approx(0.7)
+    assert result["moves"] == []
+    assert result["shifts"] == {"P1": 0.08, "P2": 0.08}
+
+
+@pytest.mark.parametrize("worst_before, moves", [(0.5, 0), (0.51, 1)])
+def test_repair_stops_at_half_a_bound(worst_before, moves):
+    """Steps of 0.1 bound: just past half a bound, P1 drops three steps and leaves 0.3 bounds."""
+    fine = [{"P1": 0.075 + 0.001 * k, "P2": 0.075 + 0.001 * k} for k in range(11)]
+    result = run_repair(SUM_MODEL, [8.0, 8.0, 16.0 - worst_before], fine)
+    progress(f"worst {worst_before}: moves {result['moves']}")
+    assert len(result["moves"]) == moves
+    if moves:
+        assert (result["moves"][0]["device"], result["moves"][0]["sample"]) == ("P1", 2)
+        assert result["worst_after"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("devices", [("P1", "P2"), ("P2", "P1")])
+def test_repair_tie_goes_to_device_order(devices):
+    """Lowering either device by a step leaves the same distances, so the first device moves."""
+    coefficients = SUM_MODEL if devices == ("P1", "P2") else SUM_MODEL[::-1]
+    result = run_repair(coefficients, [8.0, 8.0, 14.6], STEPS, devices)
+    progress(f"devices {devices}: moves {result['moves']}")
+    assert [(move["device"], move["sample"]) for move in result["moves"]] == [(devices[0], 7)]
+    assert result["worst_after"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("devices", [("P1", "P2"), ("P2", "P1")])
+def test_repair_tie_goes_to_the_smaller_sum_of_squares(devices):
+    """P2 also moves a fourth entry, so its move leaves the same worst but a larger sum of squares."""
+    coefficients = {"P1": [100.0, 0.0, 100.0, 0.0], "P2": [0.0, 100.0, 100.0, 30.0]}
+    result = run_repair([coefficients[device] for device in devices], [8.0, 8.0, 14.6, 2.4], STEPS, devices)
+    assert [move["device"] for move in result["moves"]] == ["P1"]
+
+
+def test_repair_tie_goes_to_the_lower_sample_index():
+    rows = [dict(row) for row in STEPS]
+    rows[3] = {"P1": 0.07, "P2": 0.03}
+    result = run_repair(SUM_MODEL, [8.0, 8.0, 14.6], rows)
+    assert [(move["device"], move["sample"]) for move in result["moves"]] == [("P1", 3)]
 
 
 # Sample count

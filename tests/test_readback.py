@@ -20,19 +20,20 @@ COUNT = 100
 DEVICES = ("XP1", "XP2", "XP3", "XP4", "XP5")
 STRESS_YEARS = (8.0, 8.0, 8.0, 8.0, 0.0)
 RANKING = ((0, 0), (0, 2), (1, 0), (1, 2), (0, 1))
-GROUP_TABLES = {"Y rise": ("cell_rise", "rise_transition"), "Y fall": ("cell_fall", "fall_transition")}
+GROUP_TABLES = {"Y A rise": ("cell_rise", "rise_transition"), "Y A fall": ("cell_fall", "fall_transition")}
 FALL_STRIDE = 37
 
-# Push-out of each group in accuracy bounds per volt of shift. In "rise alone"
-# XP1 pushes Y fall eight times harder than Y rise, but XP3 and XP4 dominate
-# Y fall, so XP1 belongs to Y rise; "fall alone" is the same case mirrored.
+# Push-out of each edge's tables, on both arcs, in accuracy bounds per volt of
+# shift. In "rise alone" XP1 correlates fully with Y rise, which it alone
+# drives, but moves Y fall eight times harder; "fall alone" is the same case
+# mirrored.
 WEIGHTS = {
-    "split": {"Y rise": {"XP1": 10.0, "XP2": 10.0}, "Y fall": {"XP3": 10.0, "XP4": 10.0}},
-    "rise alone": {"Y rise": {"XP1": 0.5}, "Y fall": {"XP1": 4.0, "XP3": 400.0, "XP4": 400.0}},
-    "fall alone": {"Y rise": {"XP3": 4.0, "XP1": 400.0, "XP2": 400.0}, "Y fall": {"XP3": 0.5}},
-    "mirrored": {"Y rise": {"XP1": 10.0, "XP2": 10.0}, "Y fall": {"XP1": -10.0, "XP2": -10.0}},
+    "split": {"Y A rise": {"XP1": 10.0, "XP2": 10.0}, "Y A fall": {"XP3": 10.0, "XP4": 10.0}},
+    "rise alone": {"Y A rise": {"XP1": 0.5}, "Y A fall": {"XP1": 4.0, "XP3": 400.0, "XP4": 400.0}},
+    "fall alone": {"Y A rise": {"XP3": 4.0, "XP1": 400.0, "XP2": 400.0}, "Y A fall": {"XP3": 0.5}},
+    "mirrored": {"Y A rise": {"XP1": 10.0, "XP2": 10.0}, "Y A fall": {"XP1": -10.0, "XP2": -10.0}},
 }
-SPLIT = {"XP1": "Y rise", "XP2": "Y rise", "XP3": "Y fall", "XP4": "Y fall", "XP5": None}
+SPLIT = {"XP1": "Y A rise", "XP2": "Y A rise", "XP3": "Y A fall", "XP4": "Y A fall", "XP5": None}
 
 
 def progress(message):
@@ -95,8 +96,10 @@ def levels(count, order):
 
 
 def shift_rows(pairs):
-    return [{"XP1": 0.040 + 2e-4 * rise, "XP2": 0.050 + 1e-4 * rise,
-             "XP3": 0.045 + 2e-4 * fall, "XP4": 0.055 + 1e-4 * fall, "XP5": 0.0} for rise, fall in pairs]
+    """Shifts whose pair sums follow the levels; the wiggle keeps the linear model's columns apart."""
+    return [{"XP1": 0.040 + 2e-4 * rise + 1e-5 * (13 * rise % 7), "XP2": 0.050 + 1e-4 * rise - 1e-5 * (13 * rise % 7),
+             "XP3": 0.045 + 2e-4 * fall + 1e-5 * (11 * fall % 5), "XP4": 0.055 + 1e-4 * fall - 1e-5 * (11 * fall % 5),
+             "XP5": 0.0} for rise, fall in pairs]
 
 
 def at_position(pairs, position):
@@ -178,6 +181,11 @@ def samples_of(report):
     return {entry["name"]: entry["sample"] for entry in report["groups"]}
 
 
+def both_arcs(picks):
+    """The samples of the A groups, which the B groups share because both arcs move alike in bounds."""
+    return {**picks, "Y B rise": picks["Y A rise"], "Y B fall": picks["Y A fall"]}
+
+
 @pytest.fixture
 def good(tmp_path, case, header):
     """Ascending samples and the right 99th percentile instance."""
@@ -196,10 +204,11 @@ def test_percentile_instance_passes(tmp_path, case, header, order, percentile, p
     picks = at_position(pairs, position)
     stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, picks))
     report = run(stored, case, percentile)
-    progress(f"{order}: p{percentile} takes rise sample {picks['Y rise']} and fall sample {picks['Y fall']}")
-    assert samples_of(report) == picks
-    assert [entry["rank"] for entry in report["groups"]] == [position, position]
+    progress(f"{order}: p{percentile} takes rise sample {picks['Y A rise']} and fall sample {picks['Y A fall']}")
+    assert samples_of(report) == both_arcs(picks)
+    assert [entry["rank"] for entry in report["groups"]] == [position] * 4
     assert groups_of(report) == SPLIT
+    assert report["moves"] == []
     for entry in report["devices"]:
         assert entry["written"] == pytest.approx(entry["expected"], abs=1e-12)
     json.dumps(report, allow_nan=False)
@@ -209,14 +218,14 @@ def test_statistic_and_rank_by_hand(good, case):
     report = run(good, case, 99)
     rise = report["groups"][0]
 
-    # Work the Y rise statistic of every sample from the stored files
+    # Work the Y A rise statistic of every sample from the stored files
     fresh = json.loads((good["fresh"] / "result.json").read_text())["points"]
     statistics = []
     for k in range(COUNT):
         points = json.loads((good["run"] / f"s{k:03d}" / "result.json").read_text())["points"]
         terms = [(points[key][name] - fresh[key][name]) / max(0.05 * abs(fresh[key][name]), 2e-12)
-                 for key in points for name in ("cell_rise", "rise_transition")]
-        assert len(terms) == 20
+                 for key in points if key.startswith("Y_A_") for name in ("cell_rise", "rise_transition")]
+        assert len(terms) == 10
         statistics.append(sum(terms) / len(terms))
 
     # Sample 98 has XP1 = 0.0596 V and XP2 = 0.0598 V, so 10 bounds a volt make 1.194
@@ -226,11 +235,11 @@ def test_statistic_and_rank_by_hand(good, case):
     assert aged == pytest.approx(12.5e-12 + 1.194 * 2e-12, rel=1e-9)
     # Samples 0 to 97 are faster and ceil(0.99 * 100) = 99
     rank = 1 + sum(1 for k in range(COUNT) if (statistics[k], k) < (statistics[98], 98))
-    progress(f"Y rise: sample 98 at {statistics[98]:.6f} bounds, rank {rank}")
+    progress(f"Y A rise: sample 98 at {statistics[98]:.6f} bounds, rank {rank}")
     assert rank == 99
-    assert rise["name"] == "Y rise" and rise["sample"] == 98 and rise["rank"] == rank
+    assert rise["name"] == "Y A rise" and rise["sample"] == 98 and rise["rank"] == rank
     assert rise["statistic"] == pytest.approx(statistics[98], rel=1e-12)
-    assert rise["tables"] == ["Y_A_B1 cell_rise", "Y_A_B1 rise_transition", "Y_B_A1 cell_rise", "Y_B_A1 rise_transition"]
+    assert rise["tables"] == ["Y_A_B1 cell_rise", "Y_A_B1 rise_transition"]
 
 
 # Wrong instances
@@ -244,9 +253,9 @@ def test_first_percentile_instance_raises(tmp_path, case, header, order):
     with pytest.raises(ReadbackError, match="but the 99th percentile gives") as caught:
         run(stored, case, 99)
     progress(f"{order}: {caught.value}")
-    written, expected = rows[wrong["Y rise"]]["XP1"], rows[right["Y rise"]]["XP1"]
+    written, expected = rows[wrong["Y A rise"]]["XP1"], rows[right["Y A rise"]]["XP1"]
     assert str(caught.value) == (f"{CELL}: XP1 is written with {written:.6g} V, but the 99th percentile gives "
-                                 f"{expected:.6g} V (group Y rise, sample {right['Y rise']})")
+                                 f"{expected:.6g} V (group Y A rise, sample {right['Y A rise']})")
 
 
 @pytest.mark.parametrize("factor, passes", [(1.2, False), (0.8, True)])
@@ -260,50 +269,61 @@ def test_shift_tolerance(tmp_path, case, header, factor, passes):
     if passes:
         run(stored, case, 99)
     else:
-        with pytest.raises(ReadbackError, match=r"XP3 is written with .* \(group Y fall, sample \d+\)"):
+        with pytest.raises(ReadbackError, match=r"XP3 is written with .* \(group Y A fall, sample \d+\)"):
             run(stored, case, 99)
 
 
 # Attribution
 
+def slope_by_hand(rows, device, weights):
+    """Least-squares slope of a group's push-out, the weighted sum of shifts, against one device's shift."""
+    xs = [row[device] for row in rows]
+    ys = [sum(weight * row[name] for name, weight in weights.items()) for row in rows]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+
+
 @pytest.mark.parametrize("order", ["ascending", "descending"])
-@pytest.mark.parametrize("scenario, device", [("rise alone", "XP1"), ("fall alone", "XP3")])
-def test_attribution_follows_correlation(tmp_path, case, header, order, scenario, device):
+@pytest.mark.parametrize("scenario, device, group", [("rise alone", "XP1", "Y A fall"), ("fall alone", "XP3", "Y A rise")])
+def test_attribution_follows_slope_not_correlation(tmp_path, case, header, order, scenario, device, group):
     pairs = levels(COUNT, order)
     rows = shift_rows(pairs)
     picks = at_position(pairs, 99)
-    stored = store(tmp_path, case, header, rows, WEIGHTS[scenario], instance_shifts(rows, picks))
+    weights = WEIGHTS[scenario]
+    attribution, slopes = {}, {}
+    for name, years in zip(DEVICES, STRESS_YEARS):
+        slopes[name] = {edge: slope_by_hand(rows, name, weights[edge]) for edge in GROUP_TABLES} if years else {}
+        attribution[name] = max(slopes[name], key=lambda edge: abs(slopes[name][edge])) if years else None
+    progress(f"{scenario}, {order}: {device} slopes by hand {slopes[device]}, attribution {attribution}")
+    assert attribution[device] == group
+
+    stored = store(tmp_path, case, header, rows, weights, instance_shifts(rows, picks, attribution))
     report = run(stored, case, 99)
     entry = next(entry for entry in report["devices"] if entry["name"] == device)
-    progress(f"{scenario}, {order}: {device} goes to {entry['group']} with correlation {entry['correlation']:.6f}")
-    assert groups_of(report) == SPLIT
-    assert samples_of(report) == picks
-    assert entry["correlation"] == pytest.approx(1.0, abs=1e-9)
+    assert groups_of(report) == attribution
+    assert entry["slope"] == pytest.approx(slopes[device][group], rel=1e-6)
 
-    # Check that the group with the larger push-out per volt gives the wrong shift
-    other = "Y fall" if SPLIT[device] == "Y rise" else "Y rise"
-    wrong = instance_shifts(rows, picks, {**SPLIT, device: other})
-    wrong_dir = tmp_path / "slope"
-    with pytest.raises(ReadbackError, match=rf"{device} is written with"):
-        run(store(wrong_dir, case, header, rows, WEIGHTS[scenario], wrong), case, 99)
+    # The correlation's choice gives the wrong shift
+    stored = store(tmp_path / "correlation", case, header, rows, weights, instance_shifts(rows, picks))
+    with pytest.raises(ReadbackError, match=rf"{device} is written with .* \(group {group}, "):
+        run(stored, case, 99)
 
 
 def test_attribution_tie_goes_to_first_group(tmp_path, case, header):
-    # Y fall mirrors Y rise, so every stressed device has equal |correlation| with both
+    # Y fall mirrors Y rise, so every stressed device has slopes of equal magnitude on both
     pairs = levels(COUNT, "ascending")
     rows = shift_rows(pairs)
-    picks = {"Y rise": 98, "Y fall": 1}
-    first = {**SPLIT, "XP3": "Y rise", "XP4": "Y rise"}
+    picks = {"Y A rise": 98, "Y A fall": 1}
+    first = {**SPLIT, "XP3": "Y A rise", "XP4": "Y A rise"}
     stored = store(tmp_path / "first", case, header, rows, WEIGHTS["mirrored"], instance_shifts(rows, picks, first))
     report = run(stored, case, 99)
     progress(f"mirrored groups: devices go to {sorted(set(groups_of(report).values()) - {None})}, samples {samples_of(report)}")
-    assert samples_of(report) == picks
+    assert samples_of(report) == both_arcs(picks)
     assert groups_of(report) == first
-    assert all(abs(abs(entry["correlation"]) - 1.0) < 1e-9 for entry in report["devices"][:2])
 
-    last = {device: group and "Y fall" for device, group in first.items()}
+    last = {device: group and "Y A fall" for device, group in first.items()}
     stored = store(tmp_path / "last", case, header, rows, WEIGHTS["mirrored"], instance_shifts(rows, picks, last))
-    with pytest.raises(ReadbackError, match=r"\(group Y rise, sample 98\)"):
+    with pytest.raises(ReadbackError, match=r"\(group Y A rise, sample 98\)"):
         run(stored, case, 99)
 
 
@@ -313,14 +333,14 @@ def test_rank_tie_goes_to_lower_index(tmp_path, case, header, rise_sample, passe
     pairs = levels(COUNT, "ascending")
     rows = shift_rows(pairs)
     rows[50]["XP1"], rows[50]["XP2"] = rows[49]["XP2"], rows[49]["XP1"]
-    picks = {"Y rise": rise_sample, "Y fall": at_position(pairs, 50)["Y fall"]}
+    picks = {"Y A rise": rise_sample, "Y A fall": at_position(pairs, 50)["Y A fall"]}
     stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, picks))
     progress(f"tie between samples 49 and 50 at p50, instance from sample {rise_sample}")
     if passes:
         report = run(stored, case, 50)
         assert report["groups"][0]["sample"] == 49 and report["groups"][0]["rank"] == 50
     else:
-        with pytest.raises(ReadbackError, match=r"\(group Y rise, sample 49\)"):
+        with pytest.raises(ReadbackError, match=r"\(group Y A rise, sample 49\)"):
             run(stored, case, 50)
 
 
@@ -333,38 +353,42 @@ def test_unstressed_device(tmp_path, case, header, written):
     progress(f"XP5 written with {written} V")
     if written == 0.0:
         entry = run(stored, case, 99)["devices"][4]
-        assert entry == {"name": "XP5", "group": None, "sample": None, "expected": 0.0, "written": 0.0, "correlation": None}
+        assert entry == {"name": "XP5", "group": None, "sample": None, "expected": 0.0, "written": 0.0, "slope": None}
     else:
         with pytest.raises(ReadbackError, match=r"XP5 is written with 0\.001 V, but .* gives 0 V \(group none, sample none\)"):
             run(stored, case, 99)
 
 
-@pytest.mark.parametrize("flagged, picks", [((10,), None), ((10, 20), {"Y rise": 10, "Y fall": 10})])
-def test_non_switching_sample_ranks_slowest(tmp_path, case, header, flagged, picks):
-    # With sample 10 last in both groups, rank 99 falls on level 99 of each; a second
-    # flagged sample pushes rank 99 onto sample 10, the lower index of the two
+def test_non_switching_sample_ranks_slowest(tmp_path, case, header):
+    # With sample 10 last in every group, rank 99 falls on level 99 of each
     pairs = levels(COUNT, "ascending")
     rows = shift_rows(pairs)
-    picks = picks or at_position(pairs, 100)
-    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, picks), flagged)
+    picks = at_position(pairs, 100)
+    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, picks), (10,))
     report = run(stored, case, 99)
-    progress(f"non-switching samples {flagged}: p99 takes {samples_of(report)}")
-    assert samples_of(report) == picks
-    statistics = [entry["statistic"] for entry in report["groups"]]
-    if len(flagged) == 2:
-        assert statistics == [None, None]
-    else:
-        assert all(math.isfinite(value) for value in statistics)
+    progress(f"non-switching sample 10: p99 takes {samples_of(report)}")
+    assert samples_of(report) == both_arcs(picks)
+    assert all(math.isfinite(entry["statistic"]) for entry in report["groups"])
+
+
+def test_quantile_of_non_switching_samples_raises(tmp_path, case, header):
+    # Two samples that don't switch at the first point put its 99th percentile among them
+    pairs = levels(COUNT, "ascending")
+    rows = shift_rows(pairs)
+    picks = {"Y A rise": 10, "Y A fall": 10}
+    stored = store(tmp_path, case, header, rows, WEIGHTS["split"], instance_shifts(rows, picks), (10, 20))
+    with pytest.raises(ReadbackError, match="99th percentile of cell_rise at Y_A_B1/0/0 is a sample that does not switch"):
+        run(stored, case, 99)
 
 
 def test_degenerate_attribution(tmp_path, case, header):
     pairs = levels(COUNT, "ascending")
     rows = shift_rows(pairs)
     picks = at_position(pairs, 99)
-    first = {**SPLIT, "XP3": "Y rise", "XP4": "Y rise"}
+    first = {**SPLIT, "XP3": "Y A rise", "XP4": "Y A rise"}
 
-    # Give a constant Y fall correlation 0, so every stressed device goes to Y rise
-    weights = {"Y rise": WEIGHTS["split"]["Y rise"], "Y fall": {}}
+    # Hold Y fall constant, so its slopes are 0 and every stressed device goes to Y rise
+    weights = {"Y A rise": WEIGHTS["split"]["Y A rise"], "Y A fall": {}}
     report = run(store(tmp_path / "flat", case, header, rows, weights, instance_shifts(rows, picks, first)), case, 99)
     progress(f"constant Y fall: groups {groups_of(report)}")
     assert groups_of(report) == first
@@ -377,7 +401,7 @@ def test_degenerate_attribution(tmp_path, case, header):
 
     # Leave two finite samples of four at the median
     few = shift_rows(levels(4, "ascending"))
-    stored = store(tmp_path / "few", case, header, few, WEIGHTS["split"], instance_shifts(few, {"Y rise": 1, "Y fall": 1}), (2, 3))
+    stored = store(tmp_path / "few", case, header, few, WEIGHTS["split"], instance_shifts(few, {"Y A rise": 1, "Y A fall": 1}), (2, 3))
     with pytest.raises(ReadbackError, match="2 samples have finite statistics"):
         run(stored, case, 50)
 
@@ -573,3 +597,68 @@ def test_garbled_values_raise(good, case, how):
     good["library"].write_text(text[:row.start(1)] + replacement + text[row.end(1):])
     with pytest.raises((ReadbackError, ValueError)):
         run(good, case, 99)
+
+
+def test_five_missing_ranking_points_list_four(good, case):
+    dropped = ["Y_A_B1/0/0", "Y_A_B1/0/2", "Y_A_B1/1/0", "Y_A_B1/1/2", "Y_B_A1/0/0"]
+    edit_record(good["run"] / "s005" / "result.json", lambda record: [record["points"].pop(key) for key in dropped])
+    with pytest.raises(ReadbackError, match="other ranking points") as caught:
+        run(good, case, 99)
+    progress(f"five points dropped: {caught.value}")
+    listed = re.search(r"missing \[(.*?)\]", str(caught.value)).group(1).split(", ")
+    assert listed == [repr(key) for key in dropped[:4]]
+
+
+# Repair
+
+# Ten samples worked by hand, as in the percentile tests. Every entry moves alike
+# in bounds: rise by 100 XP1, fall by -50 XP1 + 100 XP2. XP2 is uncorrelated with
+# XP1, so XP1 goes to rise (sample 8, 0.10 V) and XP2 to fall (sample 1, 0.09 V),
+# which leaves the fall entries 3.5 bounds below their 90th percentile. Moving XP2
+# to sample 6 (0.125 V) puts them on it. XP3 and XP4 move nothing.
+REPAIR_XP1 = [0.02 + 0.01 * k for k in range(10)]
+REPAIR_XP2 = [0.07, 0.09, 0.055, 0.03, 0.05, 0.025, 0.125, 0.02, 0.065, 0.08]
+REPAIR_WEIGHTS = {"Y A rise": {"XP1": 100.0}, "Y A fall": {"XP1": -50.0, "XP2": 100.0}}
+
+
+def repair_rows(order):
+    indices = list(range(10)) if order == "ascending" else list(range(10))[::-1]
+    rows = [{"XP1": REPAIR_XP1[k], "XP2": REPAIR_XP2[k], "XP3": 0.03 + 0.002 * (3 * k % 10),
+             "XP4": 0.04 + 0.001 * (7 * k % 10), "XP5": 0.0} for k in indices]
+    return rows, indices
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_readback_redoes_the_repair(tmp_path, case, header, order):
+    rows, indices = repair_rows(order)
+    attribution = {"XP1": "Y A rise", "XP2": "Y A fall", "XP5": None}
+    for name in ("XP3", "XP4"):
+        slopes = {edge: slope_by_hand(rows, name, REPAIR_WEIGHTS[edge]) for edge in GROUP_TABLES}
+        attribution[name] = max(slopes, key=lambda edge: abs(slopes[edge]))
+    picks = {"Y A rise": indices.index(8), "Y A fall": indices.index(1)}
+    repaired = {**instance_shifts(rows, picks, attribution), "XP2": 0.125}
+
+    report = run(store(tmp_path / "repaired", case, header, rows, REPAIR_WEIGHTS, repaired), case, 90)
+    progress(f"{order}: moves {report['moves']}, predicted worst {report['predicted_worst']:.2e} bounds")
+    assert samples_of(report) == both_arcs(picks)
+    assert report["moves"] == [{"device": "XP2", "from_sample": indices.index(1), "sample": indices.index(6)}]
+    assert report["predicted_worst"] == pytest.approx(0.0, abs=1e-6)
+
+    unrepaired = instance_shifts(rows, picks, attribution)
+    stored = store(tmp_path / "unrepaired", case, header, rows, REPAIR_WEIGHTS, unrepaired)
+    with pytest.raises(ReadbackError, match=rf"XP2 is written with 0.09 V, but the 90th percentile gives 0.125 V "
+                                            rf"\(group Y A fall, sample {indices.index(6)}\)"):
+        run(stored, case, 90)
+
+
+@pytest.mark.parametrize("switching, fails", [(5, True), (6, False)])
+def test_too_few_switching_samples_for_the_model(tmp_path, case, header, switching, fails):
+    """Four stressed devices need six samples that switch everywhere."""
+    rows, _ = repair_rows("ascending")
+    flagged = tuple(range(switching, 10))
+    picks = {"Y A rise": 8, "Y A fall": 1}
+    stored = store(tmp_path, case, header, rows, REPAIR_WEIGHTS, instance_shifts(rows, picks, SPLIT), flagged)
+    with pytest.raises(ReadbackError) as caught:
+        run(stored, case, 10)
+    progress(f"{switching} switching: {caught.value}")
+    assert ("needs at least 6" in str(caught.value)) == fails

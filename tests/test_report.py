@@ -1,10 +1,15 @@
 """Build report inputs"""
 
 import json
+import math
 
 import pytest
 
 from futlib import flow, report
+
+
+def progress(message):
+    print(f"[report] {message}")
 
 
 def test_ci_figures_read(tmp_path):
@@ -164,18 +169,79 @@ def test_table_summary_keeps_ranks_and_the_worst_distance(order):
     assert found[("Y_A", "cell_rise")]["worst"]["point"] == "Y_A/0/0"
 
 
-@pytest.mark.parametrize("instance, gap", [(99, 0), (96, -3), (97, 0), (100, 0), (101, None), (-1, None)])
-def test_far_from_quantile_past_2_ranks(instance, gap):
-    row = {"group": "Y rise", "instance_rank_on_grid": instance, "target_rank": 99}
-    if gap is None:
-        with pytest.raises(report.ReportError):
-            report.far_from_quantile(row, 100)
-    else:
-        assert report.far_from_quantile(row, 100) == gap
+@pytest.mark.parametrize("distance, listed", [(1.01, 1.01), (0.99, 0), (-1.01, -1.01), (-0.99, 0), (1.0, 0)])
+def test_far_from_quantile_past_one_bound(distance, listed):
+    row = {"group": "Y A fall", "instance_rank_on_grid": 8, "target_rank": 99, "instance_distance_bounds": distance}
+    assert report.far_from_quantile(row, 100) == listed
 
 
-def test_far_from_quantile_above():
-    assert report.far_from_quantile({"group": "Y fall", "instance_rank_on_grid": 4, "target_rank": 1}, 100) == 3
+@pytest.mark.parametrize("rank, distance", [(101, 0.0), (-1, 0.0), (50, math.nan), (50, None)])
+def test_far_from_quantile_of_garbled_rows_fails(rank, distance):
+    row = {"group": "Y A rise", "instance_rank_on_grid": rank, "target_rank": 99}
+    if distance is not None:
+        row["instance_distance_bounds"] = distance
+    with pytest.raises((report.ReportError, KeyError)):
+        report.far_from_quantile(row, 100)
+
+
+def repair_record(moves):
+    return {"moves": moves, "worst_before": 1.161, "worst_after": 0.466 if moves else 1.161, "fitted_samples": 100,
+            "entries": 20, "residuals": {"Y_A cell_rise": 0.031, "Y_A cell_fall": 0.076}, "fit_seconds": 0.01,
+            "move_seconds": 0.02}
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_repair_sentence_gives_moves_residual_and_model_error(order):
+    rows = [{"distance_bounds": -0.40, "predicted_bounds": -0.45}, {"distance_bounds": 0.30, "predicted_bounds": 0.10}]
+    if order == "reverse":
+        rows = rows[::-1]
+    text = report.repair_sentence(repair_record([{"device": "X16", "from_sample": 11, "sample": 46}]), rows)
+    progress(text)
+    assert "moved X16 from sample 11 to sample 46" in text
+    assert "from 1.16 to 0.47 bounds" in text
+    assert "largest residual is 0.076 bounds (Y_A cell_fall)" in text
+    assert "by at most 0.200 bounds" in text
+    assert "moved no device" in report.repair_sentence(repair_record([]), rows)
+
+
+def rule_row(table, distance, rank):
+    return {"table": table, "distance_bounds": distance, "rank": rank, "point": "Y_A/0/0"}
+
+
+def write_rule_study(build, cell, percentile=99):
+    rules = []
+    for number, (label, repaired) in enumerate((("correlation, groups per output edge", False),
+                                                ("slope, groups per arc edge, repaired", True))):
+        worst = {table: rule_row(table, (-1) ** number * (0.2 + 0.3 * index + number), 40 + index)
+                 for index, table in enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition"))}
+        rules.append({"rule": label, "worst": worst, "repair": repair_record([{"device": "X1", "from_sample": 3, "sample": 7}]) if repaired else None,
+                      "model_error_bounds": 0.12 if repaired else None, "transients": 10, "core_seconds": 2.5})
+    path = build / "reports" / f"rule_study_{cell}_16y.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": cell, "age_years": 16, "percentile": percentile, "samples": 100, "rules": rules}))
+
+
+def test_rule_study_rows(tmp_path):
+    cell = "sky130_fd_sc_hd__clkinv_8"
+    write_rule_study(tmp_path, cell)
+    out = tmp_path / "rules.md"
+    report.rule_study(tmp_path, [cell], 16, "a test run", out)
+    text = out.read_text()
+    progress(text)
+    assert "| clkinv_8 | correlation, groups per output edge | +0.20 (rank 40) | +0.50 (rank 41) | +0.80 (rank 42) | +1.10 (rank 43) | no repair |" in text
+    assert "| clkinv_8 | slope, groups per arc edge, repaired | -1.20 (rank 40) | -1.50 (rank 41) | -1.80 (rank 42) | -2.10 (rank 43) | 1 |" in text
+    assert "missed the simulated instance by at most 0.120 bounds" in text
+    assert "| clkinv_8 | 20 | 5 |" in text
+
+
+def test_rule_study_missing_or_mixed_fails(tmp_path):
+    with pytest.raises(report.ReportError):
+        report.rule_study(tmp_path, ["sky130_fd_sc_hd__clkinv_8"], 16, "a test run", tmp_path / "rules.md")
+    write_rule_study(tmp_path, "sky130_fd_sc_hd__clkinv_8")
+    write_rule_study(tmp_path, "sky130_fd_sc_hd__a2bb2o_1", percentile=50)
+    with pytest.raises(report.ReportError, match="not one"):
+        report.rule_study(tmp_path, ["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__a2bb2o_1"], 16, "a test run",
+                          tmp_path / "rules.md")
 
 
 def test_fresh_transients_missing_result_fails(tmp_path):

@@ -99,17 +99,22 @@ The percentile instance is built from groups of tables.
 
 | Step | Rule |
 |---|---|
-| groups | a rise group (`cell_rise` and `rise_transition`) and a fall group (`cell_fall` and `fall_transition`) of each output pin, over every arc and side state to it |
+| groups | a rise group (`cell_rise` and `rise_transition`) and a fall group (`cell_fall` and `fall_transition`) of each output pin and related pin, over every side state of that arc |
 | statistic | the mean over the group's tables and ranking points of aged minus fresh, each over its accuracy bound, max(5% of the fresh value, 2 ps) |
 | rank | the group's sample is the one at rank ceil(qN / 100) by its statistic, ties broken by sample index |
-| attribution | each PMOS belongs to the group whose statistic has the largest absolute correlation with its shift over the samples, ties to the first group (kit pin order, rise before fall) |
+| attribution | each PMOS belongs to the group on which the least-squares slope of the statistic against its shift, in bounds per volt, is largest in magnitude, ties to the first group (kit pin order, rise before fall) |
 | instance | each PMOS takes its shift in its group's sample; a device that no vector stresses has no shift and no group |
+| repair | a linear model of every ranking-point entry on the shifts, fitted by least squares over the samples that switch everywhere, predicts the instance's distance from each entry's q-quantile; while the worst exceeds half a bound, one device takes another of its sampled shifts, the move that lowers the worst most (ties to the smaller sum of squared distances, then device order, then sample index), until no move lowers it or 50 moves are made |
 
-A sample that does not switch at a ranking point ranks slowest in every group, and is left out of the correlations. A library is refused before any simulation when the sample count is below 100/q or 100/(100 - q). The reduce record gives, at every ranking point of every table, the instance's rank among the samples and its distance from the per-entry q-quantile in ps and in bounds. A table whose instance is more than one bound from the quantile is listed in `signoff/pending` as `futlib:percentile:CELL:TABLE`. Such a table still replays its netlist exactly, but one netlist cannot sit at q in it.
+A sample that does not switch at a ranking point ranks slowest in every group, and is left out of the slopes and the model. The model needs at least two more such samples than stressed devices, and the build stops with the count when there are fewer. It also stops when an entry's quantile falls on a sample that does not switch there. A library is refused before any simulation when the sample count is below 100/q or 100/(100 - q). The library header states the rule and each device that the repair moved, with the sample its shift came from. The reduce record gives, at every ranking point of every table, the instance's rank among the samples, its distance from the per-entry q-quantile in ps and in bounds, and the model's prediction of that distance, with the model's largest residual for every table. A table whose instance is more than one bound from the quantile is listed in `signoff/pending` as `futlib:percentile:CELL:TABLE`. Such a table still replays its netlist exactly, but one netlist cannot sit at q in it.
+
+    futlib study-rules --cells clkinv_8 a2bb2o_1 mux2i_2 --age 16 --percentile 99 --eta 10 --beta 2
+
+builds the instance of a built age by each former rule as well (correlation or slope, groups per output edge or per arc edge, with and without the repair) and simulates each at the ranking points, and `python3 -m futlib.report rule-study` writes `reports/rule_study_16y.md` from it.
 
     futlib study-ranking --cells clkinv_8 --age 16 --percentile 99 --eta 10 --beta 2
 
-simulates the samples of a built age again on the whole grid, in `wNNN` folders beside the `sNNN` ones, and gives for each group the rank correlation of the two statistics and the instance's rank on the whole grid. `python3 -m futlib.report ranking-study` writes its report, and `reports/ranking_study_clkinv_8_16y.md` is the one for clkinv_8 at 16 years.
+simulates the samples of a built age again on the whole grid, in `wNNN` folders beside the `sNNN` ones, and gives for each group the rank correlation of the two statistics, the instance's rank on the whole grid and its distance there from the quantile sample's statistic in bounds. A group more than one bound from it is listed in `signoff/pending`. `python3 -m futlib.report ranking-study` writes its report, and `reports/ranking_study_clkinv_8_16y.md` is the one for clkinv_8 at 16 years.
 
 ## Checks of your own build
 
