@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below came from the design reviews of the plan, the first held before any design work and the second on the change that brought the two-pass extraction and the ranking points. Each is a failing case, with the fix that went into the plan and the test or run of this project that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The findings below came from the design reviews of the plan, the first held before any design work, the second on the change that brought the two-pass extraction and the ranking points, and the third on the percentile instance by slope and repair. Each is a failing case, with the fix that went into the plan and the test or run of this project that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -123,8 +123,8 @@ These findings are those of the design review's section "Second review: extracti
    * - 19
      - Attribution of a device by slope times shift spread compared delay and constraint statistics in different units, which gave clock-to-Q an optimistic shift.
      - medium
-     - Attribution by the correlation coefficient, which has no unit.
-     - ``tests/test_percentile.py::test_device_moving_two_groups_in_different_units`` and ``tests/test_readback.py::test_attribution_follows_correlation``, each with the mixed group first and second
+     - Attribution by the correlation coefficient, which has no unit. The third review replaced it by the least-squares slope in bounds per volt (finding 21), which compares groups fairly because every statistic counts in bounds.
+     - ``tests/test_percentile.py::test_slope_and_correlation_disagree`` and ``tests/test_readback.py::test_attribution_follows_slope_not_correlation``, each in both orders
    * - 20
      - Ranks at interior points cannot show a table that lies beyond every sample, and clkinv_8's known worst case lies at a grid corner.
      - medium
@@ -134,7 +134,7 @@ These findings are those of the design review's section "Second review: extracti
 Found in building the groups
 ----------------------------
 
-This case came from the CI run of commit 1892ff7 and the ranking study on its build (``reports/ranking_study_clkinv_8_16y.md``). It needs a change to the plan's attribution rule, so it stands open for the plan's review.
+This case came from the CI run of commit 1892ff7 and the ranking study on its build. The third review changed the plan's rule for it (finding 21).
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +148,35 @@ This case came from the CI run of commit 1892ff7 and the ranking study on its bu
    * - 1
      - clkinv_8's rise and fall statistics both follow the sum of the twelve PMOS shifts, with opposite signs, so each device's absolute correlation with the two groups differs by 0.04 at most. Seven of the twelve devices go to Y fall, whose 99th-percentile sample (sample 1) is among the least aged, because a weaker PMOS speeds up the fall. On the whole grid the instance ranks 97 of 100 in Y rise and 8 of 100 in Y fall, although every table lies within 0.9 bounds of its per-entry quantile at the ranking points.
      - medium
-     - Open. The plan attributes a device by the largest magnitude of the correlation, and that rule was built as written. A signed rule, or a margin below which a device stays with the group that its shift slows, would change the plan.
-     - ``futlib:ranking-study:sky130_fd_sc_hd__clkinv_8:Y-fall`` in ``signoff/pending``, and the group table of ``reports/ci_16y_p99.md``
+     - Fixed. Each PMOS goes to the group on which its least-squares slope in bounds is largest, so all twelve go to Y A rise, and the repair then moves X16 from sample 11 to sample 46. In the rule study every table of clkinv_8 lies within 0.49 bounds of its quantile at the ranking points, against 0.90 by correlation and 1.08 by slope alone.
+     - ``reports/rule_study_16y.md``; ``tests/test_percentile.py::test_slope_and_correlation_disagree``, ``test_repair_makes_the_one_move_worked_by_hand`` and the repair's tie tests; ``tests/test_readback.py::test_readback_redoes_the_repair``; the distances in ``reports/ci_16y_p99.md`` and ``reports/ranking_study_clkinv_8_16y.md``
+
+Third review
+------------
+
+These findings are those of the design review's section "Third review: the percentile instance by slope and repair, sequential cells, paths and budgets". Findings 22 to 25 belong to parts not built yet, the SDF round trip (``futlib:spef-sdf``), the constraint grids and the constraint ranking points of sdfrtp_1 (``futlib:cells:sdfrtp_1``, ``futlib:constraints``) and the CI budget, which CI prints as wall time and core-seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - Attribution by the magnitude of the correlation could not tell clkinv_8's rise and fall groups apart, and groups per output edge left a2bb2o_1's B1 cell_fall 1.11 bounds below its 99th percentile. Slope attribution alone leaves clkinv_8's cell_fall 1.08 bounds below, because rise and fall move in opposite directions at slew 1.5 ns and the lightest load.
+     - high
+     - Groups per arc edge, attribution by the least-squares slope in bounds, and a repair by a per-entry linear model until the worst predicted distance is under half a bound or no single move lowers it. In the rule study every table of clkinv_8 and a2bb2o_1 lies within 0.49 bounds and every table of mux2i_2 within 0.76, where the repair stopped with no lowering move left at a predicted 0.75.
+     - ``reports/rule_study_16y.md`` (study run of commit c984941); ``tests/test_percentile.py`` (groups per arc edge and per constraint kind, slopes in both orders and their ties, the repair's known move in both sample orders, a case where no move helps, its stop at half a bound, its three tie rules, too few switching samples); the distances in ``reports/ci_16y_p99.md``
+   * - 26
+     - The read-back check redid groups, ranks and attribution but not the repair, so it would fail a correct clkinv_8 build, and loosening it would let the 1st-percentile fault through.
+     - medium
+     - The read-back check redoes the repair with its own normal-equation fit, greedy order and tie rules, from the stored ranking-point results and q from the command.
+     - ``tests/test_readback.py::test_readback_redoes_the_repair`` (the repaired instance passes and the unrepaired one fails, in both sample orders) and ``test_too_few_switching_samples_for_the_model``; the ``first_percentile`` fault run in ``signoff/aged.toml``; ``make readback`` in the study run of commit c984941, which agreed with the build on all three cells, mux2i_2's 25 moves included
+   * - 27
+     - SUPPLIES_ROW
 
 Review of ranking and playback
 ------------------------------

@@ -153,7 +153,7 @@ def main(argv=None):
                 answer = flow.run_readback(build, cell, arguments.age, arguments.percentile)
                 picks = ", ".join(f"{group['name']} sample {group['sample']}" for group in answer["groups"])
                 print(f"futlib: readback {cell}: the {len(answer['devices'])} PMOS shifts are those of the "
-                      f"{flow.exact(arguments.percentile)}th percentile ({picks})")
+                      f"{flow.exact(arguments.percentile)}th percentile ({picks}) after {len(answer['moves'])} repair moves")
         elif arguments.command == "playback":
             if (arguments.age is None) != (arguments.percentile is None):
                 raise flow.FlowError("playback of an aged library needs both --age and --percentile")

@@ -366,11 +366,15 @@ def fresh_comment(vtp_nom, grids, command):
 
 
 def repair_text(record):
-    """The repair's moves as a header states them."""
+    """Each device that the repair moved, with the sample its shift now comes from."""
     if not record["moves"]:
         return f"no device moved, predicted worst distance {record['worst_after']:.2f} bounds"
-    moves = ", ".join(f"{move['device']} from sample {move['from_sample']} to sample {move['sample']}" for move in record["moves"])
-    return f"{moves}; predicted worst distance {record['worst_before']:.2f} to {record['worst_after']:.2f} bounds"
+    final = {}
+    for move in record["moves"]:
+        final[move["device"]] = move["sample"]
+    moved = ", ".join(f"{device} sample {sample}" for device, sample in final.items())
+    return (f"{len(record['moves'])} moves, {moved}; predicted worst distance {record['worst_before']:.2f} to "
+            f"{record['worst_after']:.2f} bounds")
 
 
 def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabilities, instances, grids, command):

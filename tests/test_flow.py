@@ -105,6 +105,23 @@ def test_header_keeps_the_percentile_digits():
     assert not any("percentile = 100" in line for line in lines)
 
 
+def test_header_states_the_rule_and_each_moved_device():
+    repair = {"moves": [{"device": "X7", "from_sample": 41, "sample": 71}, {"device": "X1", "from_sample": 81, "sample": 70},
+                        {"device": "X7", "from_sample": 71, "sample": 97}], "worst_before": 1.859, "worst_after": 0.75}
+    choice = {"groups": [{"name": "Y A0 rise", "sample": 81}, {"name": "Y A0 fall", "sample": 0}], "repair": repair}
+    lines = flow.aged_comment(16, 99, 10, 2, 1, 100, 0.4, {}, {"sky130_fd_sc_hd__mux2i_2": choice}, {}, "futlib lib")
+    text = "\n".join(lines)
+    print(text)
+    assert "a rise and a fall group of each output pin and related pin" in text
+    assert "least-squares slope is largest in magnitude" in text
+    assert "while the worst exceeds 0.5 bounds" in text and "at most 50 moves" in text
+    assert "  mux2i_2: Y A0 rise sample 81, Y A0 fall sample 0" in lines
+    assert "  mux2i_2 repair: 3 moves, X7 sample 97, X1 sample 70; predicted worst distance 1.86 to 0.75 bounds" in lines
+    still = {**choice, "repair": {"moves": [], "worst_before": 0.3, "worst_after": 0.3}}
+    lines = flow.aged_comment(16, 99, 10, 2, 1, 100, 0.4, {}, {"sky130_fd_sc_hd__mux2i_2": still}, {}, "futlib lib")
+    assert "  mux2i_2 repair: no device moved, predicted worst distance 0.30 bounds" in lines
+
+
 @pytest.mark.parametrize("value", [100.0, 0.0, float("nan")])
 def test_percentile_tag_refuses_bad_value(value):
     with pytest.raises(flow.FlowError):
