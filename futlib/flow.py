@@ -631,18 +631,25 @@ def play_library(build, cells, age=None, percentile=None):
     return rows
 
 
-def ranking_study(build, cell, age, percentile, eta, beta, seed, samples, probabilities):
-    """The samples of a built age again on the whole grid, against their ranking-point statistics.
-
-    For each group it gives the rank correlation of the two statistics and where
-    the written instance falls among the samples by the whole-grid statistic.
-    """
+def study_runs(build, cell, age, percentile, eta, beta, seed, samples, probabilities):
+    """Runs of a built age that a study reads, refused when the study asks for other settings."""
     record = reduce_record(build, age, percentile)
     entry, run_dir, shift_record, instance_dir = cell_runs(build, record, cell)
     if run_dir != build.run_dir(cell, age, eta, beta, seed, samples, probabilities):
         raise FlowError(f"{cell}: the library's run folder {run_dir.name} has other settings than the study asks for")
     arc_list = build.arcs(cell)
     plans, fresh_result = build.fresh(cell, arc_list)
+    return entry, run_dir, shift_record, instance_dir, arc_list, plans, fresh_result
+
+
+def ranking_study(build, cell, age, percentile, eta, beta, seed, samples, probabilities):
+    """The samples of a built age again on the whole grid, against their ranking-point statistics.
+
+    For each group it gives the rank correlation of the two statistics and where
+    the written instance falls among the samples by the whole-grid statistic.
+    """
+    entry, run_dir, shift_record, instance_dir, arc_list, plans, fresh_result = study_runs(
+        build, cell, age, percentile, eta, beta, seed, samples, probabilities)
     points, _ = montecarlo.grid_points(arc_list)
     log(f"characterising {samples} samples of {cell} on the whole grid of {len(points)} points")
     whole = montecarlo.run_samples(build.kit_cell(cell), build.fresh_netlist(cell), run_dir, points,
@@ -681,12 +688,8 @@ STUDY_RULES = (
 
 def rule_study(build, cell, age, percentile, eta, beta, seed, samples, probabilities):
     """The instance of each rule of the study, simulated at the ranking points of a built age."""
-    record = reduce_record(build, age, percentile)
-    entry, run_dir, shift_record, _ = cell_runs(build, record, cell)
-    if run_dir != build.run_dir(cell, age, eta, beta, seed, samples, probabilities):
-        raise FlowError(f"{cell}: the library's run folder {run_dir.name} has other settings than the study asks for")
-    arc_list = build.arcs(cell)
-    plans, fresh_result = build.fresh(cell, arc_list)
+    entry, run_dir, shift_record, _, arc_list, plans, fresh_result = study_runs(
+        build, cell, age, percentile, eta, beta, seed, samples, probabilities)
     sample_results = build.load_samples(run_dir, samples)
     quantile = nbti.quantile_from_percentile(percentile)
 
