@@ -159,3 +159,28 @@ def test_command_line(tmp_path, capsys):
 
     assert cli.main(["capacitance", "--cells", "nokit_1", "--build", str(build)]) == 1
     assert "no layout" in capsys.readouterr().err
+
+
+# Message figures
+
+@pytest.mark.parametrize("c_fF, rc_fF, text", [
+    (10, 10.051, "A: RC 10.05100 fF, C-only 10.00000 fF, +0.05100 fF against a bound of 0.05000 fF"),
+    (10, 10.049, "A: RC 10.04900 fF, C-only 10.00000 fF, +0.04900 fF against a bound of 0.05000 fF"),
+    (10, 9.949, "A: RC 9.94900 fF, C-only 10.00000 fF, -0.05100 fF against a bound of 0.05000 fF"),
+    (1, 1.0101, "A: RC 1.01010 fF, C-only 1.00000 fF, +0.01010 fF against a bound of 0.01000 fF"),
+    (1, 0.9901, "A: RC 0.99010 fF, C-only 1.00000 fF, -0.00990 fF against a bound of 0.01000 fF"),
+])
+def test_description_gives_difference_and_bound(c_fF, rc_fF, text):
+    print(f"A: C-only {c_fF} fF, RC {rc_fF} fF, described as {text!r}")
+    row = a_row(capacitance.compare(rc(rc_fF), c_only(c_fF)))
+    assert capacitance.describe(row) == text
+
+
+def test_failure_message_gives_difference_and_bound(tmp_path):
+    print("a net just past its relative bound is reported with its own difference and bound")
+    (tmp_path / "rc.sp").write_text(rc(10.051))
+    (tmp_path / "c.sp").write_text(c_only(10))
+    with pytest.raises(CapacitanceError) as raised:
+        capacitance.check_cell("case", tmp_path / "rc.sp", tmp_path / "c.sp")
+    assert str(raised.value) == ("case: 1 nets differ from the C-only extraction: "
+                                 "A: RC 10.05100 fF, C-only 10.00000 fF, +0.05100 fF against a bound of 0.05000 fF")
