@@ -400,3 +400,113 @@ def test_pairs_refuse_other_forms(item):
 def test_pairs_keep_order_and_later_equals():
     print("NAME=VALUE items keep their order, and a value may hold '='")
     assert report.pairs(["b=1", "a=x=y"], "LABEL=FILE") == [("b", "1"), ("a", "x=y")]
+
+
+# Extraction report on a made-up build
+
+def capacitance_record(cell, rows):
+    nets = [{"net": net, "rc_f": rc * 1e-15, "c_f": c * 1e-15, "difference_f": (rc - c) * 1e-15,
+             "bound_f": max(0.005 * c, 0.01) * 1e-15, "passed": abs(rc - c) <= max(0.005 * c, 0.01), "problem": None}
+            for net, rc, c in rows]
+    worst = max(nets, key=lambda row: abs(row["difference_f"]) / row["bound_f"])
+    return {"cell": cell, "nets": nets, "worst": worst}
+
+
+def extraction_build(tmp_path, monkeypatch):
+    """Every file the extraction report reads, for clkinv_8 aged at 16 years and a2bb2o_1 fresh only."""
+    build = tmp_path / "build"
+    fresh, aged = flow.fresh_library_name(), flow.aged_library_name(16, 99)
+
+    # capacitance checks and resisted pins
+    write_json(build / "reports" / f"capacitance_{CLKINV}.json",
+               capacitance_record(CLKINV, [("A", 2.01, 2.0), ("Y", 3.0, 3.0), ("VGND", 5.0, 5.0)]))
+    write_json(build / "reports" / f"capacitance_{A2BB2O}.json",
+               capacitance_record(A2BB2O, [("A1_N", 1.0, 1.0), ("X", 2.5, 2.5)]))
+    write_json(build / "tt" / f"{CLKINV}.json", {"resisted": ["A", "Y"]})
+    write_json(build / "tt" / f"{A2BB2O}.json", {"resisted": ["A1_N", "X"]})
+
+    # sign-off of the fresh library
+    write_json(build / "signoff" / "fresh" / "report.json", {"figures": {"kit_median_error_tt_extracted_pct": 7.5}})
+    (build / "signoff" / "fresh" / "models").mkdir()
+    write_csv(build / "signoff" / "fresh" / "models" / "reference.tt.csv", ["cell", "own_ps", "kit_ps"],
+              [(CLKINV, "104", "100"), (CLKINV, "98", "100"), (CLKINV, "110", "100"),
+               (A2BB2O, "120", "100"), (A2BB2O, "90", "100")])
+    (build / "signoff_fresh.txt").write_text("PASS  lock\nSIGNOFF PASS fresh: 12 passed\n")
+
+    # playback of both libraries
+    header = ["cell", "arc", "table", "slew_ns", "load_pf", "error_pct", "ratio", "verdict"]
+    write_csv(build / "reports" / f"playback_{fresh}.csv", header,
+              [(CLKINV, "Y_A", "cell_fall", "1.436", "0.4954", "-2.33", "0.466", "pass"),
+               (CLKINV, "Y_A", "cell_rise", "0.1", "0.01", "1.0", "0.2", "pass"),
+               (A2BB2O, "X_B1", "fall_transition", "0.3744", "0.0007819", "5.5", "1.1", "miss")])
+    write_json(build / "reports" / f"playback_{fresh}.json",
+               {"misses": [{"cell": A2BB2O}], "core_seconds": {CLKINV: 68.0, A2BB2O: 223.0}})
+    write_csv(build / "reports" / f"playback_{aged}.csv", header,
+              [(CLKINV, "Y_A", "cell_rise", "0.5", "0.1", "3.0", "0.6", "pass")])
+    write_json(build / "reports" / f"playback_{aged}.json", {"misses": [], "core_seconds": {CLKINV: 72.0}})
+
+    # costs
+    write_json(build / "reports" / f"reduce_{aged}.json",
+               {"cells": {CLKINV: {"samples": 100, "cost": {"transients_per_sample": 5, "instance_transients": 208,
+                                                             "core_seconds": 175.4}}}})
+    for cell, transients, seconds in ((CLKINV, 208, 16.3), (A2BB2O, 864, 75.2)):
+        write_json(build / "runs" / cell / "fresh" / "result.json", {"transients": transients, "core_seconds": seconds})
+        write_json(tmp_path / "grids" / f"{cell}.json", {"groups": [{"core_seconds": 100.0}, {"core_seconds": 93.4}]})
+    monkeypatch.setattr(report.gridstore, "path_of", lambda cell: tmp_path / "grids" / f"{cell}.json")
+    return build
+
+
+def run_extraction(tmp_path, build):
+    out = tmp_path / "extraction.md"
+    code = report.main(["extraction", "--build", str(build), "--cells", "clkinv_8", "a2bb2o_1",
+                        "--library-cells", "clkinv_8", "a2bb2o_1", "--age", "16", "--run", "a made-up run",
+                        "--out", str(out)])
+    return code, out
+
+
+def test_extraction_report_content(tmp_path, monkeypatch):
+    print("the extraction report gives each cell's largest difference, kit median, playback and cost")
+    build = extraction_build(tmp_path, monkeypatch)
+    code, out = run_extraction(tmp_path, build)
+    assert code == 0
+    text = out.read_text()
+    assert "from the build of a made-up run." in text
+    assert row_of(text, CLKINV, "Net capacitance") == (
+        f"| {CLKINV} | 3 | A Y | +0.01000 fF (1.000 of its bound) | A, 2.00000 fF C-only | pass |")
+    assert row_of(text, A2BB2O, "Net capacitance") == (
+        f"| {A2BB2O} | 2 | A1_N X | none | every net equal to the last digit Magic writes | pass |")
+    assert "median error of 7.50% against the kit's tt tables" in text
+    assert "ended in SIGNOFF PASS fresh." in text
+    assert "whose 5 entries pooled give 10.00% by the same reading." in text
+    assert row_of(text, CLKINV, "Kit median") == f"| {CLKINV} | 3 | 4.00% |"
+    assert row_of(text, A2BB2O, "Kit median") == f"| {A2BB2O} | 2 | 15.00% |"
+    playback = text.split("## Playback\n", 1)[1].split("\n## ", 1)[0].splitlines()
+    assert f"| fresh | {CLKINV} | 2 | 0.466 (-2.33%) | Y_A cell_fall, 1.436 ns, 0.4954 pF | 0 |" in playback
+    assert f"| fresh | {A2BB2O} | 1 | 1.100 (+5.50%) | X_B1 fall_transition, 0.3744 ns, 0.0007819 pF | 1 |" in playback
+    assert f"| 16 years | {CLKINV} | 1 | 0.600 (+3.00%) | Y_A cell_rise, 0.5 ns, 0.1 pF | 0 |" in playback
+    assert row_of(text, CLKINV, "Cost") == (
+        f"| {CLKINV} | 193 | 208, 16.3, 0.078 | 100 samples of 5 transients and an instance of 208, "
+        "175 core-seconds | 68 | 72 |")
+    assert row_of(text, A2BB2O, "Cost") == f"| {A2BB2O} | 193 | 864, 75.2, 0.087 | not built | 223 | not built |"
+
+
+@pytest.mark.parametrize("missing", ["signoff/fresh/report.json", "signoff_fresh.txt", "tt/sky130_fd_sc_hd__a2bb2o_1.json",
+                                     "runs/sky130_fd_sc_hd__clkinv_8/fresh/result.json"])
+def test_extraction_report_missing_input_fails(tmp_path, monkeypatch, capsys, missing):
+    print(f"an extraction report without {missing} fails and writes nothing")
+    build = extraction_build(tmp_path, monkeypatch)
+    (build / missing).unlink()
+    code, out = run_extraction(tmp_path, build)
+    assert code == 1
+    error = capsys.readouterr().err
+    assert error.startswith("futlib: report: missing ") and error.rstrip().endswith(str(build / missing))
+    assert not out.exists()
+
+
+def test_extraction_report_misses_disagree_fails(tmp_path, monkeypatch):
+    print("a playback record whose misses disagree with its table fails")
+    build = extraction_build(tmp_path, monkeypatch)
+    write_json(build / "reports" / f"playback_{flow.fresh_library_name()}.json",
+               {"misses": [], "core_seconds": {CLKINV: 68.0, A2BB2O: 223.0}})
+    with pytest.raises(report.ReportError, match="disagree on the misses"):
+        report.extraction(build, [CLKINV], [CLKINV, A2BB2O], None, 99, "r", tmp_path / "extraction.md")
