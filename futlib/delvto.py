@@ -9,7 +9,8 @@ import time
 from pathlib import Path
 
 from futlib import kit, nbti, netlist, spice, vtp
-from futlib.montecarlo import PROBE_SETTLE, PROBE_SETTLE_PER_FARAD, T0, CharacteriseError, full_ramp, thresholds
+from futlib.montecarlo import (PROBE_SETTLE, PROBE_SETTLE_PER_FARAD, T0, CharacteriseError, full_ramp, thresholds,
+                               window_problem)
 
 CELL = "sky130_fd_sc_hd__clkinv_8"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -130,7 +131,14 @@ def measured_plan(point, probe, limits):
     t_second = T0 + max(WINDOW_MARGIN * first, 1.2 * full)
     tstop = t_second + max(WINDOW_MARGIN * second, 1.2 * full)
     tmax = min(point["slew"], probe["rise_transition"], probe["fall_transition"]) / STEP_DIVISOR
-    return {**point, "t0": T0, "ramp": full, "t_second": t_second, "tstop": tstop, "tmax": tmax}
+    plan = {**point, "t0": T0, "ramp": full, "t_second": t_second, "tstop": tstop, "tmax": tmax}
+
+    # Refuse a runaway plan
+    problem = window_problem(plan, (probe["cell_fall"], probe["cell_rise"]),
+                             (probe["fall_transition"], probe["rise_transition"]))
+    if problem:
+        raise DelvtoError(f"point {point['name']}: {problem}")
+    return plan
 
 
 # Deck

@@ -17,6 +17,8 @@ WINDOW_MARGIN = 1.5
 SETTLE_TRANSITIONS = 4.0
 STEP_FRACTION = 0.05
 RAMP_STEPS = 6
+# Window limit in spans: a correct plan stays within 6 (1.5 on four transitions), and the CI and grid builds reached 4.08
+PLAN_SPAN_LIMIT = 8.0
 
 
 class CharacteriseError(RuntimeError):
@@ -63,11 +65,31 @@ def probe_plan(slew, load, limits):
             "tmax": (ramp + settle) / 200}
 
 
-def measured_plan(slew, load, limits, delays, transitions, long_tail=False):
+def window_problem(plan, delays, transitions):
+    """The window of a plan that is longer than PLAN_SPAN_LIMIT spans, in words, or None.
+
+    A window's span is the full ramp with the fresh delay (when positive) and
+    transition of the output edge it holds. The second window ends at the stop
+    time, so the two checks hold the stop time to t0 plus the limit times both
+    spans.
+    """
+    spans = [plan["ramp"] + max(delay, 0.0) + transition for delay, transition in zip(delays, transitions)]
+    lengths = (("first window", plan["t_second"] - plan["t0"], spans[0]),
+               ("second window", plan["tstop"] - plan["t_second"], spans[1]))
+    for label, length, span in lengths:
+        # A NaN fails this test too, so a garbled edge is refused
+        if not length <= PLAN_SPAN_LIMIT * span:
+            return (f"{label} of {length * 1e12:.6g} ps is longer than {PLAN_SPAN_LIMIT:g} times the ramp and fresh "
+                    f"edges it holds ({span * 1e12:.6g} ps)")
+    return None
+
+
+def measured_plan(slew, load, limits, delays, transitions, long_tail=False, name="point"):
     """Windows and step of a point, from the fresh cell's delays and transitions.
 
     Each window is the fresh edge stretched by WINDOW_MARGIN, so an aged sample
-    that is up to half again as slow still crosses inside it.
+    that is up to half again as slow still crosses inside it. A plan whose
+    windows are out of proportion to its edges is refused before any run.
     """
     ramp = full_ramp(slew, limits)
     first = ramp / 2 + max(delays[0], 0.0) + SETTLE_TRANSITIONS * transitions[0]
@@ -77,7 +99,13 @@ def measured_plan(slew, load, limits, delays, transitions, long_tail=False):
     tstop = t_second + max(WINDOW_MARGIN * second, 1.2 * ramp)
     # The ramp is piecewise linear, so a few steps cover it; the output edges set the step
     tmax = min(STEP_FRACTION * min(transitions[0], transitions[1]), ramp / RAMP_STEPS)
-    return {"slew": slew, "load": load, "t0": T0, "ramp": ramp, "t_second": t_second, "tstop": tstop, "tmax": tmax}
+    plan = {"slew": slew, "load": load, "t0": T0, "ramp": ramp, "t_second": t_second, "tstop": tstop, "tmax": tmax}
+
+    # Refuse a runaway plan
+    problem = window_problem(plan, delays, transitions)
+    if problem:
+        raise CharacteriseError(f"{name} at slew {slew * 1e9:.6g} ns, load {load * 1e12:.6g} pF: {problem}")
+    return plan
 
 
 def capacitance_points(arc_list):
@@ -248,7 +276,8 @@ def plans_from_probe(points, probe, limits, charge=()):
         entry = probe["points"][key]
         delays = (entry[first[0]], entry[second[0]])
         transitions = (entry[first[1]], entry[second[1]])
-        plans[key] = measured_plan(slew, load, limits, delays, transitions, long_tail=key in charge)
+        plans[key] = measured_plan(slew, load, limits, delays, transitions, long_tail=key in charge,
+                                   name=f"{probe['cell']} point {key}")
     return plans
 
 

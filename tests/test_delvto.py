@@ -6,6 +6,7 @@ import pytest
 
 from futlib import delvto, extract, kit, nbti, netlist, spice, vtp
 from futlib.delvto import DelvtoError
+from futlib.montecarlo import PLAN_SPAN_LIMIT
 
 CELL = delvto.CELL
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -303,6 +304,17 @@ def test_probe_without_transition_raises():
     plan = delvto.measured_plan(point, dict(probe, fall_transition=4e-11), KIT_LIMITS)
     assert plan["tmax"] == pytest.approx(4e-13)
     assert plan["t_second"] > plan["t0"] + plan["ramp"]
+
+
+def test_stretched_plan_refused_with_the_point_named(monkeypatch):
+    print("a window margin that stretches a delvto plan past the window limit is refused, naming the point")
+    point = {"name": "slow_light", "slew": 1e-11, "load": 5e-16}
+    probe = {"cell_rise": 10e-12, "cell_fall": 12e-12, "rise_transition": 1e-9, "fall_transition": 1e-9}
+    plan = delvto.measured_plan(point, probe, KIT_LIMITS)
+    assert (plan["t_second"] - plan["t0"]) / (plan["ramp"] + 12e-12 + 1e-9) < 3.6
+    monkeypatch.setattr(delvto, "WINDOW_MARGIN", 3.0)
+    with pytest.raises(DelvtoError, match=rf"^point slow_light: first window of .* longer than {PLAN_SPAN_LIMIT:g} times"):
+        delvto.measured_plan(point, probe, KIT_LIMITS)
 
 
 def test_delvto_read_back(fresh, tmp_path):

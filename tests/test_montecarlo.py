@@ -226,6 +226,60 @@ def test_step_takes_the_smaller_limit():
         assert slow["tmax"] == pytest.approx(0.05 * 20e-12, rel=1e-12)
 
 
+# Window limit: a ramp of 100 ps, spans of 160 ps and 180 ps
+SPAN_EDGES = ((20e-12, 30e-12), (40e-12, 50e-12))
+
+
+def span_plan(first, second):
+    return {"t0": 20e-12, "ramp": 100e-12, "t_second": 20e-12 + first, "tstop": 20e-12 + first + second, "tmax": 1e-12}
+
+
+@pytest.mark.parametrize("window", ["first", "second"])
+@pytest.mark.parametrize("factor, refused", [(1 - 1e-9, False), (1 + 1e-9, True)])
+def test_window_limit_edges(window, factor, refused):
+    limit = montecarlo.PLAN_SPAN_LIMIT
+    plan = span_plan(factor * limit * 160e-12, 120e-12) if window == "first" else span_plan(200e-12, factor * limit * 180e-12)
+    problem = montecarlo.window_problem(plan, *SPAN_EDGES)
+    progress(f"{window} window at {factor:.9f} of {limit:g} spans: {problem}")
+    if refused:
+        assert problem.startswith(f"{window} window of ")
+        assert f"longer than {limit:g} times the ramp and fresh edges it holds ({160 if window == 'first' else 180} ps)" in problem
+    else:
+        assert problem is None
+
+
+@pytest.mark.parametrize("plan, edges", [
+    (span_plan(200e-12, 4.4e10), SPAN_EDGES),                                    # the stop time of the hung run
+    (span_plan(200e-12, float("nan")), SPAN_EDGES),
+    (span_plan(200e-12, 200e-12), ((20e-12, 30e-12), (40e-12, float("nan")))),
+])
+def test_runaway_or_garbled_plan_refused(plan, edges):
+    problem = montecarlo.window_problem(plan, *edges)
+    progress(f"refused: {problem}")
+    assert problem.startswith("second window of ")
+
+
+def test_window_limit_clears_the_plan_arithmetic():
+    print("transitions far longer than the ramp bring a long-tail window close to 6 spans, which passes")
+    delays, transitions = (0.0, 0.0), (1e-9, 1e-9)
+    plan = montecarlo.measured_plan(0.01e-9, 1e-12, LIMITS, delays, transitions, long_tail=True)
+    spans = [plan["ramp"] + transition for transition in transitions]
+    ratios = ((plan["t_second"] - plan["t0"]) / spans[0], (plan["tstop"] - plan["t_second"]) / spans[1])
+    progress(f"windows at {ratios[0]:.3f} and {ratios[1]:.3f} spans")
+    assert 5.9 < min(ratios) and max(ratios) < 6 < montecarlo.PLAN_SPAN_LIMIT
+
+
+def test_stretched_plan_refused_with_the_point_named(monkeypatch):
+    print("a window margin that stretches a plan past the limit stops the plans at once, naming the point")
+    probe = {"cell": "case_buf", "label": "probe", "non_switching": [],
+             "points": {"X_A/0/0": {"cell_rise": 10e-12, "rise_transition": 1e-9, "cell_fall": 12e-12, "fall_transition": 1e-9}}}
+    plans = montecarlo.plans_from_probe([(BUFFER, "X_A/0/0", 1e-11, 1e-15)], probe, LIMITS)
+    assert list(plans) == ["X_A/0/0"]
+    monkeypatch.setattr(montecarlo, "WINDOW_MARGIN", 3.0)
+    with pytest.raises(CharacteriseError, match=r"^case_buf point X_A/0/0 at slew 0\.01 ns, load 0\.001 pF: first window of "):
+        montecarlo.plans_from_probe([(BUFFER, "X_A/0/0", 1e-11, 1e-15)], probe, LIMITS)
+
+
 def test_plan_from_probe_raises_on_non_switching_probe():
     probe = {"cell": "case_buf", "label": "probe", "non_switching": ["X_A/0/0/rise"], "points": {}}
     with pytest.raises(CharacteriseError, match="did not switch"):
