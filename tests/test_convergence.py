@@ -10,7 +10,8 @@ import pytest
 from futlib import flow, montecarlo, spice
 
 CELL = "sky130_fd_sc_hd__clkinv_8"
-BUILD = Path("build")
+# The build that `make fresh` writes, whose fresh run of clkinv_8 this test judges and makes when absent
+BUILD = Path(__file__).resolve().parents[1] / "build"
 REFERENCE_FRACTION = 0.02
 REFERENCE_RAMP_STEPS = 20
 REFERENCE_OPTIONS = ".option reltol=1e-4"
@@ -74,29 +75,45 @@ def test_worst_ratio_missing_point_fails():
         worst_ratio({}, {"a": dict.fromkeys(TABLES, 1e-10)})
 
 
+def fresh_run():
+    """The build's fresh run of clkinv_8, made as `make fresh` makes it when the build lacks it or holds an older one.
+
+    A stored probe or fresh result is reused only when its deck hash matches
+    the deck of this code, so a build from a clean clone costs about 40
+    core-seconds here and a build after `make fresh` costs nothing.
+    """
+    print(f"fresh run of {CELL} in {BUILD}, made where missing or out of date")
+    build = flow.Build(BUILD)
+    build.kit_facts([CELL])
+    build.check_capacitance(CELL)
+    arc_list = build.arcs(CELL)
+    _, result = build.fresh(CELL, arc_list)
+    probe = json.loads((BUILD / "runs" / CELL / "probe" / "result.json").read_text())
+    return build, arc_list, probe, result
+
+
 def test_step_error_below_tenth_of_bound(tmp_path):
     """Every grid point of the fresh clkinv_8 against a run at a quarter of the step."""
-    build = flow.Build(BUILD)
-    fresh_path = BUILD / "runs" / CELL / "fresh" / "result.json"
-    plan_path = BUILD / "runs" / CELL / "plan.json"
-    assert fresh_path.is_file() and plan_path.is_file(), "run `make fresh` first: the fresh run is what this test judges"
-    tested = json.loads(fresh_path.read_text())["points"]
+    build, arc_list, probe, result = fresh_run()
+    tested = result["points"]
     cell_record = build.kit_cell(CELL)
-    arc_list = build.arcs(CELL)
     limits = montecarlo.thresholds(build.header())
     points, charge = montecarlo.grid_points(arc_list)
-    probe = json.loads((BUILD / "runs" / CELL / "probe" / "result.json").read_text())
     saved = montecarlo.STEP_FRACTION, montecarlo.RAMP_STEPS
     try:
         montecarlo.STEP_FRACTION, montecarlo.RAMP_STEPS = REFERENCE_FRACTION, REFERENCE_RAMP_STEPS
         plans = montecarlo.plans_from_probe(points, probe, limits, charge)
     finally:
         montecarlo.STEP_FRACTION, montecarlo.RAMP_STEPS = saved
-    chunk = max(len(points) // (os.cpu_count() or 1), 1)
+
+    # Run the reference on the cores this process may use, one ngspice thread each
+    cores = len(os.sched_getaffinity(0))
+    chunk = max(len(points) // cores, 1)
     tasks = [(cell_record, str(build.fresh_netlist(CELL)), str(tmp_path / f"chunk{start // chunk:03d}"), points[start:start + chunk],
               limits, plans, charge, REFERENCE_OPTIONS) for start in range(0, len(points), chunk)]
+    print(f"reference run of {len(points)} points in {len(tasks)} decks on {cores} cores")
     reference = {}
-    with concurrent.futures.ProcessPoolExecutor() as pool:
+    with concurrent.futures.ProcessPoolExecutor(cores) as pool:
         for measured in pool.map(_run_chunk, tasks):
             reference.update(measured)
     ratio, where = worst_ratio(tested, reference)
