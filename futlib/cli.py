@@ -9,6 +9,8 @@ from . import extract, flow, playback, refine
 DEFAULT_CELLS = ["clkinv_8"]
 DEFAULT_SEED = 1
 DEFAULT_SAMPLES = 100
+PROBABILITY_HELP = ("signal probability of an input pin from 0 to 1, as PIN=P for every cell that has the pin or "
+                    "CELL:PIN=P for one cell (default: 0.5 on every input)")
 
 
 def probabilities(items):
@@ -26,22 +28,38 @@ def probabilities(items):
 
 
 def common(parser):
-    parser.add_argument("--cells", nargs="+", default=DEFAULT_CELLS)
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--cells", nargs="+", default=DEFAULT_CELLS,
+                        help=f"cells by short or full kit name (default: {' '.join(DEFAULT_CELLS)})")
+    parser.add_argument("--build", default="build", help="build folder (default: build)")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="worker processes, each running one single-threaded ngspice (default: the machine's cores)")
+
+
+def age_and_percentile(parser):
+    parser.add_argument("--age", type=float, required=True, help="age of the library in years (required)")
+    parser.add_argument("--percentile", type=float, required=True,
+                        help="percentile of the sampled delays that the library holds, in percent (required)")
+
+
+def weibull(parser, use=""):
+    parser.add_argument("--eta", type=float, required=True,
+                        help=f"Weibull scale of the NBTI time to failure{use}, in years (required)")
+    parser.add_argument("--beta", type=float, required=True,
+                        help=f"Weibull shape of the NBTI time to failure{use}, without unit (required)")
 
 
 def aged(parser):
-    parser.add_argument("--age", type=float, required=True)
-    parser.add_argument("--percentile", type=float, required=True)
-    parser.add_argument("--eta", type=float, required=True)
-    parser.add_argument("--beta", type=float, required=True)
-    parser.add_argument("--seed", type=int, default=DEFAULT_SEED)
-    parser.add_argument("--samples", type=int, default=DEFAULT_SAMPLES)
-    parser.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
+    age_and_percentile(parser)
+    weibull(parser)
+    parser.add_argument("--seed", type=int, default=DEFAULT_SEED,
+                        help=f"seed of the failure-probability draws (default: {DEFAULT_SEED})")
+    parser.add_argument("--samples", type=int, default=DEFAULT_SAMPLES,
+                        help=f"Monte Carlo samples a cell (default: {DEFAULT_SAMPLES})")
+    parser.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P", help=PROBABILITY_HELP)
 
 
-def main(argv=None):
+def argument_parser():
+    """The futlib command line with every subcommand."""
     parser = argparse.ArgumentParser(prog="futlib")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -54,12 +72,11 @@ def main(argv=None):
 
     grids = commands.add_parser("grids", help="refine the grids on the fresh and strongly aged netlists and commit them")
     common(grids)
-    grids.add_argument("--eta", type=float, required=True, help="eta of the strongly aged netlist")
-    grids.add_argument("--beta", type=float, required=True)
-    grids.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P")
+    weibull(grids, " that sets the strongly aged netlist")
+    grids.add_argument("--probability", nargs="*", default=[], metavar="[CELL:]PIN=P", help=PROBABILITY_HELP)
     grids.add_argument("--out", default=None, help="folder of the grids (default: the package's futlib/grids)")
     grids.add_argument("--max-points", type=int, default=refine.MAX_INDEX,
-                       help=f"most index points an axis after refinement (default {refine.MAX_INDEX})")
+                       help=f"most index points an axis after refinement (default: {refine.MAX_INDEX})")
 
     study = commands.add_parser("study-ranking", help="simulate a built age's samples on the whole grid and compare their ranks")
     common(study)
@@ -73,15 +90,19 @@ def main(argv=None):
                        ("readback", "check that a written library holds its percentile instance")):
         sub = commands.add_parser(name, help=text)
         common(sub)
-        sub.add_argument("--age", type=float, required=True)
-        sub.add_argument("--percentile", type=float, required=True)
+        age_and_percentile(sub)
 
     play = commands.add_parser("playback", help="simulate unseen points and judge a written library there")
     common(play)
-    play.add_argument("--age", type=float, default=None, help="an aged library; without it, the fresh one")
-    play.add_argument("--percentile", type=float, default=None)
+    play.add_argument("--age", type=float, default=None,
+                      help="age of the aged library to judge, in years (default: none, which judges the fresh library)")
+    play.add_argument("--percentile", type=float, default=None,
+                      help="percentile of the aged library to judge, in percent, given with --age (default: none)")
+    return parser
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = argument_parser().parse_args(argv)
     cells = [flow.full_name(cell) for cell in arguments.cells]
     chosen = probabilities(getattr(arguments, "probability", []))
     settings = {name: getattr(arguments, name, None) for name in ("jobs", "age", "percentile", "eta", "beta", "seed", "samples", "max_points")}

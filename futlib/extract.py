@@ -452,15 +452,22 @@ def extract_cells(cells, out_dir, work_root, jobs=None, mode="rc", pdk="sky130A"
     return [path for path, _ in results]
 
 
-def main(argv=None):
+def argument_parser():
     parser = argparse.ArgumentParser(prog="python3 -m futlib.extract", description="Extract kit cells with Magic.")
-    parser.add_argument("cells", nargs="+", help="full cell names, e.g. sky130_fd_sc_hd__clkinv_8")
-    parser.add_argument("--out", required=True, type=Path, help="folder for CELL.sp and CELL.json")
-    parser.add_argument("--work", required=True, type=Path, help="folder for Magic's own files")
-    parser.add_argument("--mode", choices=MODES, default="rc")
-    parser.add_argument("--jobs", type=int, default=None)
-    parser.add_argument("--pdk", default="sky130A")
-    args = parser.parse_args(argv)
+    parser.add_argument("cells", nargs="+", help="full cell names, e.g. sky130_fd_sc_hd__clkinv_8 (required)")
+    parser.add_argument("--out", required=True, type=Path, help="folder for CELL.sp and CELL.json (required)")
+    parser.add_argument("--work", required=True, type=Path, help="folder for Magic's own files (required)")
+    parser.add_argument("--mode", choices=MODES, default="rc",
+                        help="rc for wire resistance on the signal pins with capacitance, c for capacitance only "
+                             "(default: rc)")
+    parser.add_argument("--jobs", type=int, default=None,
+                        help="Magic processes run side by side (default: the machine's cores)")
+    parser.add_argument("--pdk", default="sky130A", help="kit variant under $PDK_ROOT (default: sky130A)")
+    return parser
+
+
+def main(argv=None):
+    args = argument_parser().parse_args(argv)
 
     start = time.monotonic()
     try:

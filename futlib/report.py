@@ -661,102 +661,102 @@ def pairs(items, form):
     return found
 
 
+def parsers():
+    """The command line of each report by its first word, the CI report's under ""."""
+    found = {}
+    build_help = "build folder whose records are read (default: build)"
+    percentile_help = "percentile of the aged libraries, in percent (default: 99)"
+
+    ranking = found["ranking-study"] = argparse.ArgumentParser(prog="python3 -m futlib.report ranking-study")
+    ranking.add_argument("--build", default="build", help=build_help)
+    ranking.add_argument("--cell", default="clkinv_8", help="cell of the study (default: clkinv_8)")
+    ranking.add_argument("--age", type=float, default=16, help="age of the study in years (default: 16)")
+    ranking.add_argument("--run", required=True, help="name of the run that made the build (required)")
+    ranking.add_argument("--out", required=True, help="report file to write (required)")
+
+    grids = found["grid-study"] = argparse.ArgumentParser(prog="python3 -m futlib.report grid-study")
+    grids.add_argument("--cells", nargs="+", required=True, help="cells whose grids are compared (required)")
+    grids.add_argument("--before-grids", required=True, help="folder of the earlier grid records (required)")
+    grids.add_argument("--after-grids", default=str(gridstore.GRID_DIR),
+                       help="folder of the new grid records (default: the package's futlib/grids)")
+    grids.add_argument("--before-build", required=True,
+                       help="build whose playback tables used the earlier grids (required)")
+    grids.add_argument("--after-build", required=True, help="build whose playback tables used the new grids (required)")
+    grids.add_argument("--before-run", required=True, help="name of the run that made the earlier grids (required)")
+    grids.add_argument("--after-run", required=True, help="name of the run that made the new grids (required)")
+    grids.add_argument("--playback", nargs="+", required=True, metavar="CELL=LIBRARY",
+                       help="each cell with the library name whose playback is compared (required)")
+    grids.add_argument("--out", required=True, help="report file to write (required)")
+
+    extraction_parser = found["extraction"] = argparse.ArgumentParser(prog="python3 -m futlib.report extraction")
+    extraction_parser.add_argument("--build", default="build", help=build_help)
+    extraction_parser.add_argument("--cells", nargs="+", required=True, help="every extracted cell (required)")
+    extraction_parser.add_argument("--library-cells", nargs="+", required=True,
+                                   help="the cells of the fresh library (required)")
+    extraction_parser.add_argument("--age", type=float, default=None,
+                                   help="age in years of the aged library that was played back (default: none, "
+                                        "which reports the fresh library alone)")
+    extraction_parser.add_argument("--percentile", type=float, default=99, help=percentile_help)
+    extraction_parser.add_argument("--run", required=True, help="name of the run that made the build (required)")
+    extraction_parser.add_argument("--out", required=True, help="report file to write (required)")
+
+    releases = found["release"] = argparse.ArgumentParser(prog="python3 -m futlib.report release")
+    releases.add_argument("--build", default="build", help=build_help)
+    releases.add_argument("--cells", nargs="+", required=True, help="the cells of the release (required)")
+    releases.add_argument("--percentile", type=float, default=99, help=percentile_help)
+    releases.add_argument("--run", required=True, help="name of the release run (required)")
+    releases.add_argument("--log", required=True, help="the release driver's log with its timed steps (required)")
+    releases.add_argument("--ci-log", required=True, help="the log of a CI run, for the CI sample's budget (required)")
+    releases.add_argument("--ci-run", required=True, help="name of that CI run (required)")
+    releases.add_argument("--ci-cells", nargs="+", required=True, help="the cells that CI ages (required)")
+    releases.add_argument("--reports", default=None,
+                          help="the folder of reduce and playback records (default: BUILD/reports)")
+    releases.add_argument("--signoff", nargs="+", required=True, metavar="LABEL=TRANSCRIPT",
+                          help="sign-off transcripts of the release, each with the state of the build it judged "
+                               "(required)")
+    releases.add_argument("--out", required=True, help="report file to write (required)")
+
+    ci = found[""] = argparse.ArgumentParser(prog="python3 -m futlib.report")
+    ci.add_argument("--build", default="build", help=build_help)
+    ci.add_argument("--cells", nargs="+", required=True, help="the aged cells of the CI sample (required)")
+    ci.add_argument("--fresh-cells", nargs="+", required=True, help="the cells of the fresh library (required)")
+    ci.add_argument("--age", type=float, default=16, help="age of the aged library in years (default: 16)")
+    ci.add_argument("--percentile", type=float, default=99, help=percentile_help)
+    ci.add_argument("--run", required=True,
+                    help="name of the run, for example the CI run of a commit (required)")
+    ci.add_argument("--ci-log", required=True, help="the log of that CI run, for its cost (required)")
+    ci.add_argument("--out", required=True, help="report file to write (required)")
+    return found
+
+
 def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
-    if argv and argv[0] == "ranking-study":
-        parser = argparse.ArgumentParser(prog="python3 -m futlib.report ranking-study")
-        parser.add_argument("--build", default="build")
-        parser.add_argument("--cell", default="clkinv_8")
-        parser.add_argument("--age", type=float, default=16)
-        parser.add_argument("--run", required=True)
-        parser.add_argument("--out", required=True)
-        arguments = parser.parse_args(argv[1:])
-        try:
+    found = parsers()
+    name = argv[0] if argv and argv[0] in found else ""
+    arguments = found[name].parse_args(argv[1:] if name else argv)
+    try:
+        if name == "ranking-study":
             ranking_study(arguments.build, flow.full_name(arguments.cell), arguments.age, arguments.run, arguments.out)
-        except (ReportError, KeyError) as error:
-            print(f"futlib: report: {error}", file=sys.stderr)
-            return 1
-        return 0
-    if argv and argv[0] == "grid-study":
-        parser = argparse.ArgumentParser(prog="python3 -m futlib.report grid-study")
-        parser.add_argument("--cells", nargs="+", required=True)
-        parser.add_argument("--before-grids", required=True, help="folder of the earlier grid records")
-        parser.add_argument("--after-grids", default=str(gridstore.GRID_DIR), help="folder of the new grid records")
-        parser.add_argument("--before-build", required=True, help="build whose playback tables used the earlier grids")
-        parser.add_argument("--after-build", required=True, help="build whose playback tables used the new grids")
-        parser.add_argument("--before-run", required=True)
-        parser.add_argument("--after-run", required=True)
-        parser.add_argument("--playback", nargs="+", required=True, metavar="CELL=LIBRARY",
-                            help="each cell with the library name whose playback is compared")
-        parser.add_argument("--out", required=True)
-        arguments = parser.parse_args(argv[1:])
-        try:
+        elif name == "grid-study":
             libraries = [(flow.full_name(cell), library) for cell, library in pairs(arguments.playback, "CELL=LIBRARY")]
             grid_study([flow.full_name(cell) for cell in arguments.cells], arguments.before_grids, arguments.after_grids,
                        arguments.before_build, arguments.after_build, arguments.before_run, arguments.after_run,
                        libraries, arguments.out)
-        except (ReportError, KeyError) as error:
-            print(f"futlib: report: {error}", file=sys.stderr)
-            return 1
-        return 0
-    if argv and argv[0] == "extraction":
-        parser = argparse.ArgumentParser(prog="python3 -m futlib.report extraction")
-        parser.add_argument("--build", default="build")
-        parser.add_argument("--cells", nargs="+", required=True, help="every extracted cell")
-        parser.add_argument("--library-cells", nargs="+", required=True, help="the cells of the fresh library")
-        parser.add_argument("--age", type=float, default=None, help="the aged library that was played back")
-        parser.add_argument("--percentile", type=float, default=99)
-        parser.add_argument("--run", required=True)
-        parser.add_argument("--out", required=True)
-        arguments = parser.parse_args(argv[1:])
-        try:
+        elif name == "extraction":
             extraction(arguments.build, [flow.full_name(cell) for cell in arguments.cells],
                        [flow.full_name(cell) for cell in arguments.library_cells], arguments.age, arguments.percentile,
                        arguments.run, arguments.out)
-        except (ReportError, KeyError) as error:
-            print(f"futlib: report: {error}", file=sys.stderr)
-            return 1
-        return 0
-    if argv and argv[0] == "release":
-        parser = argparse.ArgumentParser(prog="python3 -m futlib.report release")
-        parser.add_argument("--build", default="build")
-        parser.add_argument("--cells", nargs="+", required=True)
-        parser.add_argument("--percentile", type=float, default=99)
-        parser.add_argument("--run", required=True)
-        parser.add_argument("--log", required=True, help="the release driver's log with its timed steps")
-        parser.add_argument("--ci-log", required=True, help="the log of a CI run, for the CI sample's budget")
-        parser.add_argument("--ci-run", required=True, help="name of that CI run")
-        parser.add_argument("--ci-cells", nargs="+", required=True, help="the cells that CI ages")
-        parser.add_argument("--reports", default=None, help="the folder of reduce and playback records (default BUILD/reports)")
-        parser.add_argument("--signoff", nargs="+", required=True, metavar="LABEL=TRANSCRIPT",
-                            help="sign-off transcripts of the release, each with the state of the build it judged")
-        parser.add_argument("--out", required=True)
-        arguments = parser.parse_args(argv[1:])
-        try:
+        elif name == "release":
             transcripts = pairs(arguments.signoff, "LABEL=FILE")
             release(arguments.build, arguments.reports or Path(arguments.build) / "reports",
                     [flow.full_name(cell) for cell in arguments.cells], arguments.percentile, arguments.run, arguments.log,
                     arguments.ci_log, arguments.ci_run, [flow.full_name(cell) for cell in arguments.ci_cells],
                     transcripts, arguments.out)
-        except (ReportError, KeyError) as error:
-            print(f"futlib: report: {error}", file=sys.stderr)
-            return 1
-        return 0
-    parser = argparse.ArgumentParser(prog="python3 -m futlib.report")
-    parser.add_argument("--build", default="build")
-    parser.add_argument("--cells", nargs="+", required=True, help="the aged cells of the CI sample")
-    parser.add_argument("--fresh-cells", nargs="+", required=True, help="the cells of the fresh library")
-    parser.add_argument("--age", type=float, default=16)
-    parser.add_argument("--percentile", type=float, default=99)
-    parser.add_argument("--run", required=True, help="name of the run, for example the CI run of a commit")
-    parser.add_argument("--ci-log", required=True)
-    parser.add_argument("--out", required=True)
-    arguments = parser.parse_args(argv)
-    try:
-        write(arguments.build, [flow.full_name(cell) for cell in arguments.cells],
-              [flow.full_name(cell) for cell in arguments.fresh_cells], arguments.age, arguments.percentile,
-              arguments.run, arguments.ci_log, arguments.out)
+        else:
+            write(arguments.build, [flow.full_name(cell) for cell in arguments.cells],
+                  [flow.full_name(cell) for cell in arguments.fresh_cells], arguments.age, arguments.percentile,
+                  arguments.run, arguments.ci_log, arguments.out)
     except (ReportError, KeyError) as error:
         print(f"futlib: report: {error}", file=sys.stderr)
         return 1
