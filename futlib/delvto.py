@@ -364,14 +364,21 @@ def kit_limits(pdk="sky130A"):
     return thresholds(kit.read_header(kit.liberty_path(pdk)))
 
 
-def main(argv=None):
+def argument_parser():
     parser = argparse.ArgumentParser(prog="python3 -m futlib.delvto",
                                      description="Compare delvto with the gate-series source on clkinv_8.")
-    parser.add_argument("--netlist", type=Path, default=Path(f"build/tt/{CELL}.sp"))
-    parser.add_argument("--vtp", type=Path, default=Path("build/vtp/tt.json"))
-    parser.add_argument("--run-dir", type=Path, default=Path("build/delvto"))
-    parser.add_argument("--out", type=Path, default=REPORT)
-    args = parser.parse_args(argv)
+    parser.add_argument("--netlist", type=Path, default=Path(f"build/tt/{CELL}.sp"),
+                        help=f"extracted netlist of clkinv_8 (default: build/tt/{CELL}.sp)")
+    parser.add_argument("--vtp", type=Path, default=Path("build/vtp/tt.json"),
+                        help="Vtp_nom record, measured when missing (default: build/vtp/tt.json)")
+    parser.add_argument("--run-dir", type=Path, default=Path("build/delvto"),
+                        help="folder for the decks (default: build/delvto)")
+    parser.add_argument("--out", type=Path, default=REPORT, help=f"JSON report to write (default: {REPORT})")
+    return parser
+
+
+def main(argv=None):
+    args = argument_parser().parse_args(argv)
 
     started = time.monotonic()
     try:

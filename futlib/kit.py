@@ -667,12 +667,16 @@ def write_kit(out_dir, cells, pdk="sky130A"):
     return written
 
 
+def argument_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m futlib.kit", description="Read kit facts into JSON files.")
+    parser.add_argument("--out", default="build/kit", help="folder of the JSON files (default: build/kit)")
+    parser.add_argument("--cells", nargs="+", required=True, help="full cell names (required)")
+    parser.add_argument("--pdk", default="sky130A", help="PDK variant under $PDK_ROOT (default: sky130A)")
+    return parser
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="futlib.kit", description="Read kit facts into JSON files.")
-    parser.add_argument("--out", default="build/kit", help="output folder")
-    parser.add_argument("--cells", nargs="+", required=True, help="full cell names")
-    parser.add_argument("--pdk", default="sky130A")
-    args = parser.parse_args(argv)
+    args = argument_parser().parse_args(argv)
     try:
         written = write_kit(args.out, args.cells, args.pdk)
     except KitError as error:

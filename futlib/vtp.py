@@ -218,12 +218,16 @@ def measure(run_dir, corner="tt", gate_shift=0.0, netlist_lines=None):
     }
 
 
+def argument_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m futlib.vtp", description="Measure Vtp_nom of the minimum PMOS")
+    parser.add_argument("--out", default="build/vtp/tt.json", help="JSON record to write (default: build/vtp/tt.json)")
+    parser.add_argument("--corner", default="tt", help="process corner of the kit's models (default: tt)")
+    parser.add_argument("--run-dir", help="folder for the decks (default: run_CORNER beside --out)")
+    return parser
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Measure Vtp_nom of the minimum PMOS")
-    parser.add_argument("--out", default="build/vtp/tt.json")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--run-dir", help="folder for the decks (default: beside --out)")
-    args = parser.parse_args(argv)
+    args = argument_parser().parse_args(argv)
 
     out = Path(args.out)
     run_dir = Path(args.run_dir) if args.run_dir else out.parent / f"run_{args.corner}"

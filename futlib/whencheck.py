@@ -399,12 +399,17 @@ def _count(number, noun):
     return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m futlib.whencheck",
+def argument_parser():
+    parser = argparse.ArgumentParser(prog="python3 -m futlib.whencheck",
                                      description="Check that a written library has one arc per sensitising side state.")
-    parser.add_argument("libraries", nargs="+", metavar="LIB")
-    parser.add_argument("--kit", action="store_true", help="derive the states from the kit's functions, not the written ones")
-    arguments = parser.parse_args(argv)
+    parser.add_argument("libraries", nargs="+", metavar="LIB", help="Liberty files to check (required)")
+    parser.add_argument("--kit", action="store_true",
+                        help="derive the states from the kit's functions, not the written ones (default: off)")
+    return parser
+
+
+def main(argv=None):
+    arguments = argument_parser().parse_args(argv)
 
     failed = False
     for path in arguments.libraries:

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from futlib import cli, extract, report
+from futlib import cli, delvto, extract, kit, report, vtp, whencheck
 
 DEFAULT = re.compile(r"\(default: ([^)]*)\)")
 
@@ -70,6 +70,8 @@ def every_parser(parser):
 
 
 PARSERS = {"futlib": cli.argument_parser, "python3 -m futlib.extract": extract.argument_parser,
+           "python3 -m futlib.kit": kit.argument_parser, "python3 -m futlib.vtp": vtp.argument_parser,
+           "python3 -m futlib.delvto": delvto.argument_parser, "python3 -m futlib.whencheck": whencheck.argument_parser,
            **{f"python3 -m futlib.report {name}".strip(): (lambda name=name: report.parsers()[name])
               for name in report.parsers()}}
 
