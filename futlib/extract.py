@@ -19,6 +19,8 @@ LIBRARY = "sky130_fd_sc_hd"
 SCRIPT = Path(__file__).with_name("extract.tcl")
 MODES = ("rc", "c")
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
+# Supplies stay lumped in every library; resisted supplies serve the supply resistance study only
+SUPPLY_MODES = ("lumped", "resisted")
 DEVICE_PREFIX = "sky130_fd_pr__"
 
 # Magic and the kit both write sizes for `.option scale=1.0u`
@@ -327,18 +329,44 @@ def signal_pins(ports):
     return [port for port in ports if port not in SUPPLY_PINS]
 
 
-def run_magic(cell, layouts, work, pins, mode="rc", pdk="sky130A"):
+def check_supplies(supplies, mode="rc"):
+    if supplies not in SUPPLY_MODES:
+        raise ExtractError(f"supplies must be one of {SUPPLY_MODES}, not {supplies!r}")
+    if supplies == "resisted" and mode != "rc":
+        raise ExtractError(f"resisted supplies need mode rc, not {mode!r}")
+
+
+def resisted_pins(ports, supplies="lumped"):
+    """The pin nets that get wire resistance: the signal pins, and with resisted supplies every supply pin too."""
+    check_supplies(supplies)
+    if supplies == "lumped":
+        return signal_pins(ports)
+    return signal_pins(ports) + [port for port in ports if port in SUPPLY_PINS]
+
+
+def rule_lines():
+    """Header lines that state which nets of the characterised netlists carry resistance."""
+    return [
+        "Extraction rule: every net carries its capacitance to ground and coupling, wire resistance is extracted on",
+        f"the signal pin nets only, and the supply nets ({', '.join(SUPPLY_PINS)}) and internal nets are lumped.",
+        "The effect of the supply resistance left out is given in the report Supply resistance and in the README, section Method.",
+    ]
+
+
+def run_magic(cell, layouts, work, pins, mode="rc", pdk="sky130A", supplies="lumped"):
     """Run extract.tcl on one layout and return Magic's netlist text and version.
 
-    pins are the nets that get wire resistance in mode rc.
+    pins are the nets that get wire resistance in mode rc. Supply pins among
+    them are refused unless supplies is resisted.
     """
     if mode not in MODES:
         raise ExtractError(f"mode must be one of {MODES}, not {mode!r}")
+    check_supplies(supplies, mode)
     if mode == "rc" and not pins:
         raise ExtractError(f"{cell}: no signal pins to resist")
-    supplies = [pin for pin in pins if pin in SUPPLY_PINS]
-    if supplies:
-        raise ExtractError(f"{cell}: supply pins {supplies} must stay lumped")
+    named = [pin for pin in pins if pin in SUPPLY_PINS]
+    if named and supplies == "lumped":
+        raise ExtractError(f"{cell}: supply pins {named} must stay lumped")
     layout = Path(layouts) / f"{cell}.mag"
     if not layout.is_file():
         raise ExtractError(f"{cell}: no layout {layout}")
@@ -361,6 +389,7 @@ def run_magic(cell, layouts, work, pins, mode="rc", pdk="sky130A"):
         FUTLIB_OUT=str(raw.resolve()),
         FUTLIB_MODE=mode,
         FUTLIB_PINS=" ".join(pins),
+        FUTLIB_SUPPLIES=supplies,
     )
     # Give Magic no console input, because it reads stdin when a script stops early
     proc = subprocess.run(
@@ -386,7 +415,8 @@ def run_magic(cell, layouts, work, pins, mode="rc", pdk="sky130A"):
 
 # Output
 
-def extract_cell(cell, out_dir, work_root, mode="rc", pdk="sky130A"):
+def extract_cell(cell, out_dir, work_root, mode="rc", pdk="sky130A", supplies="lumped"):
+    check_supplies(supplies, mode)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{cell}.sp"
@@ -403,11 +433,14 @@ def extract_cell(cell, out_dir, work_root, mode="rc", pdk="sky130A"):
         raise ExtractError(f"{cell}: no layout {layout}")
     # Extract and check against the kit
     ports, reference = kit_reference(pdk, cell)
-    pins = signal_pins(ports)
-    magic_text, version = run_magic(cell, layouts, Path(work_root) / mode / cell, pins, mode, pdk)
+    pins = resisted_pins(ports, supplies)
+    work = Path(work_root) / (mode if supplies == "lumped" else f"{mode}_supplies") / cell
+    magic_text, version = run_magic(cell, layouts, work, pins, mode, pdk, supplies)
 
-    if mode == "rc":
+    if mode == "rc" and supplies == "lumped":
         setting = f"mode rc, wire resistance on {' '.join(pins)}, supply and internal nets lumped"
+    elif mode == "rc":
+        setting = f"mode rc with resisted supplies, wire resistance on {' '.join(pins)}, internal nets lumped"
     else:
         setting = "mode c, capacitance only with no extresist"
     title = [
@@ -424,6 +457,7 @@ def extract_cell(cell, out_dir, work_root, mode="rc", pdk="sky130A"):
         resistors=counts["resistors"],
         capacitors=counts["capacitors"],
         mode=mode,
+        supplies=supplies,
         resisted=pins if mode == "rc" else [],
         magic=version,
     )
@@ -439,12 +473,13 @@ def _extract_task(arguments):
         return None, str(error)
 
 
-def extract_cells(cells, out_dir, work_root, jobs=None, mode="rc", pdk="sky130A"):
+def extract_cells(cells, out_dir, work_root, jobs=None, mode="rc", pdk="sky130A", supplies="lumped"):
     """Extract cells side by side and return their netlists in the order given."""
     cells = list(cells)
     if len(set(cells)) != len(cells):
         raise ExtractError(f"cell list repeats a cell: {cells}")
-    tasks = [(cell, out_dir, work_root, mode, pdk) for cell in cells]
+    check_supplies(supplies, mode)
+    tasks = [(cell, out_dir, work_root, mode, pdk, supplies) for cell in cells]
     results = workers.run(_extract_task, tasks, jobs, "cells")
     failures = [error for _, error in results if error]
     if failures:
@@ -458,13 +493,15 @@ def main(argv=None):
     parser.add_argument("--out", required=True, type=Path, help="folder for CELL.sp and CELL.json")
     parser.add_argument("--work", required=True, type=Path, help="folder for Magic's own files")
     parser.add_argument("--mode", choices=MODES, default="rc")
+    parser.add_argument("--supplies", choices=SUPPLY_MODES, default="lumped",
+                        help="lumped (default, the libraries' rule) or resisted, for the supply resistance study")
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--pdk", default="sky130A")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
     try:
-        paths = extract_cells(args.cells, args.out, args.work, args.jobs, args.mode, args.pdk)
+        paths = extract_cells(args.cells, args.out, args.work, args.jobs, args.mode, args.pdk, args.supplies)
     except (ExtractError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -25,10 +25,17 @@ if {[info exists ::env(FUTLIB_MODE)] && $::env(FUTLIB_MODE) ne ""} {
 if {$mode ni {rc c}} {
     fail "FUTLIB_MODE must be rc or c, not $mode"
 }
+set supplies lumped
+if {[info exists ::env(FUTLIB_SUPPLIES)] && $::env(FUTLIB_SUPPLIES) ne ""} {
+    set supplies $::env(FUTLIB_SUPPLIES)
+}
+if {$supplies ni {lumped resisted}} {
+    fail "FUTLIB_SUPPLIES must be lumped or resisted, not $supplies"
+}
 if {$mode eq "rc"} {
     set pins [setting FUTLIB_PINS]
     foreach pin $pins {
-        if {$pin in {VPWR VGND VPB VNB}} {
+        if {$supplies eq "lumped" && $pin in {VPWR VGND VPB VNB}} {
             fail "FUTLIB_PINS names the supply pin $pin"
         }
     }

@@ -89,7 +89,7 @@ def test_clkinv_8_rc(built):
     record = json.loads(path.with_suffix(".json").read_text())
     assert record == dict(
         cell=CLKINV, devices=20, resistors=len(resistors), capacitors=len(capacitors),
-        mode="rc", resisted=["A", "Y"], magic=record["magic"],
+        mode="rc", supplies="lumped", resisted=["A", "Y"], magic=record["magic"],
     )
     print(f"clkinv_8 rc: {len(devices)} devices, {len(resistors)} R, {len(capacitors)} C")
 
@@ -179,6 +179,63 @@ def test_clkinv_8_y_holds_its_c_only_capacitance(built):
     print(f"clkinv_8 Y: {totals['Y'] * 1e15:.5f} fF RC, {reference['Y'] * 1e15:.5f} fF C-only")
     assert totals["Y"] * 1e15 == pytest.approx(3.07755, abs=1e-5)
     assert totals["Y"] == pytest.approx(reference["Y"], rel=1e-9)
+
+
+# Resisted supplies, for the supply resistance study
+
+def test_resisted_pins_by_supplies():
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert extract.resisted_pins(ports) == ["A", "Y"]
+    assert extract.resisted_pins(ports, "lumped") == ["A", "Y"]
+    assert extract.resisted_pins(ports, "resisted") == ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
+    print("lumped supplies resist A Y; resisted supplies add VGND VNB VPB VPWR")
+
+
+@pytest.mark.parametrize("value", ["resistd", "Resisted", "", None, True])
+def test_garbled_supplies_refused(tmp_path, value):
+    stale = tmp_path / "out" / f"{CLKINV}.sp"
+    stale.parent.mkdir()
+    stale.write_text("* stale\n")
+    print(f"supplies={value!r} is refused before Magic runs")
+    with pytest.raises(ExtractError, match="supplies must be one of"):
+        extract.resisted_pins(["A", "VPWR"], value)
+    with pytest.raises(ExtractError, match="supplies must be one of"):
+        extract.extract_cell(CLKINV, tmp_path / "out", tmp_path / "work", supplies=value)
+    with pytest.raises(ExtractError, match="supplies must be one of"):
+        extract.extract_cells([CLKINV], tmp_path / "out", tmp_path / "work", supplies=value)
+    with pytest.raises(ExtractError, match="supplies must be one of"):
+        extract.run_magic(CLKINV, extract.mag_dir(), tmp_path / "work", ["A", "Y"], supplies=value)
+    assert stale.read_text() == "* stale\n"
+    assert not (tmp_path / "work").exists()
+
+
+def test_resisted_supplies_need_mode_rc(tmp_path):
+    print("capacitance-only extraction has no resistance to put on the supplies")
+    with pytest.raises(ExtractError, match="need mode rc"):
+        extract.extract_cell(CLKINV, tmp_path / "out", tmp_path / "work", mode="c", supplies="resisted")
+
+
+def test_command_line_refuses_garbled_supplies(tmp_path, capsys):
+    with pytest.raises(SystemExit) as caught:
+        extract.main(["--out", str(tmp_path / "out"), "--work", str(tmp_path / "work"), "--supplies", "resistd", CLKINV])
+    assert caught.value.code == 2
+    assert "invalid choice: 'resistd'" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_clkinv_8_resisted_supplies(built, tmp_path):
+    path = extract.extract_cell(CLKINV, tmp_path / "rs", tmp_path / "work", supplies="resisted")
+    text = path.read_text()
+    lumped = built["rc"][CLKINV].read_text()
+    resisted = {capacitance.net_of(word) for line in text.splitlines() if line.startswith("R") for word in line.split()[1:3]}
+    assert resisted == {"A", "Y", *SUPPLIES}
+    assert "mode rc with resisted supplies" in text.splitlines()[1]
+    assert header_ports(text) == header_ports(lumped)
+    record = json.loads(path.with_suffix(".json").read_text())
+    assert (record["supplies"], record["resisted"]) == ("resisted", ["A", "Y", "VGND", "VNB", "VPB", "VPWR"])
+    assert json.loads(built["rc"][CLKINV].with_suffix(".json").read_text())["supplies"] == "lumped"
+    checked = capacitance.check_cell(CLKINV, path, built["c"])
+    print(f"clkinv_8 with resisted supplies: resistors on {sorted(resisted)}, worst net {capacitance.describe(checked['worst'])}")
 
 
 def test_extraction_is_repeatable(built, tmp_path):
@@ -433,6 +490,8 @@ def test_magic_problem_lines():
     ({"FUTLIB_MODE": "x"}, "FUTLIB_MODE must be rc or c"),
     ({"FUTLIB_PINS": ""}, "FUTLIB_PINS is not set"),
     ({"FUTLIB_PINS": "A VGND"}, "FUTLIB_PINS names the supply pin VGND"),
+    ({"FUTLIB_PINS": "A VGND", "FUTLIB_SUPPLIES": "lumped"}, "FUTLIB_PINS names the supply pin VGND"),
+    ({"FUTLIB_SUPPLIES": "resistd"}, "FUTLIB_SUPPLIES must be lumped or resisted, not resistd"),
 ])
 def test_script_rejects_bad_environment(tmp_path, changes, message):
     env = dict(
