@@ -359,6 +359,7 @@ def fresh_comment(vtp_nom, grids, command):
         "on netlists re-extracted with Magic from the kit's layouts (wire resistance on signal pins).",
         f"Corner tt, {spice.TEMPERATURE:g} C, {spice.VDD:g} V. No NBTI shift is applied.",
         f"Vtp_nom {vtp_nom:.4f} V (DC sweep of the minimum pfet_01v8_hvt).",
+        *extract.rule_lines(),
         *grid_lines(grids),
         f"Header values are read from the kit's {KIT_LIBRARY} library.",
         f"Command: {command}",
@@ -387,6 +388,7 @@ def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabiliti
         f"seed = {seed}, samples = {samples}",
         f"signal probabilities: {signals}",
         f"temperature = {spice.TEMPERATURE:g} C, Vdd = {spice.VDD:g} V, Vtp_nom = {vtp_nom:.4f} V",
+        *extract.rule_lines(),
         *grid_lines(grids),
         f"Command: {command}",
     ]

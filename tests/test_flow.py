@@ -105,6 +105,21 @@ def test_header_keeps_the_percentile_digits():
     assert not any("percentile = 100" in line for line in lines)
 
 
+@pytest.mark.parametrize("kind", ["fresh", "aged"])
+def test_written_header_states_the_extraction_rule(tmp_path, kind):
+    if kind == "fresh":
+        comment = flow.fresh_comment(0.4, {}, "futlib fresh")
+    else:
+        comment = flow.aged_comment(16, 99, 10, 2, 1, 100, 0.4, {}, {}, {}, "futlib lib")
+    header = json.loads((CASES / "liberty" / "header.json").read_text())
+    path = flow.write_library(tmp_path / "case.lib", "case_lib", header, [], comment)
+    text = " ".join(line.lstrip(" *") for line in path.read_text().split("*/")[0].splitlines())
+    assert "wire resistance is extracted on the signal pin nets only" in text
+    assert "the supply nets (VPWR, VGND, VPB, VNB) and internal nets are lumped" in text
+    assert "report Supply resistance and in the README, section Method" in text
+    progress(f"the {kind} library's header states which nets carry resistance")
+
+
 @pytest.mark.parametrize("value", [100.0, 0.0, float("nan")])
 def test_percentile_tag_refuses_bad_value(value):
     with pytest.raises(flow.FlowError):
