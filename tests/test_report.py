@@ -400,3 +400,102 @@ def test_pairs_refuse_other_forms(item):
 def test_pairs_keep_order_and_later_equals():
     print("NAME=VALUE items keep their order, and a value may hold '='")
     assert report.pairs(["b=1", "a=x=y"], "LABEL=FILE") == [("b", "1"), ("a", "x=y")]
+
+
+# Supply resistance report
+
+SUPPLY_CELL = "sky130_fd_sc_hd__case_1"
+
+
+def net_check(difference_f, failed=0):
+    worst = {"net": "Y", "rc_f": 2e-15 + difference_f, "c_f": 2e-15, "difference_f": difference_f, "bound_f": 1e-17,
+             "passed": not failed, "problem": None}
+    return {"nets": 6, "failed": failed, "worst": worst, "problem": None, "report": "reports/x.json"}
+
+
+def change(median, worst, lumped=100e-12):
+    return {"entries": 49, "median_pct": median,
+            "worst": {"arc": "Y_A", "table": "cell_rise", "slew_ns": 1.5, "load_pf": 0.0005, "lumped_s": lumped,
+                      "resisted_s": lumped * (1 + worst / 100), "change_pct": worst}}
+
+
+def supply_study(root, reference_rows):
+    """A study folder with its record, and one sign-off output folder a variant."""
+    libraries = {variant: f"{variant}/lib/tt/case_{variant}.lib" for variant in ("lumped", "resisted")}
+    record = {
+        "run": {"commit": "abc123", "command": "python3 -m futlib.supplies --out x", "date": "2026-12-20 18:36 UTC",
+                "machine": "case, 8 cores"},
+        "libraries": libraries,
+        "cost": {"extraction_core_seconds": 3.5, "total_core_seconds": 52.0, "wall_seconds": 25.0, "jobs": 3},
+        "cells": {SUPPLY_CELL: {
+            "supply_terminals": {"VPWR": 1, "VGND": 1, "VPB": 1, "VNB": 1},
+            "resisted": ["A", "Y", "VGND", "VNB", "VPB", "VPWR"],
+            "capacitance": {"lumped": net_check(0.0), "resisted": net_check(2e-17, failed=1)},
+            "arcs": ["Y_A"], "disabled_arcs": [], "unbuilt_arcs": ["B to Y three_state_enable"], "grids": ["7 x 7"],
+            "changes": {"cell_rise": change(4.5, 12.8), "cell_fall": change(6.6, -61.3),
+                        "rise_transition": change(7.3, 12.9), "fall_transition": change(8.1, 11.4)},
+            "cost": {"lumped": {"transients": 49, "core_seconds": 6.2}, "resisted": {"transients": 49, "core_seconds": 6.5}},
+        }},
+    }
+    (root / "study").mkdir()
+    (root / "study" / "supplies.json").write_text(json.dumps(record))
+    (root / "supplies.toml").write_text('name = "supplies-$variant"\n')
+    folders = {}
+    for variant, rows in reference_rows.items():
+        folder = root / variant
+        (folder / "models").mkdir(parents=True)
+        write_csv(folder / "models" / "reference.tt.csv", ["cell", "arc", "own_ps", "kit_ps"],
+                  [(SUPPLY_CELL, "A-Y", own, kit) for own, kit in rows])
+        item = {"name": "tt/extracted", "status": "pass", "text": "case text"}
+        (folder / "report.json").write_text(json.dumps({
+            "name": f"supplies-{variant}", "checks": {"reference": {"status": "pass", "items": [item]}},
+            "inputs": {libraries[variant]: "0", f"{variant}/tt/{SUPPLY_CELL}.sp": "0"}}))
+        folders[variant] = folder
+    return folders
+
+
+def test_supplies_report_by_hand(tmp_path):
+    print("supply resistance report: capacitance verdicts, changes and the kit medians of both netlists")
+    folders = supply_study(tmp_path, {"lumped": [("110", "100"), ("94", "100"), ("108", "100")],
+                                      "resisted": [("102", "100"), ("101", "100"), ("97", "100")]})
+    out = tmp_path / "supplies.md"
+    report.supplies(tmp_path / "study", folders, tmp_path / "supplies.toml", out)
+    text = out.read_text()
+    assert text.startswith("# Supply resistance\n")
+    assert "| abc123 | `python3 -m futlib.supplies --out x` | 2026-12-20 18:36 UTC | case, 8 cores |" in text
+    assert "| case_1 | 6 | none | pass | +0.02000 fF (2.000 of its bound) | Y, 2.00000 fF C-only | fail, 1 nets |" in text
+    assert "| case_1 | cell_fall | 49 | +6.60% | -61.30% | Y_A, 1.5 ns, 0.0005 pF | 100.00 ps, 38.70 ps |" in text
+    assert "| case_1 | 7 x 7 | 1: Y_A | B to Y three_state_enable (not built) |" in text
+    assert "| case_1 | 3 | 8.00% | 2.00% | -6.00 points |" in text
+    assert "between +4.5% and +6.6%" in text and "between +7.3% and +8.1%" in text
+    assert 'name = "supplies-$variant"' in text
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda root: (root / "study" / "supplies.json").unlink(), "missing"),
+    (lambda root: (root / "resisted" / "models" / "reference.tt.csv").unlink(), "missing"),
+    (lambda root: (root / "supplies.toml").unlink(), "missing"),
+    (lambda root: (root / "lumped" / "report.json").write_text(json.dumps({"name": "supplies-resisted"})), "not supplies-lumped"),
+    (lambda root: write_csv(root / "resisted" / "models" / "reference.tt.csv", ["cell", "own_ps", "kit_ps"],
+                            [("other", "1", "1")]), "not in sign-off's reference table"),
+    (lambda root: write_csv(root / "resisted" / "models" / "reference.tt.csv", ["cell", "own_ps", "kit_ps"],
+                            [(SUPPLY_CELL, "1", "1")]), "3 reference entries of the lumped library against 1"),
+])
+def test_supplies_report_missing_or_garbled_input_fails(tmp_path, damage, message):
+    folders = supply_study(tmp_path, {"lumped": [("110", "100")] * 3, "resisted": [("102", "100")] * 3})
+    damage(tmp_path)
+    with pytest.raises(report.ReportError, match=message):
+        report.supplies(tmp_path / "study", folders, tmp_path / "supplies.toml", tmp_path / "supplies.md")
+    assert not (tmp_path / "supplies.md").exists()
+
+
+def test_supplies_report_command_fails_on_missing_study(tmp_path, capsys):
+    folders = supply_study(tmp_path, {"lumped": [("110", "100")], "resisted": [("102", "100")]})
+    code = report.main(["supplies", "--study", str(tmp_path / "absent"), "--config", str(tmp_path / "supplies.toml"),
+                        "--signoff", f"lumped={folders['lumped']}", f"resisted={folders['resisted']}",
+                        "--out", str(tmp_path / "supplies.md")])
+    assert code == 1
+    assert "missing" in capsys.readouterr().err
+    assert report.main(["supplies", "--study", str(tmp_path / "study"), "--config", str(tmp_path / "supplies.toml"),
+                        "--signoff", f"lumped={folders['lumped']}", f"resisted={folders['resisted']}",
+                        "--out", str(tmp_path / "supplies.md")]) == 0
