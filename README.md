@@ -81,9 +81,27 @@ A library is named `sky130_fd_sc_hd__tt_025C_1v80_nbti_AGEy_pPCT.lib`, with `p` 
 
 ## Method
 
-Each cell is extracted from the kit's layout in two passes, because Magic 8.3's `extresist` counts a resisted net's coupling capacitance twice and drops the substrate capacitance of a resisted internal net. The first pass extracts without coupling and resists only the signal pin nets (every pin but VPWR, VGND, VPB and VNB), so the resistor nodes carry no capacitance. The second extracts again with coupling, and `ext2spice extresist on` merges the resistor networks into it. Supply and internal nets stay lumped. futlib then renames the nodes of each resistor network and sorts the resistors and capacitors, because Magic numbers them differently from run to run, so one layout always gives the same netlist text.
+Each cell is extracted from the kit's layout in two passes, because Magic 8.3's `extresist` counts a resisted net's coupling capacitance twice and drops the substrate capacitance of a resisted internal net. The first pass extracts without coupling and resists only the signal pin nets (every pin but VPWR, VGND, VPB and VNB), so the resistor nodes carry no capacitance. The second extracts again with coupling, and `ext2spice extresist on` merges the resistor networks into it. futlib then renames the nodes of each resistor network and sorts the resistors and capacitors, because Magic numbers them differently from run to run, so one layout always gives the same netlist text.
 
-Every build also extracts each cell with capacitance only and compares every net's total capacitance, to ground and coupling, with resistor nodes summed back to their net. A difference over 0.5% of the net's total or 0.01 fF fails the build. `reports/extraction.md` gives the figures of every cell. Note that the lumped supplies leave out the diffusion contact resistance at the device sources, which is a real parasitic.
+Every build also extracts each cell with capacitance only and compares every net's total capacitance, to ground and coupling, with resistor nodes summed back to their net. A difference over 0.5% of the net's total or 0.01 fF fails the build. `reports/extraction.md` gives the figures of every cell.
+
+The extraction rule, which every library header states, is that every net carries its capacitance to ground and coupling, wire resistance is extracted on the signal pin nets only, and the supply nets (VPWR, VGND, VPB and VNB) and internal nets are lumped. Internal nets stay lumped because Magic drops their capacitance when they are resisted. The supplies stay lumped by choice, which leaves out the source-side contact and diffusion resistance of every device, a real parasitic.
+
+The report Supply resistance measures what that leaves out, in the study run of commit 1850e991f2b2 (2026-12-20) on clkinv_8, a2bb2o_1, mux2i_2, fa_1 and ebufn_4's enabled A to Z arc, each characterised on the kit's own 7 x 7 grids. With the supplies resisted too, every net keeps exactly the capacitance of the C-only extraction. By cell, the median change of a delay table kind lies between +3.3% and +7.1% and that of a transition table kind between +4.9% and +13.2%. The largest single changes are on light-load delays of a few tens of picoseconds, such as clkinv_8's fall delay at 1.5 ns and 0.5 fF (16.59 ps lumped, 26.77 ps resisted). Against the kit's tt tables, sign-off's reference check gives these medians:
+
+| Cell | Lumped supplies | Resisted supplies |
+|---|---|---|
+| clkinv_8 | 6.22% | 1.91% |
+| a2bb2o_1 | 9.60% | 14.66% |
+| mux2i_2 | 9.61% | 5.25% |
+| fa_1 | 7.47% | 13.57% |
+| ebufn_4 (A to Z, TE_B low) | 11.59% | 14.81% |
+
+Resisted supplies would bring the wide drivers closer to the kit but put a2bb2o_1 and fa_1 past the 10% bound and ebufn_4 further past it, so the rule stays. To repeat the study, run
+
+    python3 -m futlib.supplies --out DIR --jobs 3
+
+which extracts the cells lumped, with resisted supplies (`python3 -m futlib.extract --supplies resisted`) and with capacitance only, characterises both RC netlists and writes their two libraries and `DIR/supplies.json`. The report gives the sign-off configuration and commands, and `python3 -m futlib.report supplies` writes it from that record and the two sign-off runs.
 
 Vtp_nom is the threshold of the kit's minimum `pfet_01v8_hvt` (W 0.42 um, L 0.15 um) by a DC sweep at |Vds| = 50 mV, extrapolated at peak transconductance. Aratio is a device's gate area over the smallest W times L of the `pfet_01v8_hvt` model bins, both in square metres. A PMOS is under stress in an input vector when its gate sits below Vdd/2 in that vector's operating point, and unequal stress voltages fold into one equivalent time at Vgs = Vdd.
 
