@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from futlib import cli, delvto, extract, kit, report, vtp, whencheck
+from futlib import cli, delvto, extract, kit, report, supplies, vtp, whencheck
 
 DEFAULT = re.compile(r"\(default: ([^)]*)\)")
 
@@ -72,6 +72,7 @@ def every_parser(parser):
 PARSERS = {"futlib": cli.argument_parser, "python3 -m futlib.extract": extract.argument_parser,
            "python3 -m futlib.kit": kit.argument_parser, "python3 -m futlib.vtp": vtp.argument_parser,
            "python3 -m futlib.delvto": delvto.argument_parser, "python3 -m futlib.whencheck": whencheck.argument_parser,
+           "python3 -m futlib.supplies": supplies.argument_parser,
            **{f"python3 -m futlib.report {name}".strip(): (lambda name=name: report.parsers()[name])
               for name in report.parsers()}}
 
