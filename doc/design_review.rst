@@ -176,7 +176,10 @@ These findings are those of the design review's section "Third review: the perce
      - The read-back check redoes the repair with its own normal-equation fit, greedy order and tie rules, from the stored ranking-point results and q from the command.
      - ``tests/test_readback.py::test_readback_redoes_the_repair`` (the repaired instance passes and the unrepaired one fails, in both sample orders) and ``test_too_few_switching_samples_for_the_model``; the ``first_percentile`` fault run in ``signoff/aged.toml``; ``make readback`` in the study run of commit c984941, which agreed with the build on all three cells, mux2i_2's 25 moves included
    * - 27
-     - SUPPLIES_ROW
+     - The plan's reason for lumping supplies, that Magic drops their capacitance, does not hold. Resisted supplies keep every net's capacitance and add the source-side contact resistance, which moves the kit median of a2bb2o_1, fa_1 and ebufn_4 past 10% while bringing clkinv_8 and mux2i_2 closer.
+     - medium
+     - Supplies stay lumped by choice, and every library header and the README state the rule. The project's study, run of commit 1850e99 on the kit's 7 x 7 grids, kept every net's capacitance with resisted supplies, found median changes of +3.3% to +7.1% in delay and +4.9% to +13.2% in transition, and kit medians lumped against resisted of 6.22% and 1.91% (clkinv_8), 9.60% and 14.66% (a2bb2o_1), 9.61% and 5.25% (mux2i_2), 7.47% and 13.57% (fa_1), and 11.59% and 14.81% (ebufn_4, A to Z alone).
+     - ``reports/supplies.md``; the header test ``tests/test_flow.py::test_written_header_states_the_extraction_rule``; ``tests/test_extract.py`` for the study's extraction mode
 
 Review of ranking and playback
 ------------------------------
