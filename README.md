@@ -140,7 +140,7 @@ simulates the samples of a built age again on the whole grid, in `wNNN` folders 
 |---|---|
 | `make capacitance` | each of the nine cells (the six of the statement of work, inv_1, buf_1 and nand2_1), extracted where it is not yet, holds in every net the capacitance of its C-only extraction, within 0.5% or 0.01 fF |
 | `make check-structure` | every aged netlist has one gate-series source a PMOS, none elsewhere, each equal to its recorded shift |
-| `make readback` | the written library holds the instance's tables, and each PMOS of the instance netlist has the shift that the groups, ranks and attribution give when they are worked again by separate code from the stored ranking-point results, with q taken from the command |
+| `make readback` | the written library holds the instance's tables, and each PMOS of the instance netlist has the shift that the groups, ranks, slopes and repair give when they are worked again by separate code (its own normal-equation fit, greedy order and tie rules) from the stored ranking-point results, with q taken from the command |
 | `make playback` | the percentile instance, with its shifts applied by playback's own gate-series source, simulated at two unseen points in every grid cell (0.25 and 0.7 of each interval, crossed, the last intervals included) is within 5% or 2 ps of the library's bilinear lookup in every delay and transition; a miss fails |
 | `make states` | every written cell has one arc for each sensitising side state of its kit function, with the right sense, by code separate from the writer's |
 | `make test` | the unit and flow tests |
