@@ -184,8 +184,8 @@ def repair_sentence(repair, rows):
     gap = max(abs(row["distance_bounds"] - row["predicted_bounds"]) for row in rows)
     return (f"{text} The linear model was fitted on {repair['fitted_samples']} samples over {repair['entries']} entries. "
             f"Its largest residual is {repair['residuals'][residual_table]:.3f} bounds ({residual_table}), and it "
-            f"missed the simulated instance by at most {gap:.3f} bounds. Fit and moves took {repair['fit_seconds']:.2f} s "
-            f"and {repair['move_seconds']:.2f} s.")
+            f"missed the simulated instance by at most {gap:.3f} bounds. Fit and moves took {repair['fit_seconds']:.3f} s "
+            f"and {repair['move_seconds']:.3f} s.")
 
 
 def instance_lines(cell, record):
@@ -195,7 +195,7 @@ def instance_lines(cell, record):
     for group in record["groups"]:
         members = [device["name"] for device in record["devices"] if device["group"] == group["name"]]
         lines.append(f"| {group['name']} | {group['sample']} | {group['rank']} of {record['samples']} | "
-                     f"{group['statistic']:+.3f} | {len(members)} ({', '.join(members)}) |")
+                     f"{group['statistic']:+.3f} | {len(members)}{' (' + ', '.join(members) + ')' if members else ''} |")
     idle = [device["name"] for device in record["devices"] if device["group"] is None]
     if idle:
         lines += ["", f"No vector stresses {', '.join(idle)}, so they have no shift and no group."]
@@ -805,8 +805,8 @@ def rule_study(build, cells, age, run_name, out_path):
                 notes.append(f"{study['cell'].replace(flow.PREFIX, '')}: the model's worst distance went from "
                              f"{repair['worst_before']:.2f} to {repair['worst_after']:.2f} bounds, its largest residual "
                              f"is {max(repair['residuals'].values()):.3f} bounds, and it missed the simulated instance by "
-                             f"at most {rule['model_error_bounds']:.3f} bounds. Fit {repair['fit_seconds']:.2f} s, moves "
-                             f"{repair['move_seconds']:.2f} s.")
+                             f"at most {rule['model_error_bounds']:.3f} bounds. Fit {repair['fit_seconds']:.3f} s, moves "
+                             f"{repair['move_seconds']:.3f} s.")
     lines += ["", "## Repair", "", *[f"- {note}" for note in notes], "",
               "## Cost", "", "| Cell | Transients | Core-seconds |", "|---|---|---|"]
     for study in studies:

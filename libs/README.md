@@ -1,6 +1,6 @@
 # Liberty samples
 
-These libraries were written by futlib (`make check`) in the CI run of commit be60527 in a clean clone on 2026-12-20 and copied here unchanged, with the instance netlists that ship beside the aged library. They come from the two-pass extraction and the committed grids in `futlib/grids/`. `reports/extraction.md`, `reports/ci_16y_p99.md` and `reports/grids.md` give the figures, playback errors and sign-off verdicts.
+These libraries were written by futlib (`make check`) in the CI run of commit 6547171 in a clean clone on 2026-12-20 and copied here unchanged, with the instance netlists that ship beside the aged library. They come from the two-pass extraction and the committed grids in `futlib/grids/`. `reports/extraction.md`, `reports/ci_16y_p99.md` and `reports/grids.md` give the figures, playback errors and sign-off verdicts.
 
 | File | Holds |
 |---|---|

@@ -21,9 +21,9 @@ Each rule built a 99th percentile instance from the same 100 stored samples of e
 
 ## Repair
 
-- clkinv_8: the model's worst distance went from 1.16 to 0.47 bounds, its largest residual is 0.076 bounds, and it missed the simulated instance by at most 0.020 bounds. Fit 0.00 s, moves 0.00 s.
-- a2bb2o_1: the model's worst distance went from 0.58 to 0.47 bounds, its largest residual is 0.054 bounds, and it missed the simulated instance by at most 0.036 bounds. Fit 0.03 s, moves 0.00 s.
-- mux2i_2: the model's worst distance went from 1.86 to 0.75 bounds, its largest residual is 0.075 bounds, and it missed the simulated instance by at most 0.025 bounds. Fit 0.01 s, moves 0.04 s.
+- clkinv_8: the model's worst distance went from 1.16 to 0.47 bounds, its largest residual is 0.076 bounds, and it missed the simulated instance by at most 0.020 bounds. Fit 0.003 s, moves 0.002 s.
+- a2bb2o_1: the model's worst distance went from 0.58 to 0.47 bounds, its largest residual is 0.054 bounds, and it missed the simulated instance by at most 0.036 bounds. Fit 0.027 s, moves 0.002 s.
+- mux2i_2: the model's worst distance went from 1.86 to 0.75 bounds, its largest residual is 0.075 bounds, and it missed the simulated instance by at most 0.025 bounds. Fit 0.012 s, moves 0.041 s.
 
 ## Cost
 
