@@ -148,7 +148,7 @@ This case came from the CI run of commit 1892ff7 and the ranking study on its bu
    * - 1
      - clkinv_8's rise and fall statistics both follow the sum of the twelve PMOS shifts, with opposite signs, so each device's absolute correlation with the two groups differs by 0.04 at most. Seven of the twelve devices go to Y fall, whose 99th-percentile sample (sample 1) is among the least aged, because a weaker PMOS speeds up the fall. On the whole grid the instance ranks 97 of 100 in Y rise and 8 of 100 in Y fall, although every table lies within 0.9 bounds of its per-entry quantile at the ranking points.
      - medium
-     - Fixed. Each PMOS goes to the group on which its least-squares slope in bounds is largest, so all twelve go to Y A rise, and the repair then moves X16 from sample 11 to sample 46. In the rule study every table of clkinv_8 lies within 0.49 bounds of its quantile at the ranking points, against 0.90 by correlation and 1.08 by slope alone.
+     - Fixed. Each PMOS goes to the group on which its least-squares slope in bounds is largest, so all twelve go to Y A rise, and the repair then moves X16 from sample 11 to sample 46. In the rule study every table of clkinv_8 lies within 0.49 bounds of its quantile at the ranking points, against 0.90 by correlation and 1.08 by slope alone. On the whole grid the instance's group statistics lie 0.13 and 0.02 bounds below the quantile in Y A rise and Y A fall (ranks 45 and 52), where the ranking study now lists a group only past one bound.
      - ``reports/rule_study_16y.md``; ``tests/test_percentile.py::test_slope_and_correlation_disagree``, ``test_repair_makes_the_one_move_worked_by_hand`` and the repair's tie tests; ``tests/test_readback.py::test_readback_redoes_the_repair``; the distances in ``reports/ci_16y_p99.md`` and ``reports/ranking_study_clkinv_8_16y.md``
 
 Third review
