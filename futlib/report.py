@@ -479,17 +479,11 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
     for cell in cells:
         record = read(build / "reports" / f"capacitance_{cell}.json")
         summary = read(build / "tt" / f"{cell}.json")
-        top = record["worst"]
-        failed = [row for row in record["nets"] if not row["passed"]]
-        if top["difference_f"] is None:
-            difference, where = "missing net", top["problem"]
-        elif top["difference_f"] == 0:
-            difference, where = "none", "every net equal to the last digit Magic writes"
-        else:
-            difference = f"{top['difference_f'] * 1e15:+.5f} fF ({abs(top['difference_f']) / top['bound_f']:.3f} of its bound)"
-            where = f"{top['net']}, {top['c_f'] * 1e15:.5f} fF C-only"
+        failed = sum(1 for row in record["nets"] if not row["passed"])
+        difference, where, verdict_text = capacitance_text(record["worst"], failed,
+                                                           "every net equal to the last digit Magic writes")
         lines.append(f"| {cell} | {len(record['nets'])} | {' '.join(summary['resisted'])} | {difference} | {where} | "
-                     f"{'fail, ' + str(len(failed)) + ' nets' if failed else 'pass'} |")
+                     f"{verdict_text} |")
 
     # kit median
     fresh_report = read(build / "signoff" / "fresh" / "report.json")
@@ -560,17 +554,16 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
     publish(lines, out_path)
 
 
-def capacitance_text(entry):
+def capacitance_text(top, failed, equal="every net"):
     """Largest difference of one capacitance check, where it lies and its verdict."""
-    top = entry["worst"]
     if top["difference_f"] is None:
         difference, where = "missing net", top["problem"]
     elif top["difference_f"] == 0:
-        difference, where = "none", "every net"
+        difference, where = "none", equal
     else:
         difference = f"{top['difference_f'] * 1e15:+.5f} fF ({abs(top['difference_f']) / top['bound_f']:.3f} of its bound)"
         where = f"{top['net']}, {top['c_f'] * 1e15:.5f} fF C-only"
-    verdict_text = f"fail, {entry['failed']} nets" if entry["failed"] else "pass"
+    verdict_text = f"fail, {failed} nets" if failed else "pass"
     return difference, where, verdict_text
 
 
@@ -649,8 +642,8 @@ def supplies(study, signoff_folders, config, out_path):
               "| Cell | Nets | Lumped supplies: largest difference | Verdict | Resisted supplies: largest difference | Where | Verdict |",
               "|---|---|---|---|---|---|---|"]
     for cell, entry in cells.items():
-        lumped = capacitance_text(entry["capacitance"]["lumped"])
-        resisted = capacitance_text(entry["capacitance"]["resisted"])
+        lumped = capacitance_text(entry["capacitance"]["lumped"]["worst"], entry["capacitance"]["lumped"]["failed"])
+        resisted = capacitance_text(entry["capacitance"]["resisted"]["worst"], entry["capacitance"]["resisted"]["failed"])
         lines.append(f"| {short[cell]} | {entry['capacitance']['resisted']['nets']} | {lumped[0]} | {lumped[2]} | "
                      f"{resisted[0]} | {resisted[1]} | {resisted[2]} |")
 
