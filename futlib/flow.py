@@ -374,7 +374,8 @@ def repair_text(record):
     for move in record["moves"]:
         final[move["device"]] = move["sample"]
     moved = ", ".join(f"{device} sample {sample}" for device, sample in final.items())
-    return (f"{len(record['moves'])} moves, {moved}; predicted worst distance {record['worst_before']:.2f} to "
+    count = len(record["moves"])
+    return (f"{count} {'move' if count == 1 else 'moves'}, {moved}; predicted worst distance {record['worst_before']:.2f} to "
             f"{record['worst_after']:.2f} bounds")
 
 
