@@ -375,8 +375,9 @@ def repair_text(record):
         final[move["device"]] = move["sample"]
     moved = ", ".join(f"{device} sample {sample}" for device, sample in final.items())
     count = len(record["moves"])
+    cap = f", stopped at the cap of {tables.REPAIR_MOVES} moves" if record.get("at_cap") else ""
     return (f"{count} {'move' if count == 1 else 'moves'}, {moved}; predicted worst distance {record['worst_before']:.2f} to "
-            f"{record['worst_after']:.2f} bounds")
+            f"{record['worst_after']:.2f} bounds{cap}")
 
 
 def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabilities, instances, grids, command):

@@ -491,7 +491,7 @@ def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_
             if not math.isfinite(column[position - 1]):
                 raise ReadbackError(f"{cell}: the {percentile:g}th percentile of {table} at {key} is a sample that does not switch")
             targets.append(column[position - 1] / size)
-        current, sources, moves, worst = repair(stressed, current, sources, [shifts[k] for k in range(count)], model, targets)
+        current, sources, moves, worst = repair(stressed, current, sources, shifts, model, targets)
     for entry in expected:
         if entry["group"] is not None:
             entry["sample"] = sources[entry["name"]]

@@ -178,6 +178,8 @@ def repair_sentence(repair, rows):
                           for move in repair["moves"])
         text = (f"The repair moved {moved}, and the model's worst distance fell from {repair['worst_before']:.2f} "
                 f"to {repair['worst_after']:.2f} bounds.")
+        if repair.get("at_cap"):
+            text += f" It stopped at its cap of {len(repair['moves'])} moves, with the worst still above half a bound."
     else:
         text = f"The repair moved no device, at a predicted worst distance of {repair['worst_after']:.2f} bounds."
     residual_table = max(repair["residuals"], key=repair["residuals"].get)

@@ -347,17 +347,17 @@ def percentile_groups(group_list, fresh_points, samples, shift_record, quantile,
         model = fit_model(entries, fresh_points, samples, rows, stressed, finite)
         targets = entry_quantiles(entries, fresh_points, samples, quantile)
         fitted = time.perf_counter()
-        repaired = repair(model, targets, stressed, rows, shifts, sources)
-        shifts.update(repaired["shifts"])
+        result = repair(model, targets, stressed, rows, shifts, sources)
+        shifts.update(result["shifts"])
         for device in devices:
             if device["group"] is not None:
-                device["sample"] = repaired["sources"][device["name"]]
+                device["sample"] = result["sources"][device["name"]]
                 device["shift"] = shifts[device["name"]]
-        repaired = {"moves": repaired["moves"], "worst_before": repaired["worst_before"],
-                    "worst_after": repaired["worst_after"], "at_cap": repaired["at_cap"],
+        repaired = {"moves": result["moves"], "worst_before": result["worst_before"],
+                    "worst_after": result["worst_after"], "at_cap": result["at_cap"],
                     "fitted_samples": len(finite), "entries": len(entries),
                     "predicted": {f"{key} {table}": float(value)
-                                  for (_, key, table, _), value in zip(entries, repaired["distances"])},
+                                  for (_, key, table, _), value in zip(entries, result["distances"])},
                     "residuals": table_residuals(entries, model["residuals"]),
                     "fit_seconds": fitted - started, "move_seconds": time.perf_counter() - fitted}
 

@@ -120,6 +120,9 @@ def test_header_states_the_rule_and_each_moved_device():
     single = {**choice, "repair": {**repair, "moves": repair["moves"][:1]}}
     lines = flow.aged_comment(16, 99, 10, 2, 1, 100, 0.4, {}, {"sky130_fd_sc_hd__mux2i_2": single}, {}, "futlib lib")
     assert "  mux2i_2 repair: 1 move, X7 sample 71; predicted worst distance 1.86 to 0.75 bounds" in lines
+    capped = {**choice, "repair": {**repair, "at_cap": True}}
+    lines = flow.aged_comment(16, 99, 10, 2, 1, 100, 0.4, {}, {"sky130_fd_sc_hd__mux2i_2": capped}, {}, "futlib lib")
+    assert any(line.endswith("0.75 bounds, stopped at the cap of 50 moves") for line in lines)
     still = {**choice, "repair": {"moves": [], "worst_before": 0.3, "worst_after": 0.3}}
     lines = flow.aged_comment(16, 99, 10, 2, 1, 100, 0.4, {}, {"sky130_fd_sc_hd__mux2i_2": still}, {}, "futlib lib")
     assert "  mux2i_2 repair: no device moved, predicted worst distance 0.30 bounds" in lines

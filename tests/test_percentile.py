@@ -646,3 +646,15 @@ def test_rank_correlation_by_hand():
 def test_rank_correlation_of_unusable_series_raises(first, second):
     with pytest.raises(ReduceError):
         tables.rank_correlation(first, second)
+
+
+def test_repair_reports_its_cap(monkeypatch):
+    """The sum 1.4 bounds over its quantile takes two moves of 0.1-bound steps; a cap of one stops after the first."""
+    fine = [{"P1": 0.075 + 0.001 * k, "P2": 0.075 + 0.001 * k} for k in range(11)]
+    free = run_repair(SUM_MODEL, [8.0, 8.0, 14.6], fine)
+    monkeypatch.setattr(tables, "REPAIR_MOVES", 1)
+    capped = run_repair(SUM_MODEL, [8.0, 8.0, 14.6], fine)
+    progress(f"free: {len(free['moves'])} moves to {free['worst_after']:.2f}; capped: {len(capped['moves'])} to {capped['worst_after']:.2f}")
+    assert len(free["moves"]) == 2 and not free["at_cap"]
+    assert len(capped["moves"]) == 1 and capped["at_cap"]
+    assert capped["worst_after"] > tables.REPAIR_STOP

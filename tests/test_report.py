@@ -202,6 +202,9 @@ def test_repair_sentence_gives_moves_residual_and_model_error(order):
     assert "largest residual is 0.076 bounds (Y_A cell_fall)" in text
     assert "by at most 0.200 bounds" in text
     assert "moved no device" in report.repair_sentence(repair_record([]), rows)
+    assert "cap" not in text
+    capped = {**repair_record([{"device": "X16", "from_sample": 11, "sample": 46}]), "at_cap": True}
+    assert "stopped at its cap of 1 moves" in report.repair_sentence(capped, rows)
 
 
 def rule_row(table, distance, rank):
