@@ -1,6 +1,6 @@
 # futlib builds
 
-CELLS ?= clkinv_8 a2bb2o_1
+CELLS ?= clkinv_8 a2bb2o_1 mux2i_2
 AGE ?= 16
 PERCENTILE ?= 99
 ETA ?= 10
@@ -88,14 +88,15 @@ release-fresh: install
 	$(FUTLIB) fresh --cells $(ALL_CELLS) $(JOB_FLAG)
 	$(FUTLIB) playback --cells $(ALL_CELLS) $(JOB_FLAG)
 
-release-age-%: release-fresh
+# an age builds the fresh tables it needs, and only plain make release plays the fresh library back
+release-age-%: install
 	$(FUTLIB) lib $(RELEASE_FLAGS) --age $* --eta $(ETA) --beta $(BETA) --samples $(SAMPLES) --seed $(SEED) $(JOB_FLAG)
 	$(FUTLIB) check-structure $(RELEASE_FLAGS) --age $*
 	$(FUTLIB) readback $(RELEASE_FLAGS) --age $*
 	$(FUTLIB) playback $(RELEASE_FLAGS) --age $* $(JOB_FLAG)
 	$(PYTHON) -m futlib.whencheck --kit build/lib/$(call corner,$*)/*.lib
 
-release: $(addprefix release-age-,$(RELEASE_AGES))
+release: $(if $(filter command line,$(origin AGE)),,release-fresh) $(addprefix release-age-,$(RELEASE_AGES))
 ifneq ($(origin AGE),command line)
 	@mkdir -p build
 	signoff run signoff/release.toml | tee build/signoff_release.txt

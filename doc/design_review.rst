@@ -33,7 +33,7 @@ First review
    * - 4
      - The budgets were several times too small, and a 45-minute CI on 8 cores is 180 minutes on 2.
      - high
-     - Budgets are counted, time steps follow each point, and CI holds at most 100 core-minutes. Fault builds redo only the stage that their check reads.
+     - Budgets are counted, time steps follow each point, and CI held at most 100 core-minutes, restated in the third review (finding 24) as 45 minutes of wall time on the 8-core machine and 200 core-minutes. Fault builds redo only the stage that their check reads.
      - the core-seconds that ``.ci/run`` prints, the transients and core-seconds of one age a cell in ``reports/ci_16y_p99.md``, and ``reports/release.md``
    * - 5
      - Aratio mixed micrometres with metres, giving 2.4e12 instead of 2.38 and shifts of tens of nanovolts.
@@ -154,7 +154,7 @@ This case came from the CI run of commit 1892ff7 and the ranking study on its bu
 Third review
 ------------
 
-These findings are those of the design review's section "Third review: the percentile instance by slope and repair, sequential cells, paths and budgets". Findings 22 to 25 belong to parts not built yet, the SDF round trip (``futlib:spef-sdf``), the constraint grids and the constraint ranking points of sdfrtp_1 (``futlib:cells:sdfrtp_1``, ``futlib:constraints``) and the CI budget, which CI prints as wall time and core-seconds.
+These findings are those of the design review's section "Third review: the percentile instance by slope and repair, sequential cells, paths and budgets". Findings 22, 23 and 25 belong to parts not built yet: the SDF round trip (``futlib:spef-sdf``), and the constraint grids and constraint ranking points of sdfrtp_1 (``futlib:cells:sdfrtp_1``, ``futlib:constraints``). Finding 24's sdfrtp_1 part waits for that cell too.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +170,11 @@ These findings are those of the design review's section "Third review: the perce
      - high
      - Groups per arc edge, attribution by the least-squares slope in bounds, and a repair by a per-entry linear model until the worst predicted distance is under half a bound or no single move lowers it. In the rule study every table of clkinv_8 and a2bb2o_1 lies within 0.49 bounds and every table of mux2i_2 within 0.76, where the repair stopped with no lowering move left at a predicted 0.75.
      - ``reports/rule_study_16y.md`` (study run of commit c984941); ``tests/test_percentile.py`` (groups per arc edge and per constraint kind, slopes in both orders and their ties, the repair's known move in both sample orders, a case where no move helps, its stop at half a bound, its three tie rules, too few switching samples); the distances in ``reports/ci_16y_p99.md``
+   * - 24
+     - sdfrtp_1 aged in CI would need about 22,200 transients, 74 to 123 core-minutes with the rest of CI, past the plan's 100.
+     - high
+     - sdfrtp_1 is built fresh in CI and aged by ``make release``. CI's budget is 45 minutes of wall time on the 8-core machine and 200 core-minutes, and CI ages another cell only where a measured cost fits it. By that rule mux2i_2 joined clkinv_8 and a2bb2o_1 in CI's aged sample. sdfrtp_1 is not built yet (``futlib:cells:sdfrtp_1``).
+     - the wall time and core-seconds that ``.ci/run`` prints; the CI section of ``reports/release.md``, which judges each cell by its measured Monte Carlo cost against both limits (``tests/test_report.py::test_release_ci_budget_edge``, a case at and just past each limit)
    * - 26
      - The read-back check redid groups, ranks and attribution but not the repair, so it would fail a correct clkinv_8 build, and loosening it would let the 1st-percentile fault through.
      - medium

@@ -173,8 +173,10 @@ def main(argv=None):
             for cell in cells:
                 answer = flow.run_readback(build, cell, arguments.age, arguments.percentile)
                 picks = ", ".join(f"{group['name']} sample {group['sample']}" for group in answer["groups"])
+                moves = len(answer["moves"])
                 print(f"futlib: readback {cell}: the {len(answer['devices'])} PMOS shifts are those of the "
-                      f"{flow.exact(arguments.percentile)}th percentile ({picks}) after {len(answer['moves'])} repair moves")
+                      f"{flow.exact(arguments.percentile)}th percentile ({picks}) after {moves} repair "
+                      f"{'move' if moves == 1 else 'moves'}")
         elif arguments.command == "playback":
             if (arguments.age is None) != (arguments.percentile is None):
                 raise flow.FlowError("playback of an aged library needs both --age and --percentile")

@@ -16,7 +16,9 @@ STAMP_LINE = re.compile(r"^release: (start|stopped) age ([0-9.]+) cells ([\w ]+?
 RELEASE_LINE = re.compile(r"^release: time age ([0-9.]+) cells ([\w ]+): ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s system$")
 AGES = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 CI_AGE = 16.0
-CI_BUDGET_MINUTES = 100
+CI_BUDGET_MINUTES = 200
+CI_BUDGET_WALL_MINUTES = 45
+CI_CORES = 8
 
 
 class ReportError(RuntimeError):
@@ -108,10 +110,9 @@ def ci_conclusion(ci_cells, fitting, over, unknown):
     if fitting:
         named = listing(f"{short_name(cell)} ({total:.1f} core-minutes with it)" for cell, total in fitting)
         if len(fitting) == 1:
-            sentences.append(f"At its measured cost, {named} fits within the {CI_BUDGET_MINUTES} core-minutes.")
+            sentences.append(f"At its measured cost, {named} fits within CI's budget.")
         else:
-            sentences.append(f"At their measured costs, {named} each fit within the {CI_BUDGET_MINUTES} "
-                             "core-minutes when added alone.")
+            sentences.append(f"At their measured costs, {named} each fit within CI's budget when added alone.")
     if over:
         named = listing(f"{short_name(cell)} ({total:.1f} core-minutes with it)" for cell, total in over)
         if len(over) == 1:
@@ -188,6 +189,20 @@ def repair_sentence(repair, rows):
             f"Its largest residual is {repair['residuals'][residual_table]:.3f} bounds ({residual_table}), and it "
             f"missed the simulated instance by at most {gap:.3f} bounds. Fit and moves took {repair['fit_seconds']:.3f} s "
             f"and {repair['move_seconds']:.3f} s.")
+
+
+def percentile_text(record):
+    """Worst distance, its table and point, its rank, and the repair's moves, of one cell's reduce entry."""
+    if not record["distances"]:
+        raise ReportError("a reduce entry has no distances")
+    worst = max(record["distances"], key=lambda row: abs(row["distance_bounds"]))
+    repair = record.get("repair")
+    if repair is None:
+        raise ReportError("a reduce entry has no repair record")
+    moves = len(repair["moves"])
+    moves_text = f"{moves}, at its cap" if repair.get("at_cap") else str(moves)
+    return (f"{worst['distance_bounds']:+.2f} | {worst['table']} at {worst['point']} | "
+            f"{worst['rank']} of {worst['samples']} | {moves_text}")
 
 
 def instance_lines(cell, record):
@@ -381,13 +396,29 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
         lines.append(f"| {name} | {', '.join(sorted(record['core_seconds']))} | {record['points']} | {worst['ratio']:.3f} "
                      f"({worst['error_pct']:+.2f}%, {worst['error_ps']:+.2f} ps) | {worst['cell']} {worst['arc']} "
                      f"{worst['table']}, {worst['slew_ns']:.4g} ns, {worst['load_pf']:.4g} pF | {len(record['misses'])} |")
+    # percentile instance
+    lines += ["", "## Percentile instance", "",
+              "At every ranking point of every table, the distance of the instance from the per-entry "
+              f"{percentile:g}th percentile of the samples, in bounds. A table past one bound would stand in "
+              "`signoff/pending` by name.", "",
+              "| Age (years) | Cell | Worst distance (bounds) | Where | Rank | Repair moves |",
+              "|---|---|---|---|---|---|"]
+    for age, record in sorted(reduce_records.items()):
+        for cell in cells:
+            if cell not in record["cells"]:
+                continue
+            lines.append(f"| {age:g} | {short_name(cell)} | {percentile_text(record['cells'][cell])} |")
+
     # CI sample
-    _, ci_core = ci_figures(ci_log)
+    ci_wall, ci_core = ci_figures(ci_log)
     ci_minutes = ci_core / 60
     lines += ["", "## CI sample", "",
-              f"CI must stay within {CI_BUDGET_MINUTES} core-minutes. Its last run ({ci_run}) took {ci_minutes:.1f} "
-              f"core-minutes and aged {listing(short_name(cell) for cell in ci_cells)}. The Monte Carlo of each cell "
-              f"at {CI_AGE:g} years in this release cost:", "",
+              f"CI must stay within {CI_BUDGET_WALL_MINUTES} minutes of wall time on the {CI_CORES}-core machine and "
+              f"{CI_BUDGET_MINUTES} core-minutes. Its last run ({ci_run}) took {ci_wall / 60:.1f} minutes and "
+              f"{ci_minutes:.1f} core-minutes and aged {listing(short_name(cell) for cell in ci_cells)}. The Monte "
+              f"Carlo of each cell at {CI_AGE:g} years in this release cost the core-minutes below. A cell fits when "
+              f"CI's core-minutes with it stay within {CI_BUDGET_MINUTES} and its wall time with it, estimated as the "
+              f"cell's core-minutes spread over {CI_CORES} cores, within {CI_BUDGET_WALL_MINUTES} minutes.", "",
               f"| Cell | Monte Carlo at {CI_AGE:g} years (core-minutes) | Fits in CI |", "|---|---|---|"]
     at_ci_age = reduce_records.get(CI_AGE, {"cells": {}})["cells"]
     fitting, over, unknown = [], [], []
@@ -399,12 +430,15 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
         elif minutes is None:
             fits = "unknown"
             unknown.append(cell)
-        elif ci_minutes + minutes <= CI_BUDGET_MINUTES:
-            fits = f"yes ({ci_minutes + minutes:.1f} core-minutes with it)"
-            fitting.append((cell, ci_minutes + minutes))
         else:
-            fits = f"no ({ci_minutes + minutes:.1f} core-minutes with it)"
-            over.append((cell, ci_minutes + minutes))
+            total, wall_with = ci_minutes + minutes, ci_wall / 60 + minutes / CI_CORES
+            text = f"{total:.1f} core-minutes and about {wall_with:.0f} minutes with it"
+            if total <= CI_BUDGET_MINUTES and wall_with <= CI_BUDGET_WALL_MINUTES:
+                fits = f"yes ({text})"
+                fitting.append((cell, total))
+            else:
+                fits = f"no ({text})"
+                over.append((cell, total))
         lines.append(f"| {cell} | {minutes_text} | {fits} |")
     lines += ["", ci_conclusion(ci_cells, fitting, over, unknown),
               "", "## Sign-off", "", "| Run of `signoff run signoff/release.toml` | Verdict |", "|---|---|"]

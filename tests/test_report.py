@@ -265,7 +265,15 @@ def write_json(path, data):
     path.write_text(json.dumps(data))
 
 
-def release_build(tmp_path, minutes, ages=report.AGES):
+def instance_entry(cost, distances=(0.31, -0.42), moves=1):
+    """A cell's reduce entry: its cost, its distances at two ranking points and a repair of the given moves."""
+    rows = [{"arc": "Y_A", "table": table, "point": f"Y_A/{index}/0", "rank": 60 + index, "samples": 100,
+             "distance_bounds": distance} for index, (table, distance) in enumerate(zip(("cell_rise", "cell_fall"), distances))]
+    return {"cost": {"transients_per_sample": 144, "core_seconds": cost * 60, "transients": 14400, "peak_rss_mb": 70.0},
+            "distances": rows, "repair": {"moves": [{"device": "X1"}] * moves, "at_cap": moves >= 50}}
+
+
+def release_build(tmp_path, minutes, ages=report.AGES, ci_wall=1800):
     """A build whose cells cost the given Monte Carlo core-minutes at every age in ages.
 
     The cells are among those with committed grids, which the report reads.
@@ -275,12 +283,10 @@ def release_build(tmp_path, minutes, ages=report.AGES):
         write_json(build / "runs" / cell / "fresh" / "result.json",
                    {"points": {"Y_A/0/0": {}}, "core_seconds": 30.0, "transients": 144})
     for age in ages:
-        cells = {cell: {"cost": {"transients_per_sample": 144, "core_seconds": cost * 60, "transients": 14400,
-                                 "peak_rss_mb": 70.0}}
-                 for cell, cost in minutes.items() if cost is not None}
+        cells = {cell: instance_entry(cost) for cell, cost in minutes.items() if cost is not None}
         write_json(build / "reports" / f"reduce_{flow.aged_library_name(age, 99)}.json", {"cells": cells})
     (tmp_path / "release.log").write_text("release: time age 16 cells clkinv_8: 100 s wall, 600 s user, 0 s system\n")
-    (tmp_path / "ci.log").write_text(f"ci: wall time 1800 s, {CI_CORE_SECONDS} core-seconds\n")
+    (tmp_path / "ci.log").write_text(f"ci: wall time {ci_wall} s, {CI_CORE_SECONDS} core-seconds\n")
     (tmp_path / "signoff.txt").write_text("SIGNOFF OPEN release: 5 passed\n")
     return build
 
@@ -347,17 +353,17 @@ def test_release_without_ci_cells_fails(tmp_path, capsys):
 @pytest.mark.parametrize("order", [1, -1])
 def test_release_ci_conclusion_follows_figures(tmp_path, cheap, order):
     dear = MUX2I if cheap == A2BB2O else A2BB2O
-    build = release_build(tmp_path, {CLKINV: 70.0, cheap: 15.0, dear: 40.0})
+    build = release_build(tmp_path, {CLKINV: 70.0, cheap: 15.0, dear: 130.0})
     cells = ["clkinv_8", "a2bb2o_1", "mux2i_2"][::order]
     text = run_release(tmp_path, build, cells, ["clkinv_8"])
     closing = ci_closing(text)
-    print(f"{cheap} at 15 core-minutes, {dear} at 40, cells {cells}: {closing}")
+    print(f"{cheap} at 15 core-minutes, {dear} at 130, cells {cells}: {closing}")
     assert closing == (f"CI ages clkinv_8. At its measured cost, {cheap.replace(flow.PREFIX, '')} (95.0 core-minutes "
-                       "with it) fits within the 100 core-minutes. At its measured cost, "
-                       f"{dear.replace(flow.PREFIX, '')} (120.0 core-minutes with it) does not fit, so it is built and "
+                       "with it) fits within CI's budget. At its measured cost, "
+                       f"{dear.replace(flow.PREFIX, '')} (210.0 core-minutes with it) does not fit, so it is built and "
                        "played back only in the release.")
-    assert row_of(text, cheap, "CI sample") == f"| {cheap} | 15.0 | yes (95.0 core-minutes with it) |"
-    assert row_of(text, dear, "CI sample") == f"| {dear} | 40.0 | no (120.0 core-minutes with it) |"
+    assert row_of(text, cheap, "CI sample") == f"| {cheap} | 15.0 | yes (95.0 core-minutes and about 32 minutes with it) |"
+    assert row_of(text, dear, "CI sample") == f"| {dear} | 130.0 | no (210.0 core-minutes and about 46 minutes with it) |"
     assert row_of(text, CLKINV, "CI sample") == f"| {CLKINV} | 70.0 | aged in CI |"
     assert "only aged cell" not in text
 
@@ -371,16 +377,55 @@ def test_release_ci_conclusion_of_two_ci_cells(tmp_path):
                        "so whether it fits is unknown.")
     assert row_of(text, A2BB2O, "CI sample") == f"| {A2BB2O} | 15.0 | aged in CI |"
     assert row_of(text, MUX2I, "CI sample") == f"| {MUX2I} | not run | unknown |"
-    assert "took 80.0 core-minutes and aged clkinv_8 and a2bb2o_1." in text
+    assert "took 30.0 minutes and 80.0 core-minutes and aged clkinv_8 and a2bb2o_1." in text
 
 
-@pytest.mark.parametrize("minutes, fits", [(20.0, True), (20.1, False)])
-def test_release_ci_budget_edge(tmp_path, minutes, fits):
-    build = release_build(tmp_path, {CLKINV: 70.0, A2BB2O: minutes})
+# CI at 80 core-minutes: at 10 minutes of wall time the 200 core-minutes bind first, at 40 minutes the 45 minutes
+@pytest.mark.parametrize("ci_wall, minutes, fits", [(600, 120.0, True), (600, 120.1, False),
+                                                    (2400, 40.0, True), (2400, 40.1, False)])
+def test_release_ci_budget_edge(tmp_path, ci_wall, minutes, fits):
+    build = release_build(tmp_path, {CLKINV: 70.0, A2BB2O: minutes}, ci_wall=ci_wall)
     closing = ci_closing(run_release(tmp_path, build, ["clkinv_8", "a2bb2o_1"], ["clkinv_8"]))
-    print(f"a2bb2o_1 at {minutes} core-minutes: {closing}")
+    print(f"CI at {ci_wall} s, a2bb2o_1 at {minutes} core-minutes: {closing}")
     assert ("fits within" in closing) == fits
     assert ("does not fit" in closing) == (not fits)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_percentile_text_takes_the_largest_magnitude(order):
+    entry = instance_entry(10.0, distances=(0.31, -0.42)[::order], moves=3)
+    entry["distances"] = entry["distances"][::order]
+    text = report.percentile_text(entry)
+    print(f"distances {[row['distance_bounds'] for row in entry['distances']]}: {text}")
+    assert text.startswith("-0.42 | ")
+    assert text.endswith(" | 3")
+    assert "of 100" in text
+
+
+def test_percentile_text_names_the_cap():
+    assert report.percentile_text(instance_entry(10.0, moves=50)).endswith(" | 50, at its cap")
+
+
+@pytest.mark.parametrize("damage", ["distances", "repair"])
+def test_percentile_text_of_an_incomplete_entry_fails(damage):
+    entry = instance_entry(10.0)
+    if damage == "distances":
+        entry["distances"] = []
+    else:
+        del entry["repair"]
+    with pytest.raises(report.ReportError):
+        report.percentile_text(entry)
+
+
+def test_release_percentile_rows(tmp_path):
+    build = release_build(tmp_path, {CLKINV: 70.0, A2BB2O: 15.0}, ages=(4.0, 16.0))
+    text = run_release(tmp_path, build, ["clkinv_8", "a2bb2o_1"], ["clkinv_8"])
+    body = text.split("## Percentile instance\n", 1)[1].split("\n## ", 1)[0]
+    rows = [line for line in body.splitlines() if line.startswith("| ") and not line.startswith("| Age")]
+    print("\n".join(rows))
+    assert [row.split(" | ")[:2] for row in rows] == [["| 4", "clkinv_8"], ["| 4", "a2bb2o_1"],
+                                                      ["| 16", "clkinv_8"], ["| 16", "a2bb2o_1"]]
+    assert all("-0.42 | cell_fall at Y_A/1/0 | 61 of 100 | 1 |" in row for row in rows)
 
 
 @pytest.mark.parametrize("misses, opening", [(0, "no midpoint misses 3% or 1.2 ps, and the worst sits at 0.82"),
