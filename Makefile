@@ -27,7 +27,7 @@ corner = tt_nbti_$(subst .,p,$(1))y_p$(subst .,p,$(PERCENTILE))
 RELEASE_FLAGS = --cells $(RELEASE_CELLS) --percentile $(PERCENTILE)
 
 .PHONY: library fresh grids capacitance check test signoff netlists check-structure readback playback hand-values states \
-	install clean release release-fresh
+	install clean release release-fresh release-fresh-steps
 
 $(VENV)/.installed:
 	python3 -m venv $(VENV)
@@ -84,12 +84,25 @@ signoff:
 
 check: fresh library capacitance check-structure readback playback states test signoff
 
+# GNU time appends each step's wall and core time to the release log, which python3 -m futlib.report release reads
+RELEASE_LOG = build/release.log
+TIMED = /usr/bin/time -a -o $(RELEASE_LOG) -f
+
 release-fresh: install
+	@mkdir -p build
+	$(TIMED) "release: fresh: %e s wall, %U s user, %S s system" $(MAKE) --no-print-directory release-fresh-steps
+
+release-fresh-steps:
 	$(FUTLIB) fresh --cells $(ALL_CELLS) $(JOB_FLAG)
 	$(FUTLIB) playback --cells $(ALL_CELLS) $(JOB_FLAG)
 
 # an age builds the fresh tables it needs, and only plain make release plays the fresh library back
 release-age-%: install
+	@mkdir -p build && echo "release: start age $* cells $(RELEASE_CELLS) at $$(date +%T)" >> $(RELEASE_LOG)
+	$(TIMED) "release: time age $* cells $(RELEASE_CELLS): %e s wall, %U s user, %S s system" \
+	  $(MAKE) --no-print-directory release-steps-$*
+
+release-steps-%:
 	$(FUTLIB) lib $(RELEASE_FLAGS) --age $* --eta $(ETA) --beta $(BETA) --samples $(SAMPLES) --seed $(SEED) $(JOB_FLAG)
 	$(FUTLIB) check-structure $(RELEASE_FLAGS) --age $*
 	$(FUTLIB) readback $(RELEASE_FLAGS) --age $*

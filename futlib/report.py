@@ -14,6 +14,7 @@ from . import flow, gridstore
 CI_LINE = re.compile(r"ci: wall time (\d+) s, (\d+) core-seconds")
 STAMP_LINE = re.compile(r"^release: (start|stopped) age ([0-9.]+) cells ([\w ]+?) at (\d\d):(\d\d):(\d\d)")
 RELEASE_LINE = re.compile(r"^release: time age ([0-9.]+) cells ([\w ]+): ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s system$")
+FRESH_LINE = re.compile(r"^release: fresh: ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s system$")
 AGES = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 CI_AGE = 16.0
 CI_BUDGET_MINUTES = 200
@@ -41,7 +42,10 @@ def ci_figures(log_path):
 
 
 def release_steps(log_path):
-    """(age, cells, wall, core-seconds, status) of each timed step of a release log."""
+    """(age, cells, wall, core-seconds, status) of each timed step of a release log.
+
+    The fresh step has the age None and no cells, because it builds every cell of the fresh library.
+    """
     path = Path(log_path)
     if not path.is_file():
         raise ReportError(f"missing {path}")
@@ -62,6 +66,13 @@ def release_steps(log_path):
             status = "stopped"
         elif line.startswith("Command exited with non-zero status"):
             status = "failed"
+        elif line.startswith("release: fresh:"):
+            match = FRESH_LINE.match(line)
+            if not match:
+                raise ReportError(f"unreadable release line: {line!r}")
+            wall, user, system = match.groups()
+            steps.append((None, [], float(wall), float(user) + float(system), status))
+            status = "finished"
         elif line.startswith("release: time"):
             match = RELEASE_LINE.match(line)
             if not match:
@@ -329,7 +340,7 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
         "",
         "## Run",
         "",
-        f"The release ran as {len(steps)} `make release AGE=... RELEASE_CELLS=...` steps, after `make release-fresh`. "
+        f"The release ran as {len(steps)} timed steps of `make release`, each age's step as `make release AGE=...`. "
         f"The steps took {wall:.0f} s of wall time and {core:.0f} core-seconds "
         f"({core / 60:.0f} core-minutes), not counting the core-seconds of a step whose time(1) was stopped with it. "
         "The Monte Carlo work of every cell is also in the cell table, from the stored samples.",
@@ -342,7 +353,10 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
     ]
     for age, step_cells, step_wall, step_core, status in steps:
         core_text = "not recorded" if step_core is None else f"{step_core:.0f}"
-        lines.append(f"| {age:g} | {' '.join(step_cells)} | {step_wall:.0f} | {core_text} | {status} |")
+        if age is None:
+            lines.append(f"| fresh | the fresh library, built and played back | {step_wall:.0f} | {core_text} | {status} |")
+        else:
+            lines.append(f"| {age:g} | {' '.join(step_cells)} | {step_wall:.0f} | {core_text} | {status} |")
 
     # cells
     lines += ["", "## Cells", "",
@@ -980,7 +994,8 @@ def parsers():
     releases.add_argument("--cells", nargs="+", required=True, help="the cells of the release (required)")
     releases.add_argument("--percentile", type=float, default=99, help=percentile_help)
     releases.add_argument("--run", required=True, help="name of the release run (required)")
-    releases.add_argument("--log", required=True, help="the release driver's log with its timed steps (required)")
+    releases.add_argument("--log", default=None,
+                          help="the release log of make release with its timed steps (default: BUILD/release.log)")
     releases.add_argument("--ci-log", required=True, help="the log of a CI run, for the CI sample's budget (required)")
     releases.add_argument("--ci-run", required=True, help="name of that CI run (required)")
     releases.add_argument("--ci-cells", nargs="+", required=True, help="the cells that CI ages (required)")
@@ -1030,7 +1045,8 @@ def main(argv=None):
         elif name == "release":
             transcripts = pairs(arguments.signoff, "LABEL=FILE")
             release(arguments.build, arguments.reports or Path(arguments.build) / "reports",
-                    [flow.full_name(cell) for cell in arguments.cells], arguments.percentile, arguments.run, arguments.log,
+                    [flow.full_name(cell) for cell in arguments.cells], arguments.percentile, arguments.run,
+                    arguments.log or Path(arguments.build) / "release.log",
                     arguments.ci_log, arguments.ci_run, [flow.full_name(cell) for cell in arguments.ci_cells],
                     transcripts, arguments.out)
         else:

@@ -43,19 +43,21 @@ def test_verdict_missing_fails(tmp_path):
 def test_release_steps_read(tmp_path):
     print("timed release steps are read, in order")
     log = tmp_path / "release.log"
-    log.write_text("release: start age 16 cells clkinv_8 at 03:20:00\n"
+    log.write_text("release: fresh: 352.08 s wall, 812.75 s user, 32.25 s system\n"
+                   "release: start age 16 cells clkinv_8 at 03:20:00\n"
                    "Command terminated by signal 15\n"
                    "release: time age 16 cells clkinv_8 a2bb2o_1: 1200.5 s wall, 8000.25 s user, 100.75 s system\n"
                    "release: time age 0.5 cells clkinv_8: 300 s wall, 2000 s user, 10 s system\n"
                    "Command exited with non-zero status 2\n"
                    "release: time age 4 cells clkinv_8: 30 s wall, 200 s user, 1 s system\n")
     steps = report.release_steps(log)
-    assert steps == [(16.0, ["clkinv_8", "a2bb2o_1"], 1200.5, 8101.0, "stopped"), (0.5, ["clkinv_8"], 300.0, 2010.0, "finished"),
+    assert steps == [(None, [], 352.08, 845.0, "finished"), (16.0, ["clkinv_8", "a2bb2o_1"], 1200.5, 8101.0, "stopped"), (0.5, ["clkinv_8"], 300.0, 2010.0, "finished"),
                      (4.0, ["clkinv_8"], 30.0, 201.0, "failed")]
 
 
 @pytest.mark.parametrize("text", ["", "release: start age 4 cells clkinv_8\n",
-                                  "release: time age 4 cells clkinv_8: 12 s wall\n"])
+                                  "release: time age 4 cells clkinv_8: 12 s wall\n",
+                                  "release: fresh: 12 s wall\n"])
 def test_release_steps_garbled_fail(tmp_path, text):
     print("a release log without a readable timed step fails")
     log = tmp_path / "release.log"
