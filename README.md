@@ -9,7 +9,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make library
     make check
 
-`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a2bb2o_1 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and mux2i_2 and the aged library of the CI sample (clkinv_8 and a2bb2o_1), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
+`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__a2bb2o_1 and sky130_fd_sc_hd__mux2i_2 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and mux2i_2 and the aged library of the CI sample (clkinv_8, a2bb2o_1 and mux2i_2, each at 16 years), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
 
 ## Release
 
