@@ -18,7 +18,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
 
 `make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The stages that every age shares run once under a lock (see Interruptions and stored results). Plain `make release` first runs `make release-fresh`, which writes the fresh library and plays it back. An age builds the fresh tables it needs but plays back only its own library, and every age reads the committed grids. Each step appends its wall time and core-seconds, measured by GNU time (`/usr/bin/time`), to `build/release.log`.
 
-The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`) built clkinv_8 at every age, on the extraction that came before the two-pass one described under Method. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
+The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`, the release run of commit ebe6d90) built all three at every age, played every library back within its bound and ended in SIGNOFF PASS on `signoff/release.toml`. It took 3,319 s of wall time and 237 core-minutes on the 8-core machine, fresh step included. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
 
 The release report is written by `python3 -m futlib.report release` from the build and its `build/release.log`. You give it the cells that CI ages with `--ci-cells` (the Makefile's `CELLS`), and its CI section judges every other cell at its measured cost at 16 years against CI's budget: 200 core-minutes, and 45 minutes of wall time on the 8-core machine, with the cell's core-minutes spread over 8 cores as the estimate of its wall time. An age without a reduce record, or without a cell's entry in it, is listed as not built.
 
