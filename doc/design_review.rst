@@ -118,7 +118,7 @@ These findings are those of the design review's section "Second review: extracti
    * - 18
      - One aged cell of every structure in CI came to about 31,500 transients, 115 core-minutes before tests and sign-off.
      - high
-     - CI builds a fixed, counted sample: clkinv_8 and a2bb2o_1 aged, mux2i_2 fresh.
+     - CI builds a fixed, counted sample: clkinv_8 and a2bb2o_1 aged, mux2i_2 fresh. mux2i_2 joined the aged sample when its measured cost (7.3 core-minutes at 16 years in the release run of commit ebe6d90) fitted the budget that finding 24 restated.
      - the core-seconds that ``.ci/run`` prints, and the transients of each cell in ``reports/ci_16y_p99.md``
    * - 19
      - Attribution of a device by slope times shift spread compared delay and constraint statistics in different units, which gave clock-to-Q an optimistic shift.

@@ -67,15 +67,15 @@ At every ranking point of every table, the distance of the instance from the per
 
 ## CI sample
 
-CI must stay within 45 minutes of wall time on the 8-core machine and 200 core-minutes. Its last run (the CI run of commit cc79813 in a clean clone) took 15.0 minutes and 45.0 core-minutes and aged clkinv_8 and a2bb2o_1. The Monte Carlo of each cell at 16 years in this release cost the core-minutes below. A cell fits when CI's core-minutes with it stay within 200 and its wall time with it, estimated as the cell's core-minutes spread over 8 cores, within 45 minutes.
+CI must stay within 45 minutes of wall time on the 8-core machine and 200 core-minutes. Its last run (the CI run of commit c1c72f9 in a clean clone) took 18.8 minutes and 56.9 core-minutes and aged clkinv_8, a2bb2o_1 and mux2i_2. The Monte Carlo of each cell at 16 years in this release cost the core-minutes below. A cell fits when CI's core-minutes with it stay within 200 and its wall time with it, estimated as the cell's core-minutes spread over 8 cores, within 45 minutes.
 
 | Cell | Monte Carlo at 16 years (core-minutes) | Fits in CI |
 |---|---|---|
 | sky130_fd_sc_hd__clkinv_8 | 2.5 | aged in CI |
 | sky130_fd_sc_hd__a2bb2o_1 | 18.0 | aged in CI |
-| sky130_fd_sc_hd__mux2i_2 | 7.3 | yes (52.3 core-minutes and about 16 minutes with it) |
+| sky130_fd_sc_hd__mux2i_2 | 7.3 | aged in CI |
 
-CI ages clkinv_8 and a2bb2o_1. At its measured cost, mux2i_2 (52.3 core-minutes with it) fits within CI's budget.
+CI ages clkinv_8, a2bb2o_1 and mux2i_2. Every cell of the release is aged in CI.
 
 ## Sign-off
 
