@@ -115,17 +115,17 @@ def short_name(cell):
 def ci_conclusion(ci_cells, fitting, over, unknown):
     """Which cells CI ages, and which others would fit its budget at their measured cost.
 
-    fitting and over hold (cell, core-minutes with it) pairs, unknown holds cells without a cost.
+    fitting and over hold (cell, CI's figures with it) pairs, unknown holds cells without a cost.
     """
     sentences = [f"CI ages {listing(short_name(cell) for cell in ci_cells)}."]
     if fitting:
-        named = listing(f"{short_name(cell)} ({total:.1f} core-minutes with it)" for cell, total in fitting)
+        named = listing(f"{short_name(cell)} ({figures})" for cell, figures in fitting)
         if len(fitting) == 1:
             sentences.append(f"At its measured cost, {named} fits within CI's budget.")
         else:
             sentences.append(f"At their measured costs, {named} each fit within CI's budget when added alone.")
     if over:
-        named = listing(f"{short_name(cell)} ({total:.1f} core-minutes with it)" for cell, total in over)
+        named = listing(f"{short_name(cell)} ({figures})" for cell, figures in over)
         if len(over) == 1:
             sentences.append(f"At its measured cost, {named} does not fit, so it is built and played back only in "
                              "the release.")
@@ -449,10 +449,10 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
             text = f"{total:.1f} core-minutes and about {wall_with:.0f} minutes with it"
             if total <= CI_BUDGET_MINUTES and wall_with <= CI_BUDGET_WALL_MINUTES:
                 fits = f"yes ({text})"
-                fitting.append((cell, total))
+                fitting.append((cell, text))
             else:
                 fits = f"no ({text})"
-                over.append((cell, total))
+                over.append((cell, text))
         lines.append(f"| {cell} | {minutes_text} | {fits} |")
     lines += ["", ci_conclusion(ci_cells, fitting, over, unknown),
               "", "## Sign-off", "", "| Run of `signoff run signoff/release.toml` | Verdict |", "|---|---|"]

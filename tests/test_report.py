@@ -361,9 +361,9 @@ def test_release_ci_conclusion_follows_figures(tmp_path, cheap, order):
     closing = ci_closing(text)
     print(f"{cheap} at 15 core-minutes, {dear} at 130, cells {cells}: {closing}")
     assert closing == (f"CI ages clkinv_8. At its measured cost, {cheap.replace(flow.PREFIX, '')} (95.0 core-minutes "
-                       "with it) fits within CI's budget. At its measured cost, "
-                       f"{dear.replace(flow.PREFIX, '')} (210.0 core-minutes with it) does not fit, so it is built and "
-                       "played back only in the release.")
+                       "and about 32 minutes with it) fits within CI's budget. At its measured cost, "
+                       f"{dear.replace(flow.PREFIX, '')} (210.0 core-minutes and about 46 minutes with it) does not fit, "
+                       "so it is built and played back only in the release.")
     assert row_of(text, cheap, "CI sample") == f"| {cheap} | 15.0 | yes (95.0 core-minutes and about 32 minutes with it) |"
     assert row_of(text, dear, "CI sample") == f"| {dear} | 130.0 | no (210.0 core-minutes and about 46 minutes with it) |"
     assert row_of(text, CLKINV, "CI sample") == f"| {CLKINV} | 70.0 | aged in CI |"
