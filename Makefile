@@ -66,7 +66,7 @@ playback: install
 
 # every sensitising side state of every written cell, by the check's own reading of the kit's functions
 states: install
-	$(PYTHON) -m futlib.whencheck --kit build/lib/*/*.lib
+	$(PYTHON) -m futlib.whencheck --kit build/sky130/lib/*/*.lib
 
 test: install
 	$(PYTHON) -m pytest -q
@@ -107,7 +107,7 @@ release-steps-%:
 	$(FUTLIB) check-structure $(RELEASE_FLAGS) --age $*
 	$(FUTLIB) readback $(RELEASE_FLAGS) --age $*
 	$(FUTLIB) playback $(RELEASE_FLAGS) --age $* $(JOB_FLAG)
-	$(PYTHON) -m futlib.whencheck --kit build/lib/$(call corner,$*)/*.lib
+	$(PYTHON) -m futlib.whencheck --kit build/sky130/lib/$(call corner,$*)/*.lib
 
 release: $(if $(filter command line,$(origin AGE)),,release-fresh) $(addprefix release-age-,$(RELEASE_AGES))
 ifneq ($(origin AGE),command line)

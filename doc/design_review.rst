@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below came from the design reviews of the plan, the first held before any design work, the second on the change that brought the two-pass extraction and the ranking points, and the third on the percentile instance by slope and repair. Each is a failing case, with the fix that went into the plan and the test or run of this project that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
+The findings below came from the design reviews of the plan, the first held before any design work, the second on the change that brought the two-pass extraction and the ranking points, the third on the percentile instance by slope and repair, and the fourth on blocks and one pool, scale-out, recovery, mismatch and the second kit. Each is a failing case, with the fix that went into the plan and the test or run of this project that covers it. A finding whose part is not built yet names its row in ``signoff/pending``.
 
 First review
 ------------
@@ -33,7 +33,7 @@ First review
    * - 4
      - The budgets were several times too small, and a 45-minute CI on 8 cores is 180 minutes on 2.
      - high
-     - Budgets are counted, time steps follow each point, and CI held at most 100 core-minutes, restated in the third review (finding 24) as 45 minutes of wall time on the 8-core machine and 200 core-minutes. Fault builds redo only the stage that their check reads.
+     - Budgets are counted, time steps follow each point, and CI held at most 100 core-minutes, restated in the third review (finding 24) as 45 minutes of wall time on the 8-core machine and 200 core-minutes, and in the fourth (finding 30) as 90 core-minutes, which is 45 minutes on a 2-core machine. Fault builds redo only the stage that their check reads.
      - the core-seconds that ``.ci/run`` prints, the transients and core-seconds of one age a cell in ``reports/ci_16y_p99.md``, and ``reports/release.md``
    * - 5
      - Aratio mixed micrometres with metres, giving 2.4e12 instead of 2.38 and shifts of tens of nanovolts.
@@ -173,7 +173,7 @@ These findings are those of the design review's section "Third review: the perce
    * - 24
      - sdfrtp_1 aged in CI would need about 22,200 transients, 74 to 123 core-minutes with the rest of CI, past the plan's 100.
      - high
-     - sdfrtp_1 is built fresh in CI and aged by ``make release``. CI's budget is 45 minutes of wall time on the 8-core machine and 200 core-minutes, and CI ages another cell only where a measured cost fits it. By that rule mux2i_2 joined clkinv_8 and a2bb2o_1 in CI's aged sample. sdfrtp_1 is not built yet (``futlib:cells:sdfrtp_1``).
+     - sdfrtp_1 is built fresh in CI and aged by ``make release``. CI's budget was then 45 minutes of wall time on the 8-core machine and 200 core-minutes (90 core-minutes since finding 30), and CI ages another cell only where a measured cost fits it. By that rule mux2i_2 joined clkinv_8 and a2bb2o_1 in CI's aged sample. sdfrtp_1 is not built yet (``futlib:cells:sdfrtp_1``).
      - the wall time and core-seconds that ``.ci/run`` prints; the CI section of ``reports/release.md``, which judges each cell by its measured Monte Carlo cost against both limits (``tests/test_report.py::test_release_ci_budget_edge``, a case at and just past each limit)
    * - 26
      - The read-back check redid groups, ranks and attribution but not the repair, so it would fail a correct clkinv_8 build, and loosening it would let the 1st-percentile fault through.
@@ -185,6 +185,46 @@ These findings are those of the design review's section "Third review: the perce
      - medium
      - Supplies stay lumped by choice, and every library header and the README state the rule. The project's study, run of commit 1850e99 on the kit's 7 x 7 grids, kept every net's capacitance with resisted supplies, found median changes of +3.3% to +7.1% in delay and +4.9% to +13.2% in transition, and kit medians lumped against resisted of 6.22% and 1.91% (clkinv_8), 9.60% and 14.66% (a2bb2o_1), 9.61% and 5.25% (mux2i_2), 7.47% and 13.57% (fa_1), and 11.59% and 14.81% (ebufn_4, A to Z alone).
      - ``reports/supplies.md``; the header test ``tests/test_flow.py::test_written_header_states_the_extraction_rule``; ``tests/test_extract.py`` for the study's extraction mode
+
+Fourth review
+-------------
+
+These findings are those of the design review's section "Fourth review: blocks and one pool, scale-out, recovery, mismatch and the second kit". Findings 28 and 32 belong to the mismatch samples, which are not built yet (``futlib:mismatch`` in ``signoff/pending``). Finding 31's Dask test comes with the Dask executor, and its hash and block parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 28
+     - The mismatch transform was written for the legacy per-bin model files, which the decks never load. The included continuous file has one active mismatch term in each FET subcircuit and special_nfet has three a bin, so every ``--mismatch`` build would have stopped at the transform.
+     - high
+     - The transform will follow the included files and replace each active ``MC_MM_SWITCH*AGAUSS(0,1.0,1)`` by a subcircuit parameter, one normal a replaced parameter, stopping on any count other than the kit's form gives.
+     - not built: ``futlib:mismatch`` in ``signoff/pending``
+   * - 29
+     - Run folders and kit-level records did not name the kit or the settings. A second build with other settings in the same folder could read the first one's records, and a second kit would have reused sky130's Vtp_nom.
+     - high
+     - Everything that depends on the kit sits under ``build/sky130/``, and every kit-level record (kit facts, devices, Vtp_nom, stress, shift records, reduce records) names its kit. Stress records are named by their signal probabilities, a run folder by every setting that changes a deck, and a stage that finds a record of other settings stops and names both.
+     - ``tests/test_flow.py``: ``test_record_of_another_kit_stops_the_stage``, ``test_kit_facts_of_another_kit_refused``, ``test_unknown_kit_refused``, ``test_stress_of_two_probability_sets_kept_apart`` and ``test_run_folder_of_other_settings_stops_the_stage``. On the former layout the stress records of two probability sets overwrote each other and a shift record of other settings was overwritten, with no message.
+   * - 30
+     - CI did not fit a 2-core machine. With the cells still to come it reaches about 94 core-minutes, and the plan's ceiling of 200 core-minutes is 100 minutes on 2 cores.
+     - high
+     - CI holds at most 90 core-minutes, a fixed list of cells chosen by measured cost, and prints its core count, wall time and core-minutes.
+     - the line that ``.ci/run`` prints, and the cost of each item in ``reports/ci_16y_p99.md``
+   * - 31
+     - A Dask-built folder would not read back on one machine. Deck hashes held the kit's absolute path, block sizes would follow the worker count, and a host with other models or another ngspice at the same path would reuse results.
+     - medium
+     - A deck's hash takes the kit root as a fixed token and adds the content hash of every included model file and the ngspice version. Whole-grid runs are split into blocks of 48 points in grid order, from the grid alone. Every reader of a stored result checks its hash.
+     - ``tests/test_blocks.py``: ``test_kit_at_two_paths_gives_one_hash``, ``test_changed_model_file_gives_another_hash``, ``test_other_ngspice_gives_another_hash``, ``test_grid_split_into_blocks_of_48``, ``test_fresh_blocks_equal_one_deck`` and ``test_changed_deck_refused_by_every_reader``. The Dask test is not built (``futlib:dask`` in ``signoff/pending``).
+   * - 32
+     - The mismatch check's variance band was applied to standard deviations, so draws with twice the kit's variance passed 70% of the time.
+     - medium
+     - The band test is replaced by an exact one: the kit's own draws from a seeded ``tt_mm`` run, fed through the derived models, must give its measurements to the printed digit, and futlib's normals are checked as a distribution.
+     - not built: ``futlib:mismatch`` in ``signoff/pending``
 
 Review of ranking and playback
 ------------------------------

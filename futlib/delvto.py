@@ -41,7 +41,7 @@ TAIL_TRANSITIONS = 1.0
 WINDOW_MARGIN = 1.2
 STEP_DIVISOR = 100.0
 
-REPORT = Path("build/reports/delvto_clkinv_8.json")
+REPORT = Path("build/sky130/reports/delvto_clkinv_8.json")
 
 
 class DelvtoError(RuntimeError):
@@ -367,12 +367,12 @@ def kit_limits(pdk="sky130A"):
 def argument_parser():
     parser = argparse.ArgumentParser(prog="python3 -m futlib.delvto",
                                      description="Compare delvto with the gate-series source on clkinv_8.")
-    parser.add_argument("--netlist", type=Path, default=Path(f"build/tt/{CELL}.sp"),
-                        help=f"extracted netlist of clkinv_8 (default: build/tt/{CELL}.sp)")
-    parser.add_argument("--vtp", type=Path, default=Path("build/vtp/tt.json"),
-                        help="Vtp_nom record, measured when missing (default: build/vtp/tt.json)")
-    parser.add_argument("--run-dir", type=Path, default=Path("build/delvto"),
-                        help="folder for the decks (default: build/delvto)")
+    parser.add_argument("--netlist", type=Path, default=Path(f"build/sky130/tt/{CELL}.sp"),
+                        help=f"extracted netlist of clkinv_8 (default: build/sky130/tt/{CELL}.sp)")
+    parser.add_argument("--vtp", type=Path, default=Path("build/sky130/vtp/tt.json"),
+                        help="Vtp_nom record, measured when missing (default: build/sky130/vtp/tt.json)")
+    parser.add_argument("--run-dir", type=Path, default=Path("build/sky130/delvto"),
+                        help="folder for the decks (default: build/sky130/delvto)")
     parser.add_argument("--out", type=Path, default=REPORT, help=f"JSON report to write (default: {REPORT})")
     return parser
 

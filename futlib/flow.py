@@ -7,11 +7,16 @@ import sys
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import capacitance, extract, files, gridstore, kit, liberty, montecarlo, nbti, netlist, playback, readback, refine, spice, stress, tables, vtp
+from . import (capacitance, extract, files, gridstore, kit, liberty, montecarlo, nbti, netlist, playback, readback, refine,
+               spice, stress, tables, vtp, workers)
 
 PREFIX = "sky130_fd_sc_hd__"
 KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
-MODEL_NAME = "statistical NBTI model (Lv, Milor and Yang), Sections 3 and 4"
+MODEL_NAME = ('the statistical NBTI model of "Statistical model of NBTI and reliability simulation for analogue circuits", '
+              'Sections 3 and 4')
+# Kit name and the PDK variant under $PDK_ROOT that it reads
+KITS = {"sky130": "sky130A"}
+KIT = "sky130"
 STRONG_P = 0.01
 STRONG_AGE = 16.0
 
@@ -42,10 +47,8 @@ def run_tag(age, eta, beta, seed, samples, probabilities):
     The signal probabilities enter by a short hash of their sorted values, and
     shifts.json inside the folder records them in full.
     """
-    text = json.dumps(sorted(probabilities.items()))
-    digest = hashlib.sha256(text.encode()).hexdigest()[:8]
     settings = f"eta{exact(eta)}_beta{exact(beta)}".replace(".", "p")
-    return f"{age_tag(age)}_{settings}_seed{seed}_n{samples}_sp{digest}"
+    return f"{age_tag(age)}_{settings}_seed{seed}_n{samples}_{probability_tag(probabilities)}"
 
 
 def percentile_tag(percentile):
@@ -143,17 +146,48 @@ def write_json(path, record):
     files.write_json(path, record)
 
 
+def check_settings(path, record, **settings):
+    """Stop on a record made with other settings than the build's, naming both, instead of reusing it."""
+    differ = [name for name, value in settings.items() if record.get(name) != value]
+    if differ:
+        theirs = ", ".join(f"{name} {record.get(name)!r}" for name in differ)
+        ours = ", ".join(f"{name} {settings[name]!r}" for name in differ)
+        raise FlowError(f"{path} was made with {theirs}, but this build has {ours}; "
+                        "use another build folder, or remove the record to make it again")
+    return record
+
+
+def probability_tag(probabilities):
+    """Short hash of the signal probabilities, sorted, for the names of the records they change."""
+    text = json.dumps(sorted(probabilities.items()))
+    return "sp" + hashlib.sha256(text.encode()).hexdigest()[:8]
+
+
 class Build:
-    def __init__(self, root="build", jobs=None, grid_dir=gridstore.GRID_DIR):
-        self.root = Path(root)
+    """One build folder. Everything that depends on the kit sits under a folder named for it."""
+
+    def __init__(self, root="build", jobs=None, grid_dir=gridstore.GRID_DIR, kit_name=KIT):
+        if kit_name not in KITS:
+            raise FlowError(f"kit {kit_name} is not known (known: {', '.join(KITS)})")
+        self.folder = Path(root)
+        self.kit = kit_name
+        self.root = self.folder / kit_name
         self.jobs = jobs
         self.grid_dir = Path(grid_dir)
 
+    def drive(self, chains):
+        """Run the chains of a stage over one pool, so no chain waits on another's serial work."""
+        return workers.drive(chains, self.jobs, self.root)
+
+    def record(self, path, **settings):
+        """A stored record of this kit, refused when it was made with another kit or other settings."""
+        return check_settings(path, read_json(path), kit=self.kit, **settings)
+
     def kit_cell(self, cell):
-        return read_json(self.root / "kit" / "cells" / f"{cell}.json")
+        return self.record(self.root / "kit" / "cells" / f"{cell}.json")
 
     def header(self):
-        return read_json(self.root / "kit" / "header.json")
+        return self.record(self.root / "kit" / "header.json")
 
     def fresh_netlist(self, cell):
         return self.root / "tt" / f"{cell}.sp"
@@ -167,22 +201,27 @@ class Build:
             missing = [cell for cell in cells if not (self.root / "kit" / "cells" / f"{cell}.json").is_file()]
             if missing or not (self.root / "kit" / "header.json").is_file():
                 log(f"reading kit facts for {', '.join(cells)}")
-                kit.write_kit(self.root / "kit", cells)
+                kit.write_kit(self.root / "kit", cells, KITS[self.kit], self.kit)
 
     # kit facts, extraction, devices and Vtp_nom
     def prepare(self, cells):
         self.kit_facts(cells)
         with self.shared("prepare"):
+            pmos = self.record(self.root / "kit" / "pmos.json")
             for cell in cells:
                 self.check_capacitance(cell)
-                pmos = read_json(self.root / "kit" / "pmos.json")
-                netlist.write_device_table(self.fresh_netlist(cell), self.root / "devices" / f"{cell}.json", pmos["area"])
-            if not (self.root / "vtp" / "tt.json").is_file():
+                netlist.write_device_table(self.fresh_netlist(cell), self.root / "devices" / f"{cell}.json", pmos["area"],
+                                           kit_name=self.kit)
+            path = self.root / "vtp" / "tt.json"
+            if not path.is_file():
                 log("measuring Vtp_nom")
                 record = vtp.measure(self.root / "vtp" / "run_tt")
-                record["command"] = "futlib (vtp stage)"
-                write_json(self.root / "vtp" / "tt.json", record)
-        return read_json(self.root / "vtp" / "tt.json")["vtp_nom"]
+                record.update(kit=self.kit, corner="tt", command="futlib (vtp stage)")
+                write_json(path, record)
+        return self.record(path, corner="tt")["vtp_nom"]
+
+    def devices(self, cell):
+        return self.record(self.root / "devices" / f"{cell}.json")["devices"]
 
     def check_capacitance(self, cell):
         """Extract the cell where needed and check every net of its RC netlist against the C-only extraction."""
@@ -201,29 +240,28 @@ class Build:
         return record
 
     def stress(self, cell, probabilities):
+        """Stress fractions of a cell's PMOS devices, one record for each set of signal probabilities."""
         kit_cell = self.kit_cell(cell)
         inputs = arcs_module.input_pins(kit_cell)
         unknown = sorted(set(probabilities) - set(inputs))
         if unknown:
             raise FlowError(f"{cell} has no input pin {', '.join(unknown)} (its inputs are {', '.join(inputs)})")
         chosen = {pin: probabilities.get(pin, 0.5) for pin in inputs}
-        path = self.root / "stress" / f"{cell}.json"
+        tag = probability_tag(chosen)
+        path = self.root / "stress" / f"{cell}_{tag}.json"
         with self.shared(f"stress_{cell}"):
             if path.is_file():
-                stored = read_json(path)
-                if stored["signal_probabilities"] == chosen:
-                    return stored
+                return self.record(path, signal_probabilities=chosen)
             log(f"stress fractions of {cell}")
             return stress.build(cell, kit_cell["ports"], self.fresh_netlist(cell), inputs, chosen, path,
-                                self.root / "stress" / f"run_{cell}")
+                                self.root / "stress" / f"run_{cell}_{tag}", kit_name=self.kit)
 
     def strong_shifts(self, cell, eta, beta, vtp_nom, probabilities):
         """Every PMOS at p = 0.01 and 16 years: the strongly aged netlist of grid refinement."""
         stress_record = self.stress(cell, probabilities)
-        devices = read_json(self.root / "devices" / f"{cell}.json")["devices"]
         failure_time = float(nbti.tfail(STRONG_P, eta, beta))
         shifts = {}
-        for device in devices:
+        for device in self.devices(cell):
             if device["type"] != "pmos":
                 continue
             vectors = [tuple(vector) for vector in stress_record["devices"][device["name"]]["vectors"]]
@@ -232,7 +270,7 @@ class Build:
         return shifts
 
     def refine_grid(self, cell, eta, beta, vtp_nom, probabilities, max_index=refine.MAX_INDEX):
-        """Refine a cell's grid on the fresh and strongly aged netlists and commit it to grid_dir."""
+        """Chain: refine a cell's grid on the fresh and strongly aged netlists and commit it to grid_dir."""
         kit_cell = self.kit_cell(cell)
         kit_arcs = arcs_module.combinational_arcs(kit_cell)
         fresh_text = self.fresh_netlist(cell).read_text()
@@ -242,8 +280,8 @@ class Build:
         strong_path = work / f"{cell}_strong.sp"
         files.write_text(strong_path, strong_text)
         log(f"refining the grid of {cell} on the fresh and strongly aged netlists")
-        groups = refine.refine_cell(kit_cell, kit_arcs, {"fresh": self.fresh_netlist(cell), "strong": strong_path},
-                                    montecarlo.thresholds(self.header()), work / f"run_{cell}", self.jobs, max_index)
+        groups = yield from refine.refine_cell(kit_cell, kit_arcs, {"fresh": self.fresh_netlist(cell), "strong": strong_path},
+                                               montecarlo.thresholds(self.header()), work / f"run_{cell}", max_index)
         settings = {"strong": {"p": STRONG_P, "age_years": STRONG_AGE, "eta_years": eta, "beta": beta,
                                "vtp_nom": vtp_nom, "signal_probabilities": self.stress(cell, probabilities)["signal_probabilities"]},
                     "limits": {"relative": refine.RELATIVE, "absolute_s": refine.ABSOLUTE,
@@ -263,10 +301,21 @@ class Build:
         groups = self.grid_record(cell)["groups"]
         return refine.apply(arcs_module.combinational_arcs(self.kit_cell(cell)), groups)
 
-    def fresh(self, cell, arc_list):
+    def fresh_chain(self, cell, arc_list):
+        """Chain: the fresh cell probed and characterised on its whole grid, in blocks."""
         log(f"characterising fresh {cell}")
-        with self.shared(f"fresh_{cell}"):
-            return montecarlo.fresh(self.kit_cell(cell), self.fresh_netlist(cell), self.root, self.header(), arc_list)
+        return (yield from montecarlo.fresh_chain(self.kit_cell(cell), self.fresh_netlist(cell), self.root, self.header(),
+                                                  arc_list))
+
+    def fresh(self, cell, arc_list):
+        return self.drive([self.fresh_chain(cell, arc_list)])[0]
+
+    def fresh_hash(self, cell, arc_list):
+        """Hash of the merged fresh result, as the plan stored beside it gives it now."""
+        points, charge = montecarlo.grid_points(arc_list)
+        plans = read_json(self.root / "runs" / cell / "plan.json")
+        return montecarlo.expected_hash(self.kit_cell(cell), self.fresh_netlist(cell), self.root / "runs" / cell / "fresh",
+                                        points, montecarlo.thresholds(self.header()), plans, charge, "fresh")
 
     # NBTI samples
     def run_dir(self, cell, age, eta, beta, seed, samples, probabilities):
@@ -274,9 +323,9 @@ class Build:
         return self.root / "runs" / cell / run_tag(age, eta, beta, seed, samples, chosen)
 
     def shifts(self, cell, age, eta, beta, seed, samples, vtp_nom, probabilities):
+        """Every sample's shifts, written to its run folder, which must not hold a record of other settings."""
         stress_record = self.stress(cell, probabilities)
-        devices = read_json(self.root / "devices" / f"{cell}.json")["devices"]
-        pmos = [device for device in devices if device["type"] == "pmos"]
+        pmos = [device for device in self.devices(cell) if device["type"] == "pmos"]
         generator = nbti.run_generator(seed, cell)
         draws = nbti.draw_p(generator, samples, len(pmos))
         failure_times = nbti.tfail(draws, eta, beta)
@@ -296,37 +345,62 @@ class Build:
                 else:
                     row[device["name"]] = float(nbti.shift(stress_times[d], failure_times[k, d], vtp_nom, device["aratio"]))
             sample_shifts.append(row)
-        record = {"cell": cell, "age_years": age, "eta_years": eta, "beta": beta, "seed": seed, "samples": samples,
-                  "vtp_nom": vtp_nom, "n": nbti.N, "gamma": nbti.GAMMA, "signal_probabilities": stress_record["signal_probabilities"],
+        settings = {"kit": self.kit, "cell": cell, "age_years": age, "eta_years": eta, "beta": beta, "seed": seed,
+                    "samples": samples, "vtp_nom": vtp_nom, "signal_probabilities": stress_record["signal_probabilities"]}
+        record = {**settings, "n": nbti.N, "gamma": nbti.GAMMA,
                   "devices": [device["name"] for device in pmos], "aratio": [device["aratio"] for device in pmos],
                   "stress_time_years": stress_times, "p": draws.tolist(), "shifts": sample_shifts}
-        write_json(self.run_dir(cell, age, eta, beta, seed, samples, probabilities) / "shifts.json", record)
+        path = self.run_dir(cell, age, eta, beta, seed, samples, probabilities) / "shifts.json"
+        if path.is_file():
+            check_settings(path, read_json(path), **settings)
+        write_json(path, record)
         return record
 
     def monte_carlo(self, cell, run_dir, shift_record, plans, arc_list):
-        """Every sample at the ranking points of every arc."""
+        """Chain: every sample at the ranking points of every arc."""
         limits = montecarlo.thresholds(self.header())
         points = montecarlo.ranking_points(arc_list)
         log(f"characterising {len(shift_record['shifts'])} samples of {cell} at {len(points)} ranking points each ({run_dir.name})")
-        results = montecarlo.run_samples(self.kit_cell(cell), self.fresh_netlist(cell), run_dir, points, limits, plans,
-                                         shift_record["shifts"], self.jobs)
+        results = yield montecarlo.sample_batch(self.kit_cell(cell), self.fresh_netlist(cell), run_dir, points, limits, plans,
+                                                shift_record["shifts"])
         for result in results:
             if result["non_switching"]:
                 log(montecarlo.not_switching(result))
         return results
 
+    def instance_dir(self, run_dir, percentile):
+        return run_dir / f"instance_{percentile_tag(percentile)}"
+
     def instance(self, cell, run_dir, percentile, shifts, plans, arc_list):
-        """The percentile instance over the whole grid, in one deck."""
+        """Chain: the percentile instance over the whole grid, in blocks."""
         points, charge = montecarlo.grid_points(arc_list)
-        instance_dir = run_dir / f"instance_{percentile_tag(percentile)}"
+        instance_dir = self.instance_dir(run_dir, percentile)
         log(f"characterising the {exact(percentile)}th percentile instance of {cell} at {len(points)} points")
-        result = montecarlo.aged_run(self.kit_cell(cell), self.fresh_netlist(cell), instance_dir, points,
-                                     montecarlo.thresholds(self.header()), plans, shifts, "instance", charge)
+        aged_path = instance_dir / f"{cell}.sp"
+        files.write_text(aged_path, netlist.with_gate_sources(self.fresh_netlist(cell).read_text(), shifts))
+        result = yield from montecarlo.run_blocks(self.kit_cell(cell), aged_path, instance_dir, points,
+                                                  montecarlo.thresholds(self.header()), plans, charge, "instance")
         return instance_dir, result
 
-    def load_samples(self, run_dir, count):
+    def instance_hash(self, cell, instance_dir, plans, arc_list):
+        points, charge = montecarlo.grid_points(arc_list)
+        return montecarlo.expected_hash(self.kit_cell(cell), instance_dir / f"{cell}.sp", instance_dir, points,
+                                        montecarlo.thresholds(self.header()), plans, charge, "instance")
+
+    def sample_hashes(self, cell, run_dir, shift_record, plans, arc_list):
+        """Deck hash of every sample of a run, from its recorded shifts."""
+        points = montecarlo.ranking_points(arc_list)
+        limits = montecarlo.thresholds(self.header())
+        cell_record = self.kit_cell(cell)
+        return [montecarlo.sample_hash(cell_record, self.fresh_netlist(cell), run_dir, points, limits, plans, shifts, k)
+                for k, shifts in enumerate(shift_record["shifts"])]
+
+    def load_samples(self, cell, run_dir, shift_record, plans, arc_list):
+        """The stored samples of a run, each refused unless its deck is the one the recorded shifts give now."""
+        hashes = self.sample_hashes(cell, run_dir, shift_record, plans, arc_list)
         try:
-            return [montecarlo.load_result(Path(run_dir) / f"s{k:03d}" / "result.json") for k in range(count)]
+            return [montecarlo.load_checked(Path(run_dir) / f"s{k:03d}" / "result.json", expected)
+                    for k, expected in enumerate(hashes)]
         except montecarlo.CharacteriseError as error:
             raise FlowError(str(error)) from error
 
@@ -427,29 +501,28 @@ def write_library(path, name, header, cells, comment):
 
 
 def build_fresh(build, cells, command):
-    """The time-zero library of every cell, on the grids that every age shares."""
+    """The time-zero library of every cell, on the grids that every age shares, every cell's blocks in one pool."""
     vtp_nom = build.prepare(cells)
     header = build.header()
     grids = {cell: build.grid_record(cell) for cell in cells}
-    records = []
-    for cell in cells:
-        arc_list = build.arcs(cell)
-        _, result = build.fresh(cell, arc_list)
-        records.append(tables.cell_record(build.kit_cell(cell), arc_list, result, spice.VDD))
+    arc_lists = {cell: build.arcs(cell) for cell in cells}
+    results = build.drive([build.fresh_chain(cell, arc_lists[cell]) for cell in cells])
+    records = [tables.cell_record(build.kit_cell(cell), arc_lists[cell], result, spice.VDD)
+               for cell, (_, result) in zip(cells, results)]
     path = build.root / "lib" / "tt" / f"{fresh_library_name()}.lib"
     with build.shared("fresh_library"):
         return write_library(path, fresh_library_name(), header, records, fresh_comment(vtp_nom, grids, command))
 
 
 def build_grids(build, cells, eta, beta, probabilities, max_index=refine.MAX_INDEX):
-    """Refine and commit the grid of every cell."""
+    """Refine and commit the grid of every cell, every cell's blocks in one pool."""
     vtp_nom = build.prepare(cells)
-    return [build.refine_grid(cell, eta, beta, vtp_nom, probabilities.get(cell, {}), max_index) for cell in cells]
+    return build.drive([build.refine_grid(cell, eta, beta, vtp_nom, probabilities.get(cell, {}), max_index) for cell in cells])
 
 
-def reduce_cell(build, cell, percentile, run_dir, shift_record, arc_list, fresh_result):
+def reduce_cell(build, cell, percentile, run_dir, shift_record, arc_list, fresh_result, plans):
     """Rank the stored ranking-point results of one cell by group and build its percentile instance."""
-    samples = build.load_samples(run_dir, shift_record["samples"])
+    samples = build.load_samples(cell, run_dir, shift_record, plans, arc_list)
     quantile = nbti.quantile_from_percentile(percentile)
     try:
         choice = tables.percentile_groups(tables.groups(arc_list), fresh_result["points"], samples, shift_record, quantile)
@@ -471,7 +544,7 @@ def write_instance_netlist(build, cell, corner, shifts):
 
 
 def reduce_record(build, age, percentile):
-    return read_json(build.root / "reports" / f"reduce_{aged_library_name(age, percentile)}.json")
+    return build.record(build.root / "reports" / f"reduce_{aged_library_name(age, percentile)}.json")
 
 
 def cell_runs(build, record, cell):
@@ -480,7 +553,7 @@ def cell_runs(build, record, cell):
         raise FlowError(f"{cell} is not in the library's reduce record")
     entry = record["cells"][cell]
     run_dir = build.root / entry["run"]
-    return entry, run_dir, read_json(run_dir / "shifts.json"), build.root / entry["instance_dir"]
+    return entry, run_dir, build.record(run_dir / "shifts.json", cell=cell), build.root / entry["instance_dir"]
 
 
 def rewrite_netlists(build, cells, age, percentile):
@@ -528,47 +601,53 @@ def age_cost(samples, instance):
             "peak_rss_mb": max(result["peak_rss_mb"] for result in runs)}
 
 
+def aged_cell(build, cell, age, percentile, eta, beta, seed, samples, vtp_nom, probabilities):
+    """Chain: one cell's fresh run, samples, percentile instance and report entry."""
+    arc_list = build.arcs(cell)
+    plans, fresh_result = yield from build.fresh_chain(cell, arc_list)
+    shift_record = build.shifts(cell, age, eta, beta, seed, samples, vtp_nom, probabilities)
+    run_dir = build.run_dir(cell, age, eta, beta, seed, samples, probabilities)
+    yield from build.monte_carlo(cell, run_dir, shift_record, plans, arc_list)
+    choice, sample_results = reduce_cell(build, cell, percentile, run_dir, shift_record, arc_list, fresh_result, plans)
+    instance_dir, instance_result = yield from build.instance(cell, run_dir, percentile, choice["shifts"], plans, arc_list)
+    if instance_result["non_switching"]:
+        raise FlowError(f"{montecarlo.not_switching(instance_result)}, so no library is written")
+    write_instance_netlist(build, cell, aged_corner(age, percentile), choice["shifts"])
+
+    rows = tables.distances(arc_list, fresh_result["points"], sample_results, instance_result,
+                            nbti.quantile_from_percentile(percentile), choice["repair"]["predicted"] if choice["repair"] else None)
+    report = {"run": str(run_dir.relative_to(build.root)), "instance_dir": str(instance_dir.relative_to(build.root)),
+              "samples": len(sample_results), "groups": choice["groups"], "devices": choice["devices"],
+              "repair": choice["repair"], "shifts": choice["shifts"], "distances": rows, "far_tables": tables.far_tables(rows),
+              "cost": age_cost(sample_results, instance_result)}
+    for table, row in report["far_tables"].items():
+        log(f"{cell} {table}: the instance is {row['distance_ps']:+.2f} ps ({row['distance_bounds']:+.2f} bounds) "
+            f"from the per-entry quantile at {row['point']}")
+    record = tables.cell_record(build.kit_cell(cell), arc_list, instance_result, spice.VDD)
+    return record, choice, shift_record["signal_probabilities"], report
+
+
 def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabilities, command):
+    """An aged library of every cell, every cell's decks in one pool."""
     try:
         tables.check_sample_count(samples, percentile)
     except tables.ReduceError as error:
         raise FlowError(str(error)) from error
     vtp_nom = build.prepare(cells)
     header = build.header()
-    corner = aged_corner(age, percentile)
-    quantile = nbti.quantile_from_percentile(percentile)
-    records, instances, used_probabilities, reports = [], {}, {}, {}
-    for cell in cells:
-        arc_list = build.arcs(cell)
-        plans, fresh_result = build.fresh(cell, arc_list)
-        shift_record = build.shifts(cell, age, eta, beta, seed, samples, vtp_nom, probabilities.get(cell, {}))
-        run_dir = build.run_dir(cell, age, eta, beta, seed, samples, probabilities.get(cell, {}))
-        build.monte_carlo(cell, run_dir, shift_record, plans, arc_list)
-        choice, sample_results = reduce_cell(build, cell, percentile, run_dir, shift_record, arc_list, fresh_result)
-        instance_dir, instance_result = build.instance(cell, run_dir, percentile, choice["shifts"], plans, arc_list)
-        if instance_result["non_switching"]:
-            raise FlowError(f"{montecarlo.not_switching(instance_result)}, so no library is written")
-        instances[cell] = choice
-        used_probabilities[cell] = shift_record["signal_probabilities"]
-        records.append(tables.cell_record(build.kit_cell(cell), arc_list, instance_result, spice.VDD))
-        write_instance_netlist(build, cell, corner, choice["shifts"])
-
-        rows = tables.distances(arc_list, fresh_result["points"], sample_results, instance_result, quantile,
-                                choice["repair"]["predicted"] if choice["repair"] else None)
-        reports[cell] = {"run": str(run_dir.relative_to(build.root)), "instance_dir": str(instance_dir.relative_to(build.root)),
-                         "samples": len(sample_results), "groups": choice["groups"], "devices": choice["devices"],
-                         "repair": choice["repair"],
-                         "shifts": choice["shifts"], "distances": rows, "far_tables": tables.far_tables(rows),
-                         "cost": age_cost(sample_results, instance_result)}
-        for table, row in reports[cell]["far_tables"].items():
-            log(f"{cell} {table}: the instance is {row['distance_ps']:+.2f} ps ({row['distance_bounds']:+.2f} bounds) "
-                f"from the per-entry quantile at {row['point']}")
+    outcomes = build.drive([aged_cell(build, cell, age, percentile, eta, beta, seed, samples, vtp_nom, probabilities.get(cell, {}))
+                            for cell in cells])
+    records = [outcome[0] for outcome in outcomes]
+    instances = {cell: outcome[1] for cell, outcome in zip(cells, outcomes)}
+    used_probabilities = {cell: outcome[2] for cell, outcome in zip(cells, outcomes)}
+    reports = {cell: outcome[3] for cell, outcome in zip(cells, outcomes)}
     grids = {cell: build.grid_record(cell) for cell in cells}
     comment = aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, used_probabilities, instances, grids, command)
-    return write_aged(build, age, percentile, header, records, comment, reports)
+    settings = {"eta_years": eta, "beta": beta, "seed": seed, "samples": samples}
+    return write_aged(build, age, percentile, header, records, comment, reports, settings)
 
 
-def write_aged(build, age, percentile, header, records, comment, reports):
+def write_aged(build, age, percentile, header, records, comment, reports, settings=None):
     """Write the reduce record, then the library.
 
     The record goes first, so a library on disk always has the record that
@@ -576,20 +655,30 @@ def write_aged(build, age, percentile, header, records, comment, reports):
     """
     name = aged_library_name(age, percentile)
     path = build.root / "lib" / aged_corner(age, percentile) / f"{name}.lib"
-    write_json(build.root / "reports" / f"reduce_{name}.json", {"library": str(path), "percentile": percentile, "cells": reports})
+    write_json(build.root / "reports" / f"reduce_{name}.json",
+               {"kit": build.kit, "library": str(path), "age_years": age, "percentile": percentile, **(settings or {}),
+                "cells": reports})
     return write_library(path, name, header, records, comment)
 
 
 def run_readback(build, cell, age, percentile):
-    """Run the read-back check of one cell of an aged library, with q taken from the caller."""
+    """Run the read-back check of one cell of an aged library, with q taken from the caller.
+
+    Every stored result that the check reads must have been made by the deck
+    that the build's records give now, so the expected hashes go with it.
+    """
     arc_list = build.arcs(cell)
     arcs = [{"name": arc.name, "pin": arc.output, "related_pin": arc.related_pin, "when": arc.when,
              "rows": len(arc.slews), "columns": len(arc.loads)} for arc in arc_list]
     corner = aged_corner(age, percentile)
     lib_path = build.root / "lib" / corner / f"{aged_library_name(age, percentile)}.lib"
-    entry, run_dir, _, instance_dir = cell_runs(build, reduce_record(build, age, percentile), cell)
+    entry, run_dir, shift_record, instance_dir = cell_runs(build, reduce_record(build, age, percentile), cell)
+    plans = read_json(build.root / "runs" / cell / "plan.json")
+    expected = {"samples": build.sample_hashes(cell, run_dir, shift_record, plans, arc_list),
+                "instance": build.instance_hash(cell, instance_dir, plans, arc_list),
+                "fresh": build.fresh_hash(cell, arc_list)}
     return readback.check(lib_path, cell, percentile, run_dir, build.root / "runs" / cell / "fresh", instance_dir,
-                          instance_netlist(build, cell, corner), arcs)
+                          instance_netlist(build, cell, corner), arcs, expected)
 
 
 def run_playback(build, cells, age=None, percentile=None):
@@ -602,7 +691,8 @@ def run_playback(build, cells, age=None, percentile=None):
 def play_library(build, cells, age=None, percentile=None):
     """Play one written library back at its unseen points; fresh when no age is given.
 
-    Returns the rows of every cell and writes them to the library's playback report.
+    Every cell's blocks go into one pool. Returns the rows of every cell and
+    writes them to the library's playback report.
     """
     if age is None:
         corner, name = "tt", fresh_library_name()
@@ -613,16 +703,17 @@ def play_library(build, cells, age=None, percentile=None):
             cell_runs(build, record, cell)
     lib_path = build.root / "lib" / corner / f"{name}.lib"
     limits = montecarlo.thresholds(build.header())
-    rows, costs, transients = [], {}, {}
-    for cell in cells:
-        shifts = None
-        if age is not None:
-            shifts = record["cells"][cell]["shifts"]
+
+    def play_cell(cell):
+        shifts = record["cells"][cell]["shifts"] if age is not None else None
         target = build.root / "playback" / corner / f"{cell}.sp"
         files.write_text(target, playback.aged_netlist(build.fresh_netlist(cell).read_text(), shifts))
         log(f"playing {cell} back against {lib_path.name}")
-        cell_rows, seconds = playback.play(build.kit_cell(cell), build.arcs(cell), lib_path, target, limits,
-                                           build.root / "playback" / corner / f"run_{cell}", build.jobs)
+        return (yield from playback.play(build.kit_cell(cell), build.arcs(cell), lib_path, target, limits,
+                                         build.root / "playback" / corner / f"run_{cell}"))
+
+    rows, costs, transients = [], {}, {}
+    for cell, (cell_rows, seconds) in zip(cells, build.drive([play_cell(cell) for cell in cells])):
         rows += cell_rows
         costs[cell] = seconds
         # each unseen point is probed, then measured on its own plan
@@ -658,8 +749,11 @@ def ranking_study(build, cell, age, percentile, eta, beta, seed, samples, probab
     log(f"characterising {samples} samples of {cell} on the whole grid of {len(points)} points")
     whole = montecarlo.run_samples(build.kit_cell(cell), build.fresh_netlist(cell), run_dir, points,
                                    montecarlo.thresholds(build.header()), plans, shift_record["shifts"], build.jobs, folder="w")
-    ranked = build.load_samples(run_dir, samples)
-    instance = montecarlo.load_result(instance_dir / "result.json")
+    ranked = build.load_samples(cell, run_dir, shift_record, plans, arc_list)
+    try:
+        instance = montecarlo.load_checked(instance_dir / "result.json", build.instance_hash(cell, instance_dir, plans, arc_list))
+    except montecarlo.CharacteriseError as error:
+        raise FlowError(str(error)) from error
     quantile = nbti.quantile_from_percentile(percentile)
     position = tables.percentile_rank(quantile, samples)
     rows = []
@@ -694,7 +788,7 @@ def rule_study(build, cell, age, percentile, eta, beta, seed, samples, probabili
     """The instance of each rule of the study, simulated at the ranking points of a built age."""
     entry, run_dir, shift_record, _, arc_list, plans, fresh_result = study_runs(
         build, cell, age, percentile, eta, beta, seed, samples, probabilities)
-    sample_results = build.load_samples(run_dir, samples)
+    sample_results = build.load_samples(cell, run_dir, shift_record, plans, arc_list)
     quantile = nbti.quantile_from_percentile(percentile)
 
     # Build each rule's instance from the stored samples

@@ -637,7 +637,7 @@ def min_pmos_area(models_path, device="pfet_01v8_hvt"):
 
 # Output
 
-def write_kit(out_dir, cells, pdk="sky130A"):
+def write_kit(out_dir, cells, pdk="sky130A", kit_name="sky130"):
     out_dir = Path(out_dir)
     liberty = liberty_path(pdk)
     lef = lef_path(pdk)
@@ -662,7 +662,7 @@ def write_kit(out_dir, cells, pdk="sky130A"):
     for path, data in [(out_dir / "header.json", header), (out_dir / "pmos.json", pmos)] + [
         (out_dir / "cells" / f"{cell}.json", facts[cell]) for cell in cells
     ]:
-        files.write_json(path, {"generator": "futlib.kit", **data})
+        files.write_json(path, {"generator": "futlib.kit", "kit": kit_name, **data})
         written.append(path)
     return written
 

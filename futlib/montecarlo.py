@@ -3,6 +3,7 @@
 import hashlib
 import json
 import os
+import re
 import resource
 import time
 from pathlib import Path
@@ -19,6 +20,10 @@ STEP_FRACTION = 0.05
 RAMP_STEPS = 6
 # Window limit in spans: a correct plan stays within 6 (1.5 on four transitions), and the CI and grid builds reached 4.08
 PLAN_SPAN_LIMIT = 8.0
+# Points of a whole-grid deck; the split follows the grid alone, so a block hashes alike on every host
+BLOCK_POINTS = 48
+KIT_TOKEN = "$PDK_ROOT"
+INCLUDE_LINE = re.compile(r'^\s*\.(?:include|lib)\s+"([^"]+)"', re.IGNORECASE | re.MULTILINE)
 
 
 class CharacteriseError(RuntimeError):
@@ -172,12 +177,11 @@ def parse_points(run, order, keys, charge, limits, vdd=spice.VDD):
     return points, non_switching
 
 
-def deck_for(cell_record, netlist_path, order, charge, label, limits, run_dir):
+def deck_for(cell_record, netlist_path, text, order, charge, label, limits, run_dir):
     """Deck text of one run. The netlist is included by a path relative to the run
     folder, so a copy of the build folder keeps its deck hashes."""
     inputs = arcs_module.input_pins(cell_record)
     outputs = [pin["name"] for pin in cell_record["pins"] if pin["direction"] in ("output", "inout")]
-    text = Path(netlist_path).read_text()
     relative = os.path.relpath(Path(netlist_path).resolve(), Path(run_dir).resolve())
     return spice.characterisation_deck(
         cell_record["name"], cell_record["ports"], relative, order, inputs, outputs, label,
@@ -192,50 +196,79 @@ def digest(*texts):
     return hasher.hexdigest()
 
 
+def deck_hash(deck_text, netlist_text):
+    """Hash of a deck as it would run on any host.
+
+    The kit's root is written as a fixed token, so the kit at another path
+    gives the same hash, and the content of every model file that the deck
+    includes and the ngspice version are taken in, so other models or another
+    ngspice never reuse a result.
+    """
+    root = str(spice.pdk_root())
+    models = [f"{path.replace(root, KIT_TOKEN)} {spice.file_hash(path)}"
+              for path in INCLUDE_LINE.findall(deck_text) if os.path.isabs(path)]
+    return digest(deck_text.replace(root, KIT_TOKEN), netlist_text, *models, spice.version())
+
+
+def prepared_deck(cell_record, netlist_path, run_dir, points, limits, plans=None, charge=(), label="fresh",
+                  netlist_text=None):
+    """Deck text, hash and measurement order of one run, without running it.
+
+    netlist_text stands for the netlist file's text where the file is not
+    written yet.
+    """
+    text = Path(netlist_path).read_text() if netlist_text is None else netlist_text
+    order, keys = schedule(points, plans, limits)
+    charge_indices = {index for index, key in enumerate(keys) if key in charge}
+    deck_text = deck_for(cell_record, netlist_path, text, order, charge_indices, label, limits, run_dir)
+    return deck_text, deck_hash(deck_text, text), order, keys, charge_indices
+
+
 def characterise(cell_record, netlist_path, run_dir, points, limits, plans=None, charge=(), label="fresh"):
     """Run one deck over the given points of a cell and store its result beside it.
 
     points is a list of (arc, key, slew, load). Without plans, each point gets
     the generous windows of a probe. A stored result whose deck hash matches is
-    reused, so an interrupted build resumes where it stopped.
+    reused, so an interrupted build resumes where it stopped. The run folder is
+    locked while its deck runs, so a second build at once waits and then
+    reuses the result.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    order, keys = schedule(points, plans, limits)
-    charge_indices = {index for index, key in enumerate(keys) if key in charge}
-    deck_text = deck_for(cell_record, netlist_path, order, charge_indices, label, limits, run_dir)
-    key = digest(deck_text, Path(netlist_path).read_text())
+    deck_text, key, order, keys, charge_indices = prepared_deck(cell_record, netlist_path, run_dir, points, limits,
+                                                                plans, charge, label)
     result_path = run_dir / "result.json"
-    if result_path.is_file():
-        try:
-            stored = load_result(result_path)
-        except CharacteriseError as error:
-            print(f"futlib: {error}, so {label} runs again", flush=True)
-        else:
-            if stored["deck_hash"] == key:
-                return stored
-    deck = run_dir / "deck.sp"
-    files.write_text(deck, deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    started = time.time()
-    run = spice.run(deck, allow_failed_measures=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    measured, non_switching = parse_points(run, order, keys, charge_indices, limits)
-    result = {
-        "cell": cell_record["name"],
-        "label": label,
-        "deck": str(deck),
-        "deck_hash": key,
-        "transients": len(order),
-        "status": "non_switching" if non_switching else "ok",
-        "non_switching": non_switching,
-        "points": measured,
-        "core_seconds": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
-        "wall_seconds": time.time() - started,
-        "peak_rss_mb": after.ru_maxrss / 1024.0,
-    }
-    result["result_digest"] = result_digest(result)
-    files.write_text(result_path, json.dumps(result))
+    with files.lock(run_dir / "run.lock"):
+        if result_path.is_file():
+            try:
+                stored = load_result(result_path)
+            except CharacteriseError as error:
+                print(f"futlib: {error}, so {label} runs again", flush=True)
+            else:
+                if stored["deck_hash"] == key:
+                    return stored
+        deck = run_dir / "deck.sp"
+        files.write_text(deck, deck_text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        started = time.time()
+        run = spice.run(deck, allow_failed_measures=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        measured, non_switching = parse_points(run, order, keys, charge_indices, limits)
+        result = {
+            "cell": cell_record["name"],
+            "label": label,
+            "deck": str(deck),
+            "deck_hash": key,
+            "transients": len(order),
+            "status": "non_switching" if non_switching else "ok",
+            "non_switching": non_switching,
+            "points": measured,
+            "core_seconds": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
+            "wall_seconds": time.time() - started,
+            "peak_rss_mb": after.ru_maxrss / 1024.0,
+        }
+        result["result_digest"] = result_digest(result)
+        files.write_text(result_path, json.dumps(result))
     return result
 
 
@@ -257,6 +290,89 @@ def load_result(path):
     if stored.get("result_digest") != result_digest(stored):
         raise CharacteriseError(f"stored result {path} does not match its own digest")
     return stored
+
+
+def load_checked(path, expected):
+    """A stored result, refused unless it was made by the deck whose hash is expected."""
+    stored = load_result(path)
+    if stored["deck_hash"] != expected:
+        raise CharacteriseError(f"stored result {path} was made by another deck than this build's "
+                                f"(hash {stored['deck_hash'][:12]}, expected {expected[:12]}); run the build again")
+    return stored
+
+
+# Whole-grid runs in blocks
+
+def blocks(points, size=None):
+    """The points in blocks of BLOCK_POINTS in grid order, the last block holding the rest."""
+    size = size or BLOCK_POINTS
+    return [points[start:start + size] for start in range(0, len(points), size)]
+
+
+def block_folder(run_dir, number):
+    return Path(run_dir) / f"b{number:03d}"
+
+
+def block_hashes(cell_record, netlist_path, run_dir, points, limits, plans=None, charge=(), label="fresh"):
+    """The deck hash of every block of a whole-grid run, in block order."""
+    return [prepared_deck(cell_record, netlist_path, block_folder(run_dir, number), block, limits, plans, charge,
+                          f"{label} block {number}")[1]
+            for number, block in enumerate(blocks(points))]
+
+
+def expected_hash(cell_record, netlist_path, run_dir, points, limits, plans=None, charge=(), label="fresh"):
+    """Hash of the merged result of a whole-grid run, from the hashes of its blocks."""
+    return digest(*block_hashes(cell_record, netlist_path, run_dir, points, limits, plans, charge, label))
+
+
+def _block_task(arguments):
+    return characterise(*arguments)
+
+
+def run_blocks(cell_record, netlist_path, run_dir, points, limits, plans=None, charge=(), label="fresh"):
+    """Chain: a whole-grid run as one deck a block, merged in point order into run_dir/result.json."""
+    tasks = [(cell_record, str(netlist_path), str(block_folder(run_dir, number)), block, limits, plans, charge,
+              f"{label} block {number}")
+             for number, block in enumerate(blocks(points))]
+    results = yield workers.Batch(_block_task, tasks, "decks")
+    return merge(cell_record["name"], run_dir, label, [result["deck_hash"] for result in results])
+
+
+def merge(cell, run_dir, label, hashes):
+    """The stored blocks of a run as one result, in point order, stored beside them.
+
+    Every block must be stored with its expected hash, and a missing or
+    foreign block stops the merge with its folder named.
+    """
+    run_dir = Path(run_dir)
+    parts = []
+    for number, expected in enumerate(hashes):
+        path = block_folder(run_dir, number) / "result.json"
+        if not path.is_file():
+            raise CharacteriseError(f"block {number} of the {label} run of {cell} is missing ({path}); run the build again")
+        parts.append(load_checked(path, expected))
+    points, non_switching = {}, []
+    for part in parts:
+        points.update(part["points"])
+        non_switching += part["non_switching"]
+    result = {
+        "cell": cell,
+        "label": label,
+        "deck": str(run_dir),
+        "deck_hash": digest(*hashes),
+        "blocks": [{"folder": block_folder(run_dir, number).name, "deck_hash": part["deck_hash"],
+                    "transients": part["transients"]} for number, part in enumerate(parts)],
+        "transients": sum(part["transients"] for part in parts),
+        "status": "non_switching" if non_switching else "ok",
+        "non_switching": non_switching,
+        "points": points,
+        "core_seconds": sum(part["core_seconds"] for part in parts),
+        "wall_seconds": sum(part["wall_seconds"] for part in parts),
+        "peak_rss_mb": max(part["peak_rss_mb"] for part in parts),
+    }
+    result["result_digest"] = result_digest(result)
+    files.write_text(run_dir / "result.json", json.dumps(result))
+    return result
 
 
 def not_switching(result, shown=4):
@@ -281,18 +397,23 @@ def plans_from_probe(points, probe, limits, charge=()):
     return plans
 
 
-def fresh(cell_record, netlist_path, build_dir, header, arc_list):
-    """Probe the fresh cell, then characterise it on the measured plan."""
+def fresh_chain(cell_record, netlist_path, build_dir, header, arc_list):
+    """Chain: probe the fresh cell, then characterise it on the measured plan, each in blocks."""
     limits = thresholds(header)
     points, charge = grid_points(arc_list)
     base = Path(build_dir) / "runs" / cell_record["name"]
-    probe = characterise(cell_record, netlist_path, base / "probe", points, limits, charge=charge, label="probe")
+    probe = yield from run_blocks(cell_record, netlist_path, base / "probe", points, limits, charge=charge, label="probe")
     plans = plans_from_probe(points, probe, limits, charge)
     files.write_json(base / "plan.json", plans)
-    result = characterise(cell_record, netlist_path, base / "fresh", points, limits, plans, charge, label="fresh")
+    result = yield from run_blocks(cell_record, netlist_path, base / "fresh", points, limits, plans, charge, label="fresh")
     if result["non_switching"]:
         raise CharacteriseError(not_switching(result))
     return plans, result
+
+
+def fresh(cell_record, netlist_path, build_dir, header, arc_list):
+    """The fresh cell's plan and result, its blocks run one after another in this process."""
+    return workers.inline(fresh_chain(cell_record, netlist_path, build_dir, header, arc_list))
 
 
 def ranking_points(arc_list):
@@ -317,8 +438,8 @@ def _sample_task(arguments):
     return aged_run(*arguments)
 
 
-def run_samples(cell_record, fresh_netlist, run_dir, points, limits, plans, sample_shifts, jobs=None, folder="s"):
-    """Characterise every sample at the given points in a process pool, one run folder a sample."""
+def sample_batch(cell_record, fresh_netlist, run_dir, points, limits, plans, sample_shifts, folder="s"):
+    """One task a sample, each in its own run folder, with a progress line every ten."""
     name = cell_record["name"]
     tasks = []
     for index, shifts in enumerate(sample_shifts):
@@ -329,7 +450,21 @@ def run_samples(cell_record, fresh_netlist, run_dir, points, limits, plans, samp
         if done % 10 == 0 or done == total:
             print(f"  {name}: {done}/{total} samples", flush=True)
 
-    return workers.run(_sample_task, tasks, jobs, f"samples of {name}", run_dir, progress)
+    return workers.Batch(_sample_task, tasks, "samples", progress)
+
+
+def sample_hash(cell_record, fresh_netlist, run_dir, points, limits, plans, shifts, index, folder="s"):
+    """Deck hash of one stored sample, as its run would make it from the recorded shifts."""
+    sample_dir = Path(run_dir) / f"{folder}{index:03d}"
+    aged_text = netlist.with_gate_sources(Path(fresh_netlist).read_text(), shifts)
+    return prepared_deck(cell_record, sample_dir / f"{cell_record['name']}.sp", sample_dir, points, limits, plans,
+                         label=f"sample {index}", netlist_text=aged_text)[1]
+
+
+def run_samples(cell_record, fresh_netlist, run_dir, points, limits, plans, sample_shifts, jobs=None, folder="s"):
+    """Characterise every sample at the given points in a process pool, one run folder a sample."""
+    batch = sample_batch(cell_record, fresh_netlist, run_dir, points, limits, plans, sample_shifts, folder)
+    return workers.run(batch.function, batch.tasks, jobs, f"samples of {cell_record['name']}", run_dir, batch.progress)
 
 
 def _points_task(arguments):
@@ -340,13 +475,18 @@ def _points_task(arguments):
     return result, probe["core_seconds"] + result["core_seconds"]
 
 
-def measure_points(cell_record, netlist_path, run_dir, points, limits, jobs=None, chunk=32):
-    """Delays and transitions at arbitrary points, probed then measured, in parallel chunks."""
-    tasks = [(cell_record, str(netlist_path), str(Path(run_dir) / f"chunk{start // chunk:03d}"), points[start:start + chunk], limits)
-             for start in range(0, len(points), chunk)]
+def measure_chain(cell_record, netlist_path, run_dir, points, limits):
+    """Chain: delays and transitions at arbitrary points, probed then measured, one task a block."""
+    tasks = [(cell_record, str(netlist_path), str(block_folder(run_dir, number)), block, limits)
+             for number, block in enumerate(blocks(points))]
     measured, non_switching, core_seconds = {}, [], 0.0
-    for result, seconds in workers.run(_points_task, tasks, jobs, f"chunks of points of {cell_record['name']}", run_dir):
+    for result, seconds in (yield workers.Batch(_points_task, tasks, "decks")):
         measured.update(result["points"])
         non_switching += result["non_switching"]
         core_seconds += seconds
     return measured, non_switching, core_seconds
+
+
+def measure_points(cell_record, netlist_path, run_dir, points, limits, jobs=None):
+    """Delays and transitions at arbitrary points, in a pool of its own."""
+    return workers.drive([measure_chain(cell_record, netlist_path, run_dir, points, limits)], jobs, run_dir)[0]

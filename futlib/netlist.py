@@ -181,10 +181,13 @@ def device_table(circuit, min_pmos_area_m2):
     return table
 
 
-def write_device_table(netlist_path, out_path, min_pmos_area_m2):
+def write_device_table(netlist_path, out_path, min_pmos_area_m2, kit_name=None):
     circuit = read(netlist_path)
     table = device_table(circuit, min_pmos_area_m2)
-    files.write_json(out_path, {"cell": circuit.name, "min_pmos_area_m2": min_pmos_area_m2, "devices": table})
+    record = {"cell": circuit.name, "min_pmos_area_m2": min_pmos_area_m2, "devices": table}
+    if kit_name is not None:
+        record["kit"] = kit_name
+    files.write_json(out_path, record)
     return table
 
 

@@ -153,8 +153,8 @@ def compare(cell, arc_list, written, measured, points):
     return rows
 
 
-def play(cell_record, arc_list, lib_path, netlist_path, limits, run_dir, jobs=None):
-    """Simulate the cell at every unseen point of every arc and judge the library there."""
+def play(cell_record, arc_list, lib_path, netlist_path, limits, run_dir):
+    """Chain: simulate the cell at every unseen point of every arc and judge the library there."""
     cell = cell_record["name"]
     written = library_arcs(lib_path, cell)
     chosen, wanted = {}, []
@@ -162,7 +162,7 @@ def play(cell_record, arc_list, lib_path, netlist_path, limits, run_dir, jobs=No
         chosen[arc.name] = unseen_points(list(arc.slews), list(arc.loads))
         for slew_ns, load_pf in chosen[arc.name]:
             wanted.append((arc, f"{arc.name}/s{slew_ns:.6e}/l{load_pf:.6e}", slew_ns * 1e-9, load_pf * 1e-12))
-    measured, non_switching, core_seconds = montecarlo.measure_points(cell_record, netlist_path, run_dir, wanted, limits, jobs)
+    measured, non_switching, core_seconds = yield from montecarlo.measure_chain(cell_record, netlist_path, run_dir, wanted, limits)
     if non_switching:
         raise PlaybackError(f"{cell}: playback did not switch at {non_switching[:4]}")
     return compare(cell, arc_list, written, measured, chosen), core_seconds

@@ -37,6 +37,16 @@ def _load(path):
     return record
 
 
+def _made_by(record, expected, path):
+    """Refuse a stored result whose deck hash is not the one the build's records give now."""
+    if expected is None:
+        return record
+    if _field(record, "deck_hash", path) != expected:
+        raise ReadbackError(f"{path} was made by another deck than the build's records give "
+                            f"(hash {str(record['deck_hash'])[:12]}, expected {expected[:12]})")
+    return record
+
+
 def _field(record, key, where):
     if not isinstance(record, dict) or key not in record:
         raise ReadbackError(f"{where} has no {key}")
@@ -160,11 +170,11 @@ def _shift_record(run_dir, cell):
     return devices, stress, shifts
 
 
-def _sample_results(run_dir, count):
+def _sample_results(run_dir, count, expected=None):
     samples = []
     for k in range(count):
         path = Path(run_dir) / f"s{k:03d}" / "result.json"
-        result = _load(path)
+        result = _made_by(_load(path), expected[k] if expected is not None else None, path)
         points = _field(result, "points", path)
         flags = _field(result, "non_switching", path)
         if not isinstance(points, dict) or not isinstance(flags, list):
@@ -208,8 +218,8 @@ def _ranking_points(samples, arcs):
     return by_arc
 
 
-def _fresh_result(path, by_arc):
-    fresh = _load(path)
+def _fresh_result(path, by_arc, expected=None):
+    fresh = _made_by(_load(path), expected, path)
     points = _field(fresh, "points", path)
     if _field(fresh, "non_switching", path):
         raise ReadbackError(f"{path}: the fresh cell did not switch at {fresh['non_switching'][:4]}")
@@ -418,18 +428,21 @@ def written_shifts(text, devices, where):
 
 # Check
 
-def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_path, arcs):
+def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_path, arcs, expected=None):
     """Redo the groups, ranks, slopes and repair of a percentile library and compare every written PMOS shift.
 
-    arcs lists {name, pin, related_pin, when, rows, columns} of the cell. Returns
+    arcs lists {name, pin, related_pin, when, rows, columns} of the cell.
+    expected, when given, holds the deck hash that each stored result must
+    carry ({"samples": [...], "instance": ..., "fresh": ...}). Returns
     {"groups": [...], "moves": [...], "predicted_worst": bounds, "devices": [...]},
     with None for the statistic of a non-switching group sample and for the
     group, sample and slope of an unstressed device. Raises ReadbackError at the
     first disagreement.
     """
     # compare library with instance result
+    expected = expected or {}
     instance_path = Path(instance_dir) / "result.json"
-    instance = _load(instance_path)
+    instance = _made_by(_load(instance_path), expected.get("instance"), instance_path)
     if _field(instance, "non_switching", instance_path):
         raise ReadbackError(f"{instance_path}: the instance did not switch at {instance['non_switching'][:4]}")
     if not same_tables(library_tables(lib_path, cell), sample_tables(instance, arcs, str(instance_path))):
@@ -445,9 +458,12 @@ def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_
     devices, stress, shifts = _shift_record(run_dir, cell)
     count = len(shifts)
     check_sample_count(percentile, count)
-    samples = _sample_results(run_dir, count)
+    hashes = expected.get("samples")
+    if hashes is not None and len(hashes) != count:
+        raise ReadbackError(f"{cell}: {len(hashes)} expected sample hashes for {count} samples")
+    samples = _sample_results(run_dir, count, hashes)
     by_arc = _ranking_points(samples, arcs)
-    fresh = _fresh_result(Path(fresh_dir) / "result.json", by_arc)
+    fresh = _fresh_result(Path(fresh_dir) / "result.json", by_arc, expected.get("fresh"))
 
     # rank each group
     groups = arc_groups(arcs)

@@ -4,7 +4,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import montecarlo
+from . import montecarlo, workers
 
 RELATIVE = 0.03
 ABSOLUTE = 1.2e-12
@@ -138,8 +138,8 @@ def combine(per_label, slews, loads):
     return slew_errors, slew_ratios, load_errors, load_ratios, checked
 
 
-def refine_group(cell_record, arc_list, netlists, limits, run_dir, jobs=None, max_index=MAX_INDEX):
-    """Refine one shared grid of arcs on every netlist given (label -> path)."""
+def refine_group(cell_record, arc_list, netlists, limits, run_dir, max_index=MAX_INDEX):
+    """Chain: refine one shared grid of arcs on every netlist given (label -> path)."""
     slews, loads = list(arc_list[0].slews), list(arc_list[0].loads)
     if max_index < max(len(slews), len(loads)):
         raise montecarlo.CharacteriseError(f"{cell_record['name']}: a cap of {max_index} points an axis is below the kit's "
@@ -151,8 +151,8 @@ def refine_group(cell_record, arc_list, netlists, limits, run_dir, jobs=None, ma
         for label, path in netlists.items():
             missing = [point for point in wanted if point[1] not in measured[label]]
             if missing:
-                points, non_switching, seconds = montecarlo.measure_points(
-                    cell_record, path, Path(run_dir) / label / f"round{number}", missing, limits, jobs)
+                points, non_switching, seconds = yield from montecarlo.measure_chain(
+                    cell_record, path, Path(run_dir) / label / f"round{number}", missing, limits)
                 if non_switching:
                     raise montecarlo.CharacteriseError(f"refinement of {cell_record['name']} on {label}: no switching at {non_switching[:4]}")
                 measured[label].update(points)
@@ -177,13 +177,16 @@ def refine_group(cell_record, arc_list, netlists, limits, run_dir, jobs=None, ma
             "rounds": rounds, "core_seconds": core_seconds}
 
 
-def refine_cell(cell_record, arc_list, netlists, limits, run_dir, jobs=None, max_index=MAX_INDEX):
-    """Refine every group of arcs that shares a kit grid."""
+def refine_cell(cell_record, arc_list, netlists, limits, run_dir, max_index=MAX_INDEX):
+    """Chain: refine every group of arcs that shares a kit grid."""
     groups = {}
     for arc in arc_list:
         groups.setdefault((arc.slews, arc.loads), []).append(arc)
-    return [refine_group(cell_record, members, netlists, limits, Path(run_dir) / f"group{index}", jobs, max_index)
-            for index, members in enumerate(groups.values())]
+    refined = []
+    for index, members in enumerate(groups.values()):
+        refined.append((yield from refine_group(cell_record, members, netlists, limits, Path(run_dir) / f"group{index}",
+                                                max_index)))
+    return refined
 
 
 def apply(arc_list, groups):

@@ -11,15 +11,13 @@ from pathlib import Path
 
 from . import flow, gridstore
 
-CI_LINE = re.compile(r"ci: wall time (\d+) s, (\d+) core-seconds")
+CI_LINE = re.compile(r"ci: (?:\d+ cores, )?wall time (\d+) s, (\d+) core-seconds")
 STAMP_LINE = re.compile(r"^release: (start|stopped) age ([0-9.]+) cells ([\w ]+?) at (\d\d):(\d\d):(\d\d)")
 RELEASE_LINE = re.compile(r"^release: time age ([0-9.]+) cells ([\w ]+): ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s system$")
 FRESH_LINE = re.compile(r"^release: fresh: ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s system$")
 AGES = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 CI_AGE = 16.0
-CI_BUDGET_MINUTES = 200
-CI_BUDGET_WALL_MINUTES = 45
-CI_CORES = 8
+CI_BUDGET_MINUTES = 90
 
 
 class ReportError(RuntimeError):
@@ -167,7 +165,7 @@ def verdict(build, name):
 
 def fresh_transients(build, cell):
     """Transients of a cell's fresh characterisation: the probe and the measured run."""
-    runs = [read(Path(build) / "runs" / cell / stage / "result.json") for stage in ("probe", "fresh")]
+    runs = [read(Path(build) / flow.KIT / "runs" / cell / stage / "result.json") for stage in ("probe", "fresh")]
     return sum(run["transients"] for run in runs), sum(run["core_seconds"] for run in runs)
 
 
@@ -249,10 +247,10 @@ def write(build, cells, fresh_cells, age, percentile, run_name, ci_log, out_path
     """The CI report: cost of each cell in transients and core-seconds, and each aged cell's percentile instance."""
     build = Path(build)
     name = flow.aged_library_name(age, percentile)
-    reduce_record = read(build / "reports" / f"reduce_{name}.json")["cells"]
-    aged_playback = read(build / "reports" / f"playback_{name}.json")
-    fresh_playback = read(build / "reports" / f"playback_{flow.fresh_library_name()}.json")
-    vtp = read(build / "vtp" / "tt.json")
+    reduce_record = read(build / flow.KIT / "reports" / f"reduce_{name}.json")["cells"]
+    aged_playback = read(build / flow.KIT / "reports" / f"playback_{name}.json")
+    fresh_playback = read(build / flow.KIT / "reports" / f"playback_{flow.fresh_library_name()}.json")
+    vtp = read(build / flow.KIT / "vtp" / "tt.json")
     fresh_report = read(build / "signoff" / "fresh" / "report.json")
     wall, core = ci_figures(ci_log)
     lines = [
@@ -268,8 +266,9 @@ def write(build, cells, fresh_cells, age, percentile, run_name, ci_log, out_path
         "",
         "## Transients",
         "",
-        "One age of a cell is its samples at the ranking points and one deck of the percentile instance over the whole "
-        "grid. Every transient takes both output edges. The cost includes model loading.",
+        "One age of a cell is its samples at the ranking points, one deck a sample, and the percentile instance over the "
+        "whole grid in blocks of 48 points, one deck a block. Every transient takes both output edges. The cost includes "
+        "model loading.",
         "",
         "| Cell | Fresh | One age: samples | One age: instance | One age: core-seconds | Playback | Transients in CI |",
         "|---|---|---|---|---|---|---|",
@@ -370,7 +369,7 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
             reduce_records[age] = read(path)
     for cell in cells:
         grid = read(gridstore.path_of(cell))
-        fresh = read(build / "runs" / cell / "fresh" / "result.json")
+        fresh = read(build / flow.KIT / "runs" / cell / "fresh" / "result.json")
         group = grid["groups"][0]
         refine_seconds = sum(item["core_seconds"] for item in grid["groups"])
         built_ages = [age for age, record in reduce_records.items() if cell in record["cells"]]
@@ -427,12 +426,12 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
     ci_wall, ci_core = ci_figures(ci_log)
     ci_minutes = ci_core / 60
     lines += ["", "## CI sample", "",
-              f"CI must stay within {CI_BUDGET_WALL_MINUTES} minutes of wall time on the {CI_CORES}-core machine and "
-              f"{CI_BUDGET_MINUTES} core-minutes. Its last run ({ci_run}) took {ci_wall / 60:.1f} minutes and "
-              f"{ci_minutes:.1f} core-minutes and aged {listing(short_name(cell) for cell in ci_cells)}. The Monte "
-              f"Carlo of each cell at {CI_AGE:g} years in this release cost the core-minutes below. A cell fits when "
-              f"CI's core-minutes with it stay within {CI_BUDGET_MINUTES} and its wall time with it, estimated as the "
-              f"cell's core-minutes spread over {CI_CORES} cores, within {CI_BUDGET_WALL_MINUTES} minutes.", "",
+              f"CI must stay within the specification's {CI_BUDGET_MINUTES} core-minutes, which is "
+              f"{CI_BUDGET_MINUTES / 2:g} minutes with both cores of a 2-core machine busy. Its last run ({ci_run}) "
+              f"took {ci_wall / 60:.1f} minutes and {ci_minutes:.1f} core-minutes and aged "
+              f"{listing(short_name(cell) for cell in ci_cells)}. The Monte Carlo of each cell at {CI_AGE:g} years in "
+              f"this release cost the core-minutes below, and a cell fits when CI's core-minutes with it stay within "
+              f"{CI_BUDGET_MINUTES}.", "",
               f"| Cell | Monte Carlo at {CI_AGE:g} years (core-minutes) | Fits in CI |", "|---|---|---|"]
     at_ci_age = reduce_records.get(CI_AGE, {"cells": {}})["cells"]
     fitting, over, unknown = [], [], []
@@ -445,9 +444,10 @@ def release(build, reports, cells, percentile, run_name, log_path, ci_log, ci_ru
             fits = "unknown"
             unknown.append(cell)
         else:
-            total, wall_with = ci_minutes + minutes, ci_wall / 60 + minutes / CI_CORES
-            text = f"{total:.1f} core-minutes and about {wall_with:.0f} minutes with it"
-            if total <= CI_BUDGET_MINUTES and wall_with <= CI_BUDGET_WALL_MINUTES:
+            # Compare core-seconds, because minutes summed in floating point can land just past the limit.
+            total = ci_core + at_ci_age[cell]["cost"]["core_seconds"]
+            text = f"{total / 60:.1f} core-minutes with it"
+            if total <= CI_BUDGET_MINUTES * 60:
                 fits = f"yes ({text})"
                 fitting.append((cell, text))
             else:
@@ -527,8 +527,8 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
         "|---|---|---|---|---|---|",
     ]
     for cell in cells:
-        record = read(build / "reports" / f"capacitance_{cell}.json")
-        summary = read(build / "tt" / f"{cell}.json")
+        record = read(build / flow.KIT / "reports" / f"capacitance_{cell}.json")
+        summary = read(build / flow.KIT / "tt" / f"{cell}.json")
         failed = sum(1 for row in record["nets"] if not row["passed"])
         difference, where, verdict_text = capacitance_text(record["worst"], failed,
                                                            "every net equal to the last digit Magic writes")
@@ -561,10 +561,10 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
     if age is not None:
         names.append((f"{age:g} years", flow.aged_library_name(age, percentile)))
     for label, name in names:
-        record = read(build / "reports" / f"playback_{name}.json")
-        worst = playback_worst(build / "reports" / f"playback_{name}.csv")
+        record = read(build / flow.KIT / "reports" / f"playback_{name}.json")
+        worst = playback_worst(build / flow.KIT / "reports" / f"playback_{name}.csv")
         counts = {}
-        for row in csv_rows(build / "reports" / f"playback_{name}.csv", ("cell", "verdict")):
+        for row in csv_rows(build / flow.KIT / "reports" / f"playback_{name}.csv", ("cell", "verdict")):
             total, missed = counts.get(row["cell"], (0, 0))
             counts[row["cell"]] = (total + 1, missed + (row["verdict"] != "pass"))
         for cell in sorted(worst):
@@ -583,12 +583,12 @@ def extraction(build, cells, library_cells, age, percentile, run_name, out_path)
               "|---|---|---|---|---|---|"]
     aged = {}
     if age is not None:
-        aged = read(build / "reports" / f"reduce_{flow.aged_library_name(age, percentile)}.json")["cells"]
-        aged_playback = read(build / "reports" / f"playback_{flow.aged_library_name(age, percentile)}.json")["core_seconds"]
-    fresh_playback = read(build / "reports" / f"playback_{flow.fresh_library_name()}.json")["core_seconds"]
+        aged = read(build / flow.KIT / "reports" / f"reduce_{flow.aged_library_name(age, percentile)}.json")["cells"]
+        aged_playback = read(build / flow.KIT / "reports" / f"playback_{flow.aged_library_name(age, percentile)}.json")["core_seconds"]
+    fresh_playback = read(build / flow.KIT / "reports" / f"playback_{flow.fresh_library_name()}.json")["core_seconds"]
     for cell in library_cells:
         grid = read(gridstore.path_of(cell))
-        fresh = read(build / "runs" / cell / "fresh" / "result.json")
+        fresh = read(build / flow.KIT / "runs" / cell / "fresh" / "result.json")
         refine_seconds = sum(group["core_seconds"] for group in grid["groups"])
         if cell in aged:
             record = aged[cell]
@@ -770,7 +770,7 @@ def far_from_quantile(row, samples):
 def ranking_study(build, cell, age, run_name, out_path):
     """The ranking study: ranking-point statistics against whole-grid ones, and where the instance falls."""
     build = Path(build)
-    study = read(build / "reports" / f"ranking_study_{cell}_{flow.age_tag(age)}.json")
+    study = read(build / flow.KIT / "reports" / f"ranking_study_{cell}_{flow.age_tag(age)}.json")
     whole, points = study["cost"]["whole_grid"], study["cost"]["ranking_points"]
     samples = study["samples"]
     lines = [
@@ -812,7 +812,7 @@ def ranking_study(build, cell, age, run_name, out_path):
 def rule_study(build, cells, age, run_name, out_path):
     """The rule study: each rule's instance simulated at the ranking points, by its worst distance per table kind."""
     build = Path(build)
-    studies = [read(build / "reports" / f"rule_study_{cell}_{flow.age_tag(age)}.json") for cell in cells]
+    studies = [read(build / flow.KIT / "reports" / f"rule_study_{cell}_{flow.age_tag(age)}.json") for cell in cells]
     percentiles = {study["percentile"] for study in studies}
     if len(percentiles) != 1:
         raise ReportError(f"the studies hold percentiles {sorted(percentiles)}, not one")
@@ -910,8 +910,8 @@ def grid_study(cells, before_grids, after_grids, before_build, after_build, befo
     for cell, library in libraries:
         worst, cost = [], []
         for build in (before_build, after_build):
-            record = read(Path(build) / "reports" / f"playback_{library}.json")
-            rows = playback_worst(Path(build) / "reports" / f"playback_{library}.csv")
+            record = read(Path(build) / flow.KIT / "reports" / f"playback_{library}.json")
+            rows = playback_worst(Path(build) / flow.KIT / "reports" / f"playback_{library}.csv")
             if cell not in rows or cell not in record["transients"]:
                 raise ReportError(f"{build}: no playback of {cell} in {library}")
             worst.append(rows[cell])
@@ -1000,7 +1000,7 @@ def parsers():
     releases.add_argument("--ci-run", required=True, help="name of that CI run (required)")
     releases.add_argument("--ci-cells", nargs="+", required=True, help="the cells that CI ages (required)")
     releases.add_argument("--reports", default=None,
-                          help="the folder of reduce and playback records (default: BUILD/reports)")
+                          help="the folder of reduce and playback records (default: BUILD/sky130/reports)")
     releases.add_argument("--signoff", nargs="+", required=True, metavar="LABEL=TRANSCRIPT",
                           help="sign-off transcripts of the release, each with the state of the build it judged "
                                "(required)")
@@ -1044,7 +1044,7 @@ def main(argv=None):
             supplies(arguments.study, dict(pairs(arguments.signoff, "VARIANT=FOLDER")), arguments.config, arguments.out)
         elif name == "release":
             transcripts = pairs(arguments.signoff, "LABEL=FILE")
-            release(arguments.build, arguments.reports or Path(arguments.build) / "reports",
+            release(arguments.build, arguments.reports or Path(arguments.build) / flow.KIT / "reports",
                     [flow.full_name(cell) for cell in arguments.cells], arguments.percentile, arguments.run,
                     arguments.log or Path(arguments.build) / "release.log",
                     arguments.ci_log, arguments.ci_run, [flow.full_name(cell) for cell in arguments.ci_cells],

@@ -1,5 +1,6 @@
 """ngspice runs and model includes"""
 
+import hashlib
 import os
 import re
 import string
@@ -70,6 +71,38 @@ def full_library_include(corner="tt", pdk="sky130A"):
     if not path.is_file():
         raise SpiceError(f"model library missing: {path}")
     return [f'.lib "{path}" {corner}']
+
+
+_file_hashes = {}
+_version = None
+
+
+def file_hash(path):
+    """Content hash of a model file, read once a process while its size and time stay the same."""
+    path = Path(path)
+    try:
+        status = path.stat()
+    except FileNotFoundError as error:
+        raise SpiceError(f"model file missing: {path}") from error
+    key = (str(path), status.st_size, status.st_mtime_ns)
+    if key not in _file_hashes:
+        _file_hashes[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return _file_hashes[key]
+
+
+def version():
+    """What `ngspice -v` prints, which names the version and build of the simulator on the PATH."""
+    global _version
+    if _version is None:
+        try:
+            proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        except FileNotFoundError as error:
+            raise SpiceError(f"ngspice is not installed: {error}") from error
+        text = proc.stdout.strip()
+        if proc.returncode != 0 or "ngspice" not in text:
+            raise SpiceError(f"`ngspice -v` printed no version (exit code {proc.returncode})")
+        _version = text
+    return _version
 
 
 def needs_special_nfet(netlist_text):

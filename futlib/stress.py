@@ -121,10 +121,12 @@ def stress_table(points, probabilities, vdd=spice.VDD):
     return table
 
 
-def build(cell, ports, netlist_path, inputs, probabilities, out_path, run_dir):
+def build(cell, ports, netlist_path, inputs, probabilities, out_path, run_dir, kit_name=None):
     check_probabilities(inputs, probabilities)
     points = operating_points(cell, ports, netlist_path, inputs, run_dir)
     table = stress_table(points, probabilities)
     record = {"cell": cell, "netlist": str(netlist_path), "signal_probabilities": probabilities, "devices": table}
+    if kit_name is not None:
+        record["kit"] = kit_name
     files.write_json(out_path, record)
     return record

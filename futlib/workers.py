@@ -87,6 +87,16 @@ def _stop_pool(pool, stop, others):
     pool.shutdown(wait=True, cancel_futures=True)
 
 
+class Batch:
+    """Tasks that a chain hands to the pool, with the words its progress and messages use."""
+
+    def __init__(self, function, tasks, what="tasks", progress=None):
+        self.function = function
+        self.tasks = list(tasks)
+        self.what = what
+        self.progress = progress
+
+
 def run(function, tasks, jobs=None, what="tasks", where=None, progress=None):
     """Results of function over tasks, in task order, from a pool of forked workers.
 
@@ -95,46 +105,123 @@ def run(function, tasks, jobs=None, what="tasks", where=None, progress=None):
     raised. Ctrl-C does the same and raises Interrupted. progress, when given,
     is called with the finished and total counts after every task.
     """
-    size = min(count(jobs), len(tasks))
+    size = count(jobs)
     if not tasks:
         return []
+
+    def chain():
+        return (yield Batch(function, tasks, what, progress))
+
+    return drive([chain()], min(size, len(tasks)), where)[0]
+
+
+def inline(chain):
+    """Run one chain's tasks in this process, one after another, and return its value."""
+    sent = None
+    while True:
+        try:
+            batch = chain.send(sent)
+        except StopIteration as end:
+            return end.value
+        sent = [batch.function(task) for task in batch.tasks]
+
+
+def drive(chains, jobs=None, where=None):
+    """Run every chain to its end over one pool and return their values in chain order.
+
+    A chain is a generator that yields a Batch whenever it needs tasks run and
+    is sent back their results in task order. Every chain's tasks share the
+    pool, so a chain's next batch is queued as soon as its last one is done,
+    whatever the other chains are doing. A failed task, an error raised in a
+    chain and Ctrl-C stop the pool as run does.
+    """
+    chains = list(chains)
+    values = [None] * len(chains)
+    size = count(jobs)
     context = multiprocessing.get_context("fork")
     stop = context.Event()
     others = set(multiprocessing.active_children())
-    pool = concurrent.futures.ProcessPoolExecutor(max_workers=size, mp_context=context,
-                                                  initializer=_start_worker, initargs=(os.getpid(), stop))
-    futures = []
-    try:
+    pool = None
+    owner, batches, futures = {}, {}, []
+    what = None
+
+    def submit(index, batch):
+        nonlocal pool
+        if pool is None:
+            pool = concurrent.futures.ProcessPoolExecutor(max_workers=size, mp_context=context,
+                                                          initializer=_start_worker, initargs=(os.getpid(), stop))
         # Block Ctrl-C while the workers are forked, until each one ignores it
         previous = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
         try:
-            for task in tasks:
-                futures.append(pool.submit(_call, function, task))
+            batch_futures = [pool.submit(_call, batch.function, task) for task in batch.tasks]
         finally:
             signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+        for future in batch_futures:
+            owner[future] = index
+        futures.extend(batch_futures)
+        batches[index] = (batch, batch_futures, [0])
 
-        done = 0
-        pending = set(futures)
-        while pending:
-            ready, pending = concurrent.futures.wait(pending, return_when=concurrent.futures.FIRST_COMPLETED)
-            for future in ready:
+    def advance(index, sent):
+        nonlocal what
+        while True:
+            try:
+                batch = chains[index].send(sent)
+            except StopIteration as end:
+                values[index] = end.value
+                return
+            if not isinstance(batch, Batch):
+                raise TypeError(f"a chain yielded {type(batch).__name__}, not a Batch")
+            what = batch.what if what in (None, batch.what) else "decks"
+            if batch.tasks:
+                submit(index, batch)
+                return
+            sent = []
+
+    try:
+        for index in range(len(chains)):
+            advance(index, None)
+        while batches:
+            pending = [future for future in owner if not future.done()]
+            if pending:
+                concurrent.futures.wait(pending, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in [future for future in owner if future.done()]:
+                index = owner.pop(future)
                 error = future.exception()
                 if isinstance(error, Skipped):
                     continue
                 if error is not None:
                     raise error
-                done += 1
-                if progress:
-                    progress(done, len(tasks))
-        pool.shutdown(wait=True)
+                batch, batch_futures, done = batches[index]
+                done[0] += 1
+                if batch.progress:
+                    batch.progress(done[0], len(batch_futures))
+                if done[0] == len(batch_futures):
+                    del batches[index]
+                    advance(index, [item.result() for item in batch_futures])
+        if pool is not None:
+            pool.shutdown(wait=True)
     except KeyboardInterrupt:
-        _stop_pool(pool, stop, others)
+        _close(chains)
+        if pool is not None:
+            _stop_pool(pool, stop, others)
         finished = sum(1 for future in futures if _finished(future))
-        message = f"interrupted: {finished} of {len(tasks)} {what} finished"
+        message = f"interrupted: {finished} of {len(futures)} {what or 'tasks'} finished"
         if where is not None:
             message += f" and are stored in {where}; a rerun resumes from them"
         raise Interrupted(message) from None
     except BaseException:
-        _stop_pool(pool, stop, others)
+        _close(chains)
+        if pool is not None:
+            _stop_pool(pool, stop, others)
         raise
-    return [future.result() for future in futures]
+    return values
+
+
+def _close(chains):
+    """End every chain, so the locks that a chain holds across its batches are let go."""
+    for chain in chains:
+        # The error that stops the pool is the one to report, so one raised on closing is dropped
+        try:
+            chain.close()
+        except Exception:
+            pass

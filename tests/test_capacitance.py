@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from futlib import capacitance, cli
+from futlib import capacitance, cli, flow
 from futlib.capacitance import CapacitanceError
 
 CASES = Path(__file__).parent / "cases" / "capacitance"
@@ -151,9 +151,9 @@ def test_command_line(tmp_path, capsys):
     build = tmp_path / "build"
     assert cli.main(["capacitance", "--cells", "clkinv_8", "--build", str(build)]) == 0
     assert "check passed on 1 cells" in capsys.readouterr().out
-    assert (build / "reports" / f"capacitance_{CELL}.json").is_file()
+    assert (build / flow.KIT / "reports" / f"capacitance_{CELL}.json").is_file()
 
-    (build / "tt" / f"{CELL}.sp").write_text((CASES / "clkinv_8_one_pass.sp").read_text())
+    (build / flow.KIT / "tt" / f"{CELL}.sp").write_text((CASES / "clkinv_8_one_pass.sp").read_text())
     assert cli.main(["capacitance", "--cells", "clkinv_8", "--build", str(build)]) == 1
     assert "check failed on 1 of 1 cells" in capsys.readouterr().err
 

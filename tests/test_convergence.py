@@ -1,17 +1,14 @@
 """Numerical error of the characterisation step"""
 
 import concurrent.futures
-import json
 import os
 from pathlib import Path
 
 import pytest
 
-from futlib import flow, montecarlo, spice
+from futlib import montecarlo, spice
 
 CELL = "sky130_fd_sc_hd__clkinv_8"
-# The build that `make fresh` writes, whose fresh run of clkinv_8 this test judges and makes when absent
-BUILD = Path(__file__).resolve().parents[1] / "build"
 REFERENCE_FRACTION = 0.02
 REFERENCE_RAMP_STEPS = 20
 REFERENCE_OPTIONS = ".option reltol=1e-4"
@@ -39,7 +36,8 @@ def _run_chunk(arguments):
     cell_record, netlist_path, run_dir, points, limits, plans, charge, options = arguments
     order, keys = montecarlo.schedule(points, plans, limits)
     charge_indices = {index for index, key in enumerate(keys) if key in charge}
-    text = montecarlo.deck_for(cell_record, netlist_path, order, charge_indices, "reference", limits, run_dir)
+    text = montecarlo.deck_for(cell_record, netlist_path, Path(netlist_path).read_text(), order, charge_indices, "reference",
+                               limits, run_dir)
     text = text.replace("\n.control", f"\n{options}\n.control", 1)
     Path(run_dir).mkdir(parents=True, exist_ok=True)
     deck = Path(run_dir) / "deck.sp"
@@ -75,26 +73,9 @@ def test_worst_ratio_missing_point_fails():
         worst_ratio({}, {"a": dict.fromkeys(TABLES, 1e-10)})
 
 
-def fresh_run():
-    """The build's fresh run of clkinv_8, made as `make fresh` makes it when the build lacks it or holds an older one.
-
-    A stored probe or fresh result is reused only when its deck hash matches
-    the deck of this code, so a build from a clean clone costs about 40
-    core-seconds here and a build after `make fresh` costs nothing.
-    """
-    print(f"fresh run of {CELL} in {BUILD}, made where missing or out of date")
-    build = flow.Build(BUILD)
-    build.kit_facts([CELL])
-    build.check_capacitance(CELL)
-    arc_list = build.arcs(CELL)
-    _, result = build.fresh(CELL, arc_list)
-    probe = json.loads((BUILD / "runs" / CELL / "probe" / "result.json").read_text())
-    return build, arc_list, probe, result
-
-
-def test_step_error_below_tenth_of_bound(tmp_path):
+def test_step_error_below_tenth_of_bound(tmp_path, fresh_clkinv):
     """Every grid point of the fresh clkinv_8 against a run at a quarter of the step."""
-    build, arc_list, probe, result = fresh_run()
+    build, arc_list, probe, result = (fresh_clkinv[name] for name in ("build", "arcs", "probe", "result"))
     tested = result["points"]
     cell_record = build.kit_cell(CELL)
     limits = montecarlo.thresholds(build.header())

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from futlib import cli, files, flow, kit, liberty, montecarlo, netlist, playback
+from futlib import cli, files, flow, kit, liberty, montecarlo, netlist, playback, spice
 
 CLKINV = "sky130_fd_sc_hd__clkinv_8"
 CASES = Path(__file__).parent / "cases"
@@ -201,26 +201,27 @@ def lock_held(path):
         return False
 
 
-def test_fresh_stage_holds_its_lock(tmp_path, monkeypatch):
-    build = flow.Build(tmp_path)
+def test_run_folder_locked_while_its_deck_runs(tmp_path, monkeypatch):
     seen = []
-    monkeypatch.setattr(flow.Build, "kit_cell", lambda self, cell: {"name": cell})
-    monkeypatch.setattr(flow.Build, "header", lambda self: {})
 
-    def stage(*arguments):
-        seen.append(lock_held(tmp_path / "locks" / f"fresh_{CLKINV}.lock"))
-        return {}, {}
+    def run(deck, **options):
+        seen.append(lock_held(tmp_path / "run" / "run.lock"))
+        raise spice.SpiceError(f"stub run of {deck}")
 
-    monkeypatch.setattr(montecarlo, "fresh", stage)
-    build.fresh(CLKINV, [])
+    monkeypatch.setattr(montecarlo, "prepared_deck", lambda *arguments, **options: ("* deck\n", "hash", [], [], set()))
+    monkeypatch.setattr(montecarlo.spice, "run", run)
+    with pytest.raises(spice.SpiceError):
+        montecarlo.characterise({"name": CLKINV}, RC_NETLIST, tmp_path / "run", [], {})
+    progress(f"lock held while the deck ran: {seen}, and let go after: {not lock_held(tmp_path / 'run' / 'run.lock')}")
     assert seen == [True]
+    assert not lock_held(tmp_path / "run" / "run.lock")
 
 
 def test_fresh_playback_holds_its_lock(tmp_path, monkeypatch):
     seen = []
 
     def play(build, cells, age, percentile):
-        seen.append(lock_held(tmp_path / "locks" / "playback_tt.lock"))
+        seen.append(lock_held(tmp_path / flow.KIT / "locks" / "playback_tt.lock"))
         return []
 
     monkeypatch.setattr(flow, "play_library", play)
@@ -270,9 +271,14 @@ def test_unchanged_output_not_written_again(tmp_path):
     assert files.write_text(path, "two\n") is True and path.read_text() == "two\n"
 
 
+def stub_blocks(*arguments, **options):
+    """A whole-grid run that runs nothing, as a chain."""
+    yield from ()
+    return {"cell": CLKINV, "label": "fresh", "non_switching": [], "points": {}}
+
+
 def test_fresh_plan_not_written_again(tmp_path, monkeypatch):
-    monkeypatch.setattr(montecarlo, "characterise",
-                        lambda *arguments, **options: {"cell": CLKINV, "label": "fresh", "non_switching": [], "points": {}})
+    monkeypatch.setattr(montecarlo, "run_blocks", stub_blocks)
     monkeypatch.setattr(montecarlo, "plans_from_probe", lambda *arguments: {"Y_A/0/0": {"tmax": 1e-12}})
     header = {"thresholds": {**{f"slew_lower_threshold_pct_{edge}": 20.0 for edge in ("rise", "fall")},
                              **{f"slew_upper_threshold_pct_{edge}": 80.0 for edge in ("rise", "fall")},
@@ -320,7 +326,7 @@ def write_devices(tmp_path, monkeypatch):
 
 def write_plan(tmp_path, monkeypatch):
     monkeypatch.setattr(montecarlo, "thresholds", lambda header: {})
-    monkeypatch.setattr(montecarlo, "characterise", lambda *arguments, **options: {"non_switching": [], "points": {}})
+    monkeypatch.setattr(montecarlo, "run_blocks", stub_blocks)
     monkeypatch.setattr(montecarlo, "plans_from_probe", lambda *arguments: {f"Y_A/{i}/0": {"tmax": 1e-12} for i in range(20)})
     path = tmp_path / "runs" / CLKINV / "plan.json"
     return path, lambda: montecarlo.fresh({"name": CLKINV}, RC_NETLIST, tmp_path, {}, [])
@@ -367,6 +373,83 @@ def test_reduce_record_written_before_the_library(tmp_path, monkeypatch):
     with pytest.raises(KeyboardInterrupt):
         flow.write_aged(build, 16, 99, {}, [], [], {CLKINV: {"run": "runs/x"}})
     name = flow.aged_library_name(16, 99)
-    record = json.loads((tmp_path / "reports" / f"reduce_{name}.json").read_text())
-    assert record["cells"] == {CLKINV: {"run": "runs/x"}}
-    assert not (tmp_path / "lib" / flow.aged_corner(16, 99) / f"{name}.lib").exists()
+    record = json.loads((build.root / "reports" / f"reduce_{name}.json").read_text())
+    assert record["cells"] == {CLKINV: {"run": "runs/x"}} and record["kit"] == flow.KIT
+    assert not (build.root / "lib" / flow.aged_corner(16, 99) / f"{name}.lib").exists()
+
+
+# Records of other settings in one build folder
+
+def test_unknown_kit_refused(tmp_path):
+    with pytest.raises(flow.FlowError, match="kit nokit is not known"):
+        flow.Build(tmp_path, kit_name="nokit")
+    assert not (tmp_path / "nokit").exists()
+
+
+def test_netlists_and_libraries_sit_under_the_kit_folder(tmp_path):
+    build = flow.Build(tmp_path)
+    paths = [build.fresh_netlist(CLKINV), flow.instance_netlist(build, CLKINV, flow.aged_corner(16, 99))]
+    progress(f"kit folder {build.root}: {[str(path.relative_to(tmp_path)) for path in paths]}")
+    assert build.root == tmp_path / flow.KIT
+    assert all(build.root in path.parents for path in paths)
+
+
+def test_record_of_another_kit_stops_the_stage(tmp_path, monkeypatch):
+    build = flow.Build(tmp_path)
+    for name in ("kit_facts", "check_capacitance"):
+        monkeypatch.setattr(flow.Build, name, lambda self, *arguments: None)
+    monkeypatch.setattr(netlist, "write_device_table", lambda *arguments, **options: None)
+    flow.write_json(build.root / "kit" / "pmos.json", {"kit": flow.KIT, "area": 6.3e-14})
+    flow.write_json(build.root / "vtp" / "tt.json", {"kit": "nokit", "corner": "tt", "vtp_nom": 0.455})
+    with pytest.raises(flow.FlowError) as caught:
+        build.prepare([CLKINV])
+    progress(f"Vtp_nom of another kit: {caught.value}")
+    assert "kit 'nokit'" in str(caught.value) and "kit 'sky130'" in str(caught.value)
+    assert str(build.root / "vtp" / "tt.json") in str(caught.value)
+
+
+def test_kit_facts_of_another_kit_refused(tmp_path):
+    build = flow.Build(tmp_path)
+    flow.write_json(build.root / "kit" / "header.json", {"generator": "futlib.kit", "kit": "nokit"})
+    flow.write_json(build.root / "kit" / "cells" / f"{CLKINV}.json", {"generator": "futlib.kit"})
+    with pytest.raises(flow.FlowError, match="kit 'nokit', but this build has kit 'sky130'"):
+        build.header()
+    with pytest.raises(flow.FlowError, match="kit None, but this build has kit 'sky130'"):
+        build.kit_cell(CLKINV)
+
+
+def test_stress_of_two_probability_sets_kept_apart(seed_build, tmp_path, monkeypatch):
+    build = seed_build(tmp_path / "build")
+    even = build.stress(CLKINV, {})
+    skewed = build.stress(CLKINV, {"A": 0.2})
+    paths = sorted(path.name for path in (build.root / "stress").glob("*.json"))
+    progress(f"stress records {paths}")
+    assert len(paths) == 2
+    assert even["signal_probabilities"] == {"A": 0.5} and skewed["signal_probabilities"] == {"A": 0.2}
+    assert even["devices"] != skewed["devices"]
+
+    # each build reads its own record again without simulating
+    monkeypatch.setattr(flow.stress, "build", lambda *arguments, **options: pytest.fail("stress simulated again"))
+    assert build.stress(CLKINV, {"A": 0.2}) == skewed and build.stress(CLKINV, {}) == even
+
+    # a record found under the other set's name stops the stage
+    tag = flow.probability_tag({"A": 0.5})
+    files.write_text(build.root / "stress" / f"{CLKINV}_{tag}.json",
+                     (build.root / "stress" / f"{CLKINV}_{flow.probability_tag({'A': 0.2})}.json").read_text())
+    with pytest.raises(flow.FlowError) as caught:
+        build.stress(CLKINV, {})
+    progress(f"foreign stress record: {caught.value}")
+    assert "signal_probabilities {'A': 0.2}" in str(caught.value) and "signal_probabilities {'A': 0.5}" in str(caught.value)
+
+
+@pytest.mark.parametrize("name, value", [("eta_years", 5.0), ("seed", 2), ("vtp_nom", 0.455), ("kit", "nokit")])
+def test_run_folder_of_other_settings_stops_the_stage(seed_build, tmp_path, name, value):
+    build = seed_build(tmp_path / "build")
+    record = build.shifts(CLKINV, 16.0, 10.0, 2.0, 1, 3, 0.8304, {})
+    path = build.run_dir(CLKINV, 16.0, 10.0, 2.0, 1, 3, {}) / "shifts.json"
+    assert json.loads(path.read_text()) == record
+    flow.write_json(path, {**record, name: value})
+    with pytest.raises(flow.FlowError) as caught:
+        build.shifts(CLKINV, 16.0, 10.0, 2.0, 1, 3, 0.8304, {})
+    progress(f"shifts.json with {name} {value}: {caught.value}")
+    assert f"{name} {value!r}" in str(caught.value) and f"{name} {record[name]!r}" in str(caught.value)

@@ -89,9 +89,9 @@ def test_committed_grid_matches_this_extraction(cell, tmp_path):
 
 def test_build_stops_on_a_grid_of_another_netlist(tmp_path):
     committed(tmp_path / "grids")
-    (tmp_path / "build" / "tt").mkdir(parents=True)
-    (tmp_path / "build" / "tt" / f"{CELL}.sp").write_text(NETLIST.replace("1f", "1.5f"))
     build = flow.Build(tmp_path / "build", grid_dir=tmp_path / "grids")
+    build.fresh_netlist(CELL).parent.mkdir(parents=True)
+    build.fresh_netlist(CELL).write_text(NETLIST.replace("1f", "1.5f"))
     with pytest.raises(flow.FlowError, match=f"{CELL}: the committed grid"):
         build.arcs(CELL)
 

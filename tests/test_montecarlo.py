@@ -623,3 +623,13 @@ def test_interrupted_samples_resume(clkinv, tmp_path):
         resumed = json.loads((run_dir / f"s{index:03d}" / "result.json").read_text())
         assert resumed["points"] == result["points"], f"sample {index} differs after the resume"
     progress(f"{len(whole)} resumed samples match the uninterrupted run")
+
+
+@pytest.mark.parametrize("count, tail", [(4, ""), (5, " and 1 more")])
+def test_not_switching_counts_only_entries_past_the_shown_four(count, tail):
+    entries = [f"Y_A/{i}/3/rise" for i in range(count)]
+    message = montecarlo.not_switching({"label": "sample 12", "cell": CLKINV, "non_switching": entries})
+    progress(message)
+    assert f"at {', '.join(entries[:4])}{tail} (arc/row/column/output edge)" in message
+    assert ("more" in message) == (count > 4)
+    assert all(entry not in message for entry in entries[4:])

@@ -662,3 +662,21 @@ def test_too_few_switching_samples_for_the_model(tmp_path, case, header, switchi
         run(stored, case, 10)
     progress(f"{switching} switching: {caught.value}")
     assert ("needs at least 6" in str(caught.value)) == fails
+
+
+def test_lower_score_ties_within_tolerance():
+    tie = readback.TIE
+
+    # Check first figures within the tolerance, decided by the second
+    score, best = (0.8 + tie / 2, 2.0), (0.8, 3.0)
+    progress(f"first figures {tie / 2:.1e} apart: lower {readback._lower(score, best)}, "
+             f"reversed {readback._lower(best, score)}")
+    assert readback._lower(score, best)
+    assert not readback._lower(best, score)
+
+    # Check first figures clearly apart, decided by the first
+    score, best = (0.8, 5.0), (0.8 + 3 * tie, 2.0)
+    progress(f"first figures {3 * tie:.1e} apart: lower {readback._lower(score, best)}, "
+             f"reversed {readback._lower(best, score)}")
+    assert readback._lower(score, best)
+    assert not readback._lower(best, score)

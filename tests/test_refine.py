@@ -1,11 +1,12 @@
 """Grid refinement tests"""
 
 import json
+import math
 from pathlib import Path
 
 import pytest
 
-from futlib import refine
+from futlib import refine, workers
 from futlib.arcs import Arc, SideState
 from futlib.montecarlo import CharacteriseError
 
@@ -303,8 +304,9 @@ def test_garbled_grid_point_raises(case, garbled):
 # Rounds on a stub simulator
 
 def stub_simulator(case, bumps, calls):
-    """measure_points on the bilinear tables, with a relative bump on cell_rise wherever (ns, pF) is in bumps."""
-    def measure_points(cell_record, netlist_path, run_dir, points, limits, jobs=None):
+    """measure_chain on the bilinear tables, with a relative bump on cell_rise wherever (ns, pF) is in bumps."""
+    def measure_chain(cell_record, netlist_path, run_dir, points, limits):
+        yield from ()
         calls.append((Path(run_dir).parent.name, Path(run_dir).name, len(points)))
         found = {}
         for arc, key, slew, load in points:
@@ -314,7 +316,7 @@ def stub_simulator(case, bumps, calls):
                 entry["cell_rise"] *= 1 + bump
             found[key] = entry
         return found, [], 1.5
-    return measure_points
+    return measure_chain
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -327,9 +329,9 @@ def test_rounds_keep_both_figures_and_split_by_bound(case, monkeypatch, order):
     if order < 0:
         netlists = dict(reversed(list(netlists.items())))
     calls = []
-    monkeypatch.setattr(refine.montecarlo, "measure_points", stub_simulator(case, bumps, calls))
+    monkeypatch.setattr(refine.montecarlo, "measure_chain", stub_simulator(case, bumps, calls))
     arc = make_arc(case)
-    record = refine.refine_group({"name": "case_nand2"}, [arc], netlists, {}, "run", max_index=4)
+    record = workers.inline(refine.refine_group({"name": "case_nand2"}, [arc], netlists, {}, "run", max_index=4))
     progress(f"rounds {[(len(r['slews']), len(r['loads']), r['misses']) for r in record['rounds']]}, calls {calls}")
     first = record["rounds"][0]
     assert first["load_interval_errors"] == pytest.approx([0.034 / 1.034, 0.039 / 1.039], rel=1e-9)
@@ -347,4 +349,17 @@ def test_rounds_keep_both_figures_and_split_by_bound(case, monkeypatch, order):
 
 def test_cap_below_kit_grid_refused(case):
     with pytest.raises(CharacteriseError, match="below the kit's 3 x 3 grid"):
-        refine.refine_group({"name": "case_nand2"}, [make_arc(case)], {"fresh": "fresh.sp"}, {}, "run", max_index=2)
+        workers.inline(refine.refine_group({"name": "case_nand2"}, [make_arc(case)], {"fresh": "fresh.sp"}, {}, "run",
+                                           max_index=2))
+
+
+# Each pair lands exactly on its bound in floating point (relative at 91 ps, absolute at 1 and 2 ps)
+@pytest.mark.parametrize("simulated, interpolated", [(91e-12, 93.73e-12), (91e-12, 88.27e-12),
+                                                     (1e-12, 2.2e-12), (2e-12, 0.8e-12)])
+def test_misses_only_past_the_bound(simulated, interpolated):
+    past = math.nextafter(interpolated, math.copysign(math.inf, interpolated - simulated))
+    progress(f"simulated {simulated:.4e}: at bound {refine.over_bound(simulated, interpolated)!r}, "
+             f"one step past {refine.over_bound(simulated, past)!r}")
+    assert refine.over_bound(simulated, interpolated) == 1.0
+    assert not refine.misses(simulated, interpolated)
+    assert refine.misses(simulated, past)

@@ -12,14 +12,19 @@ def progress(message):
     print(f"[report] {message}")
 
 
-def test_ci_figures_read(tmp_path):
-    print("CI cost line is read")
+@pytest.mark.parametrize("line", ["ci: wall time 1834 s, 5321 core-seconds (88.7 core-minutes)",
+                                  "ci: 2 cores, wall time 1834 s, 5321 core-seconds (88.7 core-minutes)"],
+                         ids=["without-cores", "with-cores"])
+def test_ci_figures_read(tmp_path, line):
+    print(f"CI cost line is read: {line}")
     log = tmp_path / "ci.log"
-    log.write_text("make: done\nci: wall time 1834 s, 5321 core-seconds (88.7 core-minutes)\n")
+    log.write_text(f"make: done\n{line}\n")
     assert report.ci_figures(log) == (1834, 5321)
 
 
-@pytest.mark.parametrize("text", ["", "ci: wall time s, core-seconds\n", "ci: wall time 12 s\n"])
+@pytest.mark.parametrize("text", ["", "ci: wall time s, core-seconds\n", "ci: wall time 12 s\n",
+                                  "ci: 2 cores wall time 1834 s, 5321 core-seconds\n",
+                                  "ci: two cores, wall time 1834 s, 5321 core-seconds\n"])
 def test_ci_figures_garbled_fail(tmp_path, text):
     print("a log without a readable cost line fails")
     log = tmp_path / "ci.log"
@@ -221,7 +226,7 @@ def write_rule_study(build, cell, percentile=99):
                  for index, table in enumerate(("cell_rise", "rise_transition", "cell_fall", "fall_transition"))}
         rules.append({"rule": label, "worst": worst, "repair": repair_record([{"device": "X1", "from_sample": 3, "sample": 7}]) if repaired else None,
                       "model_error_bounds": 0.12 if repaired else None, "transients": 10, "core_seconds": 2.5})
-    path = build / "reports" / f"rule_study_{cell}_16y.json"
+    path = build / flow.KIT / "reports" / f"rule_study_{cell}_16y.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"cell": cell, "age_years": 16, "percentile": percentile, "samples": 100, "rules": rules}))
 
@@ -282,13 +287,13 @@ def release_build(tmp_path, minutes, ages=report.AGES, ci_wall=1800):
     """
     build = tmp_path / "build"
     for cell, cost in minutes.items():
-        write_json(build / "runs" / cell / "fresh" / "result.json",
+        write_json(build / flow.KIT / "runs" / cell / "fresh" / "result.json",
                    {"points": {"Y_A/0/0": {}}, "core_seconds": 30.0, "transients": 144})
     for age in ages:
         cells = {cell: instance_entry(cost) for cell, cost in minutes.items() if cost is not None}
-        write_json(build / "reports" / f"reduce_{flow.aged_library_name(age, 99)}.json", {"cells": cells})
+        write_json(build / flow.KIT / "reports" / f"reduce_{flow.aged_library_name(age, 99)}.json", {"cells": cells})
     (tmp_path / "release.log").write_text("release: time age 16 cells clkinv_8: 100 s wall, 600 s user, 0 s system\n")
-    (tmp_path / "ci.log").write_text(f"ci: wall time {ci_wall} s, {CI_CORE_SECONDS} core-seconds\n")
+    (tmp_path / "ci.log").write_text(f"ci: 2 cores, wall time {ci_wall} s, {CI_CORE_SECONDS} core-seconds\n")
     (tmp_path / "signoff.txt").write_text("SIGNOFF OPEN release: 5 passed\n")
     return build
 
@@ -319,9 +324,9 @@ def ci_closing(text):
 def test_release_names_missing_ages(tmp_path):
     print("ages without a reduce record, or without a cell's entry, are named")
     build = release_build(tmp_path, {CLKINV: 70.0}, ages=(2.0, 4.0, 8.0, 16.0))
-    write_json(build / "runs" / A2BB2O / "fresh" / "result.json",
+    write_json(build / flow.KIT / "runs" / A2BB2O / "fresh" / "result.json",
                {"points": {"X_A1_N/0/0": {}}, "core_seconds": 30.0, "transients": 144})
-    sixteen = build / "reports" / f"reduce_{flow.aged_library_name(16, 99)}.json"
+    sixteen = build / flow.KIT / "reports" / f"reduce_{flow.aged_library_name(16, 99)}.json"
     record = json.loads(sixteen.read_text())
     record["cells"][A2BB2O] = record["cells"][CLKINV]
     sixteen.write_text(json.dumps(record))
@@ -355,17 +360,17 @@ def test_release_without_ci_cells_fails(tmp_path, capsys):
 @pytest.mark.parametrize("order", [1, -1])
 def test_release_ci_conclusion_follows_figures(tmp_path, cheap, order):
     dear = MUX2I if cheap == A2BB2O else A2BB2O
-    build = release_build(tmp_path, {CLKINV: 70.0, cheap: 15.0, dear: 130.0})
+    build = release_build(tmp_path, {CLKINV: 70.0, cheap: 5.0, dear: 15.0})
     cells = ["clkinv_8", "a2bb2o_1", "mux2i_2"][::order]
     text = run_release(tmp_path, build, cells, ["clkinv_8"])
     closing = ci_closing(text)
-    print(f"{cheap} at 15 core-minutes, {dear} at 130, cells {cells}: {closing}")
-    assert closing == (f"CI ages clkinv_8. At its measured cost, {cheap.replace(flow.PREFIX, '')} (95.0 core-minutes "
-                       "and about 32 minutes with it) fits within CI's budget. At its measured cost, "
-                       f"{dear.replace(flow.PREFIX, '')} (210.0 core-minutes and about 46 minutes with it) does not fit, "
+    print(f"{cheap} at 5 core-minutes, {dear} at 15, cells {cells}: {closing}")
+    assert closing == (f"CI ages clkinv_8. At its measured cost, {cheap.replace(flow.PREFIX, '')} (85.0 core-minutes "
+                       "with it) fits within CI's budget. At its measured cost, "
+                       f"{dear.replace(flow.PREFIX, '')} (95.0 core-minutes with it) does not fit, "
                        "so it is built and played back only in the release.")
-    assert row_of(text, cheap, "CI sample") == f"| {cheap} | 15.0 | yes (95.0 core-minutes and about 32 minutes with it) |"
-    assert row_of(text, dear, "CI sample") == f"| {dear} | 130.0 | no (210.0 core-minutes and about 46 minutes with it) |"
+    assert row_of(text, cheap, "CI sample") == f"| {cheap} | 5.0 | yes (85.0 core-minutes with it) |"
+    assert row_of(text, dear, "CI sample") == f"| {dear} | 15.0 | no (95.0 core-minutes with it) |"
     assert row_of(text, CLKINV, "CI sample") == f"| {CLKINV} | 70.0 | aged in CI |"
     assert "only aged cell" not in text
 
@@ -382,15 +387,29 @@ def test_release_ci_conclusion_of_two_ci_cells(tmp_path):
     assert "took 30.0 minutes and 80.0 core-minutes and aged clkinv_8 and a2bb2o_1." in text
 
 
-# CI at 80 core-minutes: at 10 minutes of wall time the 200 core-minutes bind first, at 40 minutes the 45 minutes
-@pytest.mark.parametrize("ci_wall, minutes, fits", [(600, 120.0, True), (600, 120.1, False),
-                                                    (2400, 40.0, True), (2400, 40.1, False)])
+def test_release_ci_budget_sentence(tmp_path):
+    build = release_build(tmp_path, {CLKINV: 70.0})
+    text = run_release(tmp_path, build, ["clkinv_8"], ["clkinv_8"])
+    body = text.split("## CI sample\n", 1)[1]
+    print(body.strip().splitlines()[0])
+    assert body.strip().startswith("CI must stay within the specification's 90 core-minutes, which is 45 minutes "
+                                   "with both cores of a 2-core machine busy. Its last run (a made-up CI run) took "
+                                   "30.0 minutes and 80.0 core-minutes and aged clkinv_8.")
+    assert "a cell fits when CI's core-minutes with it stay within 90." in body
+
+
+# CI at 80 core-minutes, with 10 and 45 minutes of wall time, which the budget does not judge
+@pytest.mark.parametrize("ci_wall, minutes, fits", [(600, 10.0, True), (600, 10.1, False),
+                                                    (2700, 10.0, True), (2700, 10.1, False)])
 def test_release_ci_budget_edge(tmp_path, ci_wall, minutes, fits):
     build = release_build(tmp_path, {CLKINV: 70.0, A2BB2O: minutes}, ci_wall=ci_wall)
-    closing = ci_closing(run_release(tmp_path, build, ["clkinv_8", "a2bb2o_1"], ["clkinv_8"]))
+    text = run_release(tmp_path, build, ["clkinv_8", "a2bb2o_1"], ["clkinv_8"])
+    closing = ci_closing(text)
     print(f"CI at {ci_wall} s, a2bb2o_1 at {minutes} core-minutes: {closing}")
     assert ("fits within" in closing) == fits
     assert ("does not fit" in closing) == (not fits)
+    total = f"{80.0 + minutes:.1f} core-minutes with it"
+    assert row_of(text, A2BB2O, "CI sample") == f"| {A2BB2O} | {minutes:.1f} | {'yes' if fits else 'no'} ({total}) |"
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -478,11 +497,11 @@ def grid_record(cell, loads, cap, worst):
 
 
 def study_build(path, cell, ratio, transients):
-    (path / "reports").mkdir(parents=True)
-    write_csv(path / "reports" / "playback_lib.csv",
+    (path / flow.KIT / "reports").mkdir(parents=True)
+    write_csv(path / flow.KIT / "reports" / "playback_lib.csv",
               ["cell", "arc", "table", "slew_ns", "load_pf", "error_pct", "ratio"],
               [[cell, "Y_A", "cell_fall", "1.436", "0.622", "-4.6", str(ratio)], [cell, "Y_A", "cell_rise", "0.1", "0.01", "1", "0.1"]])
-    (path / "reports" / "playback_lib.json").write_text(json.dumps({"transients": {cell: transients}, "core_seconds": {cell: 42.0}}))
+    (path / flow.KIT / "reports" / "playback_lib.json").write_text(json.dumps({"transients": {cell: transients}, "core_seconds": {cell: 42.0}}))
 
 
 def test_grid_study_rows(tmp_path):
@@ -534,12 +553,12 @@ def extraction_build(tmp_path, monkeypatch):
     fresh, aged = flow.fresh_library_name(), flow.aged_library_name(16, 99)
 
     # capacitance checks and resisted pins
-    write_json(build / "reports" / f"capacitance_{CLKINV}.json",
+    write_json(build / flow.KIT / "reports" / f"capacitance_{CLKINV}.json",
                capacitance_record(CLKINV, [("A", 2.01, 2.0), ("Y", 3.0, 3.0), ("VGND", 5.0, 5.0)]))
-    write_json(build / "reports" / f"capacitance_{A2BB2O}.json",
+    write_json(build / flow.KIT / "reports" / f"capacitance_{A2BB2O}.json",
                capacitance_record(A2BB2O, [("A1_N", 1.0, 1.0), ("X", 2.5, 2.5)]))
-    write_json(build / "tt" / f"{CLKINV}.json", {"resisted": ["A", "Y"]})
-    write_json(build / "tt" / f"{A2BB2O}.json", {"resisted": ["A1_N", "X"]})
+    write_json(build / flow.KIT / "tt" / f"{CLKINV}.json", {"resisted": ["A", "Y"]})
+    write_json(build / flow.KIT / "tt" / f"{A2BB2O}.json", {"resisted": ["A1_N", "X"]})
 
     # sign-off of the fresh library
     write_json(build / "signoff" / "fresh" / "report.json", {"figures": {"kit_median_error_tt_extracted_pct": 7.5}})
@@ -551,22 +570,22 @@ def extraction_build(tmp_path, monkeypatch):
 
     # playback of both libraries
     header = ["cell", "arc", "table", "slew_ns", "load_pf", "error_pct", "ratio", "verdict"]
-    write_csv(build / "reports" / f"playback_{fresh}.csv", header,
+    write_csv(build / flow.KIT / "reports" / f"playback_{fresh}.csv", header,
               [(CLKINV, "Y_A", "cell_fall", "1.436", "0.4954", "-2.33", "0.466", "pass"),
                (CLKINV, "Y_A", "cell_rise", "0.1", "0.01", "1.0", "0.2", "pass"),
                (A2BB2O, "X_B1", "fall_transition", "0.3744", "0.0007819", "5.5", "1.1", "miss")])
-    write_json(build / "reports" / f"playback_{fresh}.json",
+    write_json(build / flow.KIT / "reports" / f"playback_{fresh}.json",
                {"misses": [{"cell": A2BB2O}], "core_seconds": {CLKINV: 68.0, A2BB2O: 223.0}})
-    write_csv(build / "reports" / f"playback_{aged}.csv", header,
+    write_csv(build / flow.KIT / "reports" / f"playback_{aged}.csv", header,
               [(CLKINV, "Y_A", "cell_rise", "0.5", "0.1", "3.0", "0.6", "pass")])
-    write_json(build / "reports" / f"playback_{aged}.json", {"misses": [], "core_seconds": {CLKINV: 72.0}})
+    write_json(build / flow.KIT / "reports" / f"playback_{aged}.json", {"misses": [], "core_seconds": {CLKINV: 72.0}})
 
     # costs
-    write_json(build / "reports" / f"reduce_{aged}.json",
+    write_json(build / flow.KIT / "reports" / f"reduce_{aged}.json",
                {"cells": {CLKINV: {"samples": 100, "cost": {"transients_per_sample": 5, "instance_transients": 208,
                                                              "core_seconds": 175.4}}}})
     for cell, transients, seconds in ((CLKINV, 208, 16.3), (A2BB2O, 864, 75.2)):
-        write_json(build / "runs" / cell / "fresh" / "result.json", {"transients": transients, "core_seconds": seconds})
+        write_json(build / flow.KIT / "runs" / cell / "fresh" / "result.json", {"transients": transients, "core_seconds": seconds})
         write_json(tmp_path / "grids" / f"{cell}.json", {"groups": [{"core_seconds": 100.0}, {"core_seconds": 93.4}]})
     monkeypatch.setattr(report.gridstore, "path_of", lambda cell: tmp_path / "grids" / f"{cell}.json")
     return build
@@ -606,8 +625,8 @@ def test_extraction_report_content(tmp_path, monkeypatch):
     assert row_of(text, A2BB2O, "Cost") == f"| {A2BB2O} | 193 | 864, 75.2, 0.087 | not built | 223 | not built |"
 
 
-@pytest.mark.parametrize("missing", ["signoff/fresh/report.json", "signoff_fresh.txt", "tt/sky130_fd_sc_hd__a2bb2o_1.json",
-                                     "runs/sky130_fd_sc_hd__clkinv_8/fresh/result.json"])
+@pytest.mark.parametrize("missing", ["signoff/fresh/report.json", "signoff_fresh.txt", "sky130/tt/sky130_fd_sc_hd__a2bb2o_1.json",
+                                     "sky130/runs/sky130_fd_sc_hd__clkinv_8/fresh/result.json"])
 def test_extraction_report_missing_input_fails(tmp_path, monkeypatch, capsys, missing):
     print(f"an extraction report without {missing} fails and writes nothing")
     build = extraction_build(tmp_path, monkeypatch)
@@ -622,7 +641,7 @@ def test_extraction_report_missing_input_fails(tmp_path, monkeypatch, capsys, mi
 def test_extraction_report_misses_disagree_fails(tmp_path, monkeypatch):
     print("a playback record whose misses disagree with its table fails")
     build = extraction_build(tmp_path, monkeypatch)
-    write_json(build / "reports" / f"playback_{flow.fresh_library_name()}.json",
+    write_json(build / flow.KIT / "reports" / f"playback_{flow.fresh_library_name()}.json",
                {"misses": [], "core_seconds": {CLKINV: 68.0, A2BB2O: 223.0}})
     with pytest.raises(report.ReportError, match="disagree on the misses"):
         report.extraction(build, [CLKINV], [CLKINV, A2BB2O], None, 99, "r", tmp_path / "extraction.md")

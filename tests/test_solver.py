@@ -2,6 +2,7 @@
 
 import json
 import time
+from pathlib import Path
 
 import pytest
 
@@ -59,7 +60,8 @@ def solver_run(clkinv, folder, solver):
     charge = {index for index, key in enumerate(keys) if key in clkinv["charge"]}
     run_dir = clkinv["root"] / folder
     run_dir.mkdir()
-    text = montecarlo.deck_for(clkinv["cell"], clkinv["netlist"], order, charge, folder, clkinv["limits"], run_dir)
+    text = montecarlo.deck_for(clkinv["cell"], clkinv["netlist"], Path(clkinv["netlist"]).read_text(), order, charge, folder,
+                               clkinv["limits"], run_dir)
     assert text.count(f"\n{spice.SOLVER_OPTIONS}\n") == 1
     text = text.replace(f"\n{spice.SOLVER_OPTIONS}\n", f"\n{solver}\n")
     deck = run_dir / "deck.sp"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from futlib import arcs, liberty, montecarlo, supplies
+from futlib import arcs, flow, liberty, montecarlo, supplies
 from futlib.arcs import Arc, SideState
 from futlib.supplies import StudyError
 
@@ -222,3 +222,11 @@ def test_command_refuses_bad_jobs_before_work(tmp_path, capsys):
 def test_command_refuses_a_repeated_cell(tmp_path):
     with pytest.raises(SystemExit):
         supplies.main(["--out", str(tmp_path / "study"), "--cells", "clkinv_8", "sky130_fd_sc_hd__clkinv_8"])
+
+
+def test_library_name_of_each_variant():
+    names = [supplies.library_name(variant) for variant in supplies.VARIANTS]
+    report(f"library names {names}")
+    for variant, name in zip(supplies.VARIANTS, names):
+        assert name == f"{flow.KIT_LIBRARY}_supplies_{variant}"
+    assert len(set(names)) == len(supplies.VARIANTS)

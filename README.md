@@ -20,7 +20,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
 
 The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`, the release run of commit ebe6d90) built all three at every age, played every library back within its bound and ended in SIGNOFF PASS on `signoff/release.toml`. It took 3,319 s of wall time and 237 core-minutes on the 8-core machine, fresh step included. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
 
-The release report is written by `python3 -m futlib.report release` from the build and its `build/release.log`. You give it the cells that CI ages with `--ci-cells` (the Makefile's `CELLS`), and its CI section judges every other cell at its measured cost at 16 years against CI's budget: 200 core-minutes, and 45 minutes of wall time on the 8-core machine, with the cell's core-minutes spread over 8 cores as the estimate of its wall time. An age without a reduce record, or without a cell's entry in it, is listed as not built.
+The release report is written by `python3 -m futlib.report release` from the build and its `build/release.log`. You give it the cells that CI ages with `--ci-cells` (the Makefile's `CELLS`), and its CI section adds every other cell's measured cost at 16 years to the core-minutes of CI's last run and judges the sum against CI's budget of 90 core-minutes, which is 45 minutes on a 2-core machine. An age without a reduce record, or without a cell's entry in it, is listed as not built.
 
 ## Requirements
 
@@ -44,26 +44,28 @@ The stages write under `build/`, and each reads what the one before it wrote, so
 
 | Stage | Writes |
 |---|---|
-| kit facts | `build/kit/header.json`, `build/kit/cells/CELL.json`, `build/kit/pmos.json` |
-| extraction and capacitance check | `build/tt/CELL.sp`, `build/c/CELL.sp` (capacitance only), `build/reports/capacitance_CELL.json` |
-| devices | `build/devices/CELL.json` (Aratio of each PMOS) |
-| Vtp_nom | `build/vtp/tt.json` |
-| stress | `build/stress/CELL.json` |
-| fresh characterisation | `build/runs/CELL/probe/`, `build/runs/CELL/fresh/` |
-| samples | `build/runs/CELL/RUN/shifts.json`, `build/runs/CELL/RUN/sNNN/` |
-| percentile instance | `build/runs/CELL/RUN/instance_pQ/` |
-| library | `build/lib/CORNER/LIBRARY.lib`, `build/CORNER/CELL.sp` (the instance netlist), `build/reports/reduce_LIBRARY.json` |
-| playback | `build/playback/CORNER/CELL.sp`, `build/reports/playback_LIBRARY.csv` and `.json` |
+| kit facts | `build/sky130/kit/header.json`, `build/sky130/kit/cells/CELL.json`, `build/sky130/kit/pmos.json` |
+| extraction and capacitance check | `build/sky130/tt/CELL.sp`, `build/sky130/c/CELL.sp` (capacitance only), `build/sky130/reports/capacitance_CELL.json` |
+| devices | `build/sky130/devices/CELL.json` (Aratio of each PMOS) |
+| Vtp_nom | `build/sky130/vtp/tt.json` |
+| stress | `build/sky130/stress/CELL_spHASH.json`, one record for each set of signal probabilities |
+| fresh characterisation | `build/sky130/runs/CELL/probe/`, `build/sky130/runs/CELL/fresh/`, each a block folder `bNNN` a block and the merged `result.json` |
+| samples | `build/sky130/runs/CELL/RUN/shifts.json`, `build/sky130/runs/CELL/RUN/sNNN/` |
+| percentile instance | `build/sky130/runs/CELL/RUN/instance_pQ/`, in blocks like the fresh run |
+| library | `build/sky130/lib/CORNER/LIBRARY.lib`, `build/sky130/CORNER/CELL.sp` (the instance netlist), `build/sky130/reports/reduce_LIBRARY.json` |
+| playback | `build/sky130/playback/CORNER/CELL.sp`, `build/sky130/reports/playback_LIBRARY.csv` and `.json` |
 
-A run folder is named from every setting that changes a shift, for example `16y_eta10_beta2_seed1_n100_sp49a4305f`, where the last field is a hash of the signal probabilities that `shifts.json` records in full. A run with other settings therefore never replaces the samples that a written library names, and the reduce record names the run folder of each cell.
+Everything that depends on the kit sits under a folder named for it (`build/sky130/`), and every record of the kit's stages names its kit. A run folder is named from every setting that changes a deck, for example `16y_eta10_beta2_seed1_n100_sp49a4305f`, where the last field is a hash of the signal probabilities that `shifts.json` records in full with the kit, age, eta, beta, seed, sample count and Vtp_nom. A run with other settings therefore never replaces the samples that a written library names, and the reduce record names the run folder of each cell. A stage that finds a record made with another kit or other settings stops and names both values (for example a `shifts.json` with `eta_years 5.0` in the folder of a run at `eta_years 10.0`), and you then use another build folder or remove the record.
 
 ### Interruptions and stored results
 
-Each deck's result is stored beside it with two hashes, one of the deck and netlist it ran and one of the result's own content. A later build reuses a stored result only when both hashes still hold. A result that is truncated, edited or made by another deck is named in the log and simulated again, so a build that was stopped resumes where it stopped and writes the same library as one that ran through.
+Each deck's result is stored beside it with two hashes, one of the deck that ran and one of the result's own content. The deck's hash is taken with the kit's root written as `$PDK_ROOT`, together with the netlist, the content hash of every model file that the deck includes and what `ngspice -v` prints. The same deck therefore hashes alike with the kit at another path, and a host with other model files or another ngspice never reuses a result. A later build reuses a stored result only when both hashes still hold. A result that is truncated, edited or made by another deck is named in the log and simulated again, so a build that was stopped resumes where it stopped and writes the same library as one that ran through. Every stage that reads stored results (the reduce, the read-back and the studies) works out each deck's hash again from the build's records and refuses a result made by another deck.
 
-The decks of a stage run in a pool of worker processes. Press Ctrl-C to stop a build: the queued decks are cancelled, the running ones end, and one line tells you how many finished before futlib exits with status 130. A rerun of the same command resumes from the stored results. The first deck that fails stops the pool in the same way, and the error names its deck. When futlib is killed, its workers and their ngspice runs end with it.
+The fresh cell, the percentile instance, playback and grid refinement run over whole grids. Each such run is split into blocks of 48 points in grid order, the last block holding the rest, and each block is one deck in a folder of its own (`b000`, `b001` and so on). The split depends on the grid alone, never on the worker count. Every transient of a block starts from its own operating point, so the merged blocks give the same measurements as one deck, digit for digit. The blocks are merged in point order into the run's `result.json`, and a block that is missing stops the merge with its folder named.
 
-Every output (libraries, netlists, JSON records, the plan and the playback tables) is written to a temporary file and renamed into place, so a kill never leaves half a file. The reduce record is written before its library. A stage that every age shares (kit facts, extraction, devices, Vtp_nom, stress, fresh characterisation, the fresh library and its playback) runs under a lock in `build/locks/`, and a file whose content is unchanged is not written again. Two ages built at once in the same `build/` folder therefore build the shared stages once, and each age has its own run and playback folders.
+One pool of worker processes serves a whole command. The blocks and samples of every cell are queued into it as soon as what they read exists, so one cell's samples run while another cell's fresh blocks do. Press Ctrl-C to stop a build: the queued decks are cancelled, the running ones end, and one line tells you how many finished before futlib exits with status 130. A rerun of the same command resumes from the stored results. The first deck that fails stops the pool in the same way, and the error names its deck. When futlib is killed, its workers and their ngspice runs end with it.
+
+Every output (libraries, netlists, JSON records, the plan and the playback tables) is written to a temporary file and renamed into place, so a kill never leaves half a file. The reduce record is written before its library. A run folder is locked while its deck runs, and a stage that every age shares (kit facts, extraction, devices, Vtp_nom, stress, the fresh library and its playback) runs under a lock in `build/sky130/locks/`. A file whose content is unchanged is not written again. Two ages built at once in the same `build/` folder therefore simulate the shared decks once, and each age has its own run and playback folders.
 
 Every build reads the refined index grids from `futlib/grids/CELL.json`, which are committed. `make grids` writes them again (see Method), and a build stops, naming the cell, when the committed grid was made from another netlist.
 
@@ -111,7 +113,7 @@ A cell with side inputs gets one arc per sensitising side state, each with its `
 
 The kit's index grids are refined once a cell by `make grids`, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years (eta 10 years, beta 2). An interval gains its midpoint when bilinear interpolation misses the simulated midpoint or cell centre by more than 3% or 1.2 ps, whichever is larger, up to 16 points an axis (`futlib grids --max-points`). Where the cap leaves room for only some intervals, those furthest past that bound are split first, ties to the lower index, because a light-load interval can miss by a large relative error on a delay of a few picoseconds. `reports/grids.md` compares the grids and their playback with those of the former cap of 12. The grids are committed in `futlib/grids/`, each with a hash of its netlist's sorted element lines, and every library of a cell shares its grid. Run `make grids` again after any change to extraction.
 
-The ranking points of a table are the four corners and the centre of its kit template, which refinement keeps. Every sample is simulated at the ranking points of every arc and side state only, and the fresh cell and the percentile instance are each simulated on the whole grid in one deck. Every deck sets `.options klu noinit`.
+The ranking points of a table are the four corners and the centre of its kit template, which refinement keeps. Every sample is simulated at the ranking points of every arc and side state only, in one deck, and the fresh cell and the percentile instance are each simulated on the whole grid in blocks of 48 points. Every deck sets `.options klu noinit`.
 
 The percentile instance is built from groups of tables.
 
