@@ -254,12 +254,18 @@ def test_merged_result_of_another_deck_refused(fresh_clkinv):
 
 # An interrupted split build
 
+def default_interrupt():
+    # Take Ctrl-C as in a terminal, also when the test runs with SIGINT ignored (as a background job does)
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def start_fresh(build_dir, log_dir, jobs=2):
     log_dir.mkdir(parents=True, exist_ok=True)
     with open(log_dir / "out.txt", "w") as stdout, open(log_dir / "err.txt", "w") as stderr:
         return subprocess.Popen([sys.executable, "-m", "futlib.cli", "fresh", "--cells", "clkinv_8", "--build", str(build_dir),
                                  "--jobs", str(jobs)], env=dict(os.environ, PYTHONPATH=str(ROOT)), cwd=ROOT,
-                                stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr, start_new_session=True)
+                                stdin=subprocess.DEVNULL, stdout=stdout, stderr=stderr, start_new_session=True,
+                                preexec_fn=default_interrupt)
 
 
 def finish(driver, polls):

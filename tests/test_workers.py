@@ -226,12 +226,17 @@ def failing_task(seconds):
 
 
 def test_interrupted_pool_leaves_no_thread():
-    before = set(threading.enumerate())
-    timer = threading.Timer(1.0, os.kill, (os.getpid(), signal.SIGINT))
-    timer.start()
-    with pytest.raises(workers.Interrupted, match="0 of 4 tasks finished"):
-        workers.run(sleeping_task, [30] * 4, jobs=2)
-    timer.join()
+    # Take Ctrl-C as in a terminal, also when the test runs with SIGINT ignored (as a background job does)
+    previous = signal.signal(signal.SIGINT, signal.default_int_handler)
+    try:
+        before = set(threading.enumerate())
+        timer = threading.Timer(1.0, os.kill, (os.getpid(), signal.SIGINT))
+        timer.start()
+        with pytest.raises(workers.Interrupted, match="0 of 4 tasks finished"):
+            workers.run(sleeping_task, [30] * 4, jobs=2)
+        timer.join()
+    finally:
+        signal.signal(signal.SIGINT, previous)
     left = set(threading.enumerate()) - before
     progress(f"threads left after Ctrl-C: {[thread.name for thread in left]}")
     assert not left
