@@ -1,6 +1,7 @@
 # futlib builds
 
-CELLS ?= clkinv_8 a2bb2o_1 mux2i_2
+# CI's aged sample, chosen by measured cost; mux2i_2 is aged by make release only
+CELLS ?= clkinv_8 a2bb2o_1
 AGE ?= 16
 PERCENTILE ?= 99
 ETA ?= 10

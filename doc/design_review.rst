@@ -173,7 +173,7 @@ These findings are those of the design review's section "Third review: the perce
    * - 24
      - sdfrtp_1 aged in CI would need about 22,200 transients, 74 to 123 core-minutes with the rest of CI, past the plan's 100.
      - high
-     - sdfrtp_1 is built fresh in CI and aged by ``make release``. CI's budget was then 45 minutes of wall time on the 8-core machine and 200 core-minutes (90 core-minutes since finding 30), and CI ages another cell only where a measured cost fits it. By that rule mux2i_2 joined clkinv_8 and a2bb2o_1 in CI's aged sample. sdfrtp_1 is not built yet (``futlib:cells:sdfrtp_1``).
+     - sdfrtp_1 is built fresh in CI and aged by ``make release``. CI's budget was then 45 minutes of wall time on the 8-core machine and 200 core-minutes (90 core-minutes since finding 30), and CI ages another cell only where a measured cost fits it. By that rule mux2i_2 joined clkinv_8 and a2bb2o_1 in CI's aged sample, and it left again under finding 30. sdfrtp_1 is not built yet (``futlib:cells:sdfrtp_1``).
      - the wall time and core-seconds that ``.ci/run`` prints; the CI section of ``reports/release.md``, which judges each cell by its measured Monte Carlo cost against both limits (``tests/test_report.py::test_release_ci_budget_edge``, a case at and just past each limit)
    * - 26
      - The read-back check redid groups, ranks and attribution but not the repair, so it would fail a correct clkinv_8 build, and loosening it would let the 1st-percentile fault through.
@@ -213,7 +213,7 @@ These findings are those of the design review's section "Fourth review: blocks a
    * - 30
      - CI did not fit a 2-core machine. With the cells still to come it reaches about 94 core-minutes, and the plan's ceiling of 200 core-minutes is 100 minutes on 2 cores.
      - high
-     - CI holds at most 90 core-minutes, a fixed list of cells chosen by measured cost, and prints its core count, wall time and core-minutes.
+     - CI holds at most 90 core-minutes, a fixed list of cells chosen by measured cost, and prints its core count, wall time and core-minutes. CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with mux2i_2 in its aged sample, whose age and playback cost 20.3 of them, so mux2i_2 is now aged by ``make release`` only and stays in CI's fresh list.
      - the line that ``.ci/run`` prints, and the cost of each item in ``reports/ci_16y_p99.md``
    * - 31
      - A Dask-built folder would not read back on one machine. Deck hashes held the kit's absolute path, block sizes would follow the worker count, and a host with other models or another ngspice at the same path would reuse results.

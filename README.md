@@ -9,7 +9,13 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make library
     make check
 
-`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__a2bb2o_1 and sky130_fd_sc_hd__mux2i_2 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and mux2i_2 and the aged library of the CI sample (clkinv_8, a2bb2o_1 and mux2i_2, each at 16 years), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`.
+`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a2bb2o_1 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. Give `CELLS="clkinv_8 a2bb2o_1 mux2i_2"` to age mux2i_2 as well. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and mux2i_2 and the aged library of the CI sample (clkinv_8 and a2bb2o_1, each at 16 years), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`. The libraries are written to `build/sky130/lib/`.
+
+## Continuous integration
+
+CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8, a2bb2o_1 and mux2i_2, and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age, mux2i_2 at 16 years among them, is built and signed off by `make release`. CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
+
+mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with it (1,103 s of wall time). Its age and the playback of that age cost 1,219 core-seconds there.
 
 ## Release
 
