@@ -213,7 +213,7 @@ These findings are those of the design review's section "Fourth review: blocks a
    * - 30
      - CI did not fit a 2-core machine. With the cells still to come it reaches about 94 core-minutes, and the plan's ceiling of 200 core-minutes is 100 minutes on 2 cores.
      - high
-     - CI holds at most 90 core-minutes, a fixed list of cells chosen by measured cost, and prints its core count, wall time and core-minutes. CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with mux2i_2 in its aged sample, whose age and playback cost 20.3 of them, so mux2i_2 is now aged by ``make release`` only and stays in CI's fresh list.
+     - CI holds at most 90 core-minutes, a fixed list of cells chosen by measured cost, and prints its core count, wall time and core-minutes. CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with mux2i_2 in its aged sample, whose age and playback cost 20.3 of them, so mux2i_2 is now aged by ``make release`` only and stays in CI's fresh list. CI of commit e55cb97 then measured 73.3 core-minutes (883 s of wall time on 8 cores).
      - the line that ``.ci/run`` prints, and the cost of each item in ``reports/ci_16y_p99.md``
    * - 31
      - A Dask-built folder would not read back on one machine. Deck hashes held the kit's absolute path, block sizes would follow the worker count, and a host with other models or another ngspice at the same path would reuse results.
