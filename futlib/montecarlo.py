@@ -425,11 +425,20 @@ def ranking_points(arc_list):
     return points
 
 
+def sample_folder(run_dir, index, folder="s"):
+    return Path(run_dir) / f"{folder}{index:03d}"
+
+
+def aged_netlist_path(cell_record, run_dir):
+    """The aged netlist that a run writes into its own folder and its deck includes."""
+    return Path(run_dir) / f"{cell_record['name']}.sp"
+
+
 def aged_run(cell_record, fresh_netlist, run_dir, points, limits, plans, shifts, label, charge=()):
     """Characterise the fresh netlist with gate-series shifts, in its own run folder."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    aged_path = run_dir / f"{cell_record['name']}.sp"
+    aged_path = aged_netlist_path(cell_record, run_dir)
     files.write_text(aged_path, netlist.with_gate_sources(Path(fresh_netlist).read_text(), shifts))
     return characterise(cell_record, aged_path, run_dir, points, limits, plans, charge, label)
 
@@ -443,7 +452,7 @@ def sample_batch(cell_record, fresh_netlist, run_dir, points, limits, plans, sam
     name = cell_record["name"]
     tasks = []
     for index, shifts in enumerate(sample_shifts):
-        sample_dir = Path(run_dir) / f"{folder}{index:03d}"
+        sample_dir = sample_folder(run_dir, index, folder)
         tasks.append((cell_record, str(fresh_netlist), str(sample_dir), points, limits, plans, shifts, f"sample {index}"))
 
     def progress(done, total):
@@ -455,9 +464,9 @@ def sample_batch(cell_record, fresh_netlist, run_dir, points, limits, plans, sam
 
 def sample_hash(cell_record, fresh_netlist, run_dir, points, limits, plans, shifts, index, folder="s"):
     """Deck hash of one stored sample, as its run would make it from the recorded shifts."""
-    sample_dir = Path(run_dir) / f"{folder}{index:03d}"
+    sample_dir = sample_folder(run_dir, index, folder)
     aged_text = netlist.with_gate_sources(Path(fresh_netlist).read_text(), shifts)
-    return prepared_deck(cell_record, sample_dir / f"{cell_record['name']}.sp", sample_dir, points, limits, plans,
+    return prepared_deck(cell_record, aged_netlist_path(cell_record, sample_dir), sample_dir, points, limits, plans,
                          label=f"sample {index}", netlist_text=aged_text)[1]
 
 

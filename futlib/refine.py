@@ -4,7 +4,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from . import montecarlo, workers
+from . import montecarlo
 
 RELATIVE = 0.03
 ABSOLUTE = 1.2e-12
