@@ -1,6 +1,6 @@
 # futlib builds
 
-# CI's aged sample, chosen by measured cost; mux2i_2 is aged by make release only
+# CI's aged sample, chosen by measured cost; mux2i_2 and fa_1 are aged by make release only
 CELLS ?= clkinv_8 a2bb2o_1
 AGE ?= 16
 PERCENTILE ?= 99
@@ -9,10 +9,11 @@ BETA ?= 2
 SAMPLES ?= 100
 SEED ?= 1
 JOBS ?=
-# cells of the fresh library and the release; a cell that misses the kit median stays out (signoff/pending)
-ALL_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2
-RELEASE_CELLS ?= $(ALL_CELLS)
-GRID_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2
+# CI's fresh library holds a cell of each arc class that passes; the release holds every passing cell at every age.
+# A cell that misses the kit median or sign-off's arcs stays out (ebufn_4, see signoff/pending).
+FRESH_CELLS ?= clkinv_8 a2bb2o_1 fa_1
+RELEASE_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1
+GRID_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1 ebufn_4
 EXTRACT_CELLS ?= a2bb2o_1 mux2i_2 fa_1 ebufn_4 sdfrtp_1 clkinv_8 inv_1 buf_1 nand2_1
 AGES ?= 0.5 1 2 4 8 16
 
@@ -42,7 +43,7 @@ library: install
 	$(FUTLIB) lib $(AGED) --eta $(ETA) --beta $(BETA) --samples $(SAMPLES) --seed $(SEED) $(JOB_FLAG)
 
 fresh: install
-	$(FUTLIB) fresh --cells $(ALL_CELLS) $(JOB_FLAG)
+	$(FUTLIB) fresh --cells $(FRESH_CELLS) $(JOB_FLAG)
 
 # refine on the fresh and strongly aged netlists and write futlib/grids, which is committed
 grids: install
@@ -62,7 +63,7 @@ readback: install
 	$(FUTLIB) readback $(AGED)
 
 playback: install
-	$(FUTLIB) playback --cells $(ALL_CELLS) $(JOB_FLAG)
+	$(FUTLIB) playback --cells $(FRESH_CELLS) $(JOB_FLAG)
 	$(FUTLIB) playback $(AGED) $(JOB_FLAG)
 
 # every sensitising side state of every written cell, by the check's own reading of the kit's functions
@@ -94,8 +95,8 @@ release-fresh: install
 	$(TIMED) "release: fresh: %e s wall, %U s user, %S s system" $(MAKE) --no-print-directory release-fresh-steps
 
 release-fresh-steps:
-	$(FUTLIB) fresh --cells $(ALL_CELLS) $(JOB_FLAG)
-	$(FUTLIB) playback --cells $(ALL_CELLS) $(JOB_FLAG)
+	$(FUTLIB) fresh --cells $(RELEASE_CELLS) $(JOB_FLAG)
+	$(FUTLIB) playback --cells $(RELEASE_CELLS) $(JOB_FLAG)
 
 # an age builds the fresh tables it needs, and only plain make release plays the fresh library back
 release-age-%: install

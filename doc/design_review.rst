@@ -24,7 +24,7 @@ First review
      - The three-state arcs of ebufn_4 were never measured. A floating Z sat past 0.9 V, so enable never crossed, and a disabled Z held its level, so disable never crossed.
      - high
      - Enable starts Z at the opposite rail by an initial condition. Disable uses a resistive pull and a 10%-of-supply criterion.
-     - not built: ``futlib:cells:ebufn_4`` in ``signoff/pending``
+     - ``tests/test_three_state.py`` (disable delay and slew against R C by hand), ``tests/test_whencheck.py`` (a written library that lacks a TE_B arc fails ``make states``) and ``tests/test_montecarlo.py`` (the three-state decks and their parsing); ebufn_4 is built but left out of the written libraries, ``futlib:cells:ebufn_4`` in ``signoff/pending``
    * - 3
      - ``delvto`` and the gate-series source differ by up to 1.2% in rise delay and 2.8% in rise transition at the grid corners of clkinv_8 with 78 mV.
      - high

@@ -272,7 +272,7 @@ class Build:
     def refine_grid(self, cell, eta, beta, vtp_nom, probabilities, max_index=refine.MAX_INDEX):
         """Chain: refine a cell's grid on the fresh and strongly aged netlists and commit it to grid_dir."""
         kit_cell = self.kit_cell(cell)
-        kit_arcs = arcs_module.combinational_arcs(kit_cell)
+        kit_arcs = arcs_module.cell_arcs(kit_cell)
         fresh_text = self.fresh_netlist(cell).read_text()
         strong_text = netlist.with_gate_sources(fresh_text, self.strong_shifts(cell, eta, beta, vtp_nom, probabilities))
         work = self.root / "grids"
@@ -299,7 +299,7 @@ class Build:
     def arcs(self, cell):
         """The cell's arcs on its committed refined grid."""
         groups = self.grid_record(cell)["groups"]
-        return refine.apply(arcs_module.combinational_arcs(self.kit_cell(cell)), groups)
+        return refine.apply(arcs_module.cell_arcs(self.kit_cell(cell)), groups)
 
     def fresh_chain(self, cell, arc_list):
         """Chain: the fresh cell probed and characterised on its whole grid, in blocks."""
@@ -427,13 +427,30 @@ def grid_lines(grids):
     return lines
 
 
-def fresh_comment(vtp_nom, grids, command):
+def three_state_lines(records):
+    """Header lines stating how three-state arcs and outputs were measured, where a cell has one."""
+    if not any(pin.get("three_state") for record in records for pin in record["pins"]):
+        return []
+    return [
+        "Three-state arcs: three_state_enable holds the output at the opposite rail through a switch that opens",
+        "at time zero, as .ic would, and runs from the related pin's 50% point to the output's 50% point.",
+        f"three_state_disable pulls the output to the opposite rail through {spice.PULL_RESISTANCE / 1e3:g} kohm beside the "
+        "table load and runs",
+        f"from the related pin's 50% point to the output moving {spice.DISABLE_SHARE:.0%} of the supply "
+        f"({spice.DISABLE_SHARE * spice.VDD:g} V) from its driven level;",
+        "its cell_rise is 0 to Z, its cell_fall 1 to Z, and its transitions are the output's slew as the pull takes it.",
+        "A three-state output's capacitance is charge over swing with its driver off.",
+    ]
+
+
+def fresh_comment(vtp_nom, grids, command, records=()):
     return [
         f"{fresh_library_name()}: time-zero library of futlib's own ngspice runs",
         "on netlists re-extracted with Magic from the kit's layouts (wire resistance on signal pins).",
         f"Corner tt, {spice.TEMPERATURE:g} C, {spice.VDD:g} V. No NBTI shift is applied.",
         f"Vtp_nom {vtp_nom:.4f} V (DC sweep of the minimum pfet_01v8_hvt).",
         *extract.rule_lines(),
+        *three_state_lines(records),
         *grid_lines(grids),
         f"Header values are read from the kit's {KIT_LIBRARY} library.",
         f"Command: {command}",
@@ -454,7 +471,7 @@ def repair_text(record):
             f"{record['worst_after']:.2f} bounds{cap}")
 
 
-def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabilities, instances, grids, command):
+def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabilities, instances, grids, command, records=()):
     chosen = []
     for cell, choice in instances.items():
         picks = ", ".join(f"{group['name']} sample {group['sample']}" for group in choice["groups"])
@@ -469,8 +486,9 @@ def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabiliti
         f"dVtp = 0.1 Vtp_nom exp(gamma (Vgs - Vdd)) t^n / (Aratio^0.5 tfail^n), tfail = eta (-ln(1 - p))^(1/beta)",
         f"n = {nbti.N:.6f}, gamma = {nbti.GAMMA:g}, eta = {exact(eta)} years, beta = {exact(beta)}",
         f"age = {exact(age)} years, percentile = {exact(percentile)}",
-        "Percentile instance of each cell: a rise and a fall group of each output pin and related pin, each",
-        "group's statistic the mean over its tables' ranking points (corners and centre of the kit template) of",
+        "Percentile instance of each cell: a rise and a fall group of each output pin and related pin (and of",
+        "each three-state arc type), each group's statistic the mean over its tables' ranking points (corners",
+        "and centre of the kit template) of",
         "(aged - fresh) over max(5% of fresh, 2 ps). The group's sample sits at rank ceil(q N / 100) by that",
         "statistic, ties by index. Each PMOS takes its shift from the sample of the group on which its",
         "least-squares slope is largest in magnitude, ties to the first group in pin order, rise before fall.",
@@ -484,6 +502,7 @@ def aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, probabiliti
         f"signal probabilities: {signals}",
         f"temperature = {spice.TEMPERATURE:g} C, Vdd = {spice.VDD:g} V, Vtp_nom = {vtp_nom:.4f} V",
         *extract.rule_lines(),
+        *three_state_lines(records),
         *grid_lines(grids),
         f"Command: {command}",
     ]
@@ -511,7 +530,7 @@ def build_fresh(build, cells, command):
                for cell, (_, result) in zip(cells, results)]
     path = build.root / "lib" / "tt" / f"{fresh_library_name()}.lib"
     with build.shared("fresh_library"):
-        return write_library(path, fresh_library_name(), header, records, fresh_comment(vtp_nom, grids, command))
+        return write_library(path, fresh_library_name(), header, records, fresh_comment(vtp_nom, grids, command, records))
 
 
 def build_grids(build, cells, eta, beta, probabilities, max_index=refine.MAX_INDEX):
@@ -642,7 +661,8 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
     used_probabilities = {cell: outcome[2] for cell, outcome in zip(cells, outcomes)}
     reports = {cell: outcome[3] for cell, outcome in zip(cells, outcomes)}
     grids = {cell: build.grid_record(cell) for cell in cells}
-    comment = aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, used_probabilities, instances, grids, command)
+    comment = aged_comment(age, percentile, eta, beta, seed, samples, vtp_nom, used_probabilities, instances, grids, command,
+                           records)
     settings = {"eta_years": eta, "beta": beta, "seed": seed, "samples": samples}
     return write_aged(build, age, percentile, header, records, comment, reports, settings)
 
@@ -661,6 +681,13 @@ def write_aged(build, age, percentile, header, records, comment, reports, settin
     return write_library(path, name, header, records, comment)
 
 
+def readback_arcs(arc_list):
+    """The arcs as the read-back takes them: plain records, so it needs none of futlib's arc code."""
+    return [{"name": arc.name, "pin": arc.output, "related_pin": arc.related_pin, "when": arc.when,
+             "rows": len(arc.slews), "columns": len(arc.loads), "timing_type": arc.timing_type,
+             "tables": list(arc.tables())} for arc in arc_list]
+
+
 def run_readback(build, cell, age, percentile):
     """Run the read-back check of one cell of an aged library, with q taken from the caller.
 
@@ -668,8 +695,7 @@ def run_readback(build, cell, age, percentile):
     that the build's records give now, so the expected hashes go with it.
     """
     arc_list = build.arcs(cell)
-    arcs = [{"name": arc.name, "pin": arc.output, "related_pin": arc.related_pin, "when": arc.when,
-             "rows": len(arc.slews), "columns": len(arc.loads)} for arc in arc_list]
+    arcs = readback_arcs(arc_list)
     corner = aged_corner(age, percentile)
     lib_path = build.root / "lib" / corner / f"{aged_library_name(age, percentile)}.lib"
     entry, run_dir, shift_record, instance_dir = cell_runs(build, reduce_record(build, age, percentile), cell)

@@ -20,6 +20,8 @@ STEP_FRACTION = 0.05
 RAMP_STEPS = 6
 # Window limit in spans: a correct plan stays within 6 (1.5 on four transitions), and the CI and grid builds reached 4.08
 PLAN_SPAN_LIMIT = 8.0
+# Share of a released output's 20-80% slew in which it moves its first tenth of the supply, ln(1/0.9) / ln(4)
+DISABLE_STEP_SHARE = 0.076
 # Points of a whole-grid deck; the split follows the grid alone, so a block hashes alike on every host
 BLOCK_POINTS = 48
 KIT_TOKEN = "$PDK_ROOT"
@@ -61,9 +63,9 @@ def grid(arc, time_scale=1e-9, cap_scale=1e-12):
             for i, slew in enumerate(arc.slews) for j, load in enumerate(arc.loads)]
 
 
-def probe_plan(slew, load, limits):
+def probe_plan(slew, load, limits, per_farad=PROBE_SETTLE_PER_FARAD):
     ramp = full_ramp(slew, limits)
-    settle = PROBE_SETTLE + PROBE_SETTLE_PER_FARAD * load + 3 * ramp
+    settle = PROBE_SETTLE + per_farad * load + 3 * ramp
     t_second = T0 + ramp + settle
     tstop = t_second + ramp + settle
     return {"slew": slew, "load": load, "t0": T0, "ramp": ramp, "t_second": t_second, "tstop": tstop,
@@ -89,21 +91,24 @@ def window_problem(plan, delays, transitions):
     return None
 
 
-def measured_plan(slew, load, limits, delays, transitions, long_tail=False, name="point"):
+def measured_plan(slew, load, limits, delays, transitions, long_tail=False, name="point", separate=False, steps=None):
     """Windows and step of a point, from the fresh cell's delays and transitions.
 
     Each window is the fresh edge stretched by WINDOW_MARGIN, so an aged sample
-    that is up to half again as slow still crosses inside it. A plan whose
-    windows are out of proportion to its edges is refused before any run.
+    that is up to half again as slow still crosses inside it. The first edge
+    settles before the second, unless separate puts each in a transient of its
+    own. steps, where given, are the edge times that set the time step in
+    place of the transitions. A plan whose windows are out of proportion to
+    its edges is refused before any run.
     """
     ramp = full_ramp(slew, limits)
-    first = ramp / 2 + max(delays[0], 0.0) + SETTLE_TRANSITIONS * transitions[0]
+    first = ramp / 2 + max(delays[0], 0.0) + (1.0 if separate else SETTLE_TRANSITIONS) * transitions[0]
     tail = SETTLE_TRANSITIONS if long_tail else 1.0
     second = ramp / 2 + max(delays[1], 0.0) + tail * transitions[1]
     t_second = T0 + max(WINDOW_MARGIN * first, 1.2 * ramp)
     tstop = t_second + max(WINDOW_MARGIN * second, 1.2 * ramp)
     # The ramp is piecewise linear, so a few steps cover it; the output edges set the step
-    tmax = min(STEP_FRACTION * min(transitions[0], transitions[1]), ramp / RAMP_STEPS)
+    tmax = min(STEP_FRACTION * min(steps or transitions), ramp / RAMP_STEPS)
     plan = {"slew": slew, "load": load, "t0": T0, "ramp": ramp, "t_second": t_second, "tstop": tstop, "tmax": tmax}
 
     # Refuse a runaway plan
@@ -114,34 +119,80 @@ def measured_plan(slew, load, limits, delays, transitions, long_tail=False, name
 
 
 def capacitance_points(arc_list):
-    """One point a related pin where the input charge is integrated: its first arc, mid grid."""
+    """One point a related pin where the input charge is integrated: its first combinational arc, mid grid.
+
+    A pin with three-state arcs alone gets a charge point of its own (arcs.charge_points).
+    """
     chosen = {}
     for arc in arc_list:
+        if arc.three_state:
+            continue
         if arc.related_pin not in chosen:
             chosen[arc.related_pin] = (arc.name, len(arc.slews) // 2, len(arc.loads) // 2)
     return chosen
 
 
 def grid_points(arc_list):
-    """Every grid point of every arc as (arc, key, slew, load), and the keys of charge points."""
+    """Every grid point of every arc as (arc, key, slew, load), and the keys of charge points.
+
+    The charge points of three-state arcs follow the arcs.
+    """
     cap = capacitance_points(arc_list)
     points, charge = [], set()
     for arc in arc_list:
         for i, j, slew, load in grid(arc):
             key = f"{arc.name}/{i}/{j}"
-            if cap[arc.related_pin] == (arc.name, i, j):
+            if cap.get(arc.related_pin) == (arc.name, i, j):
                 charge.add(key)
             points.append((arc, key, slew, load))
+    for probe in arcs_module.charge_points(arc_list):
+        key = f"{probe.name}/0/0"
+        charge.add(key)
+        points.append((probe, key, probe.slew * 1e-9, probe.load * 1e-12))
     return points, charge
+
+
+def probe_settling(arc):
+    """Settling time of a probe per farad of load.
+
+    A released output reaches 80% of its swing about ln 5 R C after the pull
+    takes over, 32 ns/pF at 20 kohm, so a disable probe waits two R C a farad.
+    """
+    if arc.timing_type == "three_state_disable":
+        return max(PROBE_SETTLE_PER_FARAD, 2 * spice.PULL_RESISTANCE)
+    return PROBE_SETTLE_PER_FARAD
 
 
 def schedule(points, plans=None, limits=None):
     """Every (arc, plan) of a run in measurement order, with their keys."""
     order, keys = [], []
     for arc, key, slew, load in points:
-        order.append((arc, plans[key] if plans else probe_plan(slew, load, limits)))
+        order.append((arc, plans[key] if plans else probe_plan(slew, load, limits, probe_settling(arc))))
         keys.append(key)
     return order, keys
+
+
+def _switched(run, arc, index, edge_number, output_edge, limits, vdd):
+    """True when an edge whose measurement failed did move its output past the measured level.
+
+    A combinational edge switched if the output began on one side of the
+    delay threshold and settled on the other. A three-state edge starts in its
+    own transient, and a disable edge's level is its share of the supply away
+    from where the output was driven.
+    """
+    rising = output_edge == "rise"
+    after = run.value(f"v{edge_number}_{index}")
+    if arc.three_state:
+        before = run.value(f"b{edge_number}_{index}")
+    else:
+        before = run.value(f"v{edge_number - 1}_{index}")
+    if arc.timing_type == "three_state_disable":
+        threshold = before + (spice.DISABLE_SHARE * vdd if rising else -spice.DISABLE_SHARE * vdd)
+    else:
+        threshold = limits["output"] * vdd
+    started = before < threshold if rising else before > threshold
+    settled = after > threshold if rising else after < threshold
+    return started and settled
 
 
 def parse_points(run, order, keys, charge, limits, vdd=spice.VDD):
@@ -149,26 +200,23 @@ def parse_points(run, order, keys, charge, limits, vdd=spice.VDD):
 
     charge holds the indices of the points whose input charge was integrated.
     """
-    threshold = limits["output"] * vdd
     points, non_switching = {}, []
     for index, ((arc, point), key) in enumerate(zip(order, keys)):
-        edges = arc.edges()
         entry = {}
+        if arc.timing_type == "capacitance":
+            edges = ()
+        else:
+            edges = arc.edges()
         for edge_number, (delay_table, transition_table, output_edge) in enumerate(edges, start=1):
             delay_name, slew_name = f"d{edge_number}_{index}", f"s{edge_number}_{index}"
-            if delay_name in run.failed or slew_name in run.failed:
-                # the edge switched only if the output began on one side of the threshold and settled on the other
-                before = run.value(f"v{edge_number - 1}_{index}")
-                after = run.value(f"v{edge_number}_{index}")
-                rising = output_edge == "rise"
-                started = before < threshold if rising else before > threshold
-                settled = after > threshold if rising else after < threshold
-                if started and settled:
+            if delay_name in run.failed or (transition_table and slew_name in run.failed):
+                if _switched(run, arc, index, edge_number, output_edge, limits, vdd):
                     raise CharacteriseError(f"{run.deck}: {arc.name} point {key} crossed but was not measured")
                 non_switching.append(f"{key}/{output_edge}")
                 continue
             entry[delay_table] = run.value(delay_name)
-            entry[transition_table] = run.value(slew_name) / limits["derate"]
+            if transition_table:
+                entry[transition_table] = run.value(slew_name) / limits["derate"]
         if index in charge:
             rising_charge = run.value(f"q1_{index}")
             falling_charge = run.value(f"q2_{index}")
@@ -182,10 +230,12 @@ def deck_for(cell_record, netlist_path, text, order, charge, label, limits, run_
     folder, so a copy of the build folder keeps its deck hashes."""
     inputs = arcs_module.input_pins(cell_record)
     outputs = [pin["name"] for pin in cell_record["pins"] if pin["direction"] in ("output", "inout")]
+    three_state = [pin["name"] for pin in cell_record["pins"] if pin.get("three_state")]
     relative = os.path.relpath(Path(netlist_path).resolve(), Path(run_dir).resolve())
     return spice.characterisation_deck(
         cell_record["name"], cell_record["ports"], relative, order, inputs, outputs, label,
-        thresholds=limits, special_nfet=spice.needs_special_nfet(text), charge_points=charge)
+        thresholds=limits, special_nfet=spice.needs_special_nfet(text), charge_points=charge,
+        three_state_outputs=three_state)
 
 
 def digest(*texts):
@@ -382,18 +432,30 @@ def not_switching(result, shown=4):
     return f"{result['label']} of {result['cell']} did not switch at {listed} (arc/row/column/output edge)"
 
 
+def point_plan(arc, slew, load, limits, entry, long_tail=False, name="point"):
+    """Windows and step of one point of an arc, from its delays and transitions in entry (seconds)."""
+    first, second = arc.edges()
+    delays = (entry[first[0]], entry[second[0]])
+    transitions = (entry[first[1]], entry[second[1]])
+    steps = None
+    if arc.timing_type == "three_state_disable":
+        # The pull's slew is slow, but the delay ends on the first tenth of the swing, so that sets the step
+        steps = tuple(DISABLE_STEP_SHARE * transition for transition in transitions)
+    return measured_plan(slew, load, limits, delays, transitions, long_tail=long_tail, name=name,
+                         separate=arc.three_state, steps=steps)
+
+
 def plans_from_probe(points, probe, limits, charge=()):
     """Measured windows and steps of every point, from a probe run of the fresh cell."""
     if probe["non_switching"]:
         raise CharacteriseError(not_switching(probe))
     plans = {}
     for arc, key, slew, load in points:
-        first, second = arc.edges()
-        entry = probe["points"][key]
-        delays = (entry[first[0]], entry[second[0]])
-        transitions = (entry[first[1]], entry[second[1]])
-        plans[key] = measured_plan(slew, load, limits, delays, transitions, long_tail=key in charge,
-                                   name=f"{probe['cell']} point {key}")
+        if arc.timing_type == "capacitance":
+            plans[key] = probe_plan(slew, load, limits)
+            continue
+        plans[key] = point_plan(arc, slew, load, limits, probe["points"][key], long_tail=key in charge,
+                                name=f"{probe['cell']} point {key}")
     return plans
 
 
@@ -484,16 +546,33 @@ def _points_task(arguments):
     return result, probe["core_seconds"] + result["core_seconds"]
 
 
-def measure_chain(cell_record, netlist_path, run_dir, points, limits):
-    """Chain: delays and transitions at arbitrary points, probed then measured, one task a block."""
-    tasks = [(cell_record, str(netlist_path), str(block_folder(run_dir, number)), block, limits)
+def _planned_task(arguments):
+    result = characterise(*arguments)
+    return result, result["core_seconds"]
+
+
+def planned_chain(cell_record, netlist_path, run_dir, points, limits, plans):
+    """Chain: delays and transitions at arbitrary points on plans given, one task a block."""
+    tasks = [(cell_record, str(netlist_path), str(block_folder(run_dir, number)), block, limits,
+              {key: plans[key] for _, key, _, _ in block}, (), "planned")
              for number, block in enumerate(blocks(points))]
+    return (yield from _gather(tasks, _planned_task))
+
+
+def _gather(tasks, function):
     measured, non_switching, core_seconds = {}, [], 0.0
-    for result, seconds in (yield workers.Batch(_points_task, tasks, "decks")):
+    for result, seconds in (yield workers.Batch(function, tasks, "decks")):
         measured.update(result["points"])
         non_switching += result["non_switching"]
         core_seconds += seconds
     return measured, non_switching, core_seconds
+
+
+def measure_chain(cell_record, netlist_path, run_dir, points, limits):
+    """Chain: delays and transitions at arbitrary points, probed then measured, one task a block."""
+    tasks = [(cell_record, str(netlist_path), str(block_folder(run_dir, number)), block, limits)
+             for number, block in enumerate(blocks(points))]
+    return (yield from _gather(tasks, _points_task))
 
 
 def measure_points(cell_record, netlist_path, run_dir, points, limits, jobs=None):

@@ -78,7 +78,7 @@ def bound_ns(simulated):
 
 
 def library_arcs(lib_path, cell):
-    """{(pin, related_pin, when): (timing_sense, {table: (index_1, index_2, values)})} of one written cell."""
+    """{(pin, related_pin, when, timing_type): (timing_sense, {table: (index_1, index_2, values)})} of one written cell."""
     path = Path(lib_path)
     if not path.is_file():
         raise PlaybackError(f"library missing: {path}")
@@ -94,7 +94,9 @@ def library_arcs(lib_path, cell):
         pin_name = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
             when = timing.get("when")
-            key = (pin_name, str(timing["related_pin"]).strip('"'), str(when).strip('"') if when is not None else None)
+            timing_type = str(timing.get("timing_type") or "combinational").strip('"')
+            key = (pin_name, str(timing["related_pin"]).strip('"'), str(when).strip('"') if when is not None else None,
+                   timing_type)
             if key in found:
                 raise PlaybackError(f"{cell} {key}: written twice")
             tables = {}
@@ -131,7 +133,7 @@ def compare(cell, arc_list, written, measured, points):
     """One row per arc, table and unseen point, each judged against the library's lookup."""
     rows = []
     for arc in arc_list:
-        key = (arc.output, arc.related_pin, arc.when)
+        key = (arc.output, arc.related_pin, arc.when, arc.timing_type)
         if key not in written:
             raise PlaybackError(f"{cell}: the library has no arc {key}")
         sense, tables = written[key]
@@ -142,15 +144,47 @@ def compare(cell, arc_list, written, measured, points):
             if point_key not in measured:
                 raise PlaybackError(f"{cell}: playback point {point_key} was not measured")
             entry = measured[point_key]
-            for table in TABLES:
+            for table in arc.tables():
+                if table not in tables:
+                    raise PlaybackError(f"{cell} {arc.name}: the library has no {table}")
                 if table not in entry:
                     raise PlaybackError(f"{cell}: playback point {point_key} has no {table}")
                 rows.append(judge(cell, arc, table, slew_ns, load_pf, library_value(tables[table], table, slew_ns, load_pf),
                                   entry[table] * 1e9))
-    extra = sorted(set(written) - {(arc.output, arc.related_pin, arc.when) for arc in arc_list}, key=str)
+    extra = sorted(set(written) - {(arc.output, arc.related_pin, arc.when, arc.timing_type) for arc in arc_list}, key=str)
     if extra:
         raise PlaybackError(f"{cell}: the library holds arcs that futlib did not measure: {extra[:3]}")
     return rows
+
+
+def library_plans(cell, arc_list, written, chosen, limits):
+    """Windows and steps of every unseen point, from the library's own lookup there.
+
+    The windows hold half again the looked-up edges, as a probe's would, so a
+    library far from the netlist shows up as an edge that did not switch.
+    """
+    plans = {}
+    for arc in arc_list:
+        key = (arc.output, arc.related_pin, arc.when, arc.timing_type)
+        if key not in written:
+            raise PlaybackError(f"{cell}: the library has no arc {key}")
+        tables = written[key][1]
+        for slew_ns, load_pf in chosen[arc.name]:
+            entry = {}
+            for table in arc.tables():
+                if table not in tables:
+                    raise PlaybackError(f"{cell} {arc.name}: the library has no {table}")
+                entry[table] = lookup.interpolate(*tables[table], slew_ns, load_pf) * 1e-9
+                if table.endswith("_transition") and not entry[table] > 0:
+                    raise PlaybackError(f"{cell} {arc.name}: the library's {table} at {slew_ns} ns, {load_pf} pF is "
+                                        f"{entry[table] * 1e9:.6g} ns, which plans no window")
+            point_key = f"{arc.name}/s{slew_ns:.6e}/l{load_pf:.6e}"
+            try:
+                plans[point_key] = montecarlo.point_plan(arc, slew_ns * 1e-9, load_pf * 1e-12, limits, entry,
+                                                         name=f"{cell} playback point {point_key}")
+            except montecarlo.CharacteriseError as error:
+                raise PlaybackError(str(error)) from error
+    return plans
 
 
 def play(cell_record, arc_list, lib_path, netlist_path, limits, run_dir):
@@ -162,7 +196,9 @@ def play(cell_record, arc_list, lib_path, netlist_path, limits, run_dir):
         chosen[arc.name] = unseen_points(list(arc.slews), list(arc.loads))
         for slew_ns, load_pf in chosen[arc.name]:
             wanted.append((arc, f"{arc.name}/s{slew_ns:.6e}/l{load_pf:.6e}", slew_ns * 1e-9, load_pf * 1e-12))
-    measured, non_switching, core_seconds = yield from montecarlo.measure_chain(cell_record, netlist_path, run_dir, wanted, limits)
+    plans = library_plans(cell, arc_list, written, chosen, limits)
+    measured, non_switching, core_seconds = yield from montecarlo.planned_chain(cell_record, netlist_path, run_dir, wanted,
+                                                                                limits, plans)
     if non_switching:
         raise PlaybackError(f"{cell}: playback did not switch at {non_switching[:4]}")
     return compare(cell, arc_list, written, measured, chosen), core_seconds

@@ -10,6 +10,9 @@ from . import netlist
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGE_TABLES = (("rise", ("cell_rise", "rise_transition")), ("fall", ("cell_fall", "fall_transition")))
+THREE_STATE_TYPES = ("three_state_enable", "three_state_disable")
+# OpenSTA warns of a disable group without transitions, so every arc holds all four tables
+WRITTEN_TABLES = {"combinational": set(TABLES), "three_state_enable": set(TABLES), "three_state_disable": set(TABLES)}
 MATCH_NS = 5e-6
 BOUND_FRACTION = 0.05
 BOUND_FLOOR = 2e-12
@@ -68,10 +71,35 @@ def _read_text(path, what):
     return path.read_text()
 
 
+# Arcs
+
+def _timing_type(arc):
+    timing_type = arc.get("timing_type", "combinational")
+    if timing_type not in WRITTEN_TABLES:
+        raise ReadbackError(f"{arc['name']}: read-back of {timing_type} arcs is not built")
+    return timing_type
+
+
+def _arc_tables(arc):
+    """The tables of an arc's timing type, in TABLES order, after checking that its record lists exactly them."""
+    names = arc.get("tables", TABLES)
+    if isinstance(names, str) or not names or any(name not in TABLES for name in names) or len(set(names)) != len(names):
+        raise ReadbackError(f"{arc['name']}: tables {names!r} are not a list of distinct NLDM tables")
+    timing_type = _timing_type(arc)
+    if set(names) != WRITTEN_TABLES[timing_type]:
+        raise ReadbackError(f"{arc['name']}: its record lists {sorted(names)}, "
+                            f"a {timing_type} arc holds {sorted(WRITTEN_TABLES[timing_type])}")
+    return tuple(name for name in TABLES if name in names)
+
+
+def _edge(table):
+    return next(edge for edge, names in EDGE_TABLES if table in names)
+
+
 # Library and instance tables
 
 def library_tables(lib_path, cell):
-    """{(pin, related_pin, when): {table: rows in ns}} of one cell of a written library."""
+    """{(pin, related_pin, when, timing_type): {table: rows in ns}} of one cell of a written library."""
     path = Path(lib_path)
     if not path.is_file():
         raise ReadbackError(f"library missing: {path}")
@@ -87,13 +115,23 @@ def library_tables(lib_path, cell):
         pin_name = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
             when = timing.get("when")
-            key = (pin_name, str(timing["related_pin"]).strip('"'), str(when).strip('"') if when is not None else None)
+            timing_type = str(timing.get("timing_type") or "combinational").strip('"')
+            key = (pin_name, str(timing["related_pin"]).strip('"'), str(when).strip('"') if when is not None else None,
+                   timing_type)
+            if timing_type not in WRITTEN_TABLES:
+                raise ReadbackError(f"{cell} {key}: read-back of {timing_type} arcs is not built")
+            if key in found:
+                raise ReadbackError(f"{cell} {key}: written twice")
             tables = {}
             for name in TABLES:
                 groups_of = timing.get_groups(name)
-                if len(groups_of) != 1:
+                if len(groups_of) > 1:
                     raise ReadbackError(f"{cell} {key}: {len(groups_of)} {name} tables")
-                tables[name] = groups_of[0].get_array("values").tolist()
+                if groups_of:
+                    tables[name] = groups_of[0].get_array("values").tolist()
+            if set(tables) != WRITTEN_TABLES[timing_type]:
+                raise ReadbackError(f"{cell} {key}: the library holds {sorted(tables)}, "
+                                    f"a {timing_type} arc holds {sorted(WRITTEN_TABLES[timing_type])}")
             found[key] = tables
     if not found:
         raise ReadbackError(f"{cell} has no timing arcs in {path}")
@@ -105,9 +143,11 @@ def sample_tables(result, arcs, where="result"):
     points = _field(result, "points", where)
     tables = {}
     for arc in arcs:
-        key = (arc["pin"], arc["related_pin"], arc["when"])
+        key = (arc["pin"], arc["related_pin"], arc["when"], _timing_type(arc))
+        if key in tables:
+            raise ReadbackError(f"{where}: two arcs are listed as {key}")
         tables[key] = {}
-        for name in TABLES:
+        for name in _arc_tables(arc):
             rows = []
             for i in range(arc["rows"]):
                 row = []
@@ -124,7 +164,9 @@ def same_tables(first, second):
     if set(first) != set(second):
         return False
     for key in first:
-        for name in TABLES:
+        if set(first[key]) != set(second[key]):
+            raise ReadbackError(f"{key}: the library holds {sorted(first[key])}, the stored grid {sorted(second[key])}")
+        for name in first[key]:
             shape_a = [len(row) for row in first[key][name]]
             shape_b = [len(row) for row in second[key][name]]
             if shape_a != shape_b:
@@ -218,35 +260,43 @@ def _ranking_points(samples, arcs):
     return by_arc
 
 
-def _fresh_result(path, by_arc, expected=None):
+def _fresh_result(path, by_arc, arcs, expected=None):
     fresh = _made_by(_load(path), expected, path)
     points = _field(fresh, "points", path)
     if _field(fresh, "non_switching", path):
         raise ReadbackError(f"{path}: the fresh cell did not switch at {fresh['non_switching'][:4]}")
-    for keys in by_arc.values():
+    held = {arc["name"]: _arc_tables(arc) for arc in arcs}
+    for arc, keys in by_arc.items():
         for key in keys:
             entry = _field(points, key, path)
-            for name in TABLES:
+            for name in held[arc]:
                 _number(_field(entry, name, f"{path} {key}"), f"{path} {key} {name}")
     return fresh
 
 
 # Groups, statistics and ranks
 
+def _group_key(arc):
+    """Group of an arc: its output and related pin, and for a three-state arc also its timing type."""
+    timing_type = _timing_type(arc)
+    if timing_type in THREE_STATE_TYPES:
+        return (arc["pin"], arc["related_pin"], timing_type), f"{arc['pin']} {arc['related_pin']} {timing_type}"
+    return (arc["pin"], arc["related_pin"]), f"{arc['pin']} {arc['related_pin']}"
+
+
 def arc_groups(arcs):
-    """Rise and fall group of each output pin and related pin, in the order of their first arc."""
-    keys = []
+    """Rise and fall group of each group key, in the order of its first arc, with the edge's tables of its timing type."""
+    found = {}
     for arc in arcs:
-        if arc.get("timing_type", "combinational") != "combinational":
-            raise ReadbackError(f"{arc['name']}: read-back of {arc['timing_type']} arcs is not built")
-        key = (arc["pin"], arc["related_pin"])
-        if key not in keys:
-            keys.append(key)
+        key, label = _group_key(arc)
+        found.setdefault(key, (label, []))[1].append(arc)
     groups = []
-    for pin, related in keys:
-        members = [arc["name"] for arc in arcs if (arc["pin"], arc["related_pin"]) == (pin, related)]
-        for edge, tables in EDGE_TABLES:
-            groups.append({"name": f"{pin} {related} {edge}", "arcs": members, "tables": tables})
+    for label, members in found.values():
+        # Members share a timing type, so they hold the same tables
+        held = {_arc_tables(arc) for arc in members}.pop()
+        for edge, names in EDGE_TABLES:
+            groups.append({"name": f"{label} {edge}", "arcs": [arc["name"] for arc in members],
+                           "tables": tuple(name for name in names if name in held)})
     return groups
 
 
@@ -317,8 +367,7 @@ def _entry(result, key, table, where):
     entry = _field(result["points"], key, where)
     if table in entry:
         return entry[table]
-    edge = "rise" if table in EDGE_TABLES[0][1] else "fall"
-    if f"{key}/{edge}" not in result["non_switching"]:
+    if f"{key}/{_edge(table)}" not in result["non_switching"]:
         raise ReadbackError(f"{where} has no {table} at {key}")
     return math.inf
 
@@ -431,7 +480,10 @@ def written_shifts(text, devices, where):
 def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_path, arcs, expected=None):
     """Redo the groups, ranks, slopes and repair of a percentile library and compare every written PMOS shift.
 
-    arcs lists {name, pin, related_pin, when, rows, columns} of the cell.
+    arcs lists {name, pin, related_pin, when, rows, columns, timing_type, tables}
+    of the cell. timing_type defaults to combinational. tables defaults to the
+    four NLDM tables, and a record whose tables differ from those of its timing type
+    is refused.
     expected, when given, holds the deck hash that each stored result must
     carry ({"samples": [...], "instance": ..., "fresh": ...}). Returns
     {"groups": [...], "moves": [...], "predicted_worst": bounds, "devices": [...]},
@@ -463,7 +515,7 @@ def check(lib_path, cell, percentile, run_dir, fresh_dir, instance_dir, netlist_
         raise ReadbackError(f"{cell}: {len(hashes)} expected sample hashes for {count} samples")
     samples = _sample_results(run_dir, count, hashes)
     by_arc = _ranking_points(samples, arcs)
-    fresh = _fresh_result(Path(fresh_dir) / "result.json", by_arc, expected.get("fresh"))
+    fresh = _fresh_result(Path(fresh_dir) / "result.json", by_arc, arcs, expected.get("fresh"))
 
     # rank each group
     groups = arc_groups(arcs)

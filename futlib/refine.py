@@ -10,7 +10,6 @@ RELATIVE = 0.03
 ABSOLUTE = 1.2e-12
 MAX_INDEX = 16
 MAX_ROUNDS = 4
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def midpoints(values):
@@ -79,7 +78,7 @@ def interval_errors(arc_list, slews, loads, values):
         checked.append((error, misses(simulated, interpolated), arc.name, table, slew, load, ratio))
 
     for arc in arc_list:
-        for table in TABLES:
+        for table in arc.tables():
             def at(slew, load):
                 return measured_value(values, arc, slew, load, table)
 

@@ -232,22 +232,134 @@ def constant_pulse(level):
     return f"[ {level:g} {level:g} 0 1p 1p 1 2 ]"
 
 
-def point_block(index, point, arc, inputs, vdd, thresholds, charge=False):
-    """The control lines of one grid point: both input edges in one transient.
+# Three-state outputs
+PULL_RESISTANCE = 20e3
+# A disable delay ends where the output has moved this share of the supply from its driven level
+DISABLE_SHARE = 0.1
+PULL_OFF = 1e12
+HOLD_MODEL = ".model futlib_hold sw vt=0.5 vh=0.1 ron=1 roff=1e12"
 
-    thresholds are the kit header's, as montecarlo.thresholds gives them.
-    """
+
+def three_state_elements(output):
+    """A hold source behind a switch and a pull resistor on a three-state output, both idle."""
+    name = node(output)
+    return [f"V_hold_{name} hold_{name} 0 pulse(0 0 0 1p 1p 1 2)",
+            f"V_holdon_{name} holdon_{name} 0 pulse(0 0 0 1p 1p 1 2)",
+            f"S_hold_{name} {name} hold_{name} holdon_{name} 0 futlib_hold",
+            f"V_pull_{name} pull_{name} 0 0",
+            f"R_pull_{name} {name} pull_{name} {PULL_OFF:g}"]
+
+
+def idle_lines(outputs):
+    """Lines that open every hold switch and turn every pull off, for a point that uses neither."""
+    lines = []
+    for output in outputs:
+        name = node(output)
+        lines += [f"alter @v_holdon_{name}[pulse] = {constant_pulse(0.0)}", f"alter r_pull_{name} = {PULL_OFF:g}"]
+    return lines
+
+
+def _side_lines(inputs, skip, levels, vdd):
+    return [f"alter @v_{node(pin)}[pulse] = {constant_pulse(vdd if levels[pin] else 0.0)}" for pin in inputs if pin != skip]
+
+
+def _check_thresholds(index, arc, thresholds):
     missing = [name for name in ("lower", "upper", "input", "output") if (thresholds or {}).get(name) is None]
     if missing:
         raise SpiceError(f"point {index} of {arc.name} has no {', '.join(missing)} threshold from the kit header")
+
+
+def _check_plan(index, arc, point):
+    if point["ramp"] <= 0 or point["tmax"] <= 0 or point["t_second"] <= point["t0"] + point["ramp"] or point["tstop"] <= point["t_second"] + point["ramp"]:
+        raise SpiceError(f"point {index} of {arc.name} has an impossible time plan: {point}")
+
+
+def three_state_block(index, point, arc, inputs, vdd, thresholds, three_state_outputs=()):
+    """The control lines of one three-state grid point: a transient for each output edge.
+
+    Enable starts the output at the opposite rail through the hold switch,
+    which opens at time zero as .ic would release it. Disable pulls the
+    output towards the opposite rail and ends where it has moved
+    DISABLE_SHARE of the supply from the level it was driven to.
+    """
+    _check_thresholds(index, arc, thresholds)
+    _check_plan(index, arc, point)
+    name, low, high = node(arc.output), thresholds["lower"] * vdd, thresholds["upper"] * vdd
+    falling = arc.related_edge() == "fall"
+    pulse = (f"[ {vdd:g} 0 {format_time(point['t0'])} {format_time(point['ramp'])} {format_time(point['ramp'])} 1 2 ]" if falling
+             else f"[ 0 {vdd:g} {format_time(point['t0'])} {format_time(point['ramp'])} {format_time(point['ramp'])} 1 2 ]")
+    others = [output for output in three_state_outputs if output != arc.output]
+    windows = (point["t_second"] - point["t0"], point["tstop"] - point["t_second"])
+    sections = []
+    for number, ((_, transition, output_edge), levels, window) in enumerate(zip(arc.edges(), arc.sides, windows), start=1):
+        rising = output_edge == "rise"
+        enable = arc.timing_type == "three_state_enable"
+        slew = (f"meas tran s{number}_{index} trig v({name}) val={low if rising else high:g} {output_edge}=1 "
+                f"targ v({name}) val={high if rising else low:g} {output_edge}=1")
+        if enable:
+            measure = [f"meas tran d{number}_{index} trig v({node(arc.related_pin)}) val={thresholds['input'] * vdd:g} "
+                       f"{'fall' if falling else 'rise'}=1 targ v({name}) val={thresholds['output'] * vdd:g} {output_edge}=1",
+                       slew]
+        else:
+            # The released output's slew is the pull's, taken at the library's slew thresholds
+            target = f"t{number}_{index}"
+            measure = [f"let {target} = b{number}_{index} {'+' if rising else '-'} {DISABLE_SHARE * vdd:g}",
+                       f"meas tran d{number}_{index} trig v({node(arc.related_pin)}) val={thresholds['input'] * vdd:g} "
+                       f"{'fall' if falling else 'rise'}=1 targ v({name}) val=$&{target} {output_edge}=1",
+                       slew]
+        sections.append(template("three_state_edge.sp").substitute(
+            driver=f"v_{node(arc.related_pin)}", pulse=pulse,
+            side="\n".join(_side_lines(inputs, arc.related_pin, dict(levels), vdd) + idle_lines(others)),
+            hold_control=f"v_holdon_{name}", hold=("[ 1 0 0 1p 1p 1 2 ]" if enable else constant_pulse(0.0)),
+            hold_source=f"v_hold_{name}", hold_level=constant_pulse(0.0 if rising else vdd),
+            pull_source=f"v_pull_{name}", pull_level=f"{0.0 if enable or not rising else vdd:g}",
+            pull_name=f"r_pull_{name}", pull=f"{PULL_OFF if enable else PULL_RESISTANCE:g}",
+            tstep=format_time(point["tmax"]), tstop=format_time(point["t0"] + window), tmax=format_time(point["tmax"]),
+            edge=number, index=index, output=name, t0=format_time(point["t0"]), measure="\n".join(measure),
+            t_last=format_time(point["t0"] + window - point["tmax"])).rstrip("\n"))
+    return template("three_state.sp").substitute(
+        index=index, arc=arc.name, slew_ns=f"{point['slew'] * 1e9:.7g}", load_pf=f"{point['load'] * 1e12:.7g}",
+        load_name=f"c_{name}", load=format_cap(point["load"]), first=sections[0], second=sections[1])
+
+
+def charge_block(index, point, probe, inputs, vdd, three_state_outputs=()):
+    """The control lines of a charge point: the pin ramps up and down, an output through its hold switch with the driver off."""
+    _check_plan(index, probe, point)
+    levels = dict(probe.side)
+    skip = probe.pin if probe.direction == "input" else None
+    missing = [pin for pin in inputs if pin != skip and pin not in levels]
+    if missing:
+        raise SpiceError(f"point {index} of {probe.name} sets no level for {', '.join(missing)}")
+    output = node(probe.output)
+    fields = dict(index=index, arc=probe.name, slew_ns=f"{point['slew'] * 1e9:.7g}", load_pf=f"{point['load'] * 1e12:.7g}",
+                  vdd=f"{vdd:g}", load_name=f"c_{output}", t0=format_time(point["t0"]), ramp=format_time(point["ramp"]),
+                  width=format_time(point["t_second"] - point["t0"] - point["ramp"]), tstep=format_time(point["tmax"]),
+                  tstop=format_time(point["tstop"]), tmax=format_time(point["tmax"]), t_second=format_time(point["t_second"]))
+    if probe.direction == "input":
+        return template("input_charge.sp").substitute(
+            fields, input=node(probe.pin), driver=f"v_{node(probe.pin)}", load=format_cap(point["load"]),
+            side="\n".join(_side_lines(inputs, probe.pin, levels, vdd) + idle_lines(three_state_outputs)))
+    others = [name for name in three_state_outputs if name != probe.output]
+    return template("capacitance.sp").substitute(
+        fields, output=output, side="\n".join(_side_lines(inputs, None, levels, vdd) + idle_lines(others)),
+        pull_name=f"r_pull_{output}", pull_off=f"{PULL_OFF:g}", hold_control=f"v_holdon_{output}",
+        hold_source=f"v_hold_{output}")
+
+
+def point_block(index, point, arc, inputs, vdd, thresholds, charge=False, three_state_outputs=()):
+    """The control lines of one grid point: both input edges in one transient.
+
+    thresholds are the kit header's, as montecarlo.thresholds gives them.
+    Three-state arcs and output capacitances take blocks of their own.
+    """
+    if arc.timing_type == "capacitance":
+        return charge_block(index, point, arc, inputs, vdd, three_state_outputs)
+    if arc.three_state:
+        return three_state_block(index, point, arc, inputs, vdd, thresholds, three_state_outputs)
+    _check_thresholds(index, arc, thresholds)
     rising_first = arc.edges()[0][2] == "rise"
     low, high = thresholds["lower"] * vdd, thresholds["upper"] * vdd
-    side_levels = dict(arc.state.side)
-    side = []
-    for pin in inputs:
-        if pin == arc.related_pin:
-            continue
-        side.append(f"alter @v_{node(pin)}[pulse] = {constant_pulse(vdd if side_levels[pin] else 0.0)}")
+    side = _side_lines(inputs, arc.related_pin, dict(arc.state.side), vdd) + idle_lines(three_state_outputs)
     fields = {
         "index": index,
         "arc": arc.name,
@@ -283,25 +395,31 @@ def point_block(index, point, arc, inputs, vdd, thresholds, charge=False):
             f"meas tran q1_{index} integ i(v_{node(arc.related_pin)}) from={format_time(point['t0'])} to={format_time(point['t_second'])}",
             f"meas tran q2_{index} integ i(v_{node(arc.related_pin)}) from={format_time(point['t_second'])} to={format_time(point['tstop'])}",
         ])
-    if point["ramp"] <= 0 or point["tmax"] <= 0 or point["t_second"] <= point["t0"] + point["ramp"] or point["tstop"] <= point["t_second"] + point["ramp"]:
-        raise SpiceError(f"point {index} of {arc.name} has an impossible time plan: {point}")
+    _check_plan(index, arc, point)
     return template("point.sp").substitute(fields)
 
 
 def characterisation_deck(cell, ports, netlist_path, arcs_points, inputs, outputs, label, *, thresholds, options="",
-                          vdd=VDD, temperature=TEMPERATURE, special_nfet=False, charge_points=(), solver=SOLVER_OPTIONS):
+                          vdd=VDD, temperature=TEMPERATURE, special_nfet=False, charge_points=(), solver=SOLVER_OPTIONS,
+                          three_state_outputs=()):
     """One deck holding every measurement of a cell, one transient a point.
 
     arcs_points is a list of (arc, point) pairs in measurement order.
     thresholds are the kit header's, as montecarlo.thresholds gives them.
     charge_points holds the indices whose input charge is integrated for the
     pin capacitance. options adds lines after the solver line, so a caller's
-    own settings keep the solver.
+    own settings keep the solver. Each of three_state_outputs gets a hold
+    switch and a pull resistor, which every point sets.
     """
     sources = [f"V_{node(pin)} {node(pin)} 0 pulse(0 0 0 1p 1p 1 2)" for pin in inputs]
     loads = [f"C_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
     saved = [f"v({node(pin)})" for pin in inputs + outputs] + [f"v_{node(pin)}#branch" for pin in inputs]
-    blocks = [point_block(index, point, arc, inputs, vdd, thresholds, index in charge_points)
+    if three_state_outputs:
+        loads.append(HOLD_MODEL)
+        for pin in three_state_outputs:
+            loads += three_state_elements(pin)
+            saved.append(f"v_hold_{node(pin)}#branch")
+    blocks = [point_block(index, point, arc, inputs, vdd, thresholds, index in charge_points, three_state_outputs)
               for index, (arc, point) in enumerate(arcs_points)]
     return template("characterise.sp").substitute(
         cell=cell,

@@ -55,7 +55,7 @@ def enabled_arcs(kit_cell, arc_list):
 
 
 def unbuilt_arcs(kit_cell):
-    """The kit's timing groups of other types than combinational, which futlib.arcs builds none of."""
+    """The kit's timing groups of other types than combinational, which the study builds none of."""
     return [f"{arc['related_pin']} to {arc['pin']} {arc['timing_type']}" for arc in kit_cell["arcs"]
             if arc["timing_type"] != "combinational"]
 

@@ -5,10 +5,10 @@ import time
 
 import numpy as np
 
+from . import arcs as arcs_module
 from . import montecarlo
 from .montecarlo import grid
 
-TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 CONSTRAINT_TABLES = {"rise": ("rise_constraint",), "fall": ("fall_constraint",)}
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
@@ -29,7 +29,7 @@ class ReduceError(ValueError):
 def arc_tables(arc, points):
     """NLDM tables of one arc in the library's units (ns)."""
     tables = {}
-    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+    for name in arc.tables():
         values = []
         for i in range(len(arc.slews)):
             row = []
@@ -47,16 +47,18 @@ def arc_tables(arc, points):
 
 
 def pin_capacitances(arc_list, points, vdd):
-    """Rise and fall capacitance of each input pin in pF, charge over swing."""
+    """Rise and fall capacitance of each input pin and three-state output in pF, charge over swing."""
     found = {}
-    for arc in arc_list:
+    charges = [(arc.related_pin, arc.name) for arc in arc_list if not arc.three_state]
+    charges += [(probe.pin, probe.name) for probe in arcs_module.charge_points(arc_list)]
+    for pin, name in charges:
         for key, entry in points.items():
-            if key.startswith(arc.name + "/") and "charge" in entry and arc.related_pin not in found:
+            if key.startswith(name + "/") and "charge" in entry and pin not in found:
                 charge = entry["charge"]
                 rise, fall = charge["rise"] / vdd * 1e12, charge["fall"] / vdd * 1e12
                 if not (rise > 0 and fall > 0):
-                    raise ReduceError(f"{arc.cell} {arc.related_pin}: input charge has the wrong sign ({rise}, {fall} pF)")
-                found[arc.related_pin] = {"rise": rise, "fall": fall}
+                    raise ReduceError(f"{arc_list[0].cell} {pin}: charge has the wrong sign ({rise}, {fall} pF)")
+                found[pin] = {"rise": rise, "fall": fall}
     return found
 
 
@@ -79,6 +81,12 @@ def cell_record(kit_cell, arc_list, result, vdd):
             loads = [max(arc.loads) for arc in arc_list if arc.output == pin["name"]]
             if loads:
                 entry["max_capacitance"] = max(loads)
+            # A study of data arcs alone measures no three-state output
+            if pin.get("three_state") and any(arc.three_state and arc.output == pin["name"] for arc in arc_list):
+                if pin["name"] not in capacitance:
+                    raise ReduceError(f"{kit_cell['name']}: no capacitance measured for the three-state output {pin['name']}")
+                rise, fall = capacitance[pin["name"]]["rise"], capacitance[pin["name"]]["fall"]
+                entry.update(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
         pins.append(entry)
     arcs = []
     for arc in arc_list:
@@ -100,9 +108,11 @@ def bound(fresh_value, kind="delay"):
 
 
 def _group_key(arc):
-    """Group of an arc: its output and related pin, or for a constraint also its kind."""
+    """Group of an arc: its output and related pin, and for a constraint or three-state arc also its kind."""
     if arc.timing_type in CONSTRAINT_TYPES:
         return (arc.output, arc.timing_type), f"{arc.output} {arc.timing_type}", "constraint"
+    if arc.three_state:
+        return (arc.output, arc.related_pin, arc.timing_type), f"{arc.output} {arc.related_pin} {arc.timing_type}", "delay"
     return (arc.output, arc.related_pin), f"{arc.output} {arc.related_pin}", "delay"
 
 
@@ -119,11 +129,15 @@ def groups(arc_list, points=None, by="arc"):
     points = points if points is not None else montecarlo.ranking_points(arc_list)
     found = {}
     for arc, key, _, _ in points:
+        # Skip charge points, which hold no tables
+        if arc.timing_type == "capacitance":
+            continue
         group_key, label, kind = _group_key(arc)
         if by == "output":
             group_key, label = (arc.output,), arc.output
         for edge in ("rise", "fall"):
-            names = CONSTRAINT_TABLES[edge] if kind == "constraint" else EDGE_TABLES[edge]
+            names = CONSTRAINT_TABLES[edge] if kind == "constraint" else \
+                tuple(name for name in EDGE_TABLES[edge] if name in arc.tables())
             group = found.setdefault(group_key + (edge,), {"name": f"{label} {edge}", "pin": arc.output, "edge": edge,
                                                             "tables": names, "entries": []})
             for table in names:
@@ -400,7 +414,7 @@ def distances(arc_list, fresh_points, samples, instance, quantile, predicted=Non
     position = percentile_rank(quantile, len(samples))
     rows = []
     for arc, key, _, _ in montecarlo.ranking_points(arc_list):
-        for table in TABLES:
+        for table in arc.tables():
             fresh_value = fresh_points[key][table]
             if key not in instance["points"] or table not in instance["points"][key]:
                 raise ReduceError(f"{arc.name}: the instance has no {table} at {key}")

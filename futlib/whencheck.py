@@ -11,6 +11,8 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 COMBINATIONAL = ("combinational", "combinational_rise", "combinational_fall")
+THREE_STATE = ("three_state_enable", "three_state_disable")
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 LEXEME = re.compile(r"\s+|([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([01])(?![A-Za-z0-9_])|([!'&*|+^()])")
 
 
@@ -206,6 +208,39 @@ def required_states(function, inputs, three_state=None):
     return states
 
 
+def three_state_senses(three_state, inputs):
+    """{pin: enable sense} of every pin that a three_state function reads.
+
+    Where the function is true with the pin high, the output is enabled on
+    the pin's fall, so the enable arc is negative_unate. The disable arc
+    takes the opposite sense.
+    """
+    inputs = list(inputs)
+    disable = Expression(three_state)
+    strangers = [name for name in disable.names if name not in inputs]
+    if strangers:
+        raise WhenCheckError(f"three_state {three_state!r} reads {', '.join(strangers)}, which are not inputs")
+
+    senses = {}
+    for related_pin in disable.names:
+        side_pins = [pin for pin in inputs if pin != related_pin]
+        disabled_high = set()
+        for side_levels in itertools.product((False, True), repeat=len(side_pins)):
+            side = dict(zip(side_pins, side_levels))
+            high = disable.value(dict(side, **{related_pin: True}))
+            if high != disable.value(dict(side, **{related_pin: False})):
+                disabled_high.add(high)
+        if len(disabled_high) != 1:
+            reason = "never switches the output" if not disabled_high else "is not unate"
+            raise WhenCheckError(f"three_state {three_state!r} {reason} in {related_pin}")
+        senses[related_pin] = "negative_unate" if disabled_high.pop() else "positive_unate"
+    return senses
+
+
+def opposite(sense):
+    return "positive_unate" if sense == "negative_unate" else "negative_unate"
+
+
 # Library reading
 
 def _text(value):
@@ -236,13 +271,22 @@ def read_library(lib_path):
     return library
 
 
-def read_kit_functions(cells, pdk="sky130A"):
-    """{cell: {output pin: function}} read from the kit's tt Liberty."""
+def _read_kit_pins(cells, pdk, key):
     from . import kit
 
     facts = kit.read_cells(kit.liberty_path(pdk), cells)
-    return {name: {pin["name"]: pin["function"] for pin in cell["pins"] if "function" in pin and pin["direction"] != "input"}
+    return {name: {pin["name"]: pin[key] for pin in cell["pins"] if key in pin and pin["direction"] != "input"}
             for name, cell in facts.items()}
+
+
+def read_kit_functions(cells, pdk="sky130A"):
+    """{cell: {output pin: function}} read from the kit's tt Liberty."""
+    return _read_kit_pins(cells, pdk, "function")
+
+
+def read_kit_three_states(cells, pdk="sky130A"):
+    """{cell: {output pin: three_state}} of the pins that the kit's tt Liberty gives a three_state function."""
+    return _read_kit_pins(cells, pdk, "three_state")
 
 
 # Comparison
@@ -252,6 +296,7 @@ class Inspection:
     problems: list
     cells: int = 0
     arcs: int = 0
+    three_state_arcs: int = 0
     sequential_pins: int = 0
 
 
@@ -305,6 +350,92 @@ def _written_arcs(cell_name, pin_name, pin, inputs, inspection):
     return written
 
 
+def _kit_three_state(where, three_state, kit_three_state, inputs, inspection):
+    """The kit's three_state function of a pin, after noting where the written one differs."""
+    if three_state is None and kit_three_state is not None:
+        inspection.problems.append(f"{where}: no three_state, the kit gives {kit_three_state!r}")
+    elif three_state is not None and kit_three_state is None:
+        inspection.problems.append(f"{where}: three_state {three_state!r}, the kit gives none")
+    elif three_state is not None and not _same_function(Expression(three_state), Expression(kit_three_state), inputs):
+        inspection.problems.append(f"{where}: three_state {three_state!r} differs from the kit's {kit_three_state!r}")
+    return kit_three_state
+
+
+def _holds_tables(library):
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if any(timing.get_groups(name) for name in TABLES):
+                    return True
+    return False
+
+
+def _written_three_state(cell_name, pin_name, pin, inputs, inspection):
+    """(timing_type, related_pin, sense, when, tables, label) of every three-state group of a pin.
+
+    tables names the NLDM tables of the group that hold values.
+    """
+    written = []
+    for timing in pin.get_groups("timing"):
+        # Read the type quietly, since the combinational reading already reports a repeated one
+        timing_type = _one(timing, "timing_type", f"{cell_name} {pin_name}", [])
+        if timing_type not in THREE_STATE:
+            continue
+        related = _one(timing, "related_pin", f"{cell_name} {pin_name}", inspection.problems)
+        if not related:
+            inspection.problems.append(f"{cell_name} {pin_name}: a {timing_type} group has no related_pin")
+            continue
+        tables = {name for name in TABLES if any(table.get_attributes("values") for table in timing.get_groups(name))}
+        for related_pin in related.split():
+            where = f"{cell_name} {pin_name} from {related_pin}"
+            inspection.three_state_arcs += 1
+            if related_pin not in inputs:
+                inspection.problems.append(f"{where}: {related_pin} is not an input of the cell")
+                continue
+            when = _one(timing, "when", where, inspection.problems)
+            sense = _one(timing, "timing_sense", where, inspection.problems)
+            written.append((timing_type, related_pin, sense, when, tables, where))
+    return written
+
+
+def _check_three_state(cell_name, pin_name, three_state, inputs, written, tabled, inspection):
+    # Refuse three-state groups on a pin that is never disabled
+    if not three_state:
+        for timing_type, related_pin, _, _, _, where in written:
+            inspection.problems.append(f"{where}: a {timing_type} group, but {pin_name} has no three_state function")
+        return
+    senses = three_state_senses(three_state, inputs)
+
+    # Check each written group
+    counts = {}
+    for timing_type, related_pin, sense, when, tables, where in written:
+        key = (timing_type, related_pin)
+        counts[key] = counts.get(key, 0) + 1
+        if counts[key] == 2:
+            total = sum(1 for entry in written if entry[:2] == key)
+            inspection.problems.append(f"{where}: {timing_type} written {total} times")
+        if related_pin not in senses:
+            inspection.problems.append(f"{where}: a {timing_type} group, but three_state {three_state!r} does not read {related_pin}")
+            continue
+        expected = senses[related_pin] if timing_type == "three_state_enable" else opposite(senses[related_pin])
+        if sense != expected:
+            inspection.problems.append(f"{where}: {timing_type} timing_sense {sense or 'missing'}, "
+                                       f"three_state {three_state!r} gives {expected}")
+        if when is not None:
+            inspection.problems.append(f"{where}: {timing_type} has when {when!r}, a three-state group takes none")
+        # Require transitions on a disable group too, since OpenSTA warns of one without them
+        missing = [name for name in TABLES if name not in tables]
+        if tabled and missing:
+            inspection.problems.append(f"{where}: {timing_type} lacks {', '.join(missing)}")
+
+    # Find missing enable and disable groups
+    for related_pin, enable_sense in senses.items():
+        for timing_type in THREE_STATE:
+            if (timing_type, related_pin) not in counts:
+                sense = enable_sense if timing_type == "three_state_enable" else opposite(enable_sense)
+                inspection.problems.append(f"{cell_name} {pin_name} from {related_pin}: missing {timing_type} ({sense})")
+
+
 def _check_pin(cell_name, pin_name, function_text, three_state, inputs, written, inspection):
     required = {(state.related_pin, state.side): state for state in required_states(function_text, inputs, three_state)}
     output = Expression(function_text)
@@ -347,8 +478,9 @@ def _check_pin(cell_name, pin_name, function_text, three_state, inputs, written,
                 inspection.problems.append(f"{cell_name} {pin_name} from {related_pin}: missing {kind}state {label} ({state.sense})")
 
 
-def inspect_library(library, label, kit_functions=None):
+def inspect_library(library, label, kit_functions=None, kit_three_states=None):
     inspection = Inspection(problems=[])
+    tabled = _holds_tables(library)
     for cell in library.get_groups("cell"):
         cell_name = _text(cell.args[0]) if cell.args else "?"
         inspection.cells += 1
@@ -360,13 +492,37 @@ def inspect_library(library, label, kit_functions=None):
             kit_cell = kit_functions.get(cell_name)
             if kit_cell is None:
                 inspection.problems.append(f"{cell_name}: no kit function to check against")
+        kit_disables = None
+        if kit_three_states is not None:
+            kit_disables = kit_three_states.get(cell_name)
+            if kit_disables is None:
+                inspection.problems.append(f"{cell_name}: no kit three_state functions to check against")
 
         for pin_name, pin in pins:
             where = f"{cell_name} {pin_name}"
             function_text = _one(pin, "function", where, inspection.problems)
-            if function_text is None or pin_name in inputs:
+            if pin_name in inputs:
                 continue
             three_state = _one(pin, "three_state", where, inspection.problems)
+
+            # Check the three-state arcs
+            try:
+                if three_state is not None:
+                    Expression(three_state)
+                if kit_disables is not None:
+                    three_state = _kit_three_state(where, three_state, kit_disables.get(pin_name), inputs, inspection)
+            except WhenCheckError as error:
+                inspection.problems.append(f"{where}: unreadable three_state ({error})")
+                continue
+            try:
+                written = _written_three_state(cell_name, pin_name, pin, inputs, inspection)
+                _check_three_state(cell_name, pin_name, three_state, inputs, written, tabled, inspection)
+            except WhenCheckError as error:
+                inspection.problems.append(f"{where}: {error}")
+            if function_text is None:
+                continue
+
+            # Check the combinational arcs
             try:
                 function = Expression(function_text)
                 if storage & set(function.names):
@@ -388,9 +544,9 @@ def inspect_library(library, label, kit_functions=None):
     return inspection
 
 
-def check_library(lib_path, kit_functions=None):
-    """Problems with the side states written for every combinational output of a library."""
-    return inspect_library(read_library(lib_path), str(lib_path), kit_functions).problems
+def check_library(lib_path, kit_functions=None, kit_three_states=None):
+    """Problems with the side states of every combinational output and the three-state arcs of a library."""
+    return inspect_library(read_library(lib_path), str(lib_path), kit_functions, kit_three_states).problems
 
 
 # Command line
@@ -401,10 +557,11 @@ def _count(number, noun):
 
 def argument_parser():
     parser = argparse.ArgumentParser(prog="python3 -m futlib.whencheck",
-                                     description="Check that a written library has one arc per sensitising side state.")
+                                     description="Check that a written library has one arc per sensitising side state "
+                                                 "and one enable and one disable arc per three-state control pin.")
     parser.add_argument("libraries", nargs="+", metavar="LIB", help="Liberty files to check (required)")
     parser.add_argument("--kit", action="store_true",
-                        help="derive the states from the kit's functions, not the written ones (default: off)")
+                        help="derive the states from the kit's function and three_state attributes, not the written ones (default: off)")
     return parser
 
 
@@ -415,25 +572,27 @@ def main(argv=None):
     for path in arguments.libraries:
         try:
             library = read_library(path)
-            kit_functions = None
+            kit_functions = kit_three_states = None
             if arguments.kit:
                 names = [_text(cell.args[0]) for cell in library.get_groups("cell") if cell.args]
                 kit_functions = read_kit_functions(names)
-            inspection = inspect_library(library, path, kit_functions)
+                kit_three_states = read_kit_three_states(names)
+            inspection = inspect_library(library, path, kit_functions, kit_three_states)
         except Exception as error:
             print(f"{path}: {error}")
             failed = True
             continue
         for problem in inspection.problems:
             print(f"{path}: {problem}")
+        arcs = inspection.arcs + inspection.three_state_arcs
         if inspection.problems:
             failed = True
-            print(f"{path}: {_count(len(inspection.problems), 'problem')} in {inspection.cells} cells, {inspection.arcs} arcs")
+            print(f"{path}: {_count(len(inspection.problems), 'problem')} in {inspection.cells} cells, {arcs} arcs")
         else:
             skipped = ""
             if inspection.sequential_pins:
                 skipped = f" ({_count(inspection.sequential_pins, 'sequential output')} not checked)"
-            print(f"{path}: {inspection.cells} cells, {inspection.arcs} arcs, every sensitising state written{skipped}")
+            print(f"{path}: {inspection.cells} cells, {arcs} arcs, every sensitising state written{skipped}")
     return 1 if failed else 0
 
 

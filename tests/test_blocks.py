@@ -249,7 +249,7 @@ def test_merged_result_of_another_deck_refused(fresh_clkinv):
     with pytest.raises(CharacteriseError, match="another deck"):
         montecarlo.load_checked(path, expected[::-1])
     with pytest.raises(readback.ReadbackError, match="another deck"):
-        readback._fresh_result(path, {}, expected[::-1])
+        readback._fresh_result(path, {}, flow.readback_arcs(arc_list), expected[::-1])
 
 
 # An interrupted split build

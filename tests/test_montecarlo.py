@@ -14,7 +14,7 @@ from pathlib import Path
 import pytest
 
 from futlib import arcs, extract, kit, montecarlo, netlist, spice
-from futlib.arcs import Arc, SideState
+from futlib.arcs import Arc, ChargePoint, SideState
 from futlib.montecarlo import CharacteriseError
 
 CASES = Path(__file__).parent / "cases" / "montecarlo"
@@ -202,19 +202,34 @@ FRESH_EDGES = [((12e-12, 15e-12), (6e-12, 8e-12)), ((-40e-12, 60e-12), (90e-12, 
 @pytest.mark.parametrize("slew", SLEWS)
 @pytest.mark.parametrize("delays, transitions", FRESH_EDGES)
 @pytest.mark.parametrize("long_tail", [False, True])
-def test_measured_plan_holds_edges(slew, delays, transitions, long_tail):
-    plan = montecarlo.measured_plan(slew, 0.01e-12, LIMITS, delays, transitions, long_tail)
+@pytest.mark.parametrize("separate", [False, True])
+def test_measured_plan_holds_edges(slew, delays, transitions, long_tail, separate):
+    plan = montecarlo.measured_plan(slew, 0.01e-12, LIMITS, delays, transitions, long_tail, separate=separate)
     assert_plan_holds_edges(plan)
 
     # Check that an edge 50% slower than the fresh one settles inside its window, because the level
     # at the window's end decides whether a failed measurement crossed
     tail = 4 if long_tail else 1
-    first_settled = plan["t0"] + plan["ramp"] / 2 + 1.5 * (max(delays[0], 0) + 4 * transitions[0])
+    first_settled = plan["t0"] + plan["ramp"] / 2 + 1.5 * (max(delays[0], 0) + (1 if separate else 4) * transitions[0])
     second_settled = plan["t_second"] + plan["ramp"] / 2 + 1.5 * (max(delays[1], 0) + tail * transitions[1])
     assert first_settled < plan["t_second"]
     assert second_settled < plan["tstop"]
     assert plan["tmax"] <= montecarlo.STEP_FRACTION * min(transitions) * (1 + 1e-12)
     assert plan["tmax"] <= plan["ramp"] / montecarlo.RAMP_STEPS * (1 + 1e-12)
+
+
+@pytest.mark.parametrize("separate, tail", [(False, montecarlo.SETTLE_TRANSITIONS), (True, 1.0)])
+def test_separate_edges_shorten_the_first_tail(separate, tail):
+    # A 0.1 ns slew is a full ramp of 166.7 ps, and every window here is longer than 1.2 ramps
+    slew, delays, transitions = 0.1e-9, (30e-12, 50e-12), (60e-12, 40e-12)
+    plan = montecarlo.measured_plan(slew, 0.01e-12, LIMITS, delays, transitions, separate=separate)
+    first = 1.5 * (slew / 1.2 + delays[0] + tail * transitions[0])
+    second = 1.5 * (slew / 1.2 + delays[1] + transitions[1])
+    progress(f"separate={separate}: first window {(plan['t_second'] - plan['t0']) * 1e12:.2f} ps, "
+             f"by hand with a tail of {tail:g} times the transition {first * 1e12:.2f} ps")
+    assert plan["t_second"] - plan["t0"] == pytest.approx(first, rel=1e-12)
+    assert plan["tstop"] - plan["t_second"] == pytest.approx(second, rel=1e-12)
+    assert montecarlo.window_problem(plan, delays, transitions) is None
 
 
 def test_step_takes_the_smaller_limit():
@@ -370,6 +385,391 @@ def test_characterisation_deck_needs_thresholds():
     with pytest.raises(TypeError, match="thresholds"):
         spice.characterisation_deck("case_buf", ["A", "X"], "case_buf.sp", [], ["A"], ["X"], "fresh")
     progress("a deck without thresholds is refused")
+
+
+# Three-state points
+
+EBUF_INPUTS = ["A", "TE_B"]
+EBUF_SLEWS, EBUF_LOADS = (0.01, 0.1, 0.5), (0.001, 0.01, 0.1)
+COMBINED = Arc("case_ebuf", "Z", SideState("A", "positive_unate", (("TE_B", False),)), "combinational", EBUF_SLEWS, EBUF_LOADS)
+ENABLE = Arc("case_ebuf", "Z", SideState("TE_B", "negative_unate", ()), "three_state_enable", EBUF_SLEWS, EBUF_LOADS,
+             sides=((("A", True),), (("A", False),)))
+DISABLE = Arc("case_ebuf", "Z", SideState("TE_B", "positive_unate", ()), "three_state_disable", EBUF_SLEWS, EBUF_LOADS,
+              sides=((("A", False),), (("A", True),)))
+TE_B_CHARGE = ChargePoint("case_ebuf", "TE_B", "input", "Z", (("A", True),), 0.1, 0.01)
+Z_OFF = ChargePoint("case_ebuf", "Z", "output", "Z", (("TE_B", True), ("A", False)), 0.1)
+
+
+def three_state_plan():
+    """A measured plan whose two windows differ: 290 ps and 260 ps."""
+    return montecarlo.measured_plan(0.1e-9, 0.01e-12, LIMITS, (30e-12, 50e-12), (20e-12, 40e-12))
+
+
+def transients(text):
+    """The lines of each transient of a three-state block, up to its destroy."""
+    found, lines = [], []
+    for line in text.splitlines()[2:]:
+        lines.append(line)
+        if line == "destroy all":
+            found.append(lines)
+            lines = []
+    assert lines == []
+    return found
+
+
+def test_three_state_enable_block():
+    plan = three_state_plan()
+    t = spice.format_time
+    text = spice.three_state_block(4, plan, ENABLE, EBUF_INPUTS, VDD, LIMITS, ("Z",))
+    assert text.splitlines()[:2] == ["* point 4: Z_TE_B_enable slew 0.1 ns load 0.01 pF, one transient an output edge",
+                                     "alter c_z = 10.000000f"]
+    windows = (plan["t_second"] - plan["t0"], plan["tstop"] - plan["t_second"])
+    assert [t(window) for window in windows] == ["290.0000p", "260.0000p"]
+    first, second = transients(text)
+    for number, lines, edge, level, hold, window in ((1, first, "rise", 1.8, 0.0, windows[0]),
+                                                     (2, second, "fall", 0.0, 1.8, windows[1])):
+        assert lines == [
+            f"alter @v_te_b[pulse] = [ 1.8 0 {t(plan['t0'])} {t(plan['ramp'])} {t(plan['ramp'])} 1 2 ]",
+            f"alter @v_a[pulse] = {spice.constant_pulse(level)}",
+            "alter @v_holdon_z[pulse] = [ 1 0 0 1p 1p 1 2 ]",
+            f"alter @v_hold_z[pulse] = {spice.constant_pulse(hold)}",
+            "alter v_pull_z dc = 0",
+            f"alter r_pull_z = {spice.PULL_OFF:g}",
+            f"tran {t(plan['tmax'])} {t(plan['t0'] + window)} 0 {t(plan['tmax'])}",
+            f"meas tran b{number}_4 find v(z) at={t(plan['t0'])}",
+            f"meas tran d{number}_4 trig v(te_b) val=0.9 fall=1 targ v(z) val=0.9 {edge}=1",
+            f"meas tran s{number}_4 trig v(z) val={0.36 if edge == 'rise' else 1.44:g} {edge}=1 "
+            f"targ v(z) val={1.44 if edge == 'rise' else 0.36:g} {edge}=1",
+            f"meas tran v{number}_4 find v(z) at={t(plan['t0'] + window - plan['tmax'])}",
+            "destroy all"]
+        progress(f"enable {edge}: TE_B falls, A={int(bool(level))}, Z held at {hold:g} V until time zero, "
+                 f"stop at {t(plan['t0'] + window)}")
+
+
+def test_three_state_disable_block():
+    plan = three_state_plan()
+    t = spice.format_time
+    text = spice.three_state_block(5, plan, DISABLE, EBUF_INPUTS, VDD, LIMITS, ("Z",))
+    assert text.splitlines()[0] == "* point 5: Z_TE_B_disable slew 0.1 ns load 0.01 pF, one transient an output edge"
+    assert spice.DISABLE_SHARE * VDD == pytest.approx(0.18, rel=1e-12)
+    assert f"{spice.PULL_RESISTANCE:g}" == "20000"
+    windows = (plan["t_second"] - plan["t0"], plan["tstop"] - plan["t_second"])
+    first, second = transients(text)
+    for number, lines, edge, level, pull, sign, window in ((1, first, "rise", 0.0, 1.8, "+", windows[0]),
+                                                           (2, second, "fall", 1.8, 0.0, "-", windows[1])):
+        assert lines[:7] == [
+            f"alter @v_te_b[pulse] = [ 0 1.8 {t(plan['t0'])} {t(plan['ramp'])} {t(plan['ramp'])} 1 2 ]",
+            f"alter @v_a[pulse] = {spice.constant_pulse(level)}",
+            f"alter @v_holdon_z[pulse] = {spice.constant_pulse(0.0)}",
+            f"alter @v_hold_z[pulse] = {spice.constant_pulse(level)}",
+            f"alter v_pull_z dc = {pull:g}",
+            f"alter r_pull_z = {spice.PULL_RESISTANCE:g}",
+            f"tran {t(plan['tmax'])} {t(plan['t0'] + window)} 0 {t(plan['tmax'])}"]
+        assert lines[7:] == [
+            f"meas tran b{number}_5 find v(z) at={t(plan['t0'])}",
+            f"let t{number}_5 = b{number}_5 {sign} {spice.DISABLE_SHARE * VDD:g}",
+            f"meas tran d{number}_5 trig v(te_b) val=0.9 rise=1 targ v(z) val=$&t{number}_5 {edge}=1",
+            f"meas tran s{number}_5 trig v(z) val={0.36 if edge == 'rise' else 1.44:g} {edge}=1 "
+            f"targ v(z) val={1.44 if edge == 'rise' else 0.36:g} {edge}=1",
+            f"meas tran v{number}_5 find v(z) at={t(plan['t0'] + window - plan['tmax'])}",
+            "destroy all"]
+        progress(f"disable {edge}: driven to {level:g} V, pulled to {pull:g} V through 20 kOhm, target b {sign} 0.18 V, "
+                 f"slew from {0.36 if edge == 'rise' else 1.44:g} V to {1.44 if edge == 'rise' else 0.36:g} V")
+
+
+def test_three_state_block_idles_other_outputs():
+    plan = three_state_plan()
+    for arc in (ENABLE, DISABLE):
+        for lines in transients(spice.three_state_block(0, plan, arc, EBUF_INPUTS, VDD, LIMITS, ("Z", "Q"))):
+            assert f"alter @v_holdon_q[pulse] = {spice.constant_pulse(0.0)}" in lines
+            assert f"alter r_pull_q = {spice.PULL_OFF:g}" in lines
+            assert sum(line.startswith(("alter @v_holdon_z", "alter r_pull_z")) for line in lines) == 2
+    progress("a second three-state output Q is idle in every transient of Z's points")
+
+
+@pytest.mark.parametrize("limits", [None, {"lower": 0.2, "upper": 0.8, "output": 0.5, "derate": 1.0}])
+def test_three_state_block_without_thresholds_raises(limits):
+    with pytest.raises(spice.SpiceError, match="point 0 of Z_TE_B_disable has no .*threshold from the kit header"):
+        spice.three_state_block(0, three_state_plan(), DISABLE, EBUF_INPUTS, VDD, limits, ("Z",))
+    progress(f"thresholds {limits} raise")
+
+
+def test_three_state_block_impossible_plan_raises():
+    plan = dict(three_state_plan())
+    plan["tstop"] = plan["t_second"] + plan["ramp"]
+    with pytest.raises(spice.SpiceError, match="impossible time plan"):
+        spice.three_state_block(0, plan, ENABLE, EBUF_INPUTS, VDD, LIMITS, ("Z",))
+    progress("a second window no longer than the ramp raises")
+
+
+def test_combinational_point_idles_three_state_output():
+    plan = montecarlo.probe_plan(0.1e-9, 0.01e-12, LIMITS)
+    lines = spice.point_block(2, plan, COMBINED, EBUF_INPUTS, VDD, LIMITS, three_state_outputs=("Z",)).splitlines()
+    assert lines[1:5] == [f"alter @v_a[pulse] = [ 0 1.8 {spice.format_time(plan['t0'])} {spice.format_time(plan['ramp'])} "
+                          f"{spice.format_time(plan['ramp'])} {spice.format_time(plan['t_second'] - plan['t0'] - plan['ramp'])} 1 ]",
+                          f"alter @v_te_b[pulse] = {spice.constant_pulse(0.0)}",
+                          "alter @v_holdon_z[pulse] = [ 0 0 0 1p 1p 1 2 ]",
+                          "alter r_pull_z = 1e+12"]
+    assert "meas tran d1_2 trig v(a) val=0.9 rise=1 targ v(z) val=0.9 rise=1" in lines
+    assert not any("v_hold_z" in line or "v_pull_z" in line for line in lines)
+    progress("A to Z with TE_B low opens Z's hold switch and turns its pull off")
+
+
+def test_input_charge_block():
+    plan = montecarlo.probe_plan(0.1e-9, 0.01e-12, LIMITS)
+    t = spice.format_time
+    text = spice.point_block(7, plan, TE_B_CHARGE, EBUF_INPUTS, VDD, LIMITS, True, ("Z",))
+    assert text == spice.charge_block(7, plan, TE_B_CHARGE, EBUF_INPUTS, VDD, ("Z",))
+    assert text.splitlines() == [
+        "* point 7: TE_B_charge, charge of te_b over a rising and a falling ramp of 0.1 ns, load 0.01 pF",
+        f"alter @v_a[pulse] = {spice.constant_pulse(1.8)}",
+        f"alter @v_holdon_z[pulse] = {spice.constant_pulse(0.0)}",
+        f"alter r_pull_z = {spice.PULL_OFF:g}",
+        f"alter @v_te_b[pulse] = [ 0 1.8 {t(plan['t0'])} {t(plan['ramp'])} {t(plan['ramp'])} "
+        f"{t(plan['t_second'] - plan['t0'] - plan['ramp'])} 1 ]",
+        "alter c_z = 10.000000f",
+        f"tran {t(plan['tmax'])} {t(plan['tstop'])} 0 {t(plan['tmax'])}",
+        f"meas tran q1_7 integ i(v_te_b) from={t(plan['t0'])} to={t(plan['t_second'])}",
+        f"meas tran q2_7 integ i(v_te_b) from={t(plan['t_second'])} to={t(plan['tstop'])}",
+        "destroy all"]
+    progress("TE_B ramps up and down with A high and Z idle, its source's charge integrated over each ramp")
+
+
+def test_output_charge_block():
+    plan = montecarlo.probe_plan(0.1e-9, 0.0, LIMITS)
+    t = spice.format_time
+    text = spice.point_block(8, plan, Z_OFF, EBUF_INPUTS, VDD, LIMITS, True, ("Z",))
+    assert text == spice.charge_block(8, plan, Z_OFF, EBUF_INPUTS, VDD, ("Z",))
+    assert text.splitlines() == [
+        "* point 8: Z_off, charge of z with its driver off over a rising and a falling ramp of 0.1 ns",
+        f"alter @v_a[pulse] = {spice.constant_pulse(0.0)}",
+        f"alter @v_te_b[pulse] = {spice.constant_pulse(1.8)}",
+        "alter c_z = 0",
+        f"alter r_pull_z = {spice.PULL_OFF:g}",
+        "alter @v_holdon_z[pulse] = [ 1 1 0 1p 1p 1 2 ]",
+        f"alter @v_hold_z[pulse] = [ 0 1.8 {t(plan['t0'])} {t(plan['ramp'])} {t(plan['ramp'])} "
+        f"{t(plan['t_second'] - plan['t0'] - plan['ramp'])} 1 ]",
+        f"tran {t(plan['tmax'])} {t(plan['tstop'])} 0 {t(plan['tmax'])}",
+        f"meas tran q1_8 integ i(v_hold_z) from={t(plan['t0'])} to={t(plan['t_second'])}",
+        f"meas tran q2_8 integ i(v_hold_z) from={t(plan['t_second'])} to={t(plan['tstop'])}",
+        "destroy all"]
+    progress("Z ramps through its closed hold switch with TE_B high, no load and the pull off")
+
+
+@pytest.mark.parametrize("probe, missing", [
+    (dataclasses.replace(TE_B_CHARGE, side=()), "A"),
+    (dataclasses.replace(Z_OFF, side=(("A", False),)), "TE_B"),
+    (dataclasses.replace(Z_OFF, side=()), "A, TE_B"),
+])
+def test_charge_point_without_side_level_raises(probe, missing):
+    plan = montecarlo.probe_plan(0.1e-9, 0.01e-12, LIMITS)
+    with pytest.raises(spice.SpiceError, match=f"point 3 of {probe.name} sets no level for {missing}$"):
+        spice.charge_block(3, plan, probe, EBUF_INPUTS, VDD, ("Z",))
+    progress(f"{probe.name} without a level for {missing}: raises")
+
+
+def test_characterisation_deck_places_hold_and_pull():
+    plan = three_state_plan()
+    order = [(COMBINED, plan), (ENABLE, plan), (DISABLE, plan)]
+    ports = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    deck = spice.characterisation_deck("case_ebuf", ports, "case_ebuf.sp", order, EBUF_INPUTS, ["Z"], "probe",
+                                       thresholds=LIMITS, three_state_outputs=["Z"])
+    lines = deck.splitlines()
+    for line in [spice.HOLD_MODEL] + spice.three_state_elements("Z"):
+        assert lines.count(line) == 1, line
+    assert "S_hold_z z hold_z holdon_z 0 futlib_hold" in lines and "R_pull_z z pull_z 1e+12" in lines
+    assert next(line for line in lines if line.startswith("save ")).endswith(" v_hold_z#branch")
+    plain = spice.characterisation_deck("case_ebuf", ports, "case_ebuf.sp", order[:1], EBUF_INPUTS, ["Z"], "probe",
+                                        thresholds=LIMITS)
+    assert "futlib_hold" not in plain and "pull_z" not in plain
+    progress("a deck with three-state output Z holds its switch model, hold switch and pull resistor once")
+
+
+def test_grid_points_add_charge_points():
+    for arc_list in ([COMBINED, ENABLE, DISABLE], [ENABLE, DISABLE, COMBINED]):
+        assert montecarlo.capacitance_points(arc_list) == {"A": ("Z_A_TE_B0", 1, 1)}
+        points, charge = montecarlo.grid_points(arc_list)
+        assert len(points) == 3 * 9 + 2
+        assert charge == {"Z_A_TE_B0/1/1", "TE_B_charge/0/0", "Z_off/0/0"}
+        extra = {key: (probe, slew, load) for probe, key, slew, load in points[-2:]}
+        assert extra == {"TE_B_charge/0/0": (TE_B_CHARGE, 0.1 * 1e-9, 0.01 * 1e-12),
+                         "Z_off/0/0": (Z_OFF, 0.1 * 1e-9, 0.0)}
+    assert montecarlo.grid_points([COMBINED])[1] == {"Z_A_TE_B0/1/1"}
+    progress("three-state arcs add TE_B_charge and Z_off after every arc point, in either arc order")
+
+
+# Made-up ngspice output of three-state points
+THREE_STATE_ORDER = [(ENABLE, {}), (DISABLE, {}), (TE_B_CHARGE, {}), (Z_OFF, {})]
+THREE_STATE_KEYS = ["Z_TE_B_enable/0/0", "Z_TE_B_disable/0/0", "TE_B_charge/0/0", "Z_off/0/0"]
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+
+
+def three_state_text():
+    return (CASES / "three_state.out").read_text()
+
+
+def parse_three_state(text):
+    return montecarlo.parse_points(spice.Run(DECK, text), THREE_STATE_ORDER, THREE_STATE_KEYS, {2, 3}, LIMITS, VDD)
+
+
+def set_level(text, name, level):
+    text, count = re.subn(rf"^{name}\s+=.*$", f"{name}                =  {level:e}", text, flags=re.M)
+    assert count == 1
+    return text
+
+
+def failed_edge(text, index, edge, before, settled):
+    """The output with one three-state edge's measurements failed and its levels at t0 and at the end replaced."""
+    for kind in ("d", "s"):
+        name = f"{kind}{edge}_{index}"
+        failure = (f"Error: measure  {name}  targ(TARG) : out of interval\n"
+                   f" meas tran {name} trig v(te_b) val=0.9 rise=1 targ v(z) val=0.9 rise=1 failed!")
+        text, count = re.subn(rf"^{name}\s+=.*$", failure, text, flags=re.M)
+        assert count == 1
+    return set_level(set_level(text, f"b{edge}_{index}", before), f"v{edge}_{index}", settled)
+
+
+def test_parse_three_state_values():
+    points, non_switching = parse_three_state(three_state_text())
+    progress(f"parsed {len(points)} three-state and charge points, {len(non_switching)} non-switching")
+    assert non_switching == []
+    assert points["Z_TE_B_enable/0/0"] == {"cell_rise": 6.104262e-11, "rise_transition": 3.215903e-11,
+                                           "cell_fall": 5.408831e-11, "fall_transition": 2.817422e-11}
+    assert points["Z_TE_B_disable/0/0"] == {"cell_rise": 9.803115e-11, "rise_transition": 3.884172e-10,
+                                            "cell_fall": 8.712408e-11, "fall_transition": 3.702915e-10}
+    assert points["TE_B_charge/0/0"] == {"charge": {"rise": 1.31074e-14, "fall": 1.22305e-14}}
+    assert points["Z_off/0/0"] == {"charge": {"rise": 9.41552e-15, "fall": 9.10318e-15}}
+
+
+# Index, edge, output edge, level at t0, settled level and whether it crossed. A disable edge's target is 0.18 V
+# from its level at t0, and an enable edge's is 0.9 V.
+THREE_STATE_SETTLED = [
+    (1, 1, "rise", 0.0, 0.1799, False), (1, 1, "rise", 0.0, 0.1801, True),
+    (1, 1, "rise", 0.05, 0.2299, False), (1, 1, "rise", 0.05, 0.2301, True), (1, 1, "rise", 0.0, -0.3, False),
+    (1, 2, "fall", 1.8, 1.6201, False), (1, 2, "fall", 1.8, 1.6199, True),
+    (1, 2, "fall", 1.75, 1.5701, False), (1, 2, "fall", 1.75, 1.5699, True),
+    (0, 1, "rise", 0.0, 0.8999, False), (0, 1, "rise", 0.0, 0.9001, True),
+    (0, 1, "rise", 0.8999, 1.8, True), (0, 1, "rise", 0.9001, 1.8, False),
+    (0, 2, "fall", 1.8, 0.9001, False), (0, 2, "fall", 1.8, 0.8999, True),
+    (0, 2, "fall", 0.9001, 0.0, True), (0, 2, "fall", 0.8999, 0.0, False),
+]
+
+
+@pytest.mark.parametrize("index, edge, output_edge, before, settled, crossed", THREE_STATE_SETTLED)
+def test_failed_three_state_measurement(index, edge, output_edge, before, settled, crossed):
+    text = failed_edge(three_state_text(), index, edge, before, settled)
+    key = THREE_STATE_KEYS[index]
+    if crossed:
+        with pytest.raises(CharacteriseError, match=re.escape(f"{DECK}: {key.split('/')[0]} point {key} crossed but was not measured")):
+            parse_three_state(text)
+        progress(f"{key} {output_edge} from {before} V settled at {settled} V: crossed, raises")
+        return
+    points, non_switching = parse_three_state(text)
+    progress(f"{key} {output_edge} from {before} V settled at {settled} V: non-switching {non_switching}")
+    assert non_switching == [f"{key}/{output_edge}"]
+    assert set(points[key]) == set(EDGE_TABLES["fall" if output_edge == "rise" else "rise"])
+
+
+def failed_slew(text, index, edge, settled):
+    """The output with one three-state edge's slew failed, its delay kept and its settled level replaced."""
+    name = f"s{edge}_{index}"
+    failure = (f"Error: measure  {name}  targ(TARG) : out of interval\n"
+               f" meas tran {name} trig v(z) val=0.36 rise=1 targ v(z) val=1.44 rise=1 failed!")
+    text, count = re.subn(rf"^{name}\s+=.*$", failure, text, flags=re.M)
+    assert count == 1
+    return set_level(text, f"v{edge}_{index}", settled)
+
+
+# Index, edge, output edge, settled level and whether it crossed. The disable edges start at 3.5 mV and 1.7962 V,
+# so their targets are 0.1835 V and 1.6162 V; an enable edge's is 0.9 V.
+FAILED_SLEWS = [
+    (1, 1, "rise", 0.1836, True), (1, 1, "rise", 0.1834, False), (1, 1, "rise", 1.2, True),
+    (1, 2, "fall", 1.6161, True), (1, 2, "fall", 1.6163, False), (1, 2, "fall", 0.6, True),
+    (0, 1, "rise", 0.9001, True), (0, 1, "rise", 0.8999, False),
+]
+
+
+@pytest.mark.parametrize("index, edge, output_edge, settled, crossed", FAILED_SLEWS)
+def test_failed_three_state_slew(index, edge, output_edge, settled, crossed):
+    text = failed_slew(three_state_text(), index, edge, settled)
+    key = THREE_STATE_KEYS[index]
+    if crossed:
+        with pytest.raises(CharacteriseError, match=re.escape(f"{DECK}: {key.split('/')[0]} point {key} crossed but was not measured")):
+            parse_three_state(text)
+        progress(f"{key} {output_edge} slew failed, settled at {settled} V: crossed, raises")
+        return
+    points, non_switching = parse_three_state(text)
+    progress(f"{key} {output_edge} slew failed, settled at {settled} V: non-switching {non_switching}")
+    assert non_switching == [f"{key}/{output_edge}"]
+    assert set(points[key]) == set(EDGE_TABLES["fall" if output_edge == "rise" else "rise"])
+
+
+@pytest.mark.parametrize("index, edge, name", [(1, 1, "b1_1"), (1, 2, "v2_1"), (0, 2, "b2_0"), (0, 1, "v1_0")])
+def test_failed_three_state_measurement_without_level_raises(index, edge, name):
+    text = without(failed_edge(three_state_text(), index, edge, 0.0, 0.0), name)
+    with pytest.raises(spice.SpiceError, match=f"measurement {name} missing in {re.escape(str(DECK))}"):
+        parse_three_state(text)
+    progress(f"a failed edge without {name}: raises")
+
+
+@pytest.mark.parametrize("name", ["d1_1", "d2_1", "s1_1", "s2_1", "s1_0", "q2_3", "q1_2"])
+def test_three_state_missing_value_raises(name):
+    with pytest.raises(spice.SpiceError, match=name):
+        parse_three_state(without(three_state_text(), name))
+
+
+# Fresh disable edges (s) as the pull resistor gives them, each of the four apart so a swapped table shows;
+# the 0.1 ns slew is a full ramp of 166.7 ps
+DISABLE_ENTRY = {"cell_rise": 98e-12, "rise_transition": 390e-12, "cell_fall": 87e-12, "fall_transition": 370e-12}
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_disable_plan_uses_measured_transitions(swapped):
+    slew, load, key = 0.1e-9, 0.01e-12, "Z_TE_B_disable/1/1"
+    entry = dict(DISABLE_ENTRY)
+    if swapped:
+        entry = {"cell_rise": entry["cell_fall"], "rise_transition": entry["fall_transition"],
+                 "cell_fall": entry["cell_rise"], "fall_transition": entry["rise_transition"]}
+    probe = {"cell": "case_ebuf", "label": "probe", "non_switching": [], "points": {key: entry}}
+    plan = montecarlo.plans_from_probe([(DISABLE, key, slew, load)], probe, LIMITS)[key]
+
+    # Work the windows by hand: half the ramp, the delay and one transition each, stretched by 1.5
+    half_ramp = slew / 0.6 / 2
+    first = 1.5 * (half_ramp + entry["cell_rise"] + entry["rise_transition"])
+    second = 1.5 * (half_ramp + entry["cell_fall"] + entry["fall_transition"])
+    progress(f"disable {'swapped ' if swapped else ''}edges: windows {(plan['t_second'] - plan['t0']) * 1e12:.2f} and "
+             f"{(plan['tstop'] - plan['t_second']) * 1e12:.2f} ps, by hand {first * 1e12:.2f} and {second * 1e12:.2f} ps")
+    assert plan["t_second"] - plan["t0"] == pytest.approx(first, rel=1e-12)
+    assert plan["tstop"] - plan["t_second"] == pytest.approx(second, rel=1e-12)
+    # The step follows the first tenth of the swing, DISABLE_STEP_SHARE of the smaller slew
+    assert plan["tmax"] == pytest.approx(montecarlo.STEP_FRACTION * montecarlo.DISABLE_STEP_SHARE * 370e-12, rel=1e-12)
+    spice.three_state_block(0, plan, DISABLE, EBUF_INPUTS, VDD, LIMITS, ("Z",))
+
+
+@pytest.mark.parametrize("missing", ["rise_transition", "fall_transition"])
+def test_disable_probe_without_transition_raises(missing):
+    entry = {name: value for name, value in DISABLE_ENTRY.items() if name != missing}
+    probe = {"cell": "case_ebuf", "label": "probe", "non_switching": [], "points": {"Z_TE_B_disable/1/1": entry}}
+    with pytest.raises(KeyError, match=missing):
+        montecarlo.plans_from_probe([(DISABLE, "Z_TE_B_disable/1/1", 0.1e-9, 0.01e-12)], probe, LIMITS)
+    progress(f"a disable probe entry without {missing}: raises")
+
+
+def test_plans_of_enable_and_charge_points():
+    slew, load = 0.1e-9, 0.01e-12
+    enable_entry = {"cell_rise": 60e-12, "rise_transition": 30e-12, "cell_fall": 50e-12, "fall_transition": 25e-12}
+    probe = {"cell": "case_ebuf", "label": "probe", "non_switching": [], "points": {"Z_TE_B_enable/1/1": enable_entry}}
+    points = [(ENABLE, "Z_TE_B_enable/1/1", slew, load), (TE_B_CHARGE, "TE_B_charge/0/0", slew, load),
+              (Z_OFF, "Z_off/0/0", slew, 0.0)]
+    plans = montecarlo.plans_from_probe(points, probe, LIMITS, {"TE_B_charge/0/0", "Z_off/0/0"})
+    plan = plans["Z_TE_B_enable/1/1"]
+    assert plan == montecarlo.measured_plan(slew, load, LIMITS, (60e-12, 50e-12), (30e-12, 25e-12), separate=True)
+    assert (plan["t_second"] - plan["t0"], plan["tstop"] - plan["t_second"]) == \
+        (pytest.approx(1.5 * (slew / 1.2 + 90e-12), rel=1e-12), pytest.approx(1.5 * (slew / 1.2 + 75e-12), rel=1e-12))
+    assert plans["TE_B_charge/0/0"] == montecarlo.probe_plan(slew, load, LIMITS)
+    assert plans["Z_off/0/0"] == montecarlo.probe_plan(slew, 0.0, LIMITS)
+    progress("an enable point plans on its measured transitions with one transition of tail on each edge, "
+             "a charge point takes the probe's windows")
 
 
 # Runs on the real clkinv_8 extraction

@@ -279,3 +279,46 @@ def test_playback_source_matches_characterisation_source(tmp_path):
     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert delays["playback"][table] == pytest.approx(delays["characterisation"][table], rel=1e-6)
     assert delays["playback"]["cell_rise"] > 1.02 * delays["fresh"]["cell_rise"]
+
+
+# Plans from the library's lookup
+
+LIMITS = {"lower": 0.2, "upper": 0.8, "input": 0.5, "output": 0.5, "derate": 1.0}
+
+
+def planned(tmp_path, values=VALUES, point=(0.5, 0.05)):
+    arc = inverter_arc()
+    written = playback.library_arcs(write_case(tmp_path, values=values), "case_inv")
+    return playback.library_plans("case_inv", [arc], written, {arc.name: [point]}, LIMITS)
+
+
+def test_plan_from_library_lookup(tmp_path):
+    # The inverter takes the input's rise first, so its first window holds cell_fall and fall_transition
+    slew, load = 0.5, 0.05
+    plan = next(iter(planned(tmp_path, point=(slew, load)).values()))
+    looked = {name: playback.lookup.interpolate(SLEWS, LOADS, rows, slew, load) * 1e-9 for name, rows in VALUES.items()}
+    half_ramp = slew * 1e-9 / 0.6 / 2
+    first = 1.5 * (half_ramp + looked["cell_fall"] + montecarlo.SETTLE_TRANSITIONS * looked["fall_transition"])
+    second = 1.5 * (half_ramp + looked["cell_rise"] + looked["rise_transition"])
+    report(f"plan at {slew} ns, {load} pF: windows {(plan['t_second'] - plan['t0']) * 1e12:.1f} and "
+           f"{(plan['tstop'] - plan['t_second']) * 1e12:.1f} ps, by hand {first * 1e12:.1f} and {second * 1e12:.1f} ps")
+    assert plan["t_second"] - plan["t0"] == pytest.approx(first, rel=1e-9)
+    assert plan["tstop"] - plan["t_second"] == pytest.approx(second, rel=1e-9)
+    assert plan["tmax"] == pytest.approx(montecarlo.STEP_FRACTION * min(looked["fall_transition"], looked["rise_transition"]))
+
+
+def test_plan_refuses_a_transition_that_is_not_positive(tmp_path):
+    values = copy.deepcopy(VALUES)
+    values["rise_transition"] = [[-0.5, -0.5, -0.5]] * 3
+    with pytest.raises(PlaybackError, match="rise_transition .* which plans no window"):
+        planned(tmp_path, values=values)
+    report("a library with a negative rise_transition plans no playback window")
+
+
+def test_plan_refuses_a_missing_arc(tmp_path):
+    arc = arcs.Arc("case_inv", "Y", arcs.SideState("A", "negative_unate", (("B", True),)), "combinational",
+                   tuple(SLEWS), tuple(LOADS))
+    written = playback.library_arcs(write_case(tmp_path), "case_inv")
+    with pytest.raises(PlaybackError, match="has no arc"):
+        playback.library_plans("case_inv", [arc], written, {arc.name: [(0.5, 0.05)]}, LIMITS)
+    report("an arc the library lacks plans nothing")

@@ -14,6 +14,7 @@ from futlib.readback import ReadbackError
 
 CASES = Path(__file__).parent / "cases" / "readback"
 CELL = "case_nand2"
+EBUFN = "case_ebufn"
 PS = 1e-12
 VDD = 1.8
 COUNT = 100
@@ -54,21 +55,29 @@ def header():
 
 def arc_list(case, loads=None):
     slews, loads = tuple(case["slews"]), tuple(loads or case["loads"])
+    if case["cell"] == EBUFN:
+        return [Arc(EBUFN, "Z", SideState("A", "positive_unate", (("TE_B", False),)), "combinational", slews, loads),
+                Arc(EBUFN, "Z", SideState("TE_B", "negative_unate", ()), "three_state_enable", slews, loads,
+                    sides=((("A", True),), (("A", False),))),
+                Arc(EBUFN, "Z", SideState("TE_B", "positive_unate", ()), "three_state_disable", slews, loads,
+                    sides=((("A", False),), (("A", True),)))]
     return [Arc(case["cell"], "Y", SideState("A", "negative_unate", (("B", True),)), "combinational", slews, loads),
             Arc(case["cell"], "Y", SideState("B", "negative_unate", (("A", True),)), "combinational", slews, loads)]
 
 
 def arc_dicts(arcs):
     return [{"name": arc.name, "pin": arc.output, "related_pin": arc.related_pin, "when": arc.when,
-             "rows": len(arc.slews), "columns": len(arc.loads)} for arc in arcs]
+             "rows": len(arc.slews), "columns": len(arc.loads), "timing_type": arc.timing_type,
+             "tables": list(arc.tables())} for arc in arcs]
 
 
 def kit_cell(case):
-    return {"name": case["cell"], "lef_area": 3.75, "cell_footprint": "nand2",
+    pins = [{"name": "A", "direction": "input"}, {"name": "B", "direction": "input"},
+            {"name": "Y", "direction": "output", "function": "!(A&B)"}]
+    return {"name": case["cell"], "lef_area": 3.75, "cell_footprint": case.get("footprint", "nand2"),
             "pg_pins": [{"name": "VGND", "pg_type": "primary_ground", "voltage_name": "VGND"},
                         {"name": "VPWR", "pg_type": "primary_power", "voltage_name": "VPWR"}],
-            "pins": [{"name": "A", "direction": "input"}, {"name": "B", "direction": "input"},
-                     {"name": "Y", "direction": "output", "function": "!(A&B)"}]}
+            "pins": case.get("pins", pins)}
 
 
 def fresh_result(case):
@@ -80,6 +89,8 @@ def fresh_result(case):
                     points.setdefault(f"{name}/{i}/{j}", {})[table] = value * PS
         charge = case["charge_fc"]
         points[f"{name}/1/1"]["charge"] = {"rise": charge["rise"] * 1e-15, "fall": charge["fall"] * 1e-15}
+    for name in case.get("charge_points", []):
+        points[f"{name}/0/0"] = {"charge": {"rise": charge["rise"] * 1e-15, "fall": charge["fall"] * 1e-15}}
     return {"points": points, "non_switching": []}
 
 
@@ -117,14 +128,19 @@ def bound(value):
 
 
 def aged_result(fresh, weights, shifts, keys):
-    """Each entry of a group moved by the group's push-out times the entry's accuracy bound."""
+    """Each entry of a group moved by the group's push-out times the entry's accuracy bound.
+
+    weights may hold an arc's own weights under its name.
+    """
     points = {}
     for key in keys:
         entry = copy.deepcopy(fresh["points"][key])
+        arc_weights = weights.get(key.rsplit("/", 2)[0], weights)
         for group, names in GROUP_TABLES.items():
-            push_out = sum(weight * shifts[device] for device, weight in weights[group].items())
+            push_out = sum(weight * shifts[device] for device, weight in arc_weights[group].items())
             for name in names:
-                entry[name] += push_out * bound(entry[name])
+                if name in entry:
+                    entry[name] += push_out * bound(entry[name])
         points[key] = entry
     return {"points": points, "non_switching": []}
 
@@ -142,6 +158,7 @@ def write_library(path, case, header, result, arcs=None):
 
 def store(root, case, header, rows, weights, instance, flagged=()):
     """Write a run as the build leaves it: samples, fresh and instance results, netlists and library."""
+    cell = case["cell"]
     fresh = fresh_result(case)
     keys = ranking_keys(case)
     for k, shifts in enumerate(rows):
@@ -151,26 +168,26 @@ def store(root, case, header, rows, weights, instance, flagged=()):
             sample["non_switching"] = [f"{keys[0]}/rise"]
         write_json(root / "run" / f"s{k:03d}" / "result.json", sample)
     write_json(root / "run" / "shifts.json",
-               {"cell": CELL, "age_years": 16.0, "eta_years": 10.0, "beta": 2.0, "seed": 1, "samples": len(rows),
+               {"cell": cell, "age_years": 16.0, "eta_years": 10.0, "beta": 2.0, "seed": 1, "samples": len(rows),
                 "vtp_nom": 0.83, "devices": list(DEVICES), "stress_time_years": list(STRESS_YEARS),
                 "p": [[0.5] * len(DEVICES) for _ in rows], "shifts": rows})
     write_json(root / "fresh" / "result.json", fresh)
 
     result = aged_result(fresh, weights, instance, fresh["points"])
     write_json(root / "instance" / "result.json", result)
-    text = netlist.with_gate_sources((CASES / f"{CELL}.sp").read_text(), instance)
-    (root / "instance" / f"{CELL}.sp").write_text(text)
+    text = netlist.with_gate_sources((CASES / f"{cell}.sp").read_text(), instance)
+    (root / "instance" / f"{cell}.sp").write_text(text)
     (root / "build" / "tt").mkdir(parents=True)
-    (root / "build" / "tt" / f"{CELL}.sp").write_text(text)
+    (root / "build" / "tt" / f"{cell}.sp").write_text(text)
     write_library(root / "case.lib", case, header, result)
     return {"root": root, "run": root / "run", "fresh": root / "fresh", "instance": root / "instance",
-            "netlist": root / "build" / "tt" / f"{CELL}.sp", "library": root / "case.lib", "rows": rows,
+            "netlist": root / "build" / "tt" / f"{cell}.sp", "library": root / "case.lib", "rows": rows,
             "result": result, "fresh_result": fresh}
 
 
-def run(stored, case, percentile, arcs=None):
-    return readback.check(stored["library"], CELL, percentile, stored["run"], stored["fresh"], stored["instance"],
-                          stored["netlist"], arc_dicts(arcs or arc_list(case)))
+def run(stored, case, percentile, arcs=None, records=None):
+    return readback.check(stored["library"], case["cell"], percentile, stored["run"], stored["fresh"], stored["instance"],
+                          stored["netlist"], records or arc_dicts(arcs or arc_list(case)))
 
 
 def groups_of(report):
@@ -680,3 +697,309 @@ def test_lower_score_ties_within_tolerance():
              f"reversed {readback._lower(best, score)}")
     assert readback._lower(score, best)
     assert not readback._lower(best, score)
+
+
+# Three-state arcs
+
+ENABLE, DISABLE = "Z TE_B three_state_enable", "Z TE_B three_state_disable"
+THREE_STATE_GROUPS = [("Z A rise", ["Z_A_TE_B0"], ("cell_rise", "rise_transition")),
+                      ("Z A fall", ["Z_A_TE_B0"], ("cell_fall", "fall_transition")),
+                      (f"{ENABLE} rise", ["Z_TE_B_enable"], ("cell_rise", "rise_transition")),
+                      (f"{ENABLE} fall", ["Z_TE_B_enable"], ("cell_fall", "fall_transition")),
+                      (f"{DISABLE} rise", ["Z_TE_B_disable"], ("cell_rise", "rise_transition")),
+                      (f"{DISABLE} fall", ["Z_TE_B_disable"], ("cell_fall", "fall_transition"))]
+
+# Split weights on every arc, but the disable arc's 1 to Z edge leans on XP3, so
+# XP3 and XP4 have their largest slope on the disable fall group.
+THREE_STATE_WEIGHTS = {**WEIGHTS["split"],
+                       "Z_TE_B_disable": {"Y A rise": WEIGHTS["split"]["Y A rise"],
+                                          "Y A fall": {"XP3": 40.0, "XP4": 10.0}}}
+
+
+@pytest.fixture(scope="module")
+def three_state_case():
+    return json.loads((CASES / "three_state_tables.json").read_text())
+
+
+def three_state_store(root, case, header, order="ascending", position=99):
+    pairs = levels(COUNT, order)
+    rows = shift_rows(pairs)
+    picks = at_position(pairs, position)
+    return store(root, case, header, rows, THREE_STATE_WEIGHTS, instance_shifts(rows, picks)), rows, picks
+
+
+def disable_record(record):
+    return next(arc for arc in record["arcs"] if arc["timing_type"] == "three_state_disable")
+
+
+def enable_record(record):
+    return next(arc for arc in record["arcs"] if arc["timing_type"] == "three_state_enable")
+
+
+@pytest.mark.parametrize("order", ["kit", "reversed"])
+def test_three_state_groups(three_state_case, order):
+    arcs = arc_list(three_state_case)
+    expected = THREE_STATE_GROUPS
+    if order == "reversed":
+        arcs = arcs[::-1]
+        expected = THREE_STATE_GROUPS[4:] + THREE_STATE_GROUPS[2:4] + THREE_STATE_GROUPS[:2]
+    found = readback.arc_groups(arc_dicts(arcs))
+    progress(f"{order} arc order: groups {[group['name'] for group in found]}")
+    assert [(group["name"], group["arcs"], group["tables"]) for group in found] == expected
+
+    # Check the same names and tables as the reduction's own groups
+    assert [(group["name"], group["tables"]) for group in found] == \
+        [(group["name"], group["tables"]) for group in tables.groups(arcs)]
+
+
+def edited_records(records, how):
+    disable = next(record for record in records if record["timing_type"] == "three_state_disable")
+    if how == "unknown timing type":
+        disable["timing_type"] = "setup_rising"
+    elif how == "tables as text":
+        disable["tables"] = "cell_rise"
+    elif how == "unknown table":
+        disable["tables"] = ["cell_rise", "cell_rize"]
+    elif how == "no tables":
+        disable["tables"] = []
+    elif how == "table twice":
+        disable["tables"] = ["cell_rise", "cell_fall", "cell_rise"]
+    elif how == "delays alone":
+        disable["tables"] = ["cell_rise", "cell_fall"]
+    elif how == "no fall_transition":
+        disable["tables"] = ["cell_rise", "rise_transition", "cell_fall"]
+    return records
+
+
+@pytest.mark.parametrize("how, message", [("unknown timing type", "read-back of setup_rising arcs is not built"),
+                                          ("tables as text", "not a list of distinct NLDM tables"),
+                                          ("unknown table", "not a list of distinct NLDM tables"),
+                                          ("no tables", "not a list of distinct NLDM tables"),
+                                          ("table twice", "not a list of distinct NLDM tables"),
+                                          ("delays alone", r"lists \['cell_fall', 'cell_rise'\], a three_state_disable arc holds"),
+                                          ("no fall_transition", r"lists \['cell_fall', 'cell_rise', 'rise_transition'\], "
+                                                                 r"a three_state_disable arc holds \['cell_fall', 'cell_rise', "
+                                                                 r"'fall_transition', 'rise_transition'\]")])
+def test_three_state_arc_records_must_fit(three_state_case, how, message):
+    records = edited_records(arc_dicts(arc_list(three_state_case)), how)
+    with pytest.raises(ReadbackError, match=message) as caught:
+        readback.arc_groups(records)
+    progress(f"{how}: {caught.value}")
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_three_state_percentile_instance_passes(tmp_path, three_state_case, header, order):
+    stored, rows, picks = three_state_store(tmp_path, three_state_case, header, order)
+    groups = [name for name, _, _ in THREE_STATE_GROUPS]
+    weights = {name: THREE_STATE_WEIGHTS["Y A rise" if name.endswith("rise") else "Y A fall"] for name in groups}
+    weights[f"{DISABLE} fall"] = THREE_STATE_WEIGHTS["Z_TE_B_disable"]["Y A fall"]
+
+    # Attribute by hand; equal slopes go to the first group
+    attribution = {}
+    for name, years in zip(DEVICES, STRESS_YEARS):
+        if not years:
+            attribution[name] = None
+            continue
+        slopes = {group: slope_by_hand(rows, name, weights[group]) for group in groups}
+        attribution[name] = max(slopes, key=lambda group: abs(slopes[group]))
+
+    report = run(stored, three_state_case, 99)
+    progress(f"{order}: samples {samples_of(report)}, groups {groups_of(report)}")
+    assert [entry["name"] for entry in report["groups"]] == groups
+    assert samples_of(report) == {name: picks["Y A rise" if name.endswith("rise") else "Y A fall"] for name in groups}
+    assert groups_of(report) == attribution
+    assert attribution == {"XP1": "Z A rise", "XP2": "Z A rise", "XP3": f"{DISABLE} fall", "XP4": f"{DISABLE} fall",
+                           "XP5": None}
+    assert report["groups"][4]["tables"] == ["Z_TE_B_disable cell_rise", "Z_TE_B_disable rise_transition"]
+    assert report["groups"][5]["tables"] == ["Z_TE_B_disable cell_fall", "Z_TE_B_disable fall_transition"]
+    assert report["groups"][2]["tables"] == ["Z_TE_B_enable cell_rise", "Z_TE_B_enable rise_transition"]
+    assert report["moves"] == []
+
+    # Check the reduction's own choice on the same stored run
+    samples = [json.loads((stored["run"] / f"s{k:03d}" / "result.json").read_text()) for k in range(COUNT)]
+    shift_record = json.loads((stored["run"] / "shifts.json").read_text())
+    reduced = tables.percentile_groups(tables.groups(arc_list(three_state_case)), stored["fresh_result"]["points"],
+                                       samples, shift_record, 0.99)
+    assert [(row["name"], row["sample"]) for row in reduced["groups"]] == \
+        [(entry["name"], entry["sample"]) for entry in report["groups"]]
+    assert {device["name"]: (device["group"], device["shift"]) for device in reduced["devices"]} == \
+        {entry["name"]: (entry["group"], entry["expected"]) for entry in report["devices"]}
+
+
+def test_three_state_first_percentile_instance_raises(tmp_path, three_state_case, header):
+    stored, rows, _ = three_state_store(tmp_path, three_state_case, header, position=1)
+    with pytest.raises(ReadbackError, match="but the 99th percentile gives") as caught:
+        run(stored, three_state_case, 99)
+    progress(f"p1 instance at p99: {caught.value}")
+
+
+def write_edited_library(path, case, header, result, edit):
+    record = tables.cell_record(kit_cell(case), arc_list(case), result, VDD)
+    edit(record)
+    path.write_text(liberty.write("case_readback", header, [record], ["read-back test library"]))
+
+
+def drop_tables(*names):
+    def edit(record):
+        for name in names:
+            disable_record(record)["tables"].pop(name)
+    return edit
+
+
+ALL_TABLES = r"\['cell_fall', 'cell_rise', 'fall_transition', 'rise_transition'\]"
+LIBRARY_EDITS = {
+    "disable lacks cell_fall": (drop_tables("cell_fall"),
+                                rf"holds \['cell_rise', 'fall_transition', 'rise_transition'\], a three_state_disable arc holds {ALL_TABLES}"),
+    "disable lacks fall_transition": (drop_tables("fall_transition"),
+                                      rf"holds \['cell_fall', 'cell_rise', 'rise_transition'\], a three_state_disable arc holds {ALL_TABLES}"),
+    "disable lacks rise_transition": (drop_tables("rise_transition"),
+                                      r"holds \['cell_fall', 'cell_rise', 'fall_transition'\], a three_state_disable arc holds"),
+    "disable holds delays alone": (drop_tables("rise_transition", "fall_transition"),
+                                   r"holds \['cell_fall', 'cell_rise'\], a three_state_disable arc holds"),
+    "enable lacks fall_transition": (lambda record: enable_record(record)["tables"].pop("fall_transition"),
+                                     r"a three_state_enable arc holds \['cell_fall', 'cell_rise', 'fall_transition'"),
+    "disable written as enable": (lambda record: disable_record(record).update(timing_type="three_state_enable"),
+                                  "three_state_enable'\\): written twice"),
+}
+
+
+@pytest.mark.parametrize("how", list(LIBRARY_EDITS))
+def test_three_state_library_tables_must_fit(tmp_path, three_state_case, header, how):
+    stored, _, _ = three_state_store(tmp_path, three_state_case, header)
+    edit, message = LIBRARY_EDITS[how]
+    write_edited_library(stored["library"], three_state_case, header, stored["result"], edit)
+    with pytest.raises(ReadbackError, match=message) as caught:
+        run(stored, three_state_case, 99)
+    progress(f"{how}: {caught.value}")
+
+
+@pytest.mark.parametrize("table", ["cell_fall", "fall_transition"])
+@pytest.mark.parametrize("offset_ns, passes", [(2e-5, False), (1e-6, True)])
+def test_three_state_library_off_by_one_entry(tmp_path, three_state_case, header, table, offset_ns, passes):
+    # The disable fall_transition is 1.52 ns here, so 5e-6 relative allows 7.6 fs
+    stored, _, _ = three_state_store(tmp_path, three_state_case, header)
+    edited = copy.deepcopy(stored["result"])
+    edited["points"]["Z_TE_B_disable/1/2"][table] += offset_ns * 1e-9
+    write_library(stored["library"], three_state_case, header, edited)
+    progress(f"disable {table} {offset_ns} ns off the instance")
+    if passes:
+        run(stored, three_state_case, 99)
+    else:
+        with pytest.raises(ReadbackError, match="does not hold the instance's tables"):
+            run(stored, three_state_case, 99)
+
+
+@pytest.mark.parametrize("indices, message", [((1,), "does not hold the instance's tables"),
+                                              ((1, 2), "two arcs are listed as")])
+def test_three_state_arc_records_need_their_type(tmp_path, three_state_case, header, indices, message):
+    # Without its type an arc is taken to be combinational
+    stored, _, _ = three_state_store(tmp_path, three_state_case, header)
+    records = arc_dicts(arc_list(three_state_case))
+    for index in indices:
+        records[index].pop("timing_type")
+    with pytest.raises(ReadbackError, match=message) as caught:
+        run(stored, three_state_case, 99, records=records)
+    progress(f"{[records[index]['name'] for index in indices]} without timing_type: {caught.value}")
+
+
+@pytest.mark.parametrize("tables, message", [(None, None),
+                                             (["fall_transition", "cell_fall", "rise_transition", "cell_rise"], None),
+                                             (["cell_rise", "cell_fall"], "Z_TE_B_disable: its record lists"),
+                                             (["cell_rise", "rise_transition", "cell_fall"], "Z_TE_B_disable: its record lists")])
+def test_three_state_disable_record_tables(tmp_path, three_state_case, header, tables, message):
+    # Without its tables a disable arc is taken to hold all four, in any order
+    stored, _, _ = three_state_store(tmp_path, three_state_case, header)
+    records = arc_dicts(arc_list(three_state_case))
+    if tables is None:
+        records[2].pop("tables")
+    else:
+        records[2]["tables"] = tables
+    if message is None:
+        report = run(stored, three_state_case, 99, records=records)
+        progress(f"disable record tables {tables}: groups {[entry['name'] for entry in report['groups']][4:]}")
+        assert [entry["tables"] for entry in report["groups"][4:]] == \
+            [["Z_TE_B_disable cell_rise", "Z_TE_B_disable rise_transition"],
+             ["Z_TE_B_disable cell_fall", "Z_TE_B_disable fall_transition"]]
+        return
+    with pytest.raises(ReadbackError, match=message) as caught:
+        run(stored, three_state_case, 99, records=records)
+    progress(f"disable record tables {tables}: {caught.value}")
+
+
+def test_combinational_records_default_their_fields(good, case):
+    records = arc_dicts(arc_list(case))
+    for record in records:
+        del record["timing_type"], record["tables"]
+    report = run(good, case, 99, records=records)
+    progress(f"records without timing_type and tables: groups {[entry['name'] for entry in report['groups']]}")
+    assert [entry["name"] for entry in report["groups"]] == ["Y A rise", "Y A fall", "Y B rise", "Y B fall"]
+
+
+THREE_STATE_ENTRY_EDITS = {
+    "disable transition missing": ("sample", lambda record: record["points"]["Z_TE_B_disable/1/0"].pop("fall_transition"),
+                                   "s042/result.json Z_TE_B_disable/1/0 has no fall_transition"),
+    "disable transition not finite": ("sample",
+                                      lambda record: record["points"]["Z_TE_B_disable/0/2"].update(rise_transition=math.inf),
+                                      "Z_TE_B_disable/0/2 rise_transition is not finite"),
+    "fresh disable transition missing": ("fresh",
+                                         lambda record: record["points"]["Z_TE_B_disable/1/2"].pop("rise_transition"),
+                                         "Z_TE_B_disable/1/2 has no rise_transition"),
+    "instance disable transition missing": ("instance result",
+                                            lambda record: record["points"]["Z_TE_B_disable/0/1"].pop("fall_transition"),
+                                            "Z_TE_B_disable/0/1 has no fall_transition"),
+    "enable transition missing": ("sample", lambda record: record["points"]["Z_TE_B_enable/1/0"].pop("rise_transition"),
+                                  "has no rise_transition"),
+    "disable not finite": ("sample", lambda record: record["points"]["Z_TE_B_disable/0/1"].update(cell_fall=math.nan),
+                           "not finite"),
+    "fresh disable delay missing": ("fresh", lambda record: record["points"]["Z_TE_B_disable/1/2"].pop("cell_fall"),
+                                    "has no cell_fall"),
+    "instance disable delay missing": ("instance result",
+                                       lambda record: record["points"]["Z_TE_B_disable/1/1"].pop("cell_rise"),
+                                       "has no cell_rise"),
+}
+
+
+@pytest.mark.parametrize("how", list(THREE_STATE_ENTRY_EDITS))
+def test_three_state_bad_stored_entry_raises(tmp_path, three_state_case, header, how):
+    stored, _, _ = three_state_store(tmp_path, three_state_case, header)
+    which, edit, message = THREE_STATE_ENTRY_EDITS[how]
+    path = {"sample": stored["run"] / "s042" / "result.json", "fresh": stored["fresh"] / "result.json",
+            "instance result": stored["instance"] / "result.json"}[which]
+    edit_record(path, edit)
+    with pytest.raises(ReadbackError, match=message) as caught:
+        run(stored, three_state_case, 99)
+    progress(f"{how}: {caught.value}")
+
+
+@pytest.mark.parametrize("side", ["library", "grid"])
+def test_same_tables_needs_the_same_table_names(side):
+    key = ("Z", "TE_B", None, "three_state_disable")
+    fewer = {"cell_rise": [[1.0, 2.0]], "rise_transition": [[0.5, 0.75]], "cell_fall": [[1.5, 2.5]]}
+    more = {**fewer, "fall_transition": [[0.25, 0.5]]}
+    first, second = (fewer, more) if side == "library" else (more, fewer)
+    with pytest.raises(ReadbackError, match="the library holds") as caught:
+        readback.same_tables({key: first}, {key: second})
+    progress(f"fall_transition missing on the {side} side: {caught.value}")
+    assert readback.same_tables({key: more}, {key: copy.deepcopy(more)})
+
+
+@pytest.mark.parametrize("flag, passes", [("fall", True), ("rise", False)])
+def test_three_state_non_switching_edge(tmp_path, three_state_case, header, flag, passes):
+    # Sample 10 leaves Z in place on the disable's 1 to Z edge, so it ranks slowest in every group
+    stored, _, picks = three_state_store(tmp_path, three_state_case, header, position=100)
+    key = "Z_TE_B_disable/0/0"
+
+    def lose_edge(record):
+        record["points"][key].pop("cell_fall")
+        record["points"][key].pop("fall_transition")
+        record["non_switching"] = [f"{key}/{flag}"]
+
+    edit_record(stored["run"] / "s010" / "result.json", lose_edge)
+    progress(f"sample 10 flagged {key}/{flag} without its cell_fall and fall_transition")
+    if passes:
+        report = run(stored, three_state_case, 99)
+        assert samples_of(report)[f"{DISABLE} fall"] == picks["Y A fall"]
+        assert all(math.isfinite(entry["statistic"]) for entry in report["groups"])
+    else:
+        with pytest.raises(ReadbackError, match=f"has no cell_fall at {key}"):
+            run(stored, three_state_case, 99)

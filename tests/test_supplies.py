@@ -195,7 +195,8 @@ def test_study_writes_record_and_libraries(tmp_path, monkeypatch):
     record = supplies.study(tmp_path, [CLKINV, EBUFN], 2, "case")
     assert json.loads((tmp_path / "supplies.json").read_text()) == record
     ebufn = record["cells"][EBUFN]
-    assert ebufn["arcs"] == ["Z_A_TE_B0"] and ebufn["disabled_arcs"] == ["Z_A_TE_B1"]
+    # futlib.arcs leaves the disabled state out itself, so the study finds none to drop
+    assert ebufn["arcs"] == ["Z_A_TE_B0"] and ebufn["disabled_arcs"] == []
     assert ebufn["resisted"] == ["A", "TE_B", "Z", "VGND", "VNB", "VPB", "VPWR"]
     for cell in (CLKINV, EBUFN):
         entry = record["cells"][cell]

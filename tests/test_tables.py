@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from futlib import tables
+from futlib import montecarlo, tables
 from futlib.arcs import Arc, SideState
 from futlib.tables import ReduceError
 
@@ -183,3 +183,120 @@ def test_pin_capacitance_small_positive_charge(measured):
     measured["points"]["Y_A/1/1"]["charge"] = {"rise": 1e-20, "fall": 1e-20}
     found = tables.pin_capacitances([inverter_arc()], measured["points"], VDD)
     assert found["A"]["rise"] == pytest.approx(1e-20 / VDD * 1e12, rel=1e-12)
+
+
+# Three-state cell
+
+EBUF_ENABLE = Arc("case_ebuf", "Z", SideState("TE_B", "negative_unate", ()), "three_state_enable", (0.01, 0.5), (0.001, 0.01),
+                  sides=((("A", True),), (("A", False),)))
+EBUF_DISABLE = Arc("case_ebuf", "Z", SideState("TE_B", "positive_unate", ()), "three_state_disable", (0.01, 0.5), (0.001, 0.01),
+                   sides=((("A", False),), (("A", True),)))
+EBUF_ARCS = [Arc("case_ebuf", "Z", SideState("A", "positive_unate", (("TE_B", False),)), "combinational", (0.01, 0.5), (0.001, 0.01)),
+             EBUF_ENABLE, EBUF_DISABLE]
+
+
+def ebuf_cell():
+    return dict(kit_cell(), name="case_ebuf", cell_footprint="ebufn",
+                pins=[{"name": "A", "direction": "input"}, {"name": "TE_B", "direction": "input"},
+                      {"name": "Z", "direction": "output", "function": "A", "three_state": "TE_B"}])
+
+
+@pytest.fixture
+def ebuf_measured():
+    """A 2 x 2 result of every arc of the three-state buffer, with its three charge points."""
+    combinational = result_from({"cell_rise": [[20, 30], [40, 50]], "rise_transition": [[10, 20], [40, 50]],
+                                 "cell_fall": [[15, 25], [35, 45]], "fall_transition": [[8, 16], [32, 40]]}, "Z_A_TE_B0")
+    enable = result_from({"cell_rise": [[60, 70], [80, 90]], "rise_transition": [[30, 40], [50, 60]],
+                          "cell_fall": [[55, 65], [75, 85]], "fall_transition": [[25, 35], [45, 55]]}, "Z_TE_B_enable")
+    disable = result_from({"cell_rise": [[98, 120], [140, 160]], "rise_transition": [[190, 415], [192, 417]],
+                           "cell_fall": [[87, 110], [130, 150]], "fall_transition": [[186, 410], [188, 413]]}, "Z_TE_B_disable")
+    points = {**combinational["points"], **enable["points"], **disable["points"]}
+    points["Z_A_TE_B0/1/1"]["charge"] = {"rise": 4.5e-15, "fall": 3.6e-15}
+    points["TE_B_charge/0/0"] = {"charge": {"rise": 9.0e-15, "fall": 8.1e-15}}
+    points["Z_off/0/0"] = {"charge": {"rise": 5.4e-15, "fall": 7.2e-15}}
+    return {"points": points, "non_switching": []}
+
+
+def test_three_state_cell_record(ebuf_measured):
+    record = tables.cell_record(ebuf_cell(), EBUF_ARCS, ebuf_measured, VDD)
+    pins = {pin["name"]: pin for pin in record["pins"]}
+    progress(f"Z capacitance {pins['Z']['capacitance']:.6f} pF, TE_B {pins['TE_B']['capacitance']:.6f} pF")
+    assert (pins["Z"]["function"], pins["Z"]["three_state"], pins["Z"]["max_capacitance"]) == ("A", "TE_B", 0.01)
+    assert pins["Z"]["rise_capacitance"] == pytest.approx(5.4e-15 / VDD * 1e12, rel=1e-12)
+    assert pins["Z"]["fall_capacitance"] == pytest.approx(7.2e-15 / VDD * 1e12, rel=1e-12)
+    assert pins["Z"]["capacitance"] == pytest.approx(6.3e-15 / VDD * 1e12, rel=1e-12)
+    assert pins["TE_B"]["rise_capacitance"] == pytest.approx(9.0e-15 / VDD * 1e12, rel=1e-12)
+    assert pins["TE_B"]["fall_capacitance"] == pytest.approx(8.1e-15 / VDD * 1e12, rel=1e-12)
+    assert pins["A"]["capacitance"] == pytest.approx(4.05e-15 / VDD * 1e12, rel=1e-12)
+    assert [(arc["related_pin"], arc["timing_type"], arc["timing_sense"], arc["when"]) for arc in record["arcs"]] == [
+        ("A", "combinational", "positive_unate", "!TE_B"), ("TE_B", "three_state_enable", "negative_unate", None),
+        ("TE_B", "three_state_disable", "positive_unate", None)]
+    assert [list(arc["tables"]) for arc in record["arcs"]] == [list(TABLES)] * 3
+    assert np.allclose(record["arcs"][2]["tables"]["cell_rise"]["values"], [[0.098, 0.120], [0.140, 0.160]], rtol=1e-12, atol=0)
+    assert np.allclose(record["arcs"][2]["tables"]["rise_transition"]["values"], [[0.190, 0.415], [0.192, 0.417]], rtol=1e-12, atol=0)
+    assert np.allclose(record["arcs"][2]["tables"]["cell_fall"]["values"], [[0.087, 0.110], [0.130, 0.150]], rtol=1e-12, atol=0)
+    assert np.allclose(record["arcs"][2]["tables"]["fall_transition"]["values"], [[0.186, 0.410], [0.188, 0.413]], rtol=1e-12, atol=0)
+
+
+@pytest.mark.parametrize("removed", ["charge", "point"])
+def test_three_state_output_without_charge_raises(ebuf_measured, removed):
+    if removed == "charge":
+        del ebuf_measured["points"]["Z_off/0/0"]["charge"]
+    else:
+        del ebuf_measured["points"]["Z_off/0/0"]
+    with pytest.raises(ReduceError, match="no capacitance measured for the three-state output Z"):
+        tables.cell_record(ebuf_cell(), EBUF_ARCS, ebuf_measured, VDD)
+    progress(f"Z_off without its {removed}: raises")
+
+
+def test_three_state_enable_pin_without_charge_raises(ebuf_measured):
+    del ebuf_measured["points"]["TE_B_charge/0/0"]
+    with pytest.raises(ReduceError, match="no capacitance measured for TE_B"):
+        tables.cell_record(ebuf_cell(), EBUF_ARCS, ebuf_measured, VDD)
+
+
+@pytest.mark.parametrize("rise, fall", [(-5.4e-15, 7.2e-15), (5.4e-15, -7.2e-15), (0.0, 7.2e-15), (5.4e-15, 0.0)])
+def test_three_state_output_charge_wrong_sign_raises(ebuf_measured, rise, fall):
+    ebuf_measured["points"]["Z_off/0/0"]["charge"] = {"rise": rise, "fall": fall}
+    with pytest.raises(ReduceError, match="case_ebuf Z: charge has the wrong sign"):
+        tables.cell_record(ebuf_cell(), EBUF_ARCS, ebuf_measured, VDD)
+    progress(f"Z_off charge {rise:g}, {fall:g} C: raises")
+
+
+def test_disable_tables_hold_transitions(ebuf_measured):
+    found = tables.arc_tables(EBUF_DISABLE, ebuf_measured["points"])
+    assert list(found) == list(TABLES)
+    progress("disable arc: all four tables")
+
+
+@pytest.mark.parametrize("table", TABLES)
+def test_disable_table_missing_raises(ebuf_measured, table):
+    del ebuf_measured["points"]["Z_TE_B_disable/0/1"][table]
+    with pytest.raises(ReduceError, match=f"Z_TE_B_disable: {table} missing at point 0,1"):
+        tables.arc_tables(EBUF_DISABLE, ebuf_measured["points"])
+    progress(f"disable arc without {table} at 0,1: raises")
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (0, 2, 1)])
+def test_three_state_groups(order):
+    arc_list = [EBUF_ARCS[index] for index in order]
+    found = {group["name"]: group for group in tables.groups(arc_list)}
+    kinds = [arc_list[1].timing_type, arc_list[2].timing_type]
+    assert list(found) == ["Z A rise", "Z A fall"] + [f"Z TE_B {kind} {edge}" for kind in kinds for edge in ("rise", "fall")]
+    assert found["Z TE_B three_state_disable rise"]["tables"] == ("cell_rise", "rise_transition")
+    assert found["Z TE_B three_state_disable fall"]["tables"] == ("cell_fall", "fall_transition")
+    assert found["Z TE_B three_state_enable rise"]["tables"] == ("cell_rise", "rise_transition")
+    rise_entries = found["Z TE_B three_state_disable rise"]["entries"]
+    assert {(arc, table, kind) for arc, _, table, kind in rise_entries} == \
+        {("Z_TE_B_disable", "cell_rise", "delay"), ("Z_TE_B_disable", "rise_transition", "delay")}
+    enable_arcs = {arc for arc, _, _, _ in found["Z TE_B three_state_enable fall"]["entries"]}
+    assert enable_arcs == {"Z_TE_B_enable"}
+    progress(f"arc order {order}: {len(found)} groups, enable and disable apart, disable rise holds cell_rise and rise_transition")
+
+
+def test_three_state_groups_over_grid_points():
+    points, _ = montecarlo.grid_points(EBUF_ARCS)
+    on_grid = tables.groups(EBUF_ARCS, points)
+    at_points = tables.groups(EBUF_ARCS)
+    assert [(group["name"], group["tables"]) for group in on_grid] == [(group["name"], group["tables"]) for group in at_points]
+    assert all(arc in {"Z_A_TE_B0", "Z_TE_B_enable", "Z_TE_B_disable"} for group in on_grid for arc, _, _, _ in group["entries"])

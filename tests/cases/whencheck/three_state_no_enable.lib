@@ -1,0 +1,30 @@
+/* Hand-written library for the when check tests: ebufn_4 without its enable arc */
+library ("case_when_three_state_no_enable") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+
+    cell ("sky130_fd_sc_hd__ebufn_4") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("TE_B") {
+            direction : "input";
+        }
+        pin ("Z") {
+            direction : "output";
+            function : "(A)";
+            three_state : "(TE_B)";
+            timing () {
+                related_pin : "A";
+                timing_type : combinational;
+                timing_sense : positive_unate;
+                when : "!TE_B";
+            }
+            timing () {
+                related_pin : "TE_B";
+                timing_type : three_state_disable;
+                timing_sense : positive_unate;
+            }
+        }
+    }
+}

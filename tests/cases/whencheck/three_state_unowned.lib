@@ -1,0 +1,34 @@
+/* Hand-written library for the when check tests: ebufn_4 with its enable and disable arcs and no three_state function */
+library ("case_when_three_state_unowned") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+
+    cell ("sky130_fd_sc_hd__ebufn_4") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("TE_B") {
+            direction : "input";
+        }
+        pin ("Z") {
+            direction : "output";
+            function : "(A)";
+            timing () {
+                related_pin : "A";
+                timing_type : combinational;
+                timing_sense : positive_unate;
+                when : "!TE_B";
+            }
+            timing () {
+                related_pin : "TE_B";
+                timing_type : three_state_enable;
+                timing_sense : negative_unate;
+            }
+            timing () {
+                related_pin : "TE_B";
+                timing_type : three_state_disable;
+                timing_sense : positive_unate;
+            }
+        }
+    }
+}

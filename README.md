@@ -9,11 +9,11 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make library
     make check
 
-`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a2bb2o_1 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. Give `CELLS="clkinv_8 a2bb2o_1 mux2i_2"` to age mux2i_2 as well. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and mux2i_2 and the aged library of the CI sample (clkinv_8 and a2bb2o_1, each at 16 years), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`. The libraries are written to `build/sky130/lib/`.
+`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a2bb2o_1 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. Give `CELLS="clkinv_8 a2bb2o_1 mux2i_2"` to age mux2i_2 as well. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and fa_1 and the aged library of the CI sample (clkinv_8 and a2bb2o_1, each at 16 years), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`. The libraries are written to `build/sky130/lib/`.
 
 ## Continuous integration
 
-CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8, a2bb2o_1 and mux2i_2, and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age, mux2i_2 at 16 years among them, is built and signed off by `make release`. CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
+CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8, a2bb2o_1 and fa_1, a cell of each arc class that passes (inverting, combinational with side states, binate), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age, mux2i_2 and fa_1 at 16 years among them, is built and signed off by `make release`. ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
 
 mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with it (1,103 s of wall time). Its age and the playback of that age cost 1,219 core-seconds there. Without it, CI of commit e55cb97 measured 73.3 core-minutes and 883 s of wall time on the same machine, which is about 37 minutes with both cores of a 2-core machine busy. `reports/ci_16y_p99.md` gives each item's cost in that run.
 
@@ -115,7 +115,16 @@ Vtp_nom is the threshold of the kit's minimum `pfet_01v8_hvt` (W 0.42 um, L 0.15
 
 Each sample is one ngspice deck that holds every measurement of the cell at its ranking points: one transient a point with both input edges, delays and transitions at the thresholds of the kit's library header (50%, and 20% to 80%), and the pin capacitance as charge over swing. The largest time step of a point is 0.05 of the smaller of its fresh output transitions, and at most a sixth of its input ramp, which ngspice follows exactly at the ramp's corners. The window of each edge ends one and a half fresh edges after the input edge.
 
-A cell with side inputs gets one arc per sensitising side state, each with its `when` and its own `timing_sense`. a2bb2o_1 has 12 such states and mux2i_2 has 6. The side inputs are held at their levels for the whole transient.
+A cell with side inputs gets one arc per sensitising side state, each with its `when` and its own `timing_sense`. a2bb2o_1 has 12 such states, mux2i_2 has 6 and fa_1 has 18, of which SUM's 12 are binate: positive_unate where the other two inputs are equal and negative_unate where they differ. The side inputs are held at their levels for the whole transient. A state in which a three-state output is disabled sensitises nothing, so ebufn_4's A to Z arc has the one state `!TE_B`.
+
+ebufn_4's arcs from TE_B are written as the kit lists them, without a `when`, and each of their grid points runs one transient for each output edge.
+
+| Arc | Set-up | Delay |
+|---|---|---|
+| `three_state_enable` (negative_unate) | Z is held at the opposite rail through a switch that opens at time zero, as `.ic` would release it, and A is at the level Z goes to | TE_B's 50% point to Z's 50% point; Z's 20% to 80% time is its slew |
+| `three_state_disable` (positive_unate) | Z carries a 20 kohm pull to the opposite rail beside the table load, and A sets the driven level | TE_B's 50% point to Z moving 10% of the supply (0.18 V) from the level it was driven to |
+
+A disable arc's `cell_rise` is 0 to Z and its `cell_fall` is 1 to Z, as OpenSTA reads them. Its transition tables hold Z's 20% to 80% time as the pull takes it to the other rail, because OpenSTA warns about a disable arc without them. Past the driver's turn-off, Z moves 0.18 V in R C ln(V / (V - 0.18 V)), where V is the distance from the driven level to the opposite rail, so the delay grows with load by about 0.105 R when the driven level is at the rail. The pull holds the driven level 0.07 V (low) and 0.21 V (high) off the rails, which puts the slope at 0.11 R and 0.12 R, and `tests/test_three_state.py` compares the simulated slope with both figures. The pull resistance is stated in every library header that holds a three-state cell. Z's capacitance is charge over swing with the driver off (TE_B high), ramped through the hold switch with no load, and TE_B's is charge over swing on a point of its own, since TE_B relates to no combinational arc.
 
 The kit's index grids are refined once a cell by `make grids`, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years (eta 10 years, beta 2). An interval gains its midpoint when bilinear interpolation misses the simulated midpoint or cell centre by more than 3% or 1.2 ps, whichever is larger, up to 16 points an axis (`futlib grids --max-points`). Where the cap leaves room for only some intervals, those furthest past that bound are split first, ties to the lower index, because a light-load interval can miss by a large relative error on a delay of a few picoseconds. `reports/grids.md` compares the grids and their playback with those of the former cap of 12. The grids are committed in `futlib/grids/`, each with a hash of its netlist's sorted element lines, and every library of a cell shares its grid. Run `make grids` again after any change to extraction.
 
@@ -149,7 +158,7 @@ simulates the samples of a built age again on the whole grid, in `wNNN` folders 
 | `make capacitance` | each of the nine cells (the six of the statement of work, inv_1, buf_1 and nand2_1), extracted where it is not yet, holds in every net the capacitance of its C-only extraction, within 0.5% or 0.01 fF |
 | `make check-structure` | every aged netlist has one gate-series source a PMOS, none elsewhere, each equal to its recorded shift |
 | `make readback` | the written library holds the instance's tables, and each PMOS of the instance netlist has the shift that the groups, ranks, slopes and repair give when they are worked again by separate code (its own normal-equation fit, greedy order and tie rules) from the stored ranking-point results, with q taken from the command |
-| `make playback` | the percentile instance, with its shifts applied by playback's own gate-series source, simulated at two unseen points in every grid cell (0.25 and 0.7 of each interval, crossed, the last intervals included) is within 5% or 2 ps of the library's bilinear lookup in every delay and transition; a miss fails |
+| `make playback` | the percentile instance, with its shifts applied by playback's own gate-series source, simulated at two unseen points in every grid cell (0.25 and 0.7 of each interval, crossed, the last intervals included) is within 5% or 2 ps of the library's bilinear lookup in every delay and transition; a miss fails. Each point's windows and step are planned from the library's lookup there, as a probe's would be, so playback runs no probe, and a library far from its netlist shows as an edge that did not switch |
 | `make states` | every written cell has one arc for each sensitising side state of its kit function, with the right sense, by code separate from the writer's |
 | `make test` | the unit and flow tests |
 
