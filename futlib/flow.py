@@ -742,8 +742,8 @@ def play_library(build, cells, age=None, percentile=None):
     for cell, (cell_rows, seconds) in zip(cells, build.drive([play_cell(cell) for cell in cells])):
         rows += cell_rows
         costs[cell] = seconds
-        # each unseen point is probed, then measured on its own plan
-        transients[cell] = 2 * len({(row["arc"], row["slew_ns"], row["load_pf"]) for row in cell_rows})
+        transients[cell] = sum(montecarlo.point_transients(arc) * len(playback.unseen_points(list(arc.slews), list(arc.loads)))
+                               for arc in build.arcs(cell))
     report = playback.write_report(rows, build.root / "reports" / f"playback_{name}.csv")
     write_json(build.root / "reports" / f"playback_{name}.json",
                {"library": str(lib_path), "points": len(rows), "core_seconds": costs, "transients": transients, "worst": playback.worst(rows),

@@ -274,6 +274,11 @@ def prepared_deck(cell_record, netlist_path, run_dir, points, limits, plans=None
     return deck_text, deck_hash(deck_text, text), order, keys, charge_indices
 
 
+def point_transients(arc):
+    """Transients that one point of an arc runs: a three-state point runs one for each output edge."""
+    return 2 if arc.three_state else 1
+
+
 def characterise(cell_record, netlist_path, run_dir, points, limits, plans=None, charge=(), label="fresh"):
     """Run one deck over the given points of a cell and store its result beside it.
 
@@ -309,7 +314,7 @@ def characterise(cell_record, netlist_path, run_dir, points, limits, plans=None,
             "label": label,
             "deck": str(deck),
             "deck_hash": key,
-            "transients": len(order),
+            "transients": sum(point_transients(arc) for arc, _ in order),
             "status": "non_switching" if non_switching else "ok",
             "non_switching": non_switching,
             "points": measured,

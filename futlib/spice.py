@@ -290,10 +290,10 @@ def three_state_block(index, point, arc, inputs, vdd, thresholds, three_state_ou
              else f"[ 0 {vdd:g} {format_time(point['t0'])} {format_time(point['ramp'])} {format_time(point['ramp'])} 1 2 ]")
     others = [output for output in three_state_outputs if output != arc.output]
     windows = (point["t_second"] - point["t0"], point["tstop"] - point["t_second"])
+    enable = arc.timing_type == "three_state_enable"
     sections = []
-    for number, ((_, transition, output_edge), levels, window) in enumerate(zip(arc.edges(), arc.sides, windows), start=1):
+    for number, ((_, _, output_edge), levels, window) in enumerate(zip(arc.edges(), arc.sides, windows), start=1):
         rising = output_edge == "rise"
-        enable = arc.timing_type == "three_state_enable"
         slew = (f"meas tran s{number}_{index} trig v({name}) val={low if rising else high:g} {output_edge}=1 "
                 f"targ v({name}) val={high if rising else low:g} {output_edge}=1")
         if enable:

@@ -1033,3 +1033,9 @@ def test_not_switching_counts_only_entries_past_the_shown_four(count, tail):
     assert f"at {', '.join(entries[:4])}{tail} (arc/row/column/output edge)" in message
     assert ("more" in message) == (count > 4)
     assert all(entry not in message for entry in entries[4:])
+
+
+def test_point_transients():
+    # A three-state point runs a transient for each output edge, a combinational point one for both
+    assert [montecarlo.point_transients(arc) for arc in (BUFFER, INVERTER, ENABLE, DISABLE)] == [1, 1, 2, 2]
+    progress("transients a point: 1 for a buffer and an inverter, 2 for enable and disable")
