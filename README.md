@@ -15,7 +15,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
 
 CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8, a2bb2o_1 and fa_1, a cell of each arc class that passes (inverting, combinational with side states, binate), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age, mux2i_2 and fa_1 at 16 years among them, is built and signed off by `make release`. ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
 
-mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with it (1,103 s of wall time). Its age and the playback of that age cost 1,219 core-seconds there. Without it, CI of commit e55cb97 measured 73.3 core-minutes and 883 s of wall time on the same machine, which is about 37 minutes with both cores of a 2-core machine busy. `reports/ci_16y_p99.md` gives each item's cost in that run.
+mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with it (1,103 s of wall time). Its age and the playback of that age cost 1,219 core-seconds there. It left CI's fresh library for fa_1, the binate cell, whose fresh run and playback cost 835 and 988 core-seconds in CI of commit 4cea179. That run measured 80.0 core-minutes and 951 s of wall time on the same machine, which is about 40 minutes with both cores of a 2-core machine busy. `reports/ci_16y_p99.md` gives each item's cost in CI's last reported run.
 
 ## Release
 
