@@ -24,7 +24,7 @@ mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minut
 
 `make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The stages that every age shares run once under a lock (see Interruptions and stored results). Plain `make release` first runs `make release-fresh`, which writes the fresh library and plays it back. An age builds the fresh tables it needs but plays back only its own library, and every age reads the committed grids. Each step appends its wall time and core-seconds, measured by GNU time (`/usr/bin/time`), to `build/release.log`.
 
-The fresh library holds clkinv_8, a2bb2o_1 and mux2i_2. The last release run (`reports/release.md`, the release run of commit ebe6d90) built all three at every age, played every library back within its bound and ended in SIGNOFF PASS on `signoff/release.toml`. It took 3,319 s of wall time and 237 core-minutes on the 8-core machine, fresh step included. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
+The release holds clkinv_8, a2bb2o_1, mux2i_2 and fa_1. The last release run (`reports/release.md`, the release run of commit 2afc3ad) built all four at every age, played every library back within its bound (worst 0.51 of the bound) and ended in SIGNOFF PASS on `signoff/release.toml`. It took 8,517 s of wall time and 1,084 core-minutes on the 8-core machine, fresh step included, and fa_1 alone took 101 core-minutes of Monte Carlo at 16 years. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
 
 The release report is written by `python3 -m futlib.report release` from the build and its `build/release.log`. You give it the cells that CI ages with `--ci-cells` (the Makefile's `CELLS`), and its CI section adds every other cell's measured cost at 16 years to the core-minutes of CI's last run and judges the sum against CI's budget of 90 core-minutes, which is 45 minutes on a 2-core machine. An age without a reduce record, or without a cell's entry in it, is listed as not built.
 
