@@ -9,9 +9,10 @@ BETA ?= 2
 SAMPLES ?= 100
 SEED ?= 1
 JOBS ?=
-# CI's fresh library holds a cell of each arc class that passes; the release holds every passing cell at every age.
-# A cell that misses the kit median or sign-off's arcs stays out (ebufn_4, see signoff/pending).
-FRESH_CELLS ?= clkinv_8 a2bb2o_1 fa_1
+# CI's fresh library holds a cell of each arc class that passes, chosen by measured cost (a2bb2o_1 is aged in CI,
+# fa_1 covers the binate class); the release holds every passing cell at every age. A cell that misses the kit
+# median or sign-off's arcs stays out (ebufn_4, see signoff/pending).
+FRESH_CELLS ?= clkinv_8 fa_1
 RELEASE_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1
 GRID_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1 ebufn_4
 EXTRACT_CELLS ?= a2bb2o_1 mux2i_2 fa_1 ebufn_4 sdfrtp_1 clkinv_8 inv_1 buf_1 nand2_1

@@ -9,13 +9,13 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make library
     make check
 
-`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a2bb2o_1 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. Give `CELLS="clkinv_8 a2bb2o_1 mux2i_2"` to age mux2i_2 as well. `make check` builds the time-zero library of clkinv_8, a2bb2o_1 and fa_1 and the aged library of the CI sample (clkinv_8 and a2bb2o_1, each at 16 years), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`. The libraries are written to `build/sky130/lib/`.
+`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a2bb2o_1 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. Give `CELLS="clkinv_8 a2bb2o_1 mux2i_2"` to age mux2i_2 as well. `make check` builds the time-zero library of clkinv_8 and fa_1 and the aged library of the CI sample (clkinv_8 and a2bb2o_1, each at 16 years), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`. The libraries are written to `build/sky130/lib/`.
 
 ## Continuous integration
 
-CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8, a2bb2o_1 and fa_1, a cell of each arc class that passes (inverting, combinational with side states, binate), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age, mux2i_2 and fa_1 at 16 years among them, is built and signed off by `make release`. ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
+CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8 and fa_1, which cover the arc classes built so far (fa_1 has unate arcs with side states and binate ones), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age, the fresh a2bb2o_1 and mux2i_2 and fa_1 at 16 years among them, is built and signed off by `make release`. ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
 
-mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with it (1,103 s of wall time). Its age and the playback of that age cost 1,219 core-seconds there. It left CI's fresh library for fa_1, the binate cell, whose fresh run and playback cost 835 and 988 core-seconds in CI of commit 4cea179. That run measured 80.0 core-minutes and 951 s of wall time on the same machine, which is about 40 minutes with both cores of a 2-core machine busy. `reports/ci_16y_p99.md` gives each item's cost in CI's last reported run.
+mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with it (1,103 s of wall time). Its age and the playback of that age cost 1,219 core-seconds there. It left CI's fresh library for fa_1, the binate cell, whose fresh run and playback cost 925 and 983 core-seconds in CI of commit 9d93d81. That run measured 90.7 core-minutes and 1,015 s of wall time with a2bb2o_1 in the fresh library as well, past the budget, while CI of commit 4cea179, with the same cells, measured 80.0, because the machine's speed varies. a2bb2o_1's fresh playback cost 222 core-seconds in the 9d93d81 run, so a2bb2o_1 left CI's fresh library too, and it is still aged in CI. `reports/ci_16y_p99.md` gives each item's cost in the 9d93d81 run.
 
 ## Release
 
