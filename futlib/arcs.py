@@ -198,7 +198,7 @@ THREE_STATE_TYPES = ("three_state_enable", "three_state_disable")
 class Arc:
     """One timing arc as futlib measures and writes it.
 
-    A three-state arc has no when. Its edges holds the side levels of each
+    A three-state arc has no when. Its sides hold the side levels of each
     output edge, in the order that edges() gives them.
     """
 

@@ -435,8 +435,8 @@ def three_state_lines(records):
         "Three-state arcs: three_state_enable holds the output at the opposite rail through a switch that opens",
         "at time zero, as .ic would, and runs from the related pin's 50% point to the output's 50% point.",
         f"three_state_disable pulls the output to the opposite rail through {spice.PULL_RESISTANCE / 1e3:g} kohm beside the "
-        "table load and runs",
-        f"from the related pin's 50% point to the output moving {spice.DISABLE_SHARE:.0%} of the supply "
+        "table load,",
+        f"and runs from the related pin's 50% point to the output moving {spice.DISABLE_SHARE:.0%} of the supply "
         f"({spice.DISABLE_SHARE * spice.VDD:g} V) from its driven level;",
         "its cell_rise is 0 to Z, its cell_fall 1 to Z, and its transitions are the output's slew as the pull takes it.",
         "A three-state output's capacitance is charge over swing with its driver off.",
