@@ -9,12 +9,14 @@ BETA ?= 2
 SAMPLES ?= 100
 SEED ?= 1
 JOBS ?=
-# CI's fresh library holds a cell of each arc class that passes, chosen by measured cost (a2bb2o_1 is aged in CI,
-# fa_1 covers the binate class); the release holds every passing cell at every age. A cell that misses the kit
-# median or sign-off's arcs stays out (ebufn_4, see signoff/pending).
-FRESH_CELLS ?= clkinv_8 fa_1
+# CI's fresh library holds a cell of each arc class that passes and fits, chosen by measured cost (a2bb2o_1 is aged
+# in CI, mux2i_2 covers the binate class); the release holds every passing cell at every age. A cell that misses
+# the kit median or sign-off's arcs stays out (ebufn_4, see signoff/pending). sdfrtp_1's fresh build does not fit
+# CI's budget, and an aged flip-flop is not built yet, so the release builds sdfrtp_1 fresh only.
+FRESH_CELLS ?= clkinv_8 mux2i_2
 RELEASE_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1
-GRID_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1 ebufn_4
+RELEASE_FRESH_CELLS ?= $(RELEASE_CELLS) sdfrtp_1
+GRID_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1 ebufn_4 sdfrtp_1
 EXTRACT_CELLS ?= a2bb2o_1 mux2i_2 fa_1 ebufn_4 sdfrtp_1 clkinv_8 inv_1 buf_1 nand2_1
 AGES ?= 0.5 1 2 4 8 16
 
@@ -29,7 +31,7 @@ RELEASE_AGES = $(if $(filter command line,$(origin AGE)),$(AGE),$(AGES))
 corner = tt_nbti_$(subst .,p,$(1))y_p$(subst .,p,$(PERCENTILE))
 RELEASE_FLAGS = --cells $(RELEASE_CELLS) --percentile $(PERCENTILE)
 
-.PHONY: library fresh grids capacitance check test signoff netlists check-structure readback playback hand-values states \
+.PHONY: library fresh grids capacitance check test signoff netlists check-structure readback playback hand-values states interface \
 	install clean release release-fresh release-fresh-steps
 
 $(VENV)/.installed:
@@ -71,6 +73,10 @@ playback: install
 states: install
 	$(PYTHON) -m futlib.whencheck --kit build/sky130/lib/*/*.lib
 
+# every written cell's ff, test_cell, pins and functions against the kit's
+interface: install
+	$(PYTHON) -m futlib.checks.interface build/sky130/lib/*/*.lib
+
 test: install
 	$(PYTHON) -m pytest -q
 
@@ -85,7 +91,7 @@ signoff:
 	  tail -n 1 build/signoff_$$name.txt | grep -q '^SIGNOFF PASS' || { echo "make: signoff/$$name.toml did not end in SIGNOFF PASS"; exit 1; }; \
 	done
 
-check: fresh library capacitance check-structure readback playback states test signoff
+check: fresh library capacitance check-structure readback playback states interface test signoff
 
 # GNU time appends each step's wall and core time to the release log, which python3 -m futlib.report release reads
 RELEASE_LOG = build/release.log
@@ -96,8 +102,8 @@ release-fresh: install
 	$(TIMED) "release: fresh: %e s wall, %U s user, %S s system" $(MAKE) --no-print-directory release-fresh-steps
 
 release-fresh-steps:
-	$(FUTLIB) fresh --cells $(RELEASE_CELLS) $(JOB_FLAG)
-	$(FUTLIB) playback --cells $(RELEASE_CELLS) $(JOB_FLAG)
+	$(FUTLIB) fresh --cells $(RELEASE_FRESH_CELLS) $(JOB_FLAG)
+	$(FUTLIB) playback --cells $(RELEASE_FRESH_CELLS) $(JOB_FLAG)
 
 # an age builds the fresh tables it needs, and only plain make release plays the fresh library back
 release-age-%: install
@@ -111,6 +117,7 @@ release-steps-%:
 	$(FUTLIB) readback $(RELEASE_FLAGS) --age $*
 	$(FUTLIB) playback $(RELEASE_FLAGS) --age $* $(JOB_FLAG)
 	$(PYTHON) -m futlib.whencheck --kit build/sky130/lib/$(call corner,$*)/*.lib
+	$(PYTHON) -m futlib.checks.interface build/sky130/lib/$(call corner,$*)/*.lib
 
 release: $(if $(filter command line,$(origin AGE)),,release-fresh) $(addprefix release-age-,$(RELEASE_AGES))
 ifneq ($(origin AGE),command line)

@@ -154,7 +154,7 @@ This case came from the CI run of commit 1892ff7 and the ranking study on its bu
 Third review
 ------------
 
-These findings are those of the design review's section "Third review: the percentile instance by slope and repair, sequential cells, paths and budgets". Findings 22, 23 and 25 belong to parts not built yet: the SDF round trip (``futlib:spef-sdf``), and the constraint grids and constraint ranking points of sdfrtp_1 (``futlib:cells:sdfrtp_1``, ``futlib:constraints``). Finding 24's sdfrtp_1 part waits for that cell too.
+These findings are those of the design review's section "Third review: the percentile instance by slope and repair, sequential cells, paths and budgets". Finding 22 belongs to the SDF round trip, which is not built yet (``futlib:spef-sdf``). Findings 23 to 25 are covered for the fresh sdfrtp_1, which ``make release`` builds; its aged build, which uses finding 25's ranking points, is not built yet (``futlib:cells:sdfrtp_1``).
 
 .. list-table::
    :header-rows: 1
@@ -170,11 +170,21 @@ These findings are those of the design review's section "Third review: the perce
      - high
      - Groups per arc edge, attribution by the least-squares slope in bounds, and a repair by a per-entry linear model until the worst predicted distance is under half a bound or no single move lowers it. In the rule study every table of clkinv_8 and a2bb2o_1 lies within 0.49 bounds and every table of mux2i_2 within 0.76, where the repair stopped with no lowering move left at a predicted 0.75.
      - ``reports/rule_study_16y.md`` (study run of commit c984941); ``tests/test_percentile.py`` (groups per arc edge and per constraint kind, slopes in both orders and their ties, the repair's known move in both sample orders, a case where no move helps, its stop at half a bound, its three tie rules, too few switching samples); the distances in ``reports/ci_16y_p99.md``
+   * - 23
+     - The kit's 3 x 3 constraint grids are too coarse. D's fresh setup at CLK slew 0.5 ns is 48.9, 137.7 and 179.0 ps at data slews 0.01, 0.5 and 1.5 ns on the kit's schematic netlist, and interpolation misses a simulation at data slew 0.1325 ns by 14.7 ps, while crossed playback points showed at most 7.8 ps.
+     - high
+     - Constraint grids are refined by ``make grids`` like delay grids, on the fresh and the strongly aged netlist, splitting every interval, edge intervals included, whose midpoint misses interpolation by more than 6 ps. Playback searches each constraint table again by its own search at the midpoint of every interval along the four outer lines and at 0.25 and 0.7 of the last interval, crossed, within 10 ps.
+     - the committed grid ``futlib/grids/sky130_fd_sc_hd__sdfrtp_1.json`` and its rounds; the constraint playback of the release's fresh library (``make release``, not yet run with sdfrtp_1); ``tests/test_sequential.py::test_constraint_playback_points`` and ``test_constraint_playback_bound`` (10 ps and just past it)
    * - 24
      - sdfrtp_1 aged in CI would need about 22,200 transients, 74 to 123 core-minutes with the rest of CI, past the plan's 100.
      - high
-     - sdfrtp_1 is built fresh in CI and aged by ``make release``. CI's budget was then 45 minutes of wall time on the 8-core machine and 200 core-minutes (90 core-minutes since finding 30), and CI ages another cell only where a measured cost fits it. By that rule mux2i_2 joined clkinv_8 and a2bb2o_1 in CI's aged sample, and it left again under finding 30. sdfrtp_1 is not built yet (``futlib:cells:sdfrtp_1``).
+     - sdfrtp_1 is built fresh in CI and aged by ``make release``. CI's budget was then 45 minutes of wall time on the 8-core machine and 200 core-minutes (90 core-minutes since finding 30), and CI ages another cell only where a measured cost fits it. By that rule mux2i_2 joined clkinv_8 and a2bb2o_1 in CI's aged sample, and it left again under finding 30. sdfrtp_1's fresh build does not fit CI either (finding 3 of "Found in building the flip-flop"), so ``make release`` builds it fresh, and its aged build is not built yet (``futlib:cells:sdfrtp_1``).
      - the wall time and core-seconds that ``.ci/run`` prints; the CI section of ``reports/release.md``, which judges each cell by its measured Monte Carlo cost against both limits (``tests/test_report.py::test_release_ci_budget_edge``, a case at and just past each limit)
+   * - 25
+     - Two sets of constraint ranking points (corners and centre in one section, the centre in another) gave 652 or 140 transients a sample.
+     - medium
+     - A constraint table ranks at the centre of its kit template alone, which refinement keeps; a pulse width at its middle slew.
+     - ``tests/test_sequential.py::test_ranking_points_of_constraint_tables`` on a refined 3 x 3 and a refined 1-D table. The samples that use these points wait for the aged sdfrtp_1.
    * - 26
      - The read-back check redid groups, ranks and attribution but not the repair, so it would fail a correct clkinv_8 build, and loosening it would let the 1st-percentile fault through.
      - medium
@@ -185,6 +195,36 @@ These findings are those of the design review's section "Third review: the perce
      - medium
      - Supplies stay lumped by choice, and every library header and the README state the rule. The project's study, run of commit 1850e99 on the kit's 7 x 7 grids, kept every net's capacitance with resisted supplies, found median changes of +3.3% to +7.1% in delay and +4.9% to +13.2% in transition, and kit medians lumped against resisted of 6.22% and 1.91% (clkinv_8), 9.60% and 14.66% (a2bb2o_1), 9.61% and 5.25% (mux2i_2), 7.47% and 13.57% (fa_1), and 11.59% and 14.81% (ebufn_4, A to Z alone).
      - ``reports/supplies.md``; the header test ``tests/test_flow.py::test_written_header_states_the_extraction_rule``; ``tests/test_extract.py`` for the study's extraction mode
+
+Found in building the flip-flop
+-------------------------------
+
+The first two cases came from ``signoff run`` on a fresh library of sdfrtp_1 alone, on the kit's unrefined grids, before the change that fixed them. Its arcs check simulates each constraint at one grid point, and it failed six of 34 items. The third came from grid refinement and the cost of the searches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Holds were searched only with Q already at the value that the clock edge captures, where a hold violation shows as a disturbance. Sign-off starts from the opposite level, so Q must switch at the edge, and found five holds too optimistic. D's falling hold at CLK slew 10 ps and D slew 500 ps was written -471 ps, and the flip-flop still failed at -447.5 ps.
+     - high
+     - Every hold table is also searched from the opposite stored level, where the flip-flop works when Q switches to the captured value with a clock-to-Q at most 10% over its value with the data change far later. The larger case is written. That case gives -320 ps there.
+     - ``signoff run`` on the fresh library of ``make release``; ``tests/test_sequential.py::test_hold_is_searched_from_either_stored_level`` and ``test_later_case_starts_from_the_earlier_value``
+   * - 2
+     - RESET_B's pulse width was searched with the clock low. Sign-off holds the clock high, where the slave latch is open and a narrower pulse leaves Q at 1: 178.8 ps at slew 10 ps was written, and the flip-flop still failed at 188 ps.
+     - medium
+     - The pulse is searched with the clock low and high, and the larger is written (290.8 ps there).
+     - ``signoff run`` on the fresh library of ``make release``; the same test
+   * - 3
+     - The plan's CI table puts sdfrtp_1's fresh build with its playback at about 5,700 transients and 29 core-minutes, on the assumption of 17 searches of about 8 transients at each point of a refined grid near 5 x 5. Grid refinement at 6 ps found every interval of the 5 x 5 constraint grid missing its midpoint, by 1.6 to 3.9 times the bound (SCE's rising setup at CLK slew 0.1325 ns and SCE slew 0.75 ns by 23.6 ps), so the grid grows to at least 9 x 9. The tables hold 26 cases (each hold from either stored level, SCE storing either level), which cost about 105 transients a point even when each later case needs one trial, at 0.25 s a transient with every core busy. That is about 55 core-minutes with the playback, against about 50 for the rest of CI, past the budget of 90.
+     - high
+     - None yet within the budget. sdfrtp_1 is built fresh and signed off by ``make release``, and CI builds no sequential cell, which stands in ``signoff/pending`` (``futlib:ci:sequential``). A plan change is needed: a larger CI budget, a CI sample without a2bb2o_1's age, or constraint grids per table rather than one shared grid.
+     - the committed grid's rounds in ``futlib/grids/sky130_fd_sc_hd__sdfrtp_1.json``; the fresh and playback costs of sdfrtp_1 in ``reports/release.md`` once a release run has built it
 
 Fourth review
 -------------
@@ -253,8 +293,8 @@ These cases came from a reading of the plan and the specification, with no simul
    * - 3
      - The pass criterion of setup, hold, recovery and removal was not defined, so characterisation and playback could disagree for no real error.
      - medium
-     - Constraints will be defined as the offset that gives 10% clock-to-Q push-out with the opposite constraint relaxed, and removal by a stated limit on Q disturbance, in characterisation and playback alike.
-     - not built: ``futlib:constraints`` in ``signoff/pending``
+     - Constraints are defined as the offset that gives 10% clock-to-Q push-out with the opposite constraint relaxed, and hold and removal by a disturbance of Q under 10% of the supply, in characterisation and playback alike, and the library header states both.
+     - ``tests/test_sequential.py`` (the sweep of each constraint kind against its bisection, and the push-out and disturbance at the edge of the sweep); the aged constraint tables are not built (``futlib:constraints``)
    * - 4
      - The acceptance points were the same midpoints that chose the grid, so an inflection inside an interval could pass at the midpoint and miss elsewhere.
      - medium

@@ -9,6 +9,12 @@ from pathlib import Path
 from . import arcs as arcs_module
 from . import (capacitance, extract, files, gridstore, kit, liberty, montecarlo, nbti, netlist, playback, readback, refine,
                spice, stress, tables, vtp, workers)
+from .checks import flipflop
+from .sequential import arcs as ff_arcs
+from .sequential import characterise as ff_characterise
+from .sequential import decks as ff_decks
+from .sequential import refine as ff_refine
+from .sequential import tables as ff_tables
 
 PREFIX = "sky130_fd_sc_hd__"
 KIT_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80"
@@ -249,12 +255,17 @@ class Build:
         chosen = {pin: probabilities.get(pin, 0.5) for pin in inputs}
         tag = probability_tag(chosen)
         path = self.root / "stress" / f"{cell}_{tag}.json"
+        storage = kit_cell.get("ff")
         with self.shared(f"stress_{cell}"):
             if path.is_file():
-                return self.record(path, signal_probabilities=chosen)
+                record = self.record(path, signal_probabilities=chosen)
+                # a flip-flop's record must hold the stored states it was solved over
+                if storage is None or (record.get("storage") or {}).get("ff") == storage:
+                    return record
+                log(f"{path} was made without the stored states of {cell}, so it is made again")
             log(f"stress fractions of {cell}")
             return stress.build(cell, kit_cell["ports"], self.fresh_netlist(cell), inputs, chosen, path,
-                                self.root / "stress" / f"run_{cell}_{tag}", kit_name=self.kit)
+                                self.root / "stress" / f"run_{cell}_{tag}", kit_name=self.kit, storage=storage)
 
     def strong_shifts(self, cell, eta, beta, vtp_nom, probabilities):
         """Every PMOS at p = 0.01 and 16 years: the strongly aged netlist of grid refinement."""
@@ -272,7 +283,7 @@ class Build:
     def refine_grid(self, cell, eta, beta, vtp_nom, probabilities, max_index=refine.MAX_INDEX):
         """Chain: refine a cell's grid on the fresh and strongly aged netlists and commit it to grid_dir."""
         kit_cell = self.kit_cell(cell)
-        kit_arcs = arcs_module.cell_arcs(kit_cell)
+        kit_arcs = self.kit_arcs(cell)
         fresh_text = self.fresh_netlist(cell).read_text()
         strong_text = netlist.with_gate_sources(fresh_text, self.strong_shifts(cell, eta, beta, vtp_nom, probabilities))
         work = self.root / "grids"
@@ -280,8 +291,12 @@ class Build:
         strong_path = work / f"{cell}_strong.sp"
         files.write_text(strong_path, strong_text)
         log(f"refining the grid of {cell} on the fresh and strongly aged netlists")
-        groups = yield from refine.refine_cell(kit_cell, kit_arcs, {"fresh": self.fresh_netlist(cell), "strong": strong_path},
-                                               montecarlo.thresholds(self.header()), work / f"run_{cell}", max_index)
+        netlists = {"fresh": self.fresh_netlist(cell), "strong": strong_path}
+        limits = montecarlo.thresholds(self.header())
+        if kit_cell.get("ff"):
+            groups = yield from ff_refine.refine_cell(kit_cell, kit_arcs, netlists, limits, work / f"run_{cell}", max_index)
+        else:
+            groups = yield from refine.refine_cell(kit_cell, kit_arcs, netlists, limits, work / f"run_{cell}", max_index)
         settings = {"strong": {"p": STRONG_P, "age_years": STRONG_AGE, "eta_years": eta, "beta": beta,
                                "vtp_nom": vtp_nom, "signal_probabilities": self.stress(cell, probabilities)["signal_probabilities"]},
                     "limits": {"relative": refine.RELATIVE, "absolute_s": refine.ABSOLUTE,
@@ -296,16 +311,36 @@ class Build:
         except gridstore.GridError as error:
             raise FlowError(str(error)) from error
 
+    def sequential(self, cell):
+        return bool(self.kit_cell(cell).get("ff"))
+
+    def kit_arcs(self, cell):
+        """The cell's arcs on the kit's grids: a flip-flop's delay arcs and constraints, or combinational and three-state arcs."""
+        kit_cell = self.kit_cell(cell)
+        if kit_cell.get("ff"):
+            return ff_arcs.sequential_arcs(kit_cell)
+        return arcs_module.cell_arcs(kit_cell)
+
     def arcs(self, cell):
         """The cell's arcs on its committed refined grid."""
         groups = self.grid_record(cell)["groups"]
-        return refine.apply(arcs_module.cell_arcs(self.kit_cell(cell)), groups)
+        return refine.apply(self.kit_arcs(cell), groups)
 
     def fresh_chain(self, cell, arc_list):
         """Chain: the fresh cell probed and characterised on its whole grid, in blocks."""
         log(f"characterising fresh {cell}")
+        if self.sequential(cell):
+            return (yield from ff_characterise.fresh_chain(self.kit_cell(cell), self.fresh_netlist(cell), self.root,
+                                                           montecarlo.thresholds(self.header()), arc_list))
         return (yield from montecarlo.fresh_chain(self.kit_cell(cell), self.fresh_netlist(cell), self.root, self.header(),
                                                   arc_list))
+
+    def cell_record(self, cell, arc_list, result):
+        """A characterised cell as the Liberty writer takes it."""
+        if self.sequential(cell):
+            return ff_tables.cell_record(self.kit_cell(cell), arc_list, result,
+                                         ff_tables.pin_capacitances(result["points"], spice.VDD))
+        return tables.cell_record(self.kit_cell(cell), arc_list, result, spice.VDD)
 
     def fresh(self, cell, arc_list):
         return self.drive([self.fresh_chain(cell, arc_list)])[0]
@@ -409,8 +444,8 @@ def command_line():
     return " ".join(["futlib"] + sys.argv[1:])
 
 
-def grid_lines(grids):
-    """Header lines naming the strongly aged netlist of each committed grid."""
+def grid_lines(grids, sequential=False):
+    """Header lines naming the strongly aged netlist of each committed grid, and the constraint rule where a flip-flop is written."""
     settings = {}
     for cell, record in grids.items():
         strong = record.get("strong", {})
@@ -423,6 +458,8 @@ def grid_lines(grids):
     if caps:
         lines.append("each interval split where bilinear interpolation missed its midpoint by 3% or 1.2 ps, furthest "
                      f"past that bound first, up to {' or '.join(str(cap) for cap in caps)} points an axis,")
+    if sequential:
+        lines.append(f"and each constraint interval where it missed by {ff_refine.CONSTRAINT_ABSOLUTE * 1e12:g} ps,")
     lines.append("committed with futlib (make grids) and shared by every age of a cell.")
     return lines
 
@@ -443,6 +480,30 @@ def three_state_lines(records):
     ]
 
 
+def sequential_lines(records):
+    """Header lines stating how a flip-flop's arcs and constraints were measured, where a cell has an ff group."""
+    loads = [min(arc["tables"]["cell_rise"]["index_2"]) for record in records if record.get("ff")
+             for arc in record["arcs"] if arc["timing_type"] == "rising_edge"]
+    if not loads:
+        return []
+    return [
+        "Flip-flops: clock-to-Q is measured after a first clock pulse in the same transient has stored the opposite",
+        "value, through each data path of next_state, and the slower path is written; clear is measured with the clock",
+        "low and high, and the slower is written. A constraint is the smallest offset between the 50% points of the",
+        "constrained and the related edge at which the flip-flop still works, with the opposite constraint relaxed,",
+        f"found by bisection to {ff_decks.RESOLUTION * 1e12:g} ps at a load of {min(loads):g} pF. For setup, recovery and "
+        "a clock pulse it works when Q takes",
+        f"its new value with a clock-to-Q at most {ff_decks.PUSH_OUT:.0%} over its value with the edge far earlier or the "
+        "pulse wide; for hold",
+        f"and removal when Q keeps its old value, disturbed by less than {ff_decks.DISTURBANCE:.0%} of the supply, and for "
+        "a hold from the opposite",
+        f"stored level when Q switches to the captured value within {ff_decks.PUSH_OUT:.0%} of its clock-to-Q; for a clear "
+        "pulse when Q is brought",
+        "to 0 and stays there. Each table holds the larger value over its cases (either stored level of a hold, either",
+        "level a select pin stores, and a clear pulse with the clock low and high).",
+    ]
+
+
 def fresh_comment(vtp_nom, grids, command, records=()):
     return [
         f"{fresh_library_name()}: time-zero library of futlib's own ngspice runs",
@@ -451,7 +512,8 @@ def fresh_comment(vtp_nom, grids, command, records=()):
         f"Vtp_nom {vtp_nom:.4f} V (DC sweep of the minimum pfet_01v8_hvt).",
         *extract.rule_lines(),
         *three_state_lines(records),
-        *grid_lines(grids),
+        *sequential_lines(records),
+        *grid_lines(grids, any(record.get("ff") for record in records)),
         f"Header values are read from the kit's {KIT_LIBRARY} library.",
         f"Command: {command}",
     ]
@@ -526,8 +588,7 @@ def build_fresh(build, cells, command):
     grids = {cell: build.grid_record(cell) for cell in cells}
     arc_lists = {cell: build.arcs(cell) for cell in cells}
     results = build.drive([build.fresh_chain(cell, arc_lists[cell]) for cell in cells])
-    records = [tables.cell_record(build.kit_cell(cell), arc_lists[cell], result, spice.VDD)
-               for cell, (_, result) in zip(cells, results)]
+    records = [build.cell_record(cell, arc_lists[cell], result) for cell, (_, result) in zip(cells, results)]
     path = build.root / "lib" / "tt" / f"{fresh_library_name()}.lib"
     with build.shared("fresh_library"):
         return write_library(path, fresh_library_name(), header, records, fresh_comment(vtp_nom, grids, command, records))
@@ -653,6 +714,10 @@ def build_aged(build, cells, age, percentile, eta, beta, seed, samples, probabil
     except tables.ReduceError as error:
         raise FlowError(str(error)) from error
     vtp_nom = build.prepare(cells)
+    sequential = [cell for cell in cells if build.sequential(cell)]
+    if sequential:
+        raise FlowError(f"{', '.join(sequential)}: an aged flip-flop (its samples, constraint groups and instance) is not built "
+                        "yet; build it fresh with futlib fresh")
     header = build.header()
     outcomes = build.drive([aged_cell(build, cell, age, percentile, eta, beta, seed, samples, vtp_nom, probabilities.get(cell, {}))
                             for cell in cells])
@@ -735,15 +800,19 @@ def play_library(build, cells, age=None, percentile=None):
         target = build.root / "playback" / corner / f"{cell}.sp"
         files.write_text(target, playback.aged_netlist(build.fresh_netlist(cell).read_text(), shifts))
         log(f"playing {cell} back against {lib_path.name}")
-        return (yield from playback.play(build.kit_cell(cell), build.arcs(cell), lib_path, target, limits,
-                                         build.root / "playback" / corner / f"run_{cell}"))
+        run_dir = build.root / "playback" / corner / f"run_{cell}"
+        if build.sequential(cell):
+            return (yield from flipflop.play(build.kit_cell(cell), build.arcs(cell), lib_path, target, limits, run_dir))
+        cell_rows, seconds = yield from playback.play(build.kit_cell(cell), build.arcs(cell), lib_path, target, limits, run_dir)
+        count = sum(montecarlo.point_transients(arc) * len(playback.unseen_points(list(arc.slews), list(arc.loads)))
+                    for arc in build.arcs(cell))
+        return cell_rows, seconds, count
 
     rows, costs, transients = [], {}, {}
-    for cell, (cell_rows, seconds) in zip(cells, build.drive([play_cell(cell) for cell in cells])):
+    for cell, (cell_rows, seconds, count) in zip(cells, build.drive([play_cell(cell) for cell in cells])):
         rows += cell_rows
         costs[cell] = seconds
-        transients[cell] = sum(montecarlo.point_transients(arc) * len(playback.unseen_points(list(arc.slews), list(arc.loads)))
-                               for arc in build.arcs(cell))
+        transients[cell] = count
     report = playback.write_report(rows, build.root / "reports" / f"playback_{name}.csv")
     write_json(build.root / "reports" / f"playback_{name}.json",
                {"library": str(lib_path), "points": len(rows), "core_seconds": costs, "transients": transients, "worst": playback.worst(rows),

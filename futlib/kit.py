@@ -471,9 +471,10 @@ def _cell_facts(cell, templates, where):
         for timing in group.get_groups("timing"):
             facts["arcs"].append(_arc(name, timing, templates, label))
 
-    # Storage
+    # Storage and the scan view
     facts["ff"] = _storage(cell, "ff", where)
     facts["latch"] = _storage(cell, "latch", where)
+    facts["test_cell"] = _test_cell(cell, where)
     return facts
 
 
@@ -484,9 +485,60 @@ def _storage(cell, kind, where):
     if len(groups) > 1:
         raise KitError(f"{where} has {len(groups)} {kind} groups")
     group = groups[0]
+    label = f"{where}, {kind} group"
     entry = {"names": [_plain(arg) for arg in group.args]}
+    if len(entry["names"]) != 2:
+        raise KitError(f"{label} names {len(entry['names'])} variables, not 2")
+    if group.groups:
+        raise KitError(f"{label} holds a {group.groups[0].group_name} group, which is not read")
     for attribute in group.attributes:
+        if attribute.name in entry:
+            raise KitError(f"{label} has {attribute.name} twice")
         entry[attribute.name] = _plain(attribute.value)
+    if kind == "ff":
+        for key in ("clocked_on", "next_state"):
+            if key not in entry:
+                raise KitError(f"{label} has no {key}")
+    return entry
+
+
+def _test_cell(cell, where):
+    groups = cell.get_groups("test_cell")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise KitError(f"{where} has {len(groups)} test_cell groups")
+    group = groups[0]
+    label = f"{where}, test_cell"
+    if group.attributes:
+        raise KitError(f"{label} has an attribute {group.attributes[0].name}, which is not read")
+    for inner in group.groups:
+        if inner.group_name not in ("ff", "latch", "pin"):
+            raise KitError(f"{label} has a {inner.group_name} group, which is not read")
+    entry = {"ff": _storage(group, "ff", label), "latch": _storage(group, "latch", label), "pins": []}
+
+    # Pins with every simple attribute
+    for pin in group.get_groups("pin"):
+        if len(pin.args) != 1:
+            raise KitError(f"{label} has a pin group with {len(pin.args)} names")
+        name = _plain(pin.args[0])
+        pin_label = f"{label}, pin {name}"
+        if any(known["name"] == name for known in entry["pins"]):
+            raise KitError(f"{label} has pin {name} twice")
+        if pin.groups:
+            raise KitError(f"{pin_label} holds a {pin.groups[0].group_name} group, which is not read")
+        fields = {"name": name}
+        for attribute in pin.attributes:
+            if attribute.name in fields:
+                raise KitError(f"{pin_label} has {attribute.name} twice")
+            if not _is_simple(attribute.value):
+                raise KitError(f"{pin_label}: complex attribute {attribute.name} is not read")
+            fields[attribute.name] = _plain(attribute.value)
+        if "direction" not in fields:
+            raise KitError(f"{pin_label} has no direction")
+        entry["pins"].append(fields)
+    if not entry["pins"]:
+        raise KitError(f"{label} has no pin")
     return entry
 
 

@@ -393,11 +393,12 @@ def run_blocks(cell_record, netlist_path, run_dir, points, limits, plans=None, c
     return merge(cell_record["name"], run_dir, label, [result["deck_hash"] for result in results])
 
 
-def merge(cell, run_dir, label, hashes):
+def merge(cell, run_dir, label, hashes, combine=None):
     """The stored blocks of a run as one result, in point order, stored beside them.
 
     Every block must be stored with its expected hash, and a missing or
-    foreign block stops the merge with its folder named.
+    foreign block stops the merge with its folder named. combine, where given,
+    joins the blocks' point dictionaries in place of a plain update.
     """
     run_dir = Path(run_dir)
     parts = []
@@ -410,6 +411,8 @@ def merge(cell, run_dir, label, hashes):
     for part in parts:
         points.update(part["points"])
         non_switching += part["non_switching"]
+    if combine is not None:
+        points = combine([part["points"] for part in parts])
     result = {
         "cell": cell,
         "label": label,

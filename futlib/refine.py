@@ -28,6 +28,11 @@ def point_key(arc, slew, load):
     return f"{arc.name}/s{slew:.6e}/l{load:.6e}"
 
 
+def second_scale(arc):
+    """Seconds or farads per unit of the second axis: a load in pF, or a constraint's constrained slew in ns."""
+    return getattr(arc, "second_scale", 1e-12)
+
+
 def evaluation_points(arc_list, slews, loads):
     """Grid points, interval midpoints in each axis, and cell centres, in seconds and farads."""
     slew_mids, load_mids = midpoints(slews), midpoints(loads)
@@ -36,13 +41,14 @@ def evaluation_points(arc_list, slews, loads):
         for slew_set, load_set in ((slews, loads), (slew_mids, loads), (slews, load_mids), (slew_mids, load_mids)):
             for slew in slew_set:
                 for load in load_set:
-                    wanted.append((arc, point_key(arc, slew * 1e-9, load * 1e-12), slew * 1e-9, load * 1e-12))
+                    scale = second_scale(arc)
+                    wanted.append((arc, point_key(arc, slew * 1e-9, load * scale), slew * 1e-9, load * scale))
     return wanted
 
 
 def measured_value(values, arc, slew, load, table):
     """One measured entry at a grid or check point (ns, pF), which must be a finite number."""
-    key = point_key(arc, slew * 1e-9, load * 1e-12)
+    key = point_key(arc, slew * 1e-9, load * second_scale(arc))
     if key not in values:
         raise montecarlo.CharacteriseError(f"refinement point {key} was not measured")
     entry = values[key]
@@ -54,7 +60,7 @@ def measured_value(values, arc, slew, load, table):
     return value
 
 
-def interval_errors(arc_list, slews, loads, values):
+def interval_errors(arc_list, slews, loads, values, bound=over_bound):
     """Worst relative error and worst error over the bound of each slew and load interval.
 
     values maps point keys to measured entries. A centre that misses marks
@@ -67,7 +73,7 @@ def interval_errors(arc_list, slews, loads, values):
 
     def judge(arc, table, slew, load, interpolated, slew_interval=None, load_interval=None):
         simulated = measured_value(values, arc, slew, load, table)
-        ratio = over_bound(simulated, interpolated)
+        ratio = bound(simulated, interpolated)
         error = abs(simulated - interpolated) / max(abs(simulated), 1e-15)
         if slew_interval is not None:
             slew_errors[slew_interval] = max(slew_errors[slew_interval], error)
@@ -75,7 +81,7 @@ def interval_errors(arc_list, slews, loads, values):
         if load_interval is not None:
             load_errors[load_interval] = max(load_errors[load_interval], error)
             load_ratios[load_interval] = max(load_ratios[load_interval], ratio)
-        checked.append((error, misses(simulated, interpolated), arc.name, table, slew, load, ratio))
+        checked.append((error, ratio > 1, arc.name, table, slew, load, ratio))
 
     for arc in arc_list:
         for table in arc.tables():
@@ -137,8 +143,13 @@ def combine(per_label, slews, loads):
     return slew_errors, slew_ratios, load_errors, load_ratios, checked
 
 
-def refine_group(cell_record, arc_list, netlists, limits, run_dir, max_index=MAX_INDEX):
-    """Chain: refine one shared grid of arcs on every netlist given (label -> path)."""
+def refine_group(cell_record, arc_list, netlists, limits, run_dir, max_index=MAX_INDEX, measure=None, bound=over_bound):
+    """Chain: refine one shared grid of arcs on every netlist given (label -> path).
+
+    measure is the chain that simulates points, montecarlo.measure_chain by default, and
+    bound gives a miss over its bound from the simulated and interpolated values.
+    """
+    measure = measure or montecarlo.measure_chain
     slews, loads = list(arc_list[0].slews), list(arc_list[0].loads)
     if max_index < max(len(slews), len(loads)):
         raise montecarlo.CharacteriseError(f"{cell_record['name']}: a cap of {max_index} points an axis is below the kit's "
@@ -150,14 +161,14 @@ def refine_group(cell_record, arc_list, netlists, limits, run_dir, max_index=MAX
         for label, path in netlists.items():
             missing = [point for point in wanted if point[1] not in measured[label]]
             if missing:
-                points, non_switching, seconds = yield from montecarlo.measure_chain(
+                points, non_switching, seconds = yield from measure(
                     cell_record, path, Path(run_dir) / label / f"round{number}", missing, limits)
                 if non_switching:
                     raise montecarlo.CharacteriseError(f"refinement of {cell_record['name']} on {label}: no switching at {non_switching[:4]}")
                 measured[label].update(points)
                 core_seconds += seconds
         slew_errors, slew_ratios, load_errors, load_ratios, checked = combine(
-            {label: interval_errors(arc_list, slews, loads, measured[label]) for label in netlists}, slews, loads)
+            {label: interval_errors(arc_list, slews, loads, measured[label], bound) for label in netlists}, slews, loads)
         record = {"slews": slews, "loads": loads,
                   "slew_interval_errors": slew_errors, "slew_interval_over_bound": slew_ratios,
                   "load_interval_errors": load_errors, "load_interval_over_bound": load_ratios,

@@ -143,13 +143,53 @@ def ci_conclusion(ci_cells, fitting, over, unknown):
     return " ".join(sentences)
 
 
-def grid_misses(last_round):
+def grid_misses(last_round, kind="delay"):
     """The midpoints of a refinement's last round that still miss, and the worst of them, in words."""
     label, relative, _, arc, table, slew, load, ratio = last_round["worst"]
-    where = f"{relative * 100:.1f}%, {label} netlist, {arc} {table}, slew {slew:.4g} ns, load {load:.4g} pF"
+    if kind == "constraint":
+        bound = "6 ps"
+        second = f", constrained slew {load:.4g} ns" if load is not None else ""
+        where = f"{label} netlist, {arc} {table}, related slew {slew:.4g} ns{second}"
+    else:
+        bound = "3% or 1.2 ps"
+        where = f"{relative * 100:.1f}%, {label} netlist, {arc} {table}, slew {slew:.4g} ns, load {load:.4g} pF"
     if not last_round["misses"]:
-        return f"no midpoint misses 3% or 1.2 ps, and the worst sits at {ratio:.2f} of that bound ({where})"
-    return f"{last_round['misses']} midpoints still miss 3% or 1.2 ps, the worst at {ratio:.2f} of that bound ({where})"
+        return f"no midpoint misses {bound}, and the worst sits at {ratio:.2f} of that bound ({where})"
+    return f"{last_round['misses']} midpoints still miss {bound}, the worst at {ratio:.2f} of that bound ({where})"
+
+
+def grid_sentence(cell, group):
+    """One sentence on a committed grid group: its kit and refined sizes and its last round."""
+    kind = group.get("kind", "delay")
+    size = lambda slews, loads: f"{len(slews)} x {len(loads)}" if loads else f"{len(slews)}-point"
+    what = "constraint grid" if kind == "constraint" else "grid"
+    return (f"{cell}: the kit's {size(group['kit_slews'], group['kit_loads'])} {what} was refined to "
+            f"{size(group['slews'], group['loads'])} by `make grids`, which is not part of CI. "
+            f"After its last round {grid_misses(group['rounds'][-1], kind)}.")
+
+
+def constraint_playback_lines(path):
+    """The worst constraint playback row of each timing type, from a playback table."""
+    worst = {}
+    for row in csv_rows(path, ("arc", "table", "error_ps", "bound_ps", "verdict")):
+        if row["table"] not in ("rise_constraint", "fall_constraint"):
+            continue
+        kinds = [kind for kind in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+                 if row["arc"].endswith(kind)]
+        if len(kinds) != 1:
+            raise ReportError(f"{path}: constraint row of {row['arc']} names no constraint kind")
+        kind = kinds[0]
+        error = number(row["error_ps"], path)
+        if kind not in worst or abs(error) > abs(worst[kind][1]):
+            worst[kind] = (row, error)
+    if not worst:
+        return []
+    lines = ["| Constraint kind | Worst playback error | Table | Related slew (ns) | Constrained slew (ns) | Verdict |",
+             "|---|---|---|---|---|---|"]
+    for kind, (row, error) in sorted(worst.items()):
+        lines.append(f"| {kind} | {error:+.2f} ps | {row['arc']} {row['table']} | {row['slew_ns']} | {row['load_pf'] or '-'} "
+                     f"| {row['verdict']} |")
+    return lines
 
 
 def publish(lines, out_path):
@@ -292,9 +332,13 @@ def write(build, cells, fresh_cells, age, percentile, run_name, ci_log, out_path
     for cell in fresh_cells:
         grid = read(gridstore.path_of(cell))
         for group in grid["groups"]:
-            lines.append(f"{cell}: the kit's {len(group['kit_slews'])} x {len(group['kit_loads'])} grid was refined to "
-                         f"{len(group['slews'])} x {len(group['loads'])} by `make grids`, which is not part of CI. "
-                         f"After its last round {grid_misses(group['rounds'][-1])}.")
+            lines.append(grid_sentence(cell, group))
+    played = constraint_playback_lines(build / flow.KIT / "reports" / f"playback_{flow.fresh_library_name()}.csv")
+    if played:
+        lines += ["", "## Constraint playback", "",
+                  "Each constraint table of the fresh library was searched again by playback's own search at the midpoint of "
+                  "every interval along its grid's outer lines and at 0.25 and 0.7 of its last interval, crossed. The error "
+                  "is the library's bilinear value less the search's, and the bound is 10 ps.", "", *played]
     lines += ["", "## Percentile instance", "",
               "A group holds the rise or the fall tables of one output pin and related pin over every side state. "
               "Each group's sample sits at rank ceil(q N / 100) by its statistic, and each PMOS takes its shift from "

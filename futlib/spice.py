@@ -146,12 +146,15 @@ class Run:
         return self.values[name]
 
 
-def run(deck, cwd=None, allow_failed_measures=False):
+def run(deck, cwd=None, allow_failed_measures=False, retries=False):
     """Run one deck in batch mode on one thread.
 
     An error line, a non-zero exit or, unless allowed, a failed measurement
     stops the caller with the deck's path in the message. Failed measurements
-    that are allowed come back in Run.failed for the caller to judge.
+    that are allowed come back in Run.failed for the caller to judge. With
+    retries, a transient that ngspice aborted ("timestep too small") is no
+    error here, because the deck runs it again and reports one that stopped
+    short twice.
     ngspice is killed when the process that started it ends.
     """
     deck = Path(deck)
@@ -169,12 +172,19 @@ def run(deck, cwd=None, allow_failed_measures=False):
         if MEASURE_FAILED.match(line) or MEASURE_ERROR.match(line):
             if not allow_failed_measures:
                 problems.append(line.strip())
+        elif retries and _is_retried(line):
+            continue
         elif _is_error(line):
             problems.append(line.strip())
     if proc.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit code {proc.returncode}"
         raise SpiceError(f"ngspice failed on {deck}: {detail}")
     return result
+
+
+def _is_retried(line):
+    text = line.strip().lower()
+    return "timestep too small" in text or text == "tran simulation(s) aborted"
 
 
 def _is_error(line):

@@ -115,6 +115,37 @@ def run(function, tasks, jobs=None, what="tasks", where=None, progress=None):
     return drive([chain()], min(size, len(tasks)), where)[0]
 
 
+def _call_pair(pair):
+    function, task = pair
+    return function(task)
+
+
+def together(chains):
+    """Chain: several chains in step, each step's batches run as one, and their values in chain order.
+
+    A chain that ends early drops out, and the others go on.
+    """
+    chains = list(chains)
+    values = [None] * len(chains)
+    sent = [None] * len(chains)
+    live = list(range(len(chains)))
+    while live:
+        batches = {}
+        for index in list(live):
+            try:
+                batches[index] = chains[index].send(sent[index])
+            except StopIteration as end:
+                values[index] = end.value
+                live.remove(index)
+        if not batches:
+            break
+        pairs = [(index, (batch.function, task)) for index, batch in batches.items() for task in batch.tasks]
+        results = yield Batch(_call_pair, [pair for _, pair in pairs], "decks")
+        for index in batches:
+            sent[index] = [result for (owner, _), result in zip(pairs, results) if owner == index]
+    return values
+
+
 def inline(chain):
     """Run one chain's tasks in this process, one after another, and return its value."""
     sent = None

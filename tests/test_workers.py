@@ -249,3 +249,22 @@ def test_failed_pool_leaves_no_thread():
     left = set(threading.enumerate()) - before
     progress(f"threads left after a failed task: {[thread.name for thread in left]}")
     assert not left
+
+
+def _double(value):
+    return 2 * value
+
+
+def _square(value):
+    return value * value
+
+
+def test_together_runs_chains_in_step_and_keeps_their_order():
+    def chain(function, rounds, start):
+        values = [start]
+        for _ in range(rounds):
+            values = yield workers.Batch(function, values + [len(values)])
+        return values
+
+    found = workers.inline(workers.together([chain(_double, 2, 1), chain(_square, 1, 3), chain(_double, 0, 5)]))
+    assert found == [[4, 4, 4], [9, 1], [5]]

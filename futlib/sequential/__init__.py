@@ -1,0 +1,1 @@
+"""Flip-flops: clock-to-Q and clear arcs, and constraints"""

@@ -9,13 +9,13 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
     make library
     make check
 
-`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a2bb2o_1 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. Give `CELLS="clkinv_8 a2bb2o_1 mux2i_2"` to age mux2i_2 as well. `make check` builds the time-zero library of clkinv_8 and fa_1 and the aged library of the CI sample (clkinv_8 and a2bb2o_1, each at 16 years), plays both back at unseen points, runs the capacitance, structure, read-back and side-state checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`. The libraries are written to `build/sky130/lib/`.
+`make library` installs futlib into a virtual environment (`~/.cache/futlib/venv`) and writes the default aged library: sky130_fd_sc_hd__clkinv_8 and sky130_fd_sc_hd__a2bb2o_1 at 16 years and the 99th percentile, with eta = 10 years, beta = 2, 100 samples and seed 1. These eta and beta values are examples and are not measured for sky130. Give `CELLS="clkinv_8 a2bb2o_1 mux2i_2"` to age mux2i_2 as well. `make check` builds the time-zero library of clkinv_8 and mux2i_2 and the aged library of the CI sample (clkinv_8 and a2bb2o_1, each at 16 years), plays both back at unseen points, runs the capacitance, structure, read-back, side-state and interface checks and the unit and flow tests, and then `signoff run` on `signoff/fresh.toml` and `signoff/aged.toml`. The libraries are written to `build/sky130/lib/`.
 
 ## Continuous integration
 
-CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8 and fa_1, which cover the arc classes built so far (fa_1 has unate arcs with side states and binate ones), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age, the fresh a2bb2o_1 and mux2i_2 and fa_1 at 16 years among them, is built and signed off by `make release`. ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
+CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8 and mux2i_2 (mux2i_2's S arcs are binate), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age is built and signed off by `make release`, among them the fresh a2bb2o_1, fa_1 and sdfrtp_1, and mux2i_2 and fa_1 at 16 years. ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
 
-mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes on the 8-core machine with it (1,103 s of wall time). Its age and the playback of that age cost 1,219 core-seconds there. It left CI's fresh library for fa_1, the binate cell, whose fresh run and playback cost 925 and 983 core-seconds in CI of commit 9d93d81. That run measured 90.7 core-minutes and 1,015 s of wall time with a2bb2o_1 in the fresh library as well, past the budget, while CI of commit 4cea179, with the same cells, measured 80.0, because the machine's speed varies. a2bb2o_1's fresh playback cost 222 core-seconds in the 9d93d81 run, so a2bb2o_1 left CI's fresh library too, and it is still aged in CI. `reports/ci_16y_p99.md` gives each item's cost in the 9d93d81 run.
+sdfrtp_1 does not fit CI. On its refined constraint grid its fresh build and playback need about 55 core-minutes (see `doc/design_review.rst`, Found in building the flip-flop), and the rest of CI about 50, so CI holds no sequential cell until the plan changes (`futlib:ci:sequential` in `signoff/pending`). Its searches, sweeps and stress are still tested in CI by `tests/test_sequential.py` and `tests/test_stress_sequential.py`. mux2i_2 took fa_1's place as CI's binate cell, because its fresh run and playback cost 140 and 127 core-seconds in a build of this change, where fa_1's cost 925 and 983 core-seconds in CI of commit 9d93d81. mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes with it. `reports/ci_16y_p99.md` gives each item's cost in the last CI run.
 
 ## Release
 
@@ -24,7 +24,7 @@ mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minut
 
 `make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The stages that every age shares run once under a lock (see Interruptions and stored results). Plain `make release` first runs `make release-fresh`, which writes the fresh library and plays it back. An age builds the fresh tables it needs but plays back only its own library, and every age reads the committed grids. Each step appends its wall time and core-seconds, measured by GNU time (`/usr/bin/time`), to `build/release.log`.
 
-The release holds clkinv_8, a2bb2o_1, mux2i_2 and fa_1. The last release run (`reports/release.md`, the release run of commit 2afc3ad) built all four at every age, played every library back within its bound (worst 0.51 of the bound) and ended in SIGNOFF PASS on `signoff/release.toml`. It took 8,517 s of wall time and 1,084 core-minutes on the 8-core machine, fresh step included, and fa_1 alone took 101 core-minutes of Monte Carlo at 16 years. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
+The release holds clkinv_8, a2bb2o_1, mux2i_2 and fa_1 at every age, and sdfrtp_1 in its fresh library (`RELEASE_FRESH_CELLS`). The last release run (`reports/release.md`, the release run of commit 2afc3ad) built all four at every age, played every library back within its bound (worst 0.51 of the bound) and ended in SIGNOFF PASS on `signoff/release.toml`. It took 8,517 s of wall time and 1,084 core-minutes on the 8-core machine, fresh step included, and fa_1 alone took 101 core-minutes of Monte Carlo at 16 years. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
 
 The release report is written by `python3 -m futlib.report release` from the build and its `build/release.log`. You give it the cells that CI ages with `--ci-cells` (the Makefile's `CELLS`), and its CI section adds every other cell's measured cost at 16 years to the core-minutes of CI's last run and judges the sum against CI's budget of 90 core-minutes, which is 45 minutes on a 2-core machine. An age without a reduce record, or without a cell's entry in it, is listed as not built.
 
@@ -126,6 +126,34 @@ ebufn_4's arcs from TE_B are written as the kit lists them, without a `when`, an
 
 A disable arc's `cell_rise` is 0 to Z and its `cell_fall` is 1 to Z, as OpenSTA reads them. Its transition tables hold Z's 20% to 80% time as the pull takes it to the other rail, because OpenSTA warns about a disable arc without them. Past the driver's turn-off, Z moves 0.18 V in R C ln(V / (V - 0.18 V)), where V is the distance from the driven level to the opposite rail, so the delay grows with load by about 0.105 R when the driven level is at the rail. The pull holds the driven level 0.07 V (low) and 0.21 V (high) off the rails, which puts the slope at 0.11 R and 0.12 R, and `tests/test_three_state.py` compares the simulated slope with both figures. The pull resistance is stated in every library header that holds a three-state cell. Z's capacitance is charge over swing with the driver off (TE_B high), ramped through the hold switch with no load, and TE_B's is charge over swing on a point of its own, since TE_B relates to no combinational arc.
 
+### Flip-flops
+
+sky130_fd_sc_hd__sdfrtp_1 is written with the kit's interface: its `ff ("IQ","IQ_N")` group (`clocked_on`, `next_state` and `clear`), its `test_cell` group, and every pin's direction, function, `clock` and `nextstate_type`, all read from the kit's Liberty. `make interface` (`python3 -m futlib.checks.interface`) fails when any of them is missing from a written library or differs from the kit's. Its tables are futlib's own.
+
+| Arc | Tables | How it is measured |
+|---|---|---|
+| CLK to Q (`rising_edge`) | cell_rise, cell_fall and both transitions | a fast clock pulse stores 0, then clock edges at the point's slew store 1 and 0 again, all in one transient, through the D path (SCE low) and the scan path (SCE high); the slower path is written edge by edge |
+| RESET_B to Q (`clear`) | cell_fall, fall_transition | a fast pulse stores 1, then RESET_B falls at the point's slew, with the clock low and with it high; the slower is written |
+| D, SCD and SCE (`setup_rising`, `hold_rising`) | rise_constraint, fall_constraint | a search at each point, on CLK slew by constrained slew |
+| RESET_B (`recovery_rising`, `removal_rising`) | rise_constraint | a search at each point |
+| CLK, RESET_B (`min_pulse_width`) | rise_constraint (high pulse) and fall_constraint (low pulse) of CLK, fall_constraint of RESET_B | a search at each slew |
+
+A constraint is the smallest offset between the 50% points of the constrained edge and the clock edge (or between the 50% points of a pulse) at which the flip-flop still works, with the opposite constraint relaxed. The criteria are stated in the library header:
+
+| Constraint | The flip-flop works when |
+|---|---|
+| setup, recovery, pulse width of CLK | Q takes its new value with a clock-to-Q delay at most 10% over its value with the edge far earlier (or the pulse wide), and settles within 10% of the rail |
+| hold, removal | Q keeps its old value, disturbed by less than 10% of the supply; a hold that starts from the opposite level works when Q switches to the captured value within 10% of its clock-to-Q |
+| pulse width of RESET_B | Q is brought to 0 and stays there |
+
+Each search runs inside its deck's `.control` block. It measures the reference clock-to-Q once for each clock slew and bisects its bracket to 1 ps. An end of the bracket that no trial judged is tried once the bisection closes on it, and where it proves wrong that end marches outward by the bracket's width, doubling, at most six times, before the new bracket is bisected. A bracket that still does not hold the edge stops the build and names the table, case and slews. Each transient lasts as long as its offset needs. The searches of a table run in rows along the constrained slew, one row a clock slew, and each starts from those before it: 8 ps either side of the row above shifted by this row's last step from it, or 32 ps either side of the row above, or 16 ps either side of the line through this row's last two. The first search of the first row takes the middle third of the allowed offsets. A select pin (SCE) is searched storing either level, every hold is searched from either stored level (Q keeping its value, and Q switching to the captured value with a clock-to-Q at most 10% over its value with the data change far later), and the larger value is written. The first case of a table is searched at every point, and each later case is first tried at the largest value found there so far: where it works, it cannot raise the table's value and its search ends after that one trial. D and SCD are searched with the other data pin low. Flip-flop decks integrate with Gear's method, because trapezoidal steps collapsed ("timestep too small") in a search that left the latch close to metastable, and on that deck's 56 searches Gear's values were within 1.04 ps of the trapezoidal ones. Constraints are searched at the lightest load of Q's delay grid (0.5 fF). A search's time step is at most a sixth of its ramps and 10 ps, which moved no value by more than 0.93 ps from a run at 5 ps in 68 searches over five slew pairs (`tests/test_sequential.py::test_search_step_is_converged` repeats the two largest). Every input's capacitance is charge over swing, at the middle slew of the delay grid.
+
+The method is checked by a second simulation (`tests/test_sequential.py`): at one point of each constraint kind, a sweep of the offset in 2 ps steps on a grid of its own finds its first working offset within 2 ps of the bisection. The rising setup of D is also worked from the sweep's stored clock-to-Q delays (the first offset from which every delay is within 10% of the reference), and it differs from the falling setup by far more than the bound.
+
+Playback of a flip-flop simulates CLK to Q and clear at the unseen points of the other cells, within 5% or 2 ps. Each constraint table is searched again by playback's own search (`futlib/checks/flipflop.py`: a bracket 12 ps either side of the library's value, moved by 12 ps steps and then halved to 1 ps) at the midpoint of every interval along the grid's four outer lines and at 0.25 and 0.7 of the last interval, crossed. It must lie within 10 ps of the library's bilinear value, and a miss fails.
+
+A flip-flop's stress follows its stored value. Its operating points are solved for every input vector with IQ at 0 and at 1, each held by a transient that stores the value before the vector is applied, and each state weighs the vector's probability times the probability that next_state gives the stored value. With RESET_B low the stored value is 0. An aged flip-flop (its samples, constraint groups and percentile instance) is not built yet, so `futlib lib` refuses sdfrtp_1.
+
 The kit's index grids are refined once a cell by `make grids`, on the fresh netlist and on one with every PMOS at p = 0.01 and 16 years (eta 10 years, beta 2). An interval gains its midpoint when bilinear interpolation misses the simulated midpoint or cell centre by more than 3% or 1.2 ps, whichever is larger, up to 16 points an axis (`futlib grids --max-points`). Where the cap leaves room for only some intervals, those furthest past that bound are split first, ties to the lower index, because a light-load interval can miss by a large relative error on a delay of a few picoseconds. `reports/grids.md` compares the grids and their playback with those of the former cap of 12. The grids are committed in `futlib/grids/`, each with a hash of its netlist's sorted element lines, and every library of a cell shares its grid. Run `make grids` again after any change to extraction.
 
 The ranking points of a table are the four corners and the centre of its kit template, which refinement keeps. Every sample is simulated at the ranking points of every arc and side state only, in one deck, and the fresh cell and the percentile instance are each simulated on the whole grid in blocks of 48 points. Every deck sets `.options klu noinit`.
@@ -160,6 +188,7 @@ simulates the samples of a built age again on the whole grid, in `wNNN` folders 
 | `make readback` | the written library holds the instance's tables, and each PMOS of the instance netlist has the shift that the groups, ranks, slopes and repair give when they are worked again by separate code (its own normal-equation fit, greedy order and tie rules) from the stored ranking-point results, with q taken from the command |
 | `make playback` | the percentile instance, with its shifts applied by playback's own gate-series source, simulated at two unseen points in every grid cell (0.25 and 0.7 of each interval, crossed, the last intervals included) is within 5% or 2 ps of the library's bilinear lookup in every delay and transition; a miss fails. Each point's windows and step are planned from the library's lookup there, as a probe's would be, so playback runs no probe, and a library far from its netlist shows as an edge that did not switch |
 | `make states` | every written cell has one arc for each sensitising side state of its kit function, with the right sense, by code separate from the writer's |
+| `make interface` | every written cell's pins, directions, functions, `clock` and `nextstate_type`, and a flip-flop's `ff` and `test_cell` groups, are the kit's, read back with a parser of its own |
 | `make test` | the unit and flow tests |
 
 The planted faults in `tests/faults/` are patches that `signoff run signoff/aged.toml` applies to a copy of the project. Each must make one of these checks fail.
