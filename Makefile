@@ -11,11 +11,11 @@ SEED ?= 1
 JOBS ?=
 # CI's fresh library holds a cell of each arc class that passes and fits, chosen by measured cost (a2bb2o_1 is aged
 # in CI, mux2i_2 covers the binate class); the release holds every passing cell at every age. A cell that misses
-# the kit median or sign-off's arcs stays out (ebufn_4, see signoff/pending). sdfrtp_1's fresh build does not fit
-# CI's budget, and an aged flip-flop is not built yet, so the release builds sdfrtp_1 fresh only.
+# the kit median or sign-off's arcs stays out (ebufn_4, see signoff/pending). sdfrtp_1 has no committed grid yet
+# and its fresh build does not fit CI's budget, so `futlib fresh --cells sdfrtp_1` builds it once make grids has.
 FRESH_CELLS ?= clkinv_8 mux2i_2
 RELEASE_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1
-RELEASE_FRESH_CELLS ?= $(RELEASE_CELLS) sdfrtp_1
+RELEASE_FRESH_CELLS ?= $(RELEASE_CELLS)
 GRID_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1 ebufn_4 sdfrtp_1
 EXTRACT_CELLS ?= a2bb2o_1 mux2i_2 fa_1 ebufn_4 sdfrtp_1 clkinv_8 inv_1 buf_1 nand2_1
 AGES ?= 0.5 1 2 4 8 16

@@ -154,7 +154,7 @@ This case came from the CI run of commit 1892ff7 and the ranking study on its bu
 Third review
 ------------
 
-These findings are those of the design review's section "Third review: the percentile instance by slope and repair, sequential cells, paths and budgets". Finding 22 belongs to the SDF round trip, which is not built yet (``futlib:spef-sdf``). Findings 23 to 25 are covered for the fresh sdfrtp_1, which ``make release`` builds; its aged build, which uses finding 25's ranking points, is not built yet (``futlib:cells:sdfrtp_1``).
+These findings are those of the design review's section "Third review: the percentile instance by slope and repair, sequential cells, paths and budgets". Finding 22 belongs to the SDF round trip, which is not built yet (``futlib:spef-sdf``). Findings 23 to 25 are covered for the fresh sdfrtp_1 as far as its unfinished grid allows (``futlib:grids:sdfrtp_1``); its aged build, which uses finding 25's ranking points, is not built yet (``futlib:cells:sdfrtp_1``).
 
 .. list-table::
    :header-rows: 1
@@ -173,12 +173,12 @@ These findings are those of the design review's section "Third review: the perce
    * - 23
      - The kit's 3 x 3 constraint grids are too coarse. D's fresh setup at CLK slew 0.5 ns is 48.9, 137.7 and 179.0 ps at data slews 0.01, 0.5 and 1.5 ns on the kit's schematic netlist, and interpolation misses a simulation at data slew 0.1325 ns by 14.7 ps, while crossed playback points showed at most 7.8 ps.
      - high
-     - Constraint grids are refined by ``make grids`` like delay grids, on the fresh and the strongly aged netlist, splitting every interval, edge intervals included, whose midpoint misses interpolation by more than 6 ps. Playback searches each constraint table again by its own search at the midpoint of every interval along the four outer lines and at 0.25 and 0.7 of the last interval, crossed, within 10 ps.
-     - the committed grid ``futlib/grids/sky130_fd_sc_hd__sdfrtp_1.json`` and its rounds; the constraint playback of the release's fresh library (``make release``, not yet run with sdfrtp_1); ``tests/test_sequential.py::test_constraint_playback_points`` and ``test_constraint_playback_bound`` (10 ps and just past it)
+     - Constraint grids are refined by ``make grids`` like delay grids, on the fresh and the strongly aged netlist, splitting every interval, edge intervals included, whose midpoint misses interpolation by more than 6 ps, up to 9 points an axis. Playback searches each constraint table again by its own search at the midpoint of every interval along the four outer lines and at 0.25 and 0.7 of the last interval, crossed, within 10 ps.
+     - the committed grid ``futlib/grids/sky130_fd_sc_hd__sdfrtp_1.json`` and its rounds; the constraint playback of a fresh library of sdfrtp_1 (``make playback``), not yet run on a committed grid (``futlib:grids:sdfrtp_1``); ``tests/test_sequential.py::test_constraint_playback_points`` and ``test_constraint_playback_bound`` (10 ps and just past it)
    * - 24
      - sdfrtp_1 aged in CI would need about 22,200 transients, 74 to 123 core-minutes with the rest of CI, past the plan's 100.
      - high
-     - sdfrtp_1 is built fresh in CI and aged by ``make release``. CI's budget was then 45 minutes of wall time on the 8-core machine and 200 core-minutes (90 core-minutes since finding 30), and CI ages another cell only where a measured cost fits it. By that rule mux2i_2 joined clkinv_8 and a2bb2o_1 in CI's aged sample, and it left again under finding 30. sdfrtp_1's fresh build does not fit CI either (finding 3 of "Found in building the flip-flop"), so ``make release`` builds it fresh, and its aged build is not built yet (``futlib:cells:sdfrtp_1``).
+     - sdfrtp_1 is built fresh in CI and aged by ``make release``. CI's budget was then 45 minutes of wall time on the 8-core machine and 200 core-minutes (90 core-minutes since finding 30), and CI ages another cell only where a measured cost fits it. By that rule mux2i_2 joined clkinv_8 and a2bb2o_1 in CI's aged sample, and it left again under finding 30. sdfrtp_1's fresh build does not fit CI either (finding 3 of "Found in building the flip-flop"), and its aged build is not built yet (``futlib:cells:sdfrtp_1``).
      - the wall time and core-seconds that ``.ci/run`` prints; the CI section of ``reports/release.md``, which judges each cell by its measured Monte Carlo cost against both limits (``tests/test_report.py::test_release_ci_budget_edge``, a case at and just past each limit)
    * - 25
      - Two sets of constraint ranking points (corners and centre in one section, the centre in another) gave 652 or 140 transients a sample.
@@ -214,17 +214,17 @@ The first two cases came from ``signoff run`` on a fresh library of sdfrtp_1 alo
      - Holds were searched only with Q already at the value that the clock edge captures, where a hold violation shows as a disturbance. Sign-off starts from the opposite level, so Q must switch at the edge, and found five holds too optimistic. D's falling hold at CLK slew 10 ps and D slew 500 ps was written -471 ps, and the flip-flop still failed at -447.5 ps.
      - high
      - Every hold table is also searched from the opposite stored level, where the flip-flop works when Q switches to the captured value with a clock-to-Q at most 10% over its value with the data change far later. The larger case is written. That case gives -320 ps there.
-     - ``signoff run`` on the fresh library of ``make release``; ``tests/test_sequential.py::test_hold_is_searched_from_either_stored_level`` and ``test_later_case_starts_from_the_earlier_value``
+     - ``signoff run`` of ``signoff/fresh.toml``'s limits on a fresh library of sdfrtp_1 alone, on the kit's grids, which ended in SIGNOFF PASS after the fix; ``tests/test_sequential.py::test_hold_is_searched_from_either_stored_level`` and ``test_later_case_starts_from_the_earlier_value``
    * - 2
      - RESET_B's pulse width was searched with the clock low. Sign-off holds the clock high, where the slave latch is open and a narrower pulse leaves Q at 1: 178.8 ps at slew 10 ps was written, and the flip-flop still failed at 188 ps.
      - medium
      - The pulse is searched with the clock low and high, and the larger is written (290.8 ps there).
-     - ``signoff run`` on the fresh library of ``make release``; the same test
+     - the same sign-off run; the same test
    * - 3
-     - The plan's CI table puts sdfrtp_1's fresh build with its playback at about 5,700 transients and 29 core-minutes, on the assumption of 17 searches of about 8 transients at each point of a refined grid near 5 x 5. Grid refinement at 6 ps found every interval of the 5 x 5 constraint grid missing its midpoint, by 1.6 to 3.9 times the bound (SCE's rising setup at CLK slew 0.1325 ns and SCE slew 0.75 ns by 23.6 ps), so the grid grows to at least 9 x 9. The tables hold 26 cases (each hold from either stored level, SCE storing either level), which cost about 105 transients a point even when each later case needs one trial, at 0.25 s a transient with every core busy. That is about 55 core-minutes with the playback, against about 50 for the rest of CI, past the budget of 90.
+     - The plan's CI table puts sdfrtp_1's fresh build with its playback at about 5,700 transients and 29 core-minutes, on the assumption of 17 searches of about 8 transients at each point of a refined grid near 5 x 5. Grid refinement at 6 ps found every interval of the 5 x 5 constraint grid missing its midpoint, by 1.6 to 3.9 times the bound (SCE's rising setup at CLK slew 0.1325 ns and SCE slew 0.75 ns by 23.6 ps), so the grid grew to 9 x 9, where on the fresh netlist SCE's rising setup still missed by 11.6 ps at SCE slew 0.625 ns, the interval where SCE's two stored levels give the larger value in turn. The tables hold 26 cases (each hold from either stored level, SCE storing either level), which cost about 105 transients a point even when each later case needs one trial, at 0.25 s a transient with every core busy. That is about 55 core-minutes with the playback on 9 x 9, against 38.5 for the rest of CI in the CI run of commit 231c644 and up to about 60% more on slower days, so the two do not fit the budget of 90 with margin.
      - high
-     - None yet within the budget. sdfrtp_1 is built fresh and signed off by ``make release``, and CI builds no sequential cell, which stands in ``signoff/pending`` (``futlib:ci:sequential``). A plan change is needed: a larger CI budget, a CI sample without a2bb2o_1's age, or constraint grids per table rather than one shared grid.
-     - the committed grid's rounds in ``futlib/grids/sky130_fd_sc_hd__sdfrtp_1.json``; the fresh and playback costs of sdfrtp_1 in ``reports/release.md`` once a release run has built it
+     - None yet within the budget. Constraint grids are capped at 9 points an axis, CI builds no sequential cell (``futlib:ci:sequential``), and sdfrtp_1's grid is not committed yet (``futlib:grids:sdfrtp_1``), because its refinement runs each table's searches in one deck and did not finish. A plan change is needed: a larger CI budget, a CI sample without a2bb2o_1's age, or constraint grids per table with a point placed where the cases cross.
+     - ``futlib:ci:sequential`` and ``futlib:grids:sdfrtp_1`` in ``signoff/pending``; the per-point cost is the mean of the refinement's searches (``tests/test_sequential.py`` covers the chained and bounded searches that set it)
 
 Fourth review
 -------------

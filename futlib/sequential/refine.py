@@ -9,6 +9,8 @@ from . import characterise
 
 # A constraint interval gains its midpoint past this miss, six tenths of the class's 10 ps bound
 CONSTRAINT_ABSOLUTE = 6e-12
+# Points an axis of a constraint grid: each point costs about 105 transients over the 26 tables and cases
+CONSTRAINT_MAX_INDEX = 9
 
 
 def constraint_bound(simulated, interpolated):
@@ -81,13 +83,15 @@ def refine_cell(cell, arc_list, netlists, limits, run_dir, max_index=refine.MAX_
 
     def group_chain(index, kit_loads, constraint, members):
         folder = Path(run_dir) / f"group{index}"
+        cap = min(max_index, CONSTRAINT_MAX_INDEX) if constraint else max_index
         if constraint and not kit_loads:
-            group = yield from refine_pulse_widths(cell, members, netlists, limits, folder, max_index, measure)
+            group = yield from refine_pulse_widths(cell, members, netlists, limits, folder, cap, measure)
         elif constraint:
-            group = yield from refine.refine_group(cell, members, netlists, limits, folder, max_index, measure, constraint_bound)
+            group = yield from refine.refine_group(cell, members, netlists, limits, folder, cap, measure, constraint_bound)
         else:
-            group = yield from refine.refine_group(cell, members, netlists, limits, folder, max_index, measure)
+            group = yield from refine.refine_group(cell, members, netlists, limits, folder, cap, measure)
         group["kind"] = "constraint" if constraint else "delay"
+        group["max_index"] = cap
         return group
 
     # the groups are independent, so their rounds run side by side

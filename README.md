@@ -13,9 +13,9 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
 
 ## Continuous integration
 
-CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8 and mux2i_2 (mux2i_2's S arcs are binate), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age is built and signed off by `make release`, among them the fresh a2bb2o_1, fa_1 and sdfrtp_1, and mux2i_2 and fa_1 at 16 years. ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
+CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8 and mux2i_2 (mux2i_2's S arcs are binate), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age is built and signed off by `make release`, among them the fresh a2bb2o_1 and fa_1, and mux2i_2 and fa_1 at 16 years. sdfrtp_1 is built by `futlib fresh --cells sdfrtp_1` once `make grids` has committed its grid, which it has not yet (`futlib:grids:sdfrtp_1` in `signoff/pending`). ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
 
-sdfrtp_1 does not fit CI. On its refined constraint grid its fresh build and playback need about 55 core-minutes (see `doc/design_review.rst`, Found in building the flip-flop), and the rest of CI about 50, so CI holds no sequential cell until the plan changes (`futlib:ci:sequential` in `signoff/pending`). Its searches, sweeps and stress are still tested in CI by `tests/test_sequential.py` and `tests/test_stress_sequential.py`. mux2i_2 took fa_1's place as CI's binate cell, because its fresh run and playback cost 140 and 127 core-seconds in a build of this change, where fa_1's cost 925 and 983 core-seconds in CI of commit 9d93d81. mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes with it. `reports/ci_16y_p99.md` gives each item's cost in the last CI run.
+sdfrtp_1 does not fit CI. On a 9 x 9 constraint grid its fresh build and playback need about 55 core-minutes (see `doc/design_review.rst`, Found in building the flip-flop), and the rest of CI measured 38.5 core-minutes in the CI run of commit 231c644, where the same items have measured up to about 60% more on slower days. CI therefore holds no sequential cell until the plan changes (`futlib:ci:sequential` in `signoff/pending`). Its searches, sweeps and stress are still tested in CI by `tests/test_sequential.py` and `tests/test_stress_sequential.py`. mux2i_2 took fa_1's place as CI's binate cell, because its fresh run and playback cost 140 and 127 core-seconds in a build of this change, where fa_1's cost 925 and 983 core-seconds in CI of commit 9d93d81. mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes with it. `reports/ci_16y_p99.md` gives each item's cost in the last CI run.
 
 ## Release
 
@@ -24,7 +24,7 @@ sdfrtp_1 does not fit CI. On its refined constraint grid its fresh build and pla
 
 `make release` builds every cell of the release at 0.5, 1, 2, 4, 8 and 16 years and the 99th percentile, plays every library back, and runs `signoff run signoff/release.toml`. With `AGE` it builds and plays back that age only, so ages can run side by side in separate shells. The stages that every age shares run once under a lock (see Interruptions and stored results). Plain `make release` first runs `make release-fresh`, which writes the fresh library and plays it back. An age builds the fresh tables it needs but plays back only its own library, and every age reads the committed grids. Each step appends its wall time and core-seconds, measured by GNU time (`/usr/bin/time`), to `build/release.log`.
 
-The release holds clkinv_8, a2bb2o_1, mux2i_2 and fa_1 at every age, and sdfrtp_1 in its fresh library (`RELEASE_FRESH_CELLS`). The last release run (`reports/release.md`, the release run of commit 2afc3ad) built all four at every age, played every library back within its bound (worst 0.51 of the bound) and ended in SIGNOFF PASS on `signoff/release.toml`. It took 8,517 s of wall time and 1,084 core-minutes on the 8-core machine, fresh step included, and fa_1 alone took 101 core-minutes of Monte Carlo at 16 years. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
+The release holds clkinv_8, a2bb2o_1, mux2i_2 and fa_1. The last release run (`reports/release.md`, the release run of commit 2afc3ad) built all four at every age, played every library back within its bound (worst 0.51 of the bound) and ended in SIGNOFF PASS on `signoff/release.toml`. It took 8,517 s of wall time and 1,084 core-minutes on the 8-core machine, fresh step included, and fa_1 alone took 101 core-minutes of Monte Carlo at 16 years. `reports/ci_16y_p99.md` gives the transients and core-seconds of one age of each cell of the CI sample.
 
 The release report is written by `python3 -m futlib.report release` from the build and its `build/release.log`. You give it the cells that CI ages with `--ci-cells` (the Makefile's `CELLS`), and its CI section adds every other cell's measured cost at 16 years to the core-minutes of CI's last run and judges the sum against CI's budget of 90 core-minutes, which is 45 minutes on a 2-core machine. An age without a reduce record, or without a cell's entry in it, is listed as not built.
 
@@ -147,6 +147,8 @@ A constraint is the smallest offset between the 50% points of the constrained ed
 | pulse width of RESET_B | Q is brought to 0 and stays there |
 
 Each search runs inside its deck's `.control` block. It measures the reference clock-to-Q once for each clock slew and bisects its bracket to 1 ps. An end of the bracket that no trial judged is tried once the bisection closes on it, and where it proves wrong that end marches outward by the bracket's width, doubling, at most six times, before the new bracket is bisected. A bracket that still does not hold the edge stops the build and names the table, case and slews. Each transient lasts as long as its offset needs. The searches of a table run in rows along the constrained slew, one row a clock slew, and each starts from those before it: 8 ps either side of the row above shifted by this row's last step from it, or 32 ps either side of the row above, or 16 ps either side of the line through this row's last two. The first search of the first row takes the middle third of the allowed offsets. A select pin (SCE) is searched storing either level, every hold is searched from either stored level (Q keeping its value, and Q switching to the captured value with a clock-to-Q at most 10% over its value with the data change far later), and the larger value is written. The first case of a table is searched at every point, and each later case is first tried at the largest value found there so far: where it works, it cannot raise the table's value and its search ends after that one trial. D and SCD are searched with the other data pin low. Flip-flop decks integrate with Gear's method, because trapezoidal steps collapsed ("timestep too small") in a search that left the latch close to metastable, and on that deck's 56 searches Gear's values were within 1.04 ps of the trapezoidal ones. Constraints are searched at the lightest load of Q's delay grid (0.5 fF). A search's time step is at most a sixth of its ramps and 10 ps, which moved no value by more than 0.93 ps from a run at 5 ps in 68 searches over five slew pairs (`tests/test_sequential.py::test_search_step_is_converged` repeats the two largest). Every input's capacitance is charge over swing, at the middle slew of the delay grid.
+
+Constraint grids are refined by `make grids` like delay grids, on the fresh and the strongly aged netlist, splitting every interval (edge intervals included) whose midpoint misses bilinear interpolation by more than 6 ps, up to 9 points an axis, because each point costs about 105 transients over the 26 tables and cases. The 2-D tables of a cell share one grid, and the pulse widths share another.
 
 The method is checked by a second simulation (`tests/test_sequential.py`): at one point of each constraint kind, a sweep of the offset in 2 ps steps on a grid of its own finds its first working offset within 2 ps of the bisection. The rising setup of D is also worked from the sweep's stored clock-to-Q delays (the first offset from which every delay is within 10% of the reference), and it differs from the falling setup by far more than the bound.
 
