@@ -11,8 +11,8 @@ SEED ?= 1
 JOBS ?=
 # CI's fresh library holds a cell of each arc class that passes and fits, chosen by measured cost (a2bb2o_1 is aged
 # in CI, mux2i_2 covers the binate class); the release holds every passing cell at every age. A cell that misses
-# the kit median or sign-off's arcs stays out (ebufn_4, see signoff/pending). sdfrtp_1 has no committed grid yet
-# and its fresh build does not fit CI's budget, so `futlib fresh --cells sdfrtp_1` builds it once make grids has.
+# the kit median or sign-off's arcs stays out (ebufn_4, see signoff/pending). sdfrtp_1's fresh build does not fit
+# CI's budget, so `futlib fresh --cells sdfrtp_1` builds it on its committed grid.
 FRESH_CELLS ?= clkinv_8 mux2i_2
 RELEASE_CELLS ?= clkinv_8 a2bb2o_1 mux2i_2 fa_1
 RELEASE_FRESH_CELLS ?= $(RELEASE_CELLS)

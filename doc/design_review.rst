@@ -154,7 +154,7 @@ This case came from the CI run of commit 1892ff7 and the ranking study on its bu
 Third review
 ------------
 
-These findings are those of the design review's section "Third review: the percentile instance by slope and repair, sequential cells, paths and budgets". Finding 22 belongs to the SDF round trip, which is not built yet (``futlib:spef-sdf``). Findings 23 to 25 are covered for the fresh sdfrtp_1 as far as its unfinished grid allows (``futlib:grids:sdfrtp_1``); its aged build, which uses finding 25's ranking points, is not built yet (``futlib:cells:sdfrtp_1``).
+These findings are those of the design review's section "Third review: the percentile instance by slope and repair, sequential cells, paths and budgets". Finding 22 belongs to the SDF round trip, which is not built yet (``futlib:spef-sdf``). Findings 23 to 25 are covered for the fresh sdfrtp_1 as far as its capped grid allows (``futlib:grids:sdfrtp_1``); its aged build, which uses finding 25's ranking points, is not built yet (``futlib:cells:sdfrtp_1``).
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ These findings are those of the design review's section "Third review: the perce
      - The kit's 3 x 3 constraint grids are too coarse. D's fresh setup at CLK slew 0.5 ns is 48.9, 137.7 and 179.0 ps at data slews 0.01, 0.5 and 1.5 ns on the kit's schematic netlist, and interpolation misses a simulation at data slew 0.1325 ns by 14.7 ps, while crossed playback points showed at most 7.8 ps.
      - high
      - Constraint grids are refined by ``make grids`` like delay grids, on the fresh and the strongly aged netlist, splitting every interval, edge intervals included, whose midpoint misses interpolation by more than 6 ps, up to 9 points an axis. Playback searches each constraint table again by its own search at the midpoint of every interval along the four outer lines and at 0.25 and 0.7 of the last interval, crossed, within 10 ps.
-     - the committed grid ``futlib/grids/sky130_fd_sc_hd__sdfrtp_1.json`` and its rounds; the constraint playback of a fresh library of sdfrtp_1 (``make playback``), not yet run on a committed grid (``futlib:grids:sdfrtp_1``); ``tests/test_sequential.py::test_constraint_playback_points`` and ``test_constraint_playback_bound`` (10 ps and just past it)
+     - the committed grid ``futlib/grids/sky130_fd_sc_hd__sdfrtp_1.json`` and its rounds; the constraint playback of a fresh library of sdfrtp_1 (``futlib playback --cells sdfrtp_1``), not yet run on the committed grid (``futlib:grids:sdfrtp_1``); ``tests/test_sequential.py::test_constraint_playback_points`` and ``test_constraint_playback_bound`` (10 ps and just past it)
    * - 24
      - sdfrtp_1 aged in CI would need about 22,200 transients, 74 to 123 core-minutes with the rest of CI, past the plan's 100.
      - high
@@ -223,7 +223,7 @@ The first two cases came from ``signoff run`` on a fresh library of sdfrtp_1 alo
    * - 3
      - The plan's CI table puts sdfrtp_1's fresh build with its playback at about 5,700 transients and 29 core-minutes, on the assumption of 17 searches of about 8 transients at each point of a refined grid near 5 x 5. Grid refinement at 6 ps found every interval of the 5 x 5 constraint grid missing its midpoint, by 1.6 to 3.9 times the bound (SCE's rising setup at CLK slew 0.1325 ns and SCE slew 0.75 ns by 23.6 ps), so the grid grew to 9 x 9, where on the fresh netlist SCE's rising setup still missed by 11.6 ps at SCE slew 0.625 ns, the interval where SCE's two stored levels give the larger value in turn. The tables hold 26 cases (each hold from either stored level, SCE storing either level), which cost about 105 transients a point even when each later case needs one trial, at 0.25 s a transient with every core busy. That is about 55 core-minutes with the playback on 9 x 9, against 38.5 for the rest of CI in the CI run of commit 231c644 and up to about 60% more on slower days, so the two do not fit the budget of 90 with margin.
      - high
-     - None yet within the budget. Constraint grids are capped at 9 points an axis, CI builds no sequential cell (``futlib:ci:sequential``), and sdfrtp_1's grid is not committed yet (``futlib:grids:sdfrtp_1``), because its refinement runs each table's searches in one deck and did not finish. A plan change is needed: a larger CI budget, a CI sample without a2bb2o_1's age, or constraint grids per table with a point placed where the cases cross.
+     - None yet within the budget. Constraint grids are capped at 9 points an axis, CI builds no sequential cell (``futlib:ci:sequential``), and sdfrtp_1's committed grid reached the caps (16 x 16 for its delays, 9 x 9 for its constraints) with midpoints still missing (``futlib:grids:sdfrtp_1``). A plan change is needed: a larger CI budget, a CI sample without a2bb2o_1's age, or constraint grids per table with a point placed where the cases cross.
      - ``futlib:ci:sequential`` and ``futlib:grids:sdfrtp_1`` in ``signoff/pending``; the per-point cost is the mean of the refinement's searches (``tests/test_sequential.py`` covers the chained and bounded searches that set it)
 
 Fourth review

@@ -13,7 +13,7 @@ You need the tools listed under Requirements on your PATH and `PDK_ROOT` pointin
 
 ## Continuous integration
 
-CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8 and mux2i_2 (mux2i_2's S arcs are binate), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age is built and signed off by `make release`, among them the fresh a2bb2o_1 and fa_1, and mux2i_2 and fa_1 at 16 years. sdfrtp_1 is built by `futlib fresh --cells sdfrtp_1` once `make grids` has committed its grid, which it has not yet (`futlib:grids:sdfrtp_1` in `signoff/pending`). ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
+CI runs `bash .ci/run` on a clean clone. It installs what it uses, runs `make check` and prints `signoff/pending`. Its cells are a fixed list chosen by their measured cost: the fresh library of clkinv_8 and mux2i_2 (mux2i_2's S arcs are binate), and the aged sample of clkinv_8 and a2bb2o_1 at 16 years. Every other cell and age is built and signed off by `make release`, among them the fresh a2bb2o_1 and fa_1, and mux2i_2 and fa_1 at 16 years. sdfrtp_1 is built by `futlib fresh --cells sdfrtp_1` on its committed grid, which reached its caps with midpoints still missing (`futlib:grids:sdfrtp_1` in `signoff/pending`). ebufn_4, the three-state cell, is built by `futlib fresh --cells ebufn_4` but left out of every written library until its tables pass (see `signoff/pending`). CI's budget is 90 core-minutes, so that it ends within 45 minutes on a 2-core machine. `.ci/run` prints its core count, wall time and core-minutes, and no test is timed.
 
 sdfrtp_1 does not fit CI. On a 9 x 9 constraint grid its fresh build and playback need about 55 core-minutes (see `doc/design_review.rst`, Found in building the flip-flop), and the rest of CI measured 38.5 core-minutes in the CI run of commit 231c644, where the same items have measured up to about 60% more on slower days. CI therefore holds no sequential cell until the plan changes (`futlib:ci:sequential` in `signoff/pending`). Its searches, sweeps and stress are still tested in CI by `tests/test_sequential.py` and `tests/test_stress_sequential.py`. mux2i_2 took fa_1's place as CI's binate cell, because its fresh run and playback cost 140 and 127 core-seconds in a build of this change, where fa_1's cost 925 and 983 core-seconds in CI of commit 9d93d81. mux2i_2 left CI's aged sample when CI of commit 1a9465c measured 96.5 core-minutes with it. `reports/ci_16y_p99.md` gives each item's cost in the last CI run.
 
