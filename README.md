@@ -111,7 +111,7 @@ Resisted supplies would bring the wide drivers closer to the kit but put a2bb2o_
 
 which extracts the cells lumped, with resisted supplies (`python3 -m futlib.extract --supplies resisted`) and with capacitance only, characterises both RC netlists and writes their two libraries and `DIR/supplies.json`. The report gives the sign-off configuration and commands, and `python3 -m futlib.report supplies` writes it from that record and the two sign-off runs.
 
-Vtp_nom is the threshold of the kit's minimum `pfet_01v8_hvt` (W 0.42 um, L 0.15 um) by a DC sweep at |Vds| = 50 mV, extrapolated at peak transconductance. Aratio is a device's gate area over the smallest W times L of the `pfet_01v8_hvt` model bins, both in square metres. A PMOS is under stress in an input vector when its gate sits below Vdd/2 in that vector's operating point, and unequal stress voltages fold into one equivalent time at Vgs = Vdd.
+Vtp_nom is the threshold of the kit's minimum `pfet_01v8_hvt` (W 0.42 um, L 0.15 um) by a DC sweep at |Vds| = 50 mV, extrapolated at peak transconductance. Aratio is a device's gate area over the smallest W times L of the `pfet_01v8_hvt` bins in the kit's combined models (W 0.42 um by L 0.15 um), both in square metres. A PMOS is under stress in an input vector when its gate sits below Vdd/2 in that vector's operating point, and unequal stress voltages fold into one equivalent time at Vgs = Vdd.
 
 Each sample is one ngspice deck that holds every measurement of the cell at its ranking points: one transient a point with both input edges, delays and transitions at the thresholds of the kit's library header (50%, and 20% to 80%), and the pin capacitance as charge over swing. The largest time step of a point is 0.05 of the smaller of its fresh output transitions, and at most a sixth of its input ramp, which ngspice follows exactly at the ramp's corners. The window of each edge ends one and a half fresh edges after the input edge.
 
